@@ -1,0 +1,55 @@
+# clotiq build and test
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+RECORDS := mk/records.toml
+CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+
+.PHONY: all build test pytest signoff ramp sim dropout sigma bank_dc clean
+
+all: build
+
+# CI writes the comparator netlists afresh under build/, and signoff holds
+# them equal to the committed ones; make -f mk/netlists.mk netlists renews those.
+NETLIST_DIR := build/netlists
+
+include mk/rtl.mk
+include mk/netlists.mk
+
+build: rtl netlists
+
+# the converter's main job: a full-scale ramp at typical
+ramp: build
+	$(SIGNOFF) sim signoff/clotiq.toml ramp --corner $(CORNER)
+
+# one bench at one corner, e.g. make sim BENCH=transfer CORNER=ss_cold
+sim: build
+	$(SIGNOFF) sim signoff/clotiq.toml $(BENCH) --corner $(CORNER)
+
+# recorded runs outside CI
+dropout: build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) dropout --corner $$corner || exit 1; done
+
+sigma: build
+	$(SIGNOFF) sim $(RECORDS) sigma --corner $(CORNER) --samples 100
+
+bank_dc: build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) bank_dc --corner $$corner || exit 1; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: build pytest signoff
+
+signoff: build
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+clotiq ldo loop gain over the bank's load range
+
+* supply, reference and input
+vavdd avdd 0 {vdd}
+vvref vref 0 dc 0.7 ac 0
+vvin vin_mid 0 dc 0
+vramp vin_source vin_mid pwl(0 0 2u 0 142u 1.4)
+rvin vin_source vin 50
+
+xbias avdd 0 ibias bias
+xldo avdd 0 vref ibias vrail ldo
+xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
++ tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank
+
+.control
+set noaskquit
+
+* load points from a slow input ramp
+* A ramp finds the peak far faster than a dc sweep, which needs gmin stepping at most
+* points here. The comparators lag it by a few mV, so the threshold is refined in dc.
+save v(vin) v(vrail) v(t01) i(vavdd)
+tran 100n 142u
+let supply = -i(vavdd)
+let half_rail = v(vrail)/2
+meas tran peak_current max supply
+let peak_ua = peak_current*1e6
+meas tran peak_rise find v(vin) when supply=peak_current*0.995 rise=1
+meas tran peak_fall find v(vin) when supply=peak_current*0.995 fall=last
+meas tran coarse_threshold find v(vin) when v(t01)=half_rail cross=1
+let vin_peak = (peak_rise + peak_fall)/2
+let low_start = coarse_threshold - 0.004
+let low_stop = coarse_threshold + 0.01
+echo load_peak_ua = $&peak_ua
+echo load_peak_vin = $&vin_peak
+
+* refine the lowest threshold
+alter @vramp[pwl] = [ 0 0 1 0 ]
+dc vvin $&low_start $&low_stop 0.00025
+let half_rail = v(vrail)/2
+meas dc lowest_threshold find v(vin) when v(t01)=half_rail cross=1
+let vin_low = lowest_threshold
+echo lowest_threshold_vin = $&vin_low
+
+* The loop gain is T = v(fb)/(v(vref) - v(fb)) with the ac drive on vref. It equals the
+* loop broken at the fb input of the pair as long as the pair treats both inputs alike.
+alter vvref acmag = 1
+save v(vref) v(xldo.fb)
+setplot const
+
+* Points 1 to 6 straddle the lowest threshold, where comparator 01 loads the rail hardest.
+* The balance point itself is left out: there the comparator is metastable, and its
+* regeneration through the rail, not the regulator, sets the small-signal response.
+let points = vector(9)
+let points[0] = 0
+let points[1] = dc1.vin_low - 2m
+let points[2] = dc1.vin_low - 1m
+let points[3] = dc1.vin_low - 0.5m
+let points[4] = dc1.vin_low + 0.5m
+let points[5] = dc1.vin_low + 1m
+let points[6] = dc1.vin_low + 2m
+let points[7] = tran1.vin_peak
+let points[8] = 1.4
+let pm = vector(9)
+let gm = vector(9)
+let index = 0
+while index < 9
+  alter vvin dc = points[index]
+  ac dec 15 1k 10g
+  let loop = v(xldo.fb)/(v(vref) - v(xldo.fb))
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac unity_hz when loop_db=0 fall=1
+  meas ac raw_phase find loop_phase when loop_db=0 fall=1
+
+  * A negative load conductance puts an open-loop pole in the right half plane, and the
+  * unwrapped phase then starts a turn away. Shift it so the unity-gain phase lies in (-360, 0].
+  let turns = ceil(raw_phase/360)
+  let loop_phase = loop_phase - 360*turns
+  let phase_at_unity = raw_phase - 360*turns
+  meas ac cross_hz when loop_phase=-180 fall=1 from=unity_hz
+  meas ac gain_at_cross find loop_db when loop_phase=-180 fall=1 from=unity_hz
+  let pm[index] = 180 + phase_at_unity
+  let gm[index] = -gain_at_cross
+  let vin_now = points[index]
+  let pm_now = pm[index]
+  let gm_now = gm[index]
+  echo point $&index at vin $&vin_now: unity $&unity_hz Hz, pm $&pm_now deg, gm $&gm_now dB at $&cross_hz Hz
+  let index = index + 1
+end
+
+setplot const
+let pm_vin0 = pm[0]
+let pm_lowest = vecmin(pm[1,6])
+let pm_peak = pm[7]
+let pm_rail = pm[8]
+let gm_vin0 = gm[0]
+let gm_lowest = vecmin(gm[1,6])
+let gm_peak = gm[7]
+let gm_rail = gm[8]
+let worst_pm = vecmin(pm)
+let worst_gm = vecmin(gm)
+echo phase_margin_vin0_deg = $&pm_vin0
+echo phase_margin_lowest_deg = $&pm_lowest
+echo phase_margin_peak_deg = $&pm_peak
+echo phase_margin_rail_deg = $&pm_rail
+echo gain_margin_vin0_db = $&gm_vin0
+echo gain_margin_lowest_db = $&gm_lowest
+echo gain_margin_peak_db = $&gm_peak
+echo gain_margin_rail_db = $&gm_rail
+echo phase_margin_deg = $&worst_pm
+echo gain_margin_db = $&worst_gm
+.endc
+
+.end

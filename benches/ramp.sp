@@ -1,0 +1,37 @@
+clotiq ramp: 256 clocks at 250 MS/s, whole converter
+* vin from 50 ohm, 0.50 to 0.98 V over 256 clocks, which covers every
+* corner's fifteen transitions with 2 LSB to spare (1.9 mV a sample)
+* clock from a pulse source with 30 ps edges through a dvdd buffer
+.include circuits/clotiq.spice
+.include benches/clock_buffer.spice
+
+.param period=4n
+.param first_edge=42n
+.param low=0.50
+.param high=0.98
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref vref 0 0.700
+vsource source 0 pwl(0 {low} {first_edge} {low} {first_edge + 256*period} {high})
+rsource source vin 50
+
+vclock clock_in 0 pulse(0 {dvdd} 2n 30p 30p {period/2 - 30p} {period})
+xclock clock_in clk dvdd 0 clock_buffer
+vreset reset_in 0 pwl(0 0 20n 0 20.03n {dvdd})
+xreset reset_in rst_n dvdd 0 clock_buffer
+
+xdut avdd dvdd 0 vin vref clk rst_n code0 code1 code2 code3 vrail clotiq
+
+* The edge at first_edge + 4n*k samples vin_k, and its code is read at
+* 4n*(k + 12), half a period after the output register takes it.
+.control
+save vin code0 code1 code2 code3 vrail
+tran 4n 1076n 0 0.1n
+meas tran vrail_mean avg v(vrail) from=40n to=1070n
+linearize vin code0 code1 code2 code3
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt vin code0 code1 code2 code3
+.endc
+.end

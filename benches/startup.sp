@@ -1,0 +1,47 @@
+clotiq bias and ldo start-up from fast and slow supply ramps
+
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vvref vref 0 0.7
+vvin vin_source 0 0.7
+rvin vin_source vin 50
+
+xbias avdd 0 ibias_out bias
+vibias ibias_out ibias 0
+xldo avdd 0 vref ibias vrail ldo
+xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
++ tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank
+
+.control
+set noaskquit
+save v(avdd) v(vrail) i(vibias)
+
+* 1 us ramp
+tran 20n 40u uic
+let supply_final = v(avdd)[length(v(avdd)) - 1]
+let rail_final = v(vrail)[length(v(vrail)) - 1]
+let rail_error = abs(v(vrail) - rail_final)/rail_final
+meas tran supply_up when v(avdd)=supply_final*0.9 rise=1
+meas tran rail_out when rail_error=0.01 cross=last
+let bias_fast = i(vibias)[length(i(vibias)) - 1]*1e6
+let settle_fast = (rail_out - supply_up)*1e6
+echo fast ramp: bias $&bias_fast uA, rail $&rail_final V, settled $&settle_fast us after 90%
+
+* 100 us ramp
+alter @vavdd[pwl] = [ 0 0 100u $&supply_final ]
+tran 100n 140u uic
+let rail_final = v(vrail)[length(v(vrail)) - 1]
+let rail_error = abs(v(vrail) - rail_final)/rail_final
+meas tran supply_up when v(avdd)=tran1.supply_final*0.9 rise=1
+meas tran rail_out when rail_error=0.01 cross=last
+let bias_slow = i(vibias)[length(i(vibias)) - 1]*1e6
+let settle_slow = (rail_out - supply_up)*1e6
+echo slow ramp: bias $&bias_slow uA, rail $&rail_final V, settled $&settle_slow us after 90%
+
+* The rail may already sit within 1% when the slow supply passes 90%, so the settling time is floored at zero.
+let bias_ua = min(tran1.bias_fast, bias_slow)
+let settle_us = max(max(tran1.settle_fast, settle_slow), 0)
+echo bias_ua = $&bias_ua
+echo settle_us = $&settle_us
+.endc
+
+.end

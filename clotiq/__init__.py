@@ -1,0 +1,1 @@
+"""Measurement code and error model of the clotiq converter."""

@@ -1,0 +1,135 @@
+"""Figures from the records that the benches write, printed as 'name = number'.
+
+Run by signoff after each run of a deck, from the project root, with the run
+folder in SIGNOFF_DIR. Any unreadable or incomplete record exits non-zero.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import linearity, ramp
+from .records import RecordError, read_table
+
+COMPARATORS = 15
+
+
+def run_folder(arguments):
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("no run folder: give --folder or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def logic_threshold(arguments):
+    dvdd = arguments.dvdd if arguments.dvdd is not None else os.environ.get("SIGNOFF_DVDD")
+    if dvdd is None:
+        raise RecordError("no dvdd: give --dvdd or set SIGNOFF_DVDD")
+    return float(dvdd) / 2
+
+
+def output_names():
+    return [f"out{index:02d}" for index in range(1, COMPARATORS + 1)]
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def ramp_figures(arguments):
+    table = read_table(run_folder(arguments) / "ramp.txt", ["time", "vin", "code0", "code1", "code2", "code3"])
+    time = np.asarray(table["time"])
+    start = arguments.start
+    stop = start + (arguments.samples - 0.5) * arguments.period
+    window = (time >= start - 1e-12) & (time <= stop)
+    if np.count_nonzero(window) != arguments.samples:
+        raise RecordError(f"{np.count_nonzero(window)} samples in the window, {arguments.samples} expected")
+
+    bits = np.array([np.asarray(table[f"code{bit}"])[window] for bit in range(4)])
+    codes = ramp.binary_codes(bits, logic_threshold(arguments))
+    show("codes_present", ramp.codes_present(codes))
+    show("code_errors", ramp.code_errors(codes))
+    show("first_code", codes[0])
+    show("last_code", codes[-1])
+
+    if arguments.keep:
+        vin = np.asarray(table["vin"])[window]
+        np.savetxt(run_folder(arguments) / "ramp_codes.txt", np.column_stack([time[window], vin, codes]),
+                   header="time vin code", comments="", fmt="%.9g")
+
+
+def sweep(folder, name):
+    table = read_table(folder / name, ["vin", *output_names()])
+    return np.asarray(table["vin"]), np.array([table[output] for output in output_names()])
+
+
+def transfer_figures(arguments):
+    vin, levels = sweep(run_folder(arguments), "transfer.txt")
+    codes = linearity.thermometer_codes(levels, logic_threshold(arguments))
+    result = linearity.from_histogram(vin, codes)
+    show("dnl_lsb", result.worst_dnl)
+    show("inl_lsb", result.worst_inl)
+    show("lsb_mv", result.lsb * 1e3)
+    show("first_transition_v", result.transitions[0])
+    show("last_transition_v", result.transitions[-1])
+    for index, width in enumerate(result.dnl, start=1):
+        show(f"dnl{index:02d}", width)
+
+
+def supply_figures(arguments):
+    folder = run_folder(arguments)
+    threshold = logic_threshold(arguments)
+    edges = {}
+    lsbs = []
+    for side in ("low", "high"):
+        vin, levels = sweep(folder, f"supply_{side}.txt")
+        edges[side] = np.array([linearity.crossings(vin, level, threshold) for level in levels])
+        lsbs.append((edges[side][-1] - edges[side][0]) / (COMPARATORS - 1))
+    lsb = float(np.mean(lsbs))
+    shifts = (edges["high"] - edges["low"]) / lsb
+    show("shift_lsb", float(np.max(np.abs(shifts))))
+    show("lsb_mv", lsb * 1e3)
+    for index, shift in enumerate(shifts, start=1):
+        show(f"shift{index:02d}", shift)
+
+
+def power_figures(arguments):
+    names = [f"xdut.d{index:02d}" for index in range(1, COMPARATORS + 1)]
+    table = read_table(run_folder(arguments) / "power.txt", ["time", *names])
+    time = np.asarray(table["time"])
+    window = time >= arguments.start
+    threshold = logic_threshold(arguments)
+    rising = []
+    for name in names:
+        high = np.asarray(table[name])[window] > threshold
+        rising.append(int(np.count_nonzero(high[1:] & ~high[:-1])))
+    show("untoggled", sum(count < arguments.cycles for count in rising))
+    show("fewest_rising_edges", min(rising))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m clotiq.post")
+    parser.add_argument("record", choices=["ramp", "transfer", "supply", "power"])
+    parser.add_argument("--folder")
+    parser.add_argument("--dvdd", type=float)
+    parser.add_argument("--start", type=float, default=0.0, help="time of the first counted sample, s")
+    parser.add_argument("--period", type=float, default=4e-9)
+    parser.add_argument("--samples", type=int, default=256)
+    parser.add_argument("--cycles", type=int, default=10, help="input periods each comparator must follow")
+    parser.add_argument("--keep", action="store_true", help="write the sampled codes beside the record")
+    arguments = parser.parse_args(argv)
+
+    figures = {"ramp": ramp_figures, "transfer": transfer_figures, "supply": supply_figures, "power": power_figures}
+    try:
+        figures[arguments.record](arguments)
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

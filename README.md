@@ -1,0 +1,68 @@
+# clotiq
+
+clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio SoC, on the SkyWater SKY130 PDK. Its fifteen comparators are threshold inverters (TIQ): each is a chain of four inverters whose first stage trips at a voltage set by its PMOS-to-NMOS strength ratio, so there is no reference ladder and no sample-and-hold. A trip point is a fixed fraction of its inverter's supply, so the bank runs from its own 1.40 V rail, made by an LDO from the 1.71 to 1.89 V analog supply and biased by a beta multiplier. Level shifters bring the thermometer code to dvdd, and a SystemVerilog encoder registers it, removes single bubbles and encodes it through a fat OR tree.
+
+```
+            avdd                                   dvdd
+             |                                       |
+ vref --> [ ldo ] <-- ibias -- [ bias ]              |
+             | vrail (1.40 V, 102 pF MIM)            |
+             v                                       v
+ vin ----> [ tiq_bank: 15 comparators + 2 dummies ] --t,tb--> [ level_shifter x15 ] --> [ clotiq_encoder ] --> code[3:0]
+                                                                                          ^
+ clk, rst_n ------------------------------------------------------------------------------+
+```
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| avdd | supply | 1.71 to 1.89 V | bias and LDO only |
+| dvdd | supply | 1.71 to 1.89 V | level shifters and encoder |
+| vss | ground | 0 V | shared by both domains |
+| vin | input | about 0.57 to 0.83 V at tt | bank gates only, 12 pF |
+| vref | input | 0.700 V | LDO reference, high impedance |
+| clk | input | 250 MHz, dvdd swing | encoder only |
+| rst_n | input | dvdd swing | asserted asynchronously, released on clk |
+| code[3:0] | output | dvdd swing | binary, one clock after the sampling edge |
+| vrail | output | 1.40 V | for observation, no load |
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Form |
+|---|---|---|
+| bias | circuits/bias.spice | hand-written SPICE, beta multiplier on res_high_po with start-up |
+| ldo | circuits/ldo.spice | hand-written SPICE, pfet_01v8_lvt pass device, two-stage Miller amplifier referenced to avdd, res_high_po divider, 56 cap_mim_m3_1 units |
+| tiq_comp_01 to tiq_comp_15, tiq_gain | circuits/xschem/*.sch | xschem schematics, typed out by tools/gen_comparators.py from its sizing table; the netlists in circuits/ are written by xschem (mk/netlists.mk) |
+| tiq_bank | circuits/tiq_bank.spice | SPICE netlist of the fifteen cells and two dummies with estimated wire loads, typed out by tools/gen_comparators.py |
+| level_shifter | circuits/level_shifter.spice | hand-written SPICE, cross-coupled PMOS to dvdd and an inverter |
+| clotiq_encoder | rtl/clotiq_encoder.sv | SystemVerilog, run in ngspice through d_cosim and Icarus (circuits/encoder_cosim.spice) |
+| clotiq | circuits/clotiq.spice | top netlist |
+
+Every first inverter sets its trip point with both widths at one length per device type (2.5 um NMOS, 1.6 um PMOS). The gate areas follow the kit's Pelgrom slopes, and the threshold sigma arithmetic sits beside the devices in each schematic. The other three inverters of every comparator are one gain cell (tiq_gain).
+
+## Getting started
+
+The project needs the `signoff` command, which is installed on the team's machines and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem with the SKY130 PDK under $PDK_ROOT, and OpenROAD-flow-scripts in $FLOW_HOME for the encoder's flow.
+
+After cloning, the converter's main job, a full-scale ramp through the whole converter at typical, is
+
+    make ramp
+
+and every test, as CI runs it, is
+
+    make test
+
+`make test` builds the encoder images and the comparator netlists from source, runs the Python tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. Single benches run with `make sim BENCH=transfer CORNER=ss_cold`. `make dropout` sweeps the rail against avdd, and `make sigma` runs the 100-sample threshold mismatch run. Their results are recorded in doc/design_review.rst.
+
+## Measurement code
+
+Code widths, DNL and INL come from ramp records by the histogram method, with an endpoint fit, in clotiq/linearity.py. The benches write their records with ngspice's wrdata, and clotiq/post.py prints the figures that signoff reads. The tests in tests/ check the code on a synthetic converter with unequal known widths in both sweep directions, and check that a truncated or garbled record fails.
+
+## Open items
+
+signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet. doc/design_review.rst keeps the review findings with the run that covers each, and doc/failures.md the design failures met so far.

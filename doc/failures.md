@@ -1,0 +1,30 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+
+## Comparators 01, 02 and 15 never toggled on the fs/5 sine
+The first sizing used L = 4 um (NMOS) and 2 um (PMOS) with about 20 uA in every first inverter. On a full-scale 50 MHz sine the end comparators never tripped and the inner ones took 2.4 to 4.7 ns. The wide device's drain junction dominates the first-stage output, so an end comparator's speed is set by the length of its wide device, and that length was held long by the area floor at the opposite end of the bank. We shortened the lengths to 2.5 um (NMOS) and 1.6 um (PMOS), split every first-inverter device into two fingers that share the drain, and raised the current only where a floor forces a wide device.
+
+## nf=2 on nfet_01v8_lvt stops ngspice
+With nf=2 and a total width of 5 to 7 um the kit's model picks a bin by total width and ngspice stops with "Pclm is not positive". Each finger is now its own nf=1 instance with half the drain junction.
+
+## Beta multiplier starved on pfet_01v8
+The first bias core used pfet_01v8, whose |Vth| of about 1 V left the mirror in triode at 1.71 V and made the current follow avdd. The mirror is now pfet_01v8_lvt at W/L = 8/2, with the resistor retuned to 9.6 uA at tt.
+
+## LDO gain margin of 4.9 dB
+Rz, the first stage's output capacitance and the pass gate's capacitance formed a high-Q pole pair near 10 MHz. Shrinking the second-stage PMOS from 40/2 to 10/0.5 cut the first stage's load and brought the gain margin to about 16 dB at tt.
+
+## Pass device in triode at 1.71 V
+With W = 160 um the pass device left saturation at avdd = 1.71 V, and the rejection at sf_hot fell to 14.8 dB at 100 kHz and 7.4 dB at 1 MHz. At W = 480 um it stays saturated down to 1.69 V with 1.25 times the worst bank current.
+
+## Static transfer read through a moving rail
+The transfer bench first used a 10 us input ramp to avoid the DC sweep's gmin stepping. The bank's current rises from about 100 uA at the ends of the range to 360 uA at mid-scale, and the LDO's output impedance is about 200 ohm from 1 to 10 MHz, so the rail moved 75 mV during the ramp and the DNL read as a 0.14 LSB bow. A 1 ms ramp keeps the rail within 2 mV of its DC value, and that is the bench now. The rail impedance itself is not fixed (see the rail_impedance row in signoff/pending).
+
+## DC sweeps with the LDO in the loop
+A DC sweep of bias, LDO and bank needed dynamic gmin stepping at nearly every point and took more than 12 minutes for 2,400 points. The transfer and supply benches use a slow ramp instead, and the psrr, rail_impedance and ldo_loop benches find their operating points with a slow ramp and at most a short DC sweep.
+
+## d_cosim runs once per ngspice session
+The power bench first ran a second transient for the idle current and stopped with "This VVP simulation has already run and can not be reused". The idle current now comes from a second copy of the analog path, on its own avdd with vin at 0 V, in the same transient.
+
+## Encoder flow routing
+The first floorplan put the core at the die edge, and the met3 pins sat beside the power straps' via stacks. Routing took four minutes and left four markers. The core now sits 10 um inside a 90 um die, and the flow routes with no marker in under a minute.
