@@ -8,7 +8,7 @@ CORNER ?= tt
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build test pytest signoff ramp sim dropout sigma bank_dc clean
+.PHONY: all build test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine clean
 
 all: build
 
@@ -38,6 +38,13 @@ sigma: build
 
 bank_dc: build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) bank_dc --corner $$corner || exit 1; done
+	$(SIGNOFF) sim $(RECORDS) bank_dc --corner tt --at temp=0,27,85
+
+ldo_step: build
+	$(SIGNOFF) sim $(RECORDS) ldo_step --corner ss_cold
+
+bank_sine: build
+	$(SIGNOFF) sim $(RECORDS) bank_sine --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

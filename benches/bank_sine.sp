@@ -1,10 +1,11 @@
-clotiq bank on a 50 MHz full-scale sine
+clotiq bank on a full-scale sine near fs/5
 
 * bench rail, dvdd and input through 50 ohm
-* The source amplitude makes up for the drop across 50 ohm into the bank, so vin spans about 0.57 to 0.83 V.
+* 51/256 of fs (49.8 MHz). The source amplitude makes up for the drop across 50 ohm
+* into the bank, so vin is 0.700 V +/- 128 mV (printed as vin_min and vin_max).
 vrail vrail 0 1.40
 vdvdd dvdd 0 {dvdd}
-vsource source 0 dc 0.70 sin(0.70 0.134 50meg 0 0 0)
+vsource source 0 dc 0.70 sin(0.70 0.1316 49.8meg 0 0 0)
 rsource source vin 50
 
 xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank

@@ -1,5 +1,7 @@
 clotiq power: avdd power at 250 MS/s, full-scale sine near fs/5
-* vin from 50 ohm, 0.700 V +/- 128 mV at 51/256 of fs (49.8 MHz)
+* vin from 50 ohm at 51/256 of fs (49.8 MHz). The source amplitude makes up
+* for the drop across 50 ohm into the bank's input, so vin is 0.700 V +/- 128 mV
+* (printed as vin_min and vin_max).
 * clock from a pulse source with 30 ps edges through a dvdd buffer
 .include circuits/clotiq.spice
 .include benches/clock_buffer.spice
@@ -10,7 +12,7 @@ clotiq power: avdd power at 250 MS/s, full-scale sine near fs/5
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vref vref 0 0.700
-vsource source 0 sin(0.700 0.128 {frequency})
+vsource source 0 sin(0.700 0.1316 {frequency})
 rsource source vin 50
 
 vclock clock_in 0 pulse(0 {dvdd} 2n 30p 30p {period/2 - 30p} {period})
@@ -48,12 +50,14 @@ xidle_shift15 idle_t15 idle_tb15 idle_out15 dvdd 0 level_shifter
 * rail's drift charges the decap by under 1% of the load (printed as
 * decap_ua).
 .control
-save i(vavdd) i(vavdd_idle) vrail xdut.d01 xdut.d02 xdut.d03 xdut.d04 xdut.d05 xdut.d06 xdut.d07 xdut.d08 xdut.d09 xdut.d10 xdut.d11 xdut.d12 xdut.d13 xdut.d14 xdut.d15
+save i(vavdd) i(vavdd_idle) vrail vin xdut.d01 xdut.d02 xdut.d03 xdut.d04 xdut.d05 xdut.d06 xdut.d07 xdut.d08 xdut.d09 xdut.d10 xdut.d11 xdut.d12 xdut.d13 xdut.d14 xdut.d15
 let settle = 1u
 let stop = settle + 10/(250e6*51/256)
 tran 0.5n $&stop
 meas tran avdd_current avg i(vavdd) from=$&settle to=$&stop
 meas tran idle_current avg i(vavdd_idle) from=$&settle to=$&stop
+meas tran vin_min min v(vin) from=$&settle to=$&stop
+meas tran vin_max max v(vin) from=$&settle to=$&stop
 meas tran vrail_min min v(vrail) from=$&settle to=$&stop
 meas tran vrail_max max v(vrail) from=$&settle to=$&stop
 let first_end = settle + 1/(250e6*51/256)

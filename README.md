@@ -29,7 +29,32 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, on the schematic (estimated wire loads, no extracted layout), at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off.
+
+| Figure | Limit | Worst over the corners | Where | From |
+|---|---|---|---|---|
+| Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | schematic |
+| Ramp samples that step down or skip a code | 0 | 0 | every corner | schematic |
+| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.228 LSB | ss_cold | schematic |
+| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.237 LSB | ss_cold | schematic |
+| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.149 LSB | tt | schematic |
+| Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.010 LSB | ss_cold | schematic |
+| Supply rejection at 100 kHz | at least 30 dB | 33.6 dB | sf_hot | schematic |
+| Supply rejection at 1 MHz | at least 20 dB | 29.8 dB | sf_hot | schematic |
+| Supply rejection at 250 MHz | at least 20 dB | 57.2 dB | sf_hot | schematic |
+| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 0.822 mW | tt | schematic |
+| Comparators that miss a full-scale sine near fs/5 | 0 | 2 (unmet) | tt | schematic |
+| LDO phase margin, worst of four load points | at least 45 deg | 55.6 deg | tt | schematic |
+| LDO gain margin, worst of four load points | at least 10 dB | 15.0 dB | ff_hot | schematic |
+| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | schematic |
+| Rail settling to 1% | at most 20 us | 8.8 us | ss_cold | schematic |
+| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 482 ohm (unmet) | ss_cold | schematic |
+| SNDR with a 20 mV, 1 MHz supply tone | at least 23 dB | not built | | model |
+| Model transitions against the transistor ramp | within 0.15 LSB | not built | | model |
+| Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | Icarus |
+| Encoder outputs unknown after reset | 0 | 0 | | Icarus |
+| Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.268 and 0.091 ns | slow and fast Liberty | OpenROAD |
+| Encoder routing violations | 0 | 0 | | OpenROAD |
 
 ## Blocks
 
@@ -57,7 +82,15 @@ and every test, as CI runs it, is
 
     make test
 
-`make test` builds the encoder images and the comparator netlists from source, runs the Python tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. Single benches run with `make sim BENCH=transfer CORNER=ss_cold`. `make dropout` sweeps the rail against avdd, and `make sigma` runs the 100-sample threshold mismatch run. Their results are recorded in doc/design_review.rst.
+`make test` builds the encoder images and the comparator netlists from source, runs the Python tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. Single benches run with `make sim BENCH=transfer CORNER=ss_cold`. Longer runs are make targets outside CI, and their results are recorded in doc/design_review.rst.
+
+| Target | Run |
+|---|---|
+| make dropout | rail against avdd from 1.40 to 1.90 V at 1.25 times the bank's peak current, every corner |
+| make ldo_step | the bank's load stepped from vin = 0 V to mid-scale, at ss_cold |
+| make bank_dc | the bank alone swept at every corner, and at tt at 0, 27 and 85 C |
+| make bank_sine | the bank alone on a full-scale sine near fs/5, with each comparator's delays (CORNER=tt by default) |
+| make sigma | each threshold's sigma over 100 mismatch samples (CORNER=tt by default) |
 
 ## Measurement code
 
