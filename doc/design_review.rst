@@ -46,12 +46,12 @@ Findings of the first review
      - serious
      - Pass device of 480 um at L = 1 um, sized for 200 mV dropout at
        1.69 V with 1.25 times the worst corner's peak bank current.
-     - ``make dropout`` (rail against avdd, 1.60 to 1.89 V, five corners);
+     - ``make dropout`` (rail against avdd, 1.40 to 1.90 V, five corners);
        supply and psrr rows at sf_hot and ff_hot in CI.
      - Met. With 1.25 times each corner's peak bank current (up to 643 uA at
        ff_hot) the rail sags 2 mV only below avdd = 1.449 V (ff_hot), and at
        1.69 V it is 1.3965 to 1.3986 V (``make dropout``, five corners).
-       Supply shift at most 0.010 LSB, and the worst rejection
+       The supply shift is at most 0.010 LSB, and the worst rejection
        is at sf_hot: 33.6, 29.8 and 57.2 dB.
    * - R3
      - With vin outside the window the bank draws only leakage and the
