@@ -8,6 +8,12 @@ plan. The table gives its severity, what the design does about it and the run
 that shows the result. All figures are from the schematic (estimated wire
 loads, no extracted layout).
 
+The simulations take device mismatch from the kit's combined models, which
+give pfet_01v8_lvt a threshold slope of 10.89 mV um. The kit's binned ngspice
+library, the plan and the sizing notes in the schematics use 13.89 mV um.
+Which of the two is right has not been settled, so the simulated threshold
+sigmas below may be low by up to a quarter for the PMOS share.
+
 Unless a row says otherwise, a figure comes from the CI run,
 ``signoff run signoff/clotiq.toml``, at the five corners tt, ss_cold, ff_hot,
 sf_hot and fs_cold. The recorded runs outside CI are make
@@ -36,10 +42,11 @@ Findings of the first review
        beside the devices in each xschem cell.
      - dnl and inl rows with 8 samples at every corner in CI; ``make sigma``
        (100 samples, each threshold's sigma).
-     - Met. Worst DNL 0.228 LSB (ss_cold sample 5), worst INL 0.237 LSB,
-       over 40 samples. ``make sigma`` at tt gives a
+     - Met in simulation. Worst DNL 0.228 LSB (ss_cold sample 5), worst
+       INL 0.237 LSB, over 40 samples. ``make sigma`` at tt gives a
        threshold sigma of 0.49 to 0.91 mV (worst at comparator 08), against
-       1.5 mV.
+       1.5 mV. With the 13.89 mV um slope, the hand figure in the schematics
+       is at most 1.19 mV, still under 1.5 mV.
    * - R2
      - At avdd = 1.69 V the LDO has no headroom for a 310 mV dropout, so the
        rail follows the supply tone.
@@ -71,8 +78,8 @@ Findings of the first review
        window, so three codes go missing at the hot corners.
      - serious
      - Ramp and transfer sweep 0.50 to 0.98 V, which covers every corner's
-       thresholds with 2 LSB to spare, at 1.9 mV a ramp sample, so the
-       narrowest code keeps at least 4 samples. The psrr, rail_impedance and ldo_loop benches
+       thresholds with 2 LSB to spare. At 1.9 mV a ramp sample, a code of
+       the smallest LSB (11.6 mV at ss_cold) spans about 6 samples. The psrr, rail_impedance and ldo_loop benches
        find their bias point at their own corner.
      - codes_present and function rows at every corner in CI;
        ``make bank_dc``, whose last run is at tt
@@ -84,17 +91,19 @@ Findings of the first review
      - Fifteen first inverters at L = 1 um pass about 0.9 mA of crowbar
        current against 555 uA for the bank.
      - serious
-     - First inverters at 2.5 um (NMOS) and 1.6 um (PMOS) with a few uA each.
-       The gain cell conducts only near its own transition.
-     - power row at tt in CI, which prints the bank's share.
+     - First inverters at 2.5 um (NMOS) and 1.6 um (PMOS) long, and a
+       gain cell of minimum devices.
+     - power row at tt in CI, which prints the bank's share; ``make
+       bank_dc`` prints the bank's peak current.
      - Met. 0.822 mW from avdd at tt, of which the bank's share is
-       0.623 mW (346 uA).
+       0.623 mW (346 uA). The bank's DC current peaks at 383 uA at tt
+       (``make bank_dc``), under the 555 uA budget.
    * - m1
      - Two registers give one clock of latency, not two.
      - minor
      - Stated as one clock in the ports table.
-     - encoder bench (latency is part of each case's check).
-     - Met, 0 errors in 212 cases.
+     - encoder bench, which also checks a latency of one clock.
+     - Met, 0 errors in 212 cases and no latency error.
    * - m2
      - The top transition moves 0.58 of its rail, so the rail may move
        6 mV over the supply range, not 8 mV.
@@ -171,8 +180,12 @@ Cases of the second review
        cold corners, so the threshold sigma must be smaller there.
      - serious
      - The threshold sigma limit is taken from the smallest LSB of any
-       corner, 11.6 mV at ss_cold, giving 1.5 mV x 11.6 / 16 = 1.09 mV.
+       corner, 11.6 mV at ss_cold (mean transitions of
+       ``make sigma CORNER=ss_cold``), giving 1.5 mV x 11.6 / 16 = 1.09 mV.
      - ``make sigma CORNER=ss_cold`` (100 samples).
-     - Met. ``make sigma CORNER=ss_cold`` gives
-       0.52 to 0.93 mV (worst at comparator 08, 0.080 LSB), so the gate
-       areas stand as drawn in the schematics.
+     - Open. The run gives 0.52 to 0.93 mV (worst at comparator 08,
+       0.080 LSB) with the combined models' 10.89 mV um PMOS slope. With
+       the binned library's 13.89 mV um, the hand figure in the schematics
+       reaches 1.19 mV at comparators 04 and 08, and comparators 03, 04, 07,
+       08 and 09 exceed 1.09 mV. Listed in signoff/pending until the slope is settled or the
+       PMOS areas grow.

@@ -113,8 +113,8 @@ def comparator(index, nmos_width, pmos_width, weight_n, weight_p):
         f"M3, M4: PMOS {pmos_width:.2f} / {PMOS_LENGTH} in two fingers, Ap = {area_p:.1f} um2 (floor {floor_p})",
         f"M1, M2: NMOS {nmos_width:.2f} / {NMOS_LENGTH} in two fingers, An = {area_n:.1f} um2 (floor 16)",
         "The fingers share the drain to halve the junction on net first.",
-        f"Lengths {NMOS_LENGTH} and {PMOS_LENGTH} um are the longest at which comparators 01 and 15 "
-        "follow a 50 MHz sine from 0.57 to 0.83 V, and the widths then hold each floor with 25 to 50 uA of crowbar current.",
+        f"Lengths {NMOS_LENGTH} and {PMOS_LENGTH} um let comparators 01 and 15 follow a 50 MHz sine from 0.57 to 0.83 V, "
+        "but not yet a full-scale one. The widths then meet each area floor and the trip point.",
         f"sigma Vtn = {NMOS_SLOPE} / sqrt({area_n:.1f}) = {sigma_n:.2f} mV, "
         f"sigma Vtp = {PMOS_SLOPE} / sqrt({area_p:.1f}) = {sigma_p:.2f} mV",
         f"sigma trip = sqrt(({weight_n:.3f} x {sigma_n:.2f})^2 + ({weight_p:.3f} x {sigma_p:.2f})^2)"

@@ -20,7 +20,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | avdd | supply | 1.71 to 1.89 V | bias and LDO only |
 | dvdd | supply | 1.71 to 1.89 V | level shifters and encoder |
 | vss | ground | 0 V | shared by both domains |
-| vin | input | about 0.57 to 0.83 V at tt | bank gates only, 12 pF |
+| vin | input | 0.572 to 0.828 V full scale at tt | bank gates only, 12 pF at tt (`make bank_dc`, schematic) |
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
@@ -29,7 +29,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, on the schematic (estimated wire loads, no extracted layout), at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off.
+Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures come from the schematic (estimated wire loads, no extracted layout), the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
@@ -51,10 +51,10 @@ Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, on the
 | vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 482 ohm (unmet) | ss_cold | schematic |
 | SNDR with a 20 mV, 1 MHz supply tone | at least 23 dB | not built | | model |
 | Model transitions against the transistor ramp | within 0.15 LSB | not built | | model |
-| Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | Icarus |
-| Encoder outputs unknown after reset | 0 | 0 | | Icarus |
-| Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.268 and 0.091 ns | slow and fast Liberty | OpenROAD |
-| Encoder routing violations | 0 | 0 | | OpenROAD |
+| Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |
+| Encoder outputs unknown after reset | 0 | 0 | | RTL, Icarus |
+| Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.268 and 0.091 ns | slow and fast Liberty | routed design, OpenROAD |
+| Encoder routing violations | 0 | 0 | | routed design, OpenROAD |
 
 ## Blocks
 

@@ -30,4 +30,7 @@ The power bench first ran a second transient for the idle current and stopped wi
 The first floorplan put the core at the die edge, and the met3 pins sat beside the power straps' via stacks. Routing took four minutes and left four markers. The core now sits 10 um inside a 90 um die, and the flow routes with no marker in under a minute.
 
 ## End comparators miss a full-scale sine
-After the resize above, the bank alone followed a 50 MHz sine whose vin spanned 0.570 to 0.830 V. At full scale the end comparators get only about 1 LSB of overdrive, and that is not enough. With vin from 0.573 to 0.829 V at 49.8 MHz on a bench rail of 1.40 V, comparator 01 never trips (bank_sine at tt, 14.5 mV of overdrive) and comparator 15 takes 3.9 ns to rise. In the whole converter at tt, with vin from 0.573 to 0.829 V and the rail moving from 1.390 to 1.407 V, the power bench finds comparators 01 and 15 silent. The speed of a first inverter is set by its lengths, since both its current and its drain junctions scale with width, so the fix is shorter lengths for the whole bank with the widths retuned to the same trip points. Not fixed yet. The comparators_toggle row stands in signoff/pending.
+After the resize above, the bank alone followed a 50 MHz sine whose vin spanned 0.570 to 0.830 V. At full scale the end comparators get only about 1 LSB of overdrive, and that is not enough. With vin from 0.573 to 0.829 V at 49.8 MHz on a bench rail of 1.40 V, comparator 01 never trips (bank_sine at tt, 14.5 mV of overdrive) and comparator 15 takes 3.9 ns to rise. In the whole converter at tt (power bench, schematic), with vin from 0.573 to 0.829 V and the rail moving from 1.390 to 1.407 V, the power bench finds comparators 01 and 15 silent. The speed of a first inverter is set by its lengths, since both its current and its drain junctions scale with width, so the fix is shorter lengths for the whole bank with the widths retuned to the same trip points. Not fixed yet. The comparators_toggle row stands in signoff/pending.
+
+## Power bench short of full scale
+The power bench set 0.700 V +/- 128 mV at the source, and the 50 ohm source into the bank's input dropped that short of full scale at vin. A correction from the bank's 12 pF gave a source of 130.2 mV, which bank_sine showed still gives only 0.575 to 0.828 V at vin (schematic, tt), so the amplitude was scaled from that run to 131.6 mV. The power bench now prints vin_min and vin_max (0.573 and 0.829 V at tt). bank_sine had the opposite error, with 134 mV at its source, and now uses the same source as the power bench.
