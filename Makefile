@@ -8,7 +8,7 @@ CORNER ?= tt
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine clean
+.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine clean
 
 all: build
 
@@ -19,7 +19,27 @@ NETLIST_DIR := build/netlists
 include mk/rtl.mk
 include mk/netlists.mk
 
-build: rtl netlists
+build: rtl netlists layout
+
+# the drawn bank, and for its LVS the bank netlist without the estimated
+# wire loads, which are ideal capacitors
+LAYOUT_DIR := build/layout
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_DIR)/tiq_bank.gds $(LAYOUT_DIR)/tiq_bank.spice
+
+$(LAYOUT_DIR)/tiq_bank.gds: tools/draw_bank.py tools/gen_comparators.py circuits/tiq_bank.spice \
+		circuits/tiq_gain.spice $(wildcard circuits/tiq_comp_*.spice)
+	$(PYTHON_EXE) tools/draw_bank.py --gds $@
+
+$(LAYOUT_DIR)/tiq_bank.spice: circuits/tiq_bank.spice
+	@mkdir -p $(@D)
+	sed -e '1s|.*|* tiq_bank for LVS: $< without its estimated wire loads (Makefile)|' \
+		-e '/^[cC]/d' -e '/^\* wire loads/d' -e 's|^\.include |.include ../../circuits/|' $< > $@
+
+# the picture in doc/, committed
+layout_png: $(LAYOUT_DIR)/tiq_bank.gds
+	$(PYTHON_EXE) tools/plot_bank.py --gds $< --png doc/tiq_bank.png
 
 # the converter's main job: a full-scale ramp at typical
 ramp: build
