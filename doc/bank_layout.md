@@ -1,0 +1,66 @@
+# Comparator bank layout
+
+The bank is one row of seventeen cells in a single orientation: dummy_low, comparators 01 to 15 in order, then dummy_high. The row is drawn by tools/draw_bank.py with klayout.db. The script takes the first inverters' total widths and lengths from the sizing table in tools/gen_comparators.py, their finger counts from the comparator netlists, and every gain device (W, L and nets) from the gain cell's netlist. A change to any of these moves the drawing with it, and LVS reports any case the script does not follow.
+
+![The drawn row, wells, diffusion, poly and metal](tiq_bank.png)
+
+## Floor plan
+
+Every cell runs across the row in five bands:
+
+| Band | Contents |
+|---|---|
+| top | the vrail bar, 4 um of met1 over 4 um of met2 |
+| n-well | the first inverter's PMOS fingers, the gain cell's PMOS and the n-tap columns |
+| channel | gate contacts, the gain cell's met2 tracks, the vin bar on met3 and the met1 strap that joins the first inverter's drains |
+| substrate | the first inverter's NMOS fingers, the gain cell's NMOS and the p-tap columns |
+| bottom | the vss bar, as the vrail bar |
+
+The first inverter's fingers stand upright, with the sources on the outer strips and the drain shared between them, exactly as the schematic fingers each device. A tap column runs the full height on both sides of each device, so every finger sees the same surroundings. The narrower of the two devices is centred between its taps. Sources run straight into the bars. Drains run into the channel, where a met1 strap joins them and takes the first inverter's output to the gain cell. Each device's gates are joined by a poly bar and a li strap on the channel side, then by a met2 line. In a comparator that line drops to the vin bar through via2. In a dummy the left p-tap's met1 reaches up to the NMOS gate pads instead.
+
+The gain devices are single fingers placed left to right in netlist order. Every terminal goes straight across the channel on met1 to one met2 track per net. The vrail track is at the top, the gain cell's input next, and the vss track at the bottom. A PMOS and the NMOS next to it share a column when none of their wires would cross. This works for an inverter, but not for a transmission gate, whose two gates go to opposite rails. The tap columns at the right end of each cell tie the vrail and vss tracks to the bars.
+
+The row height is set by the tallest finger. Today that is comparator 15's PMOS, two fingers of 84.6 um each at L = 1.6 um, so the n-well band is mostly empty over the smaller comparators. With more fingers in the sizing table the row gets lower: with four fingers per device it is 64.0 um tall instead of 113.7 um (a trial copy of the netlists under build/, DRC and LVS clean).
+
+## Ports
+
+Every port is labelled in the top cell.
+
+| Port | Label layer | Shape |
+|---|---|---|
+| vin | met3 | the bar along the middle of the channel |
+| vrail | met1 | the upper bar |
+| vss | met1 | the lower bar |
+| t01 to t15, tb01 to tb15 | met2 | the gain cell's output tracks in each comparator |
+
+## Checks
+
+    make layout                          # build/layout/tiq_bank.gds and the LVS netlist
+    make layout_png                      # doc/tiq_bank.png
+    signoff run signoff/tiq_bank.toml
+
+circuits/tiq_bank.spice still carries estimated wire loads, which are ideal capacitors that LVS refuses. `make layout` therefore also writes build/layout/tiq_bank.spice, a copy without them, and signoff/tiq_bank.toml checks the layout against that copy. The configuration has one row, the bank's DC transfer on a 1.40 V bench rail (benches/bank_transfer.sp), simulated on the extracted netlist at tt, ss_cold and ff_hot. A transition is the input at which t crosses tb, since that is the point the level shifter resolves. The planted fault tests/faults/bank_gate_mcon.patch drops the mcon from the gain devices' gate pads, which leaves every gain gate open, and LVS catches it.
+
+## Results
+
+All figures below come from `signoff run signoff/tiq_bank.toml`, on the extracted netlist with capacitance only and no mismatch, unless a row says otherwise.
+
+| Figure | Value |
+|---|---|
+| Row | 252.96 by 113.67 um, 28,754 um2 |
+| DRC errors, kit's KLayout deck and Magic's full rules | 0 |
+| LVS | 170 devices and 33 ports match |
+| Wiring capacitance | 3,155 fF in all, 2,708 fF of it between vrail and vss (mostly the n-well's junction) |
+| Wiring on vin | 227 fF (60 fF estimated in the schematic) |
+| Wiring on each t and tb | 3.0 and 4.0 fF (10 fF estimated) |
+| Systematic DNL, tt, ss_cold and ff_hot | 0.002, 0.034 and 0.040 LSB (limit 0.5) |
+| Transitions, first and last | 0.588 to 0.812 V (tt), 0.570 to 0.733 V (ss_cold), 0.609 to 0.930 V (ff_hot) |
+| Run time | 19 s wall, 50 s of CPU |
+
+The extracted transitions lie within 0.5 mV of the schematic's (`signoff sim signoff/tiq_bank.toml bank_transfer --schematic` at each corner).
+
+## Not covered
+
+- Wire resistance is not extracted. One run of a scratch copy of the configuration with `parasitics = "rc"` gave 2,695 resistors, mostly in the bars, and a worst DNL of 0.052 LSB at ss_cold, in about 4 CPU minutes. The configuration keeps capacitance only, to stay within its CI budget.
+- Antenna and density rules are not run.
+- The bench has no mismatch, and the outputs have no load. Matching is judged in the converter's own transfer rows.
