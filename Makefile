@@ -21,21 +21,15 @@ include mk/netlists.mk
 
 build: rtl netlists layout
 
-# the drawn bank, and for its LVS the bank netlist without the estimated
-# wire loads, which are ideal capacitors
+# the drawn bank
 LAYOUT_DIR := build/layout
 PYTHON_EXE ?= python3
 
-layout: $(LAYOUT_DIR)/tiq_bank.gds $(LAYOUT_DIR)/tiq_bank.spice
+layout: $(LAYOUT_DIR)/tiq_bank.gds
 
 $(LAYOUT_DIR)/tiq_bank.gds: tools/draw_bank.py tools/gen_comparators.py circuits/tiq_bank.spice \
 		circuits/tiq_gain.spice $(wildcard circuits/tiq_comp_*.spice)
 	$(PYTHON_EXE) tools/draw_bank.py --gds $@
-
-$(LAYOUT_DIR)/tiq_bank.spice: circuits/tiq_bank.spice
-	@mkdir -p $(@D)
-	sed -e '1s|.*|* tiq_bank for LVS: $< without its estimated wire loads (Makefile)|' \
-		-e '/^[cC]/d' -e '/^\* wire loads/d' -e 's|^\.include |.include ../../circuits/|' $< > $@
 
 # the picture in doc/, committed
 layout_png: $(LAYOUT_DIR)/tiq_bank.gds

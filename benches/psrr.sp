@@ -49,12 +49,12 @@ echo "vrail_v = $&rail"
 
 alter vavdd ac = 1
 ac dec 20 10k 1G
-let supply_gain = v(xbank.xcomp08.x1.mid)
+let supply_gain = v(xbank.xcomp08.second)
 set supply_plot = $curplot
 alter vavdd ac = 0
 alter vsource ac = 1
 ac dec 20 10k 1G
-let input_gain = v(xbank.xcomp08.x1.mid)
+let input_gain = v(xbank.xcomp08.second)
 let rejection = -db({$supply_plot}.supply_gain/input_gain)
 meas ac rejection_100k_db find rejection at=100k
 meas ac rejection_1meg_db find rejection at=1meg

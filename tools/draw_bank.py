@@ -125,14 +125,18 @@ def comparator(instance, nets, master, library):
     bank_nets = dict(zip(ports, nets))
     index = int(re.search(r"(\d+)$", master)[1])
     row = next(entry for entry in sizing.SIZES if entry[0] == index)
-    totals = {"n": row[1], "p": row[2]}
-    lengths = {"n": sizing.NMOS_LENGTH, "p": sizing.PMOS_LENGTH}
+    totals = {"n": row[1], "p": row[3]}
+    lengths = {"n": row[2], "p": row[4]}
 
     first_stage = [fet(*part) for part in parts if is_fet(part[2])]
     fingers = {kind: sum(device.kind == kind for device in first_stage) for kind in "np"}
     drains = {device.drain for device in first_stage}
     if len(drains) != 1 or 0 in fingers.values():
         sys.exit(f"{master}: the first inverter must be one NMOS and one PMOS group sharing a drain")
+    for device in first_stage:
+        if device.length != nm(lengths[device.kind]) or \
+                abs(device.width * fingers[device.kind] - nm(totals[device.kind])) > GRID * fingers[device.kind]:
+            sys.exit(f"{master}: {device} differs from the sizing table")
 
     gain = []
     for name, inner_nets, inner_master, _ in parts:

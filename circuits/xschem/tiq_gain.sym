@@ -7,22 +7,16 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 40 {}
-L 4 60 40 -60 40 {}
-L 4 -60 40 -60 -40 {}
-L 4 -80 0 -60 0 {}
-L 4 0 -60 0 -40 {}
-L 4 0 40 0 60 {}
-L 4 60 -20 80 -20 {}
-L 4 60 20 80 20 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
+L 4 -40 -30 -40 30 {}
+L 4 -40 30 30 0 {}
+L 4 30 0 -40 -30 {}
+L 4 -60 0 -40 0 {}
+L 4 30 0 60 0 {}
+L 4 0 -60 0 -17 {}
+L 4 0 17 0 60 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=in dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
 B 5 -2.5 -62.5 2.5 -57.5 {name=vrail dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
-B 5 77.5 -22.5 82.5 -17.5 {name=t dir=out}
-B 5 77.5 17.5 82.5 22.5 {name=tb dir=out}
-T {@name} -55 -35 0 0 0.2 0.2 {}
-T {tiq_gain} -55 -10 0 0 0.2 0.2 {}
-T {in} -55 5 0 0 0.15 0.15 {}
-T {t} 50 -25 0 1 0.15 0.15 {}
-T {tb} 50 15 0 1 0.15 0.15 {}
+T {@name} 10 -40 0 0 0.2 0.2 {}
+T {tiq_gain} -35 -5 0 0 0.15 0.15 {}

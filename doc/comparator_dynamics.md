@@ -1,0 +1,37 @@
+# Comparator dynamics
+
+A TIQ comparator has no clock of its own. The encoder's register samples the fifteen comparator outputs, so each comparator's delay, and how that delay changes with the input's slope and with the code, is the converter's aperture error. This note gives the bound that sets that delay, the techniques we simulated against it, and the one that the bank now uses.
+
+## The bound
+
+The first inverter's output (net first) idles near a rail whenever vin is more than a few mV from the trip point, because the inverter's gain is high. When vin crosses the trip point at slope S, the net current into first grows as gm1 S t, and first must move by dV before the second stage tips. With C1 the capacitance on first, the delay is
+
+    t_d = sqrt(2 C1 dV / (gm1 S))
+
+For a plain chain dV is about 0.7 V (rail to the second stage's trip point). At a fixed gate area, which the threshold sigma fixes, gm1/C1 grows only as the square root of the first inverter's current, so t_d falls only as the fourth root of current. Halving the delay therefore costs sixteen times the crowbar current, and the first cut's bank already draws about 350 uA. Current alone is ruled out.
+
+The other lever is dV. A low-impedance load on first (a self-biased gain stage) keeps first near its trip point, but it has to absorb the first inverter's net current at full overdrive, and with first held off the rails both of the first inverter's devices stay in saturation. At full-scale overdrive that current is three to four times the crowbar current of every comparator at once. Keeping dV within 50 mV also needs a load transconductance of about I1/dV, several times more current again, and the first stage's voltage gain then drops to about gm1/gm_load, a few, so the gain stages' own trip-point mismatch (several mV for small devices) reaches vin almost undivided.
+
+## Techniques simulated
+
+Each was run on single comparators (01, 08 and 15) on an ideal 1.40 V rail at tt, with vin from 50 ohm ramping through the comparator's own static trip point at 40 mV/ns (2.5 LSB/ns at tt). The delay is from vin crossing the static trip point to t crossing tb, rising and falling. Current is the comparator's current from the rail at its own trip point and at worst over the input range. These are exploration runs (schematic, no wire loads), not CI runs.
+
+| Technique | Delay, rising / falling (01, 08, 15) | Current at trip, worst | Verdict |
+|---|---|---|---|
+| First-cut first inverters (L 2.5 / 1.6 um), three small equal inverters | 1.62/2.39, 1.73/1.94, 2.48/2.23 ns | 36 to 62 uA, 65 uA | too slow (review finding R6) |
+| Self-biased gain stages with transmission-gate feedback, first-cut first inverters, weak feedback | 1.25/1.61, 1.15/1.30, 1.99/1.88 ns | 43 to 68 uA, 88 uA | first still swings 0.04 to 1.34 V |
+| The same, stage and feedback four times stronger | 0.93/--, 0.83/0.87, 1.44/-- ns | 56 to 81 uA, 129 uA | bank over 1 mA, over the power row |
+| The same with first inverters at a third of the current (L 5 / 3.2 um) | 2.06/2.55, 1.88/2.12, 3.26/3.29 ns | 23 to 31 uA, 54 uA | slower than the first cut |
+| First inverter starved by bias-driven current sources, with the clamp | 4.49/3.74, 1.54/0.49, 2.17/0.63 ns (0.55 V bias) | 18 uA, flat | trip points collapse to 0.515 to 0.588 V |
+| One length a type, L 1.5 / 1.0 um | 1.19/1.59, 1.23/1.32, 1.72/1.58 ns | 116 to 198 uA | twice the power for 30% less delay |
+| Floor-area sizing, identical gain stages (chosen) | see below | see below | best delay within the power row |
+
+A dash is a falling edge that the measurement did not find (the strong feedback stage settled with t and tb apart). The clamped variants also take more current at every input, since the clamped first inverters conduct at all vin, and the gain stages' feedback makes the comparator's offset depend on the gain stages' mismatch divided by a stage gain of 2 to 5.
+
+## The chosen sizing
+
+Within the power row the delay is set by gm1/C1 of the first inverter, and the first cut wasted C1 in its stronger device. With one length per type, the device that has to be strong (the NMOS of comparator 01, the PMOS of comparator 15) reaches its strength by width alone, several times its floor area, and its drain carries all of that width. We now keep the weaker device of each pair at its type's nominal length (2.5 um NMOS, 1.6 um PMOS) and at its floor area, and place the trip point by shortening the stronger device at its own floor area. The strength ratio then costs the least width, so the least drain capacitance on first, at the same current. Where the hand sigma with 13.89 mV um for pfet_01v8_lvt would exceed 1.09 mV, the device that contributes more is grown, by area, to meet it. tools/size_comparators.py does this at tt and prints the table that tools/gen_comparators.py holds.
+
+The three gain stages are one cell, tiq_gain, used three times, sized small (0.84 um at 0.35 um for both devices) so that it adds only about 2 fF to first.
+
+This does not change the technique, and the delays still follow the square-root law above. The review finding R6 and the aperture rows stay open with their figures.
