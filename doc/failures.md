@@ -34,3 +34,12 @@ After the resize above, the bank alone followed a 50 MHz sine whose vin spanned 
 
 ## Power bench short of full scale
 The power bench set 0.700 V +/- 128 mV at the source, and the 50 ohm source into the bank's input dropped that short of full scale at vin. A correction from the bank's 12 pF gave a source of 130.2 mV, which bank_sine showed still gives only 0.575 to 0.828 V at vin (schematic, tt), so the amplitude was scaled from that run to 131.6 mV. The power bench now prints vin_min and vin_max (0.573 and 0.829 V at tt). bank_sine had the opposite error, with 134 mV at its source, and now uses the same source as the power bench.
+
+## Clamped first inverters over the power row
+We tried the technique that keeps the first inverter's output off the rails: three identical self-biased gain stages with transmission-gate feedback, so that the second stage's low input impedance holds net first near its trip point. On single comparators at tt it cut the ramp delay from about 1.7 to 0.8 ns only with feedback stages four times stronger than the first try, and then every comparator drew 56 to 129 uA, because a first inverter whose output is held near mid-rail conducts in both devices at every input. The bank would have drawn over 1 mA. At a third of the first inverters' current the delays rose to 1.9 to 3.3 ns, slower than the plain chain. A first inverter starved by bias-driven current sources kept the current flat at 18 uA but pulled the trip points of comparators 01 to 15 into 0.515 to 0.588 V. None of these went in. The bank keeps the plain chain with the first inverters resized, as described in the comparator dynamics note.
+
+## Trip-point weights read from the t and tb crossing
+The first sizing run measured each first inverter's weights (dVtrip/dVtn and dVtrip/d|Vtp|) from the vin where t crosses tb, with a 2 mV gate offset standing in for the threshold shift. The chain's gain is so high that t - tb jumps between two 1 mV sweep points, so the interpolated crossing was quantized and comparator 08 came out with weights of 0.083 and 0.917. The sizing then grew its PMOS to 154 um2. tools/size_comparators.py now reads the trip point where the second stage sits at its own trip point (second equals first), where the first inverter's gain of about 50 keeps the crossing smooth, on a 0.5 mV sweep. Comparator 08 gives 0.450 and 0.550.
+
+## A DC sweep before a transient voids d_cosim
+The first aperture bench found the static transitions with a DC sweep of the whole converter and then ran the fast ramps. The encoder's d_cosim instance had already run during the sweep and reported no inputs in the transient, so the run failed. The aperture bench now simulates bias, LDO, bank and level shifters only, which the encoder does not load, and takes the static transitions from a 1 ms ramp in a first transient.
