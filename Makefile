@@ -8,7 +8,7 @@ CORNER ?= tt
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine clean
+.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow clean
 
 all: build
 
@@ -59,6 +59,10 @@ ldo_step: build
 
 bank_sine: build
 	$(SIGNOFF) sim $(RECORDS) bank_sine --corner $(CORNER)
+
+# the sine bench at 5/256 of fs, where the rail moves most
+sine_slow: build
+	$(SIGNOFF) sim signoff/clotiq.toml sine --corner $(CORNER) --at cycles=5
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import linearity, ramp
+from . import linearity, ramp, sndr
 from .records import RecordError, read_table
 
 COMPARATORS = 15
@@ -96,33 +96,56 @@ def supply_figures(arguments):
         show(f"shift{index:02d}", shift)
 
 
-def power_figures(arguments):
-    names = [f"xdut.d{index:02d}" for index in range(1, COMPARATORS + 1)]
-    table = read_table(run_folder(arguments) / "power.txt", ["time", *names])
+def rising_counts(time, levels, start, stop, threshold):
+    window = (time >= start) & (time <= stop)
+    return [sndr.rising_edges(time[window], np.asarray(level)[window], threshold).size for level in levels]
+
+
+def sine_figures(arguments):
+    shifters = [f"xdut.d{index:02d}" for index in range(1, COMPARATORS + 1)]
+    bits = [f"code{bit}" for bit in range(4)]
+    table = read_table(run_folder(arguments) / "sine.txt", ["time", "clk", *bits, "vin", "cycles", *shifters])
     time = np.asarray(table["time"])
-    window = time >= arguments.start
     threshold = logic_threshold(arguments)
-    rising = []
-    for name in names:
-        high = np.asarray(table[name])[window] > threshold
-        rising.append(int(np.count_nonzero(high[1:] & ~high[:-1])))
-    show("untoggled", sum(count < arguments.cycles for count in rising))
-    show("fewest_rising_edges", min(rising))
+
+    # read each code in the middle of its clock period, once it has settled
+    edges = sndr.rising_edges(time, table["clk"], threshold)
+    instants = sndr.read_instants(edges, arguments.samples, arguments.period)
+    levels = [table[bit] for bit in bits]
+    codes = ramp.binary_codes(sndr.settled_bits(time, levels, instants, 2 * threshold, arguments.period / 4), 0.5)
+
+    cycles = np.asarray(table["cycles"])
+    if np.ptp(cycles) > 1e-6 or abs(cycles[0] - round(cycles[0])) > 1e-6:
+        raise RecordError("the cycles column does not hold one whole number of input periods")
+    cycles = int(round(cycles[0]))
+    tone = sndr.strongest_bin(np.interp(instants, time, table["vin"]))
+    if tone != cycles:
+        raise RecordError(f"vin peaks in bin {tone}, the deck set {cycles} periods")
+
+    show("sndr_db", sndr.sndr_db(codes, cycles))
+    show("codes_present", ramp.codes_present(codes))
+
+    # every level-shifted output must rise once an input period
+    start = instants[0] - arguments.period / 2
+    stop = start + arguments.samples * arguments.period
+    counts = rising_counts(time, [table[name] for name in shifters], start, stop, threshold)
+    show("untoggled", sum(abs(count - cycles) > 1 for count in counts))
+    show("fewest_rising_edges", min(counts))
+    show("most_rising_edges", max(counts))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m clotiq.post")
-    parser.add_argument("record", choices=["ramp", "transfer", "supply", "power"])
+    parser.add_argument("record", choices=["ramp", "transfer", "supply", "sine"])
     parser.add_argument("--folder")
     parser.add_argument("--dvdd", type=float)
     parser.add_argument("--start", type=float, default=0.0, help="time of the first counted sample, s")
     parser.add_argument("--period", type=float, default=4e-9)
     parser.add_argument("--samples", type=int, default=256)
-    parser.add_argument("--cycles", type=int, default=10, help="input periods each comparator must follow")
     parser.add_argument("--keep", action="store_true", help="write the sampled codes beside the record")
     arguments = parser.parse_args(argv)
 
-    figures = {"ramp": ramp_figures, "transfer": transfer_figures, "supply": supply_figures, "power": power_figures}
+    figures = {"ramp": ramp_figures, "transfer": transfer_figures, "supply": supply_figures, "sine": sine_figures}
     try:
         figures[arguments.record](arguments)
     except RecordError as error:

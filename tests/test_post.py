@@ -94,35 +94,3 @@ def test_supply_prints_worst_shift(tmp_path, capsys):
     assert printed["shift_lsb"] == pytest.approx(3.0 / 16, abs=0.005)
     assert printed["shift12"] == pytest.approx(-3.0 / 16, abs=0.005)
     assert printed["shift04"] == pytest.approx(2.0 / 16, abs=0.005)
-
-
-def write_power(folder, rising_edges, periods=12, points=64, dvdd=1.8):
-    time = np.arange(periods * points) * 1e-10
-    names = [f"xdut.d{index:02d}" for index in range(1, 16)]
-    columns = [time]
-    for count in rising_edges:
-        level = np.zeros_like(time)
-        for edge in range(count):
-            start = (edge * points) + points // 4
-            level[start:start + points // 2] = dvdd
-        columns.append(level)
-    np.savetxt(folder / "power.txt", np.column_stack(columns), header=" ".join(["time", *names]),
-               comments="", fmt="%.9g")
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_power_counts_untoggled(tmp_path, capsys, order):
-    edges = [10] * 15
-    edges[2] = 4
-    edges[13] = 9
-    edges = edges[::order]
-    write_power(tmp_path, edges)
-    assert post.main(["power", "--folder", str(tmp_path), "--dvdd", "1.8", "--cycles", "10"]) == 0
-    printed = figures(capsys)
-    assert printed["untoggled"] == 2
-    assert printed["fewest_rising_edges"] == 4
-
-
-def test_power_missing_column_fails(tmp_path):
-    np.savetxt(tmp_path / "power.txt", np.zeros((4, 3)), header="time xdut.d01 xdut.d02", comments="")
-    assert post.main(["power", "--folder", str(tmp_path), "--dvdd", "1.8"]) == 1

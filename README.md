@@ -91,10 +91,11 @@ and every test, as CI runs it, is
 | make bank_dc | the bank alone swept at every corner, and at tt at 0, 27 and 85 C |
 | make bank_sine | the bank alone on a full-scale sine near fs/5, with each comparator's delays (CORNER=tt by default) |
 | make sigma | each threshold's sigma over 100 mismatch samples (CORNER=tt by default) |
+| make sine_slow | the sine bench at 5/256 of fs (4.9 MHz), where the rail moves most (CORNER=tt by default) |
 
 ## Measurement code
 
-Code widths, DNL and INL come from ramp records by the histogram method, with an endpoint fit, in clotiq/linearity.py. The benches write their records with ngspice's wrdata, and clotiq/post.py prints the figures that signoff reads. The tests in tests/ check the code on a synthetic converter with unequal known widths in both sweep directions, and check that a truncated or garbled record fails.
+Code widths, DNL and INL come from ramp records by the histogram method, with an endpoint fit, in clotiq/linearity.py. The benches write their records with ngspice's wrdata, and clotiq/post.py prints the figures that signoff reads. The sine bench runs the whole converter on each corner's own full scale near fs/5, and clotiq/sndr.py takes its SNDR from 256 coherent output codes, each read in the middle of its clock period once its bits have settled. The tests in tests/ check the code on a synthetic converter with unequal known widths in both sweep directions, and check that a truncated or garbled record fails.
 
 ## Open items
 
