@@ -26,9 +26,26 @@ xdut avdd dvdd 0 vin vref clk rst_n code0 code1 code2 code3 vrail clotiq
 * The edge at first_edge + 4n*k samples vin_k, and its code is read at
 * 4n*(k + 12), half a period after the output register takes it.
 .control
-save vin code0 code1 code2 code3 vrail
+save vin code0 code1 code2 code3 vrail xdut.t01 xdut.tb01 xdut.t15 xdut.tb15
 tran 4n 1076n 0 0.1n
 meas tran vrail_mean avg v(vrail) from=40n to=1070n
+
+* rail from the first comparator's transition to the fifteenth's
+let first_time = -1
+let last_time = -1
+let first_difference = v(xdut.t01) - v(xdut.tb01)
+let last_difference = v(xdut.t15) - v(xdut.tb15)
+meas tran first_time when first_difference=0 rise=1
+meas tran last_time when last_difference=0 rise=1
+if first_time > 0 & last_time > first_time
+  meas tran vrail_low min v(vrail) from=$&first_time to=$&last_time
+  meas tran vrail_high max v(vrail) from=$&first_time to=$&last_time
+  let vrail_pp_mv = 1e3*(vrail_high - vrail_low)
+  echo "vrail_pp_mv = $&vrail_pp_mv"
+else
+  echo "error: the ramp does not cross the first and fifteenth transitions in order"
+end
+
 linearize vin code0 code1 code2 code3
 set wr_singlescale
 set wr_vecnames
