@@ -18,6 +18,9 @@ PMOS_SLOPE = 13.89
 # trip-point weights dVtrip/dVtn and dVtrip/d|Vtp|. The weaker device of each
 # pair keeps its type's nominal length (2.5 um NMOS, 1.6 um PMOS); the stronger
 # one is shortened at its floor area until the trip point is placed.
+# Comparator 15 is sized from nominal lengths of 1.77 and 1.13 um, twice the
+# current, because the crest of a full-scale sine gives it 1 LSB of overdrive
+# in its slow direction (vin rising against a weak NMOS).
 SIZES = [
     (1, 22.300, 1.075, 23.125, 1.600, 0.659, 0.341),
     (2, 19.520, 1.230, 25.810, 1.600, 0.629, 0.371),
@@ -33,7 +36,7 @@ SIZES = [
     (12, 9.600, 2.500, 69.015, 1.160, 0.362, 0.638),
     (13, 9.600, 2.500, 78.255, 1.045, 0.353, 0.647),
     (14, 9.600, 2.500, 88.880, 0.950, 0.338, 0.662),
-    (15, 9.600, 2.500, 100.755, 0.870, 0.320, 0.680),
+    (15, 13.560, 1.770, 125.220, 0.685, 0.331, 0.669),
 ]
 
 # Widest finger of a first-inverter device (um); fingers come in pairs that share a drain
