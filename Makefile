@@ -8,7 +8,7 @@ CORNER ?= tt
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow clean
+.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow rail_ripple clean
 
 all: build
 
@@ -63,6 +63,9 @@ bank_sine: build
 # the sine bench at 5/256 of fs, where the rail moves most
 sine_slow: build
 	$(SIGNOFF) sim signoff/clotiq.toml sine --corner $(CORNER) --at cycles=5
+
+rail_ripple: build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) rail_ripple --corner $$corner || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -14,7 +14,7 @@ xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 
 .control
 set noaskquit
-save v(vin) v(vrail) v(xldo.drive) i(vavdd)
+save v(vin) v(vrail) v(xldo.xcore.drive) i(vavdd)
 
 * peak-current input from a slow ramp at the corner supply
 tran 100n 142u
@@ -39,7 +39,7 @@ meas dc rail_top find v(vrail) at=1.89
 let sag = rail_top - v(vrail)
 meas dc rail_169 find v(vrail) at=1.69
 meas dc rail_171 find v(vrail) at=1.71
-meas dc drive_169 find v(xldo.drive) at=1.69
+meas dc drive_169 find v(xldo.xcore.drive) at=1.69
 meas dc knee find v-sweep when sag=0.002 fall=last
 echo rail_169_v = $&rail_169
 echo rail_171_v = $&rail_171
@@ -52,7 +52,7 @@ dc vavdd 1.4 1.9 0.005
 meas dc rail_top find v(vrail) at=1.89
 let sag = rail_top - v(vrail)
 meas dc rail_169 find v(vrail) at=1.69
-meas dc drive_169 find v(xldo.drive) at=1.69
+meas dc drive_169 find v(xldo.xcore.drive) at=1.69
 meas dc knee find v-sweep when sag=0.002 fall=last
 echo rail_169_125_v = $&rail_169
 echo gate_169_125_v = $&drive_169

@@ -1,14 +1,24 @@
-clotiq ldo loop gain over the bank's load range
+clotiq ldo loop gain over the bank's load range, double injection at the rail
+* The loop is broken between the side that drives the rail (pass device, shunt,
+* decap, bank) and the side that senses it (sense device, divider), which every
+* loop of the regulator crosses. Tian's method injects a voltage (vprobe) and
+* then a current (iprobe) there and gives the return ratio with both sides'
+* loading, whatever the amplifiers inside.
+.include circuits/ldo.spice
 
 * supply, reference and input
 vavdd avdd 0 {vdd}
-vvref vref 0 dc 0.7 ac 0
+vvref vref 0 0.7
 vvin vin_mid 0 dc 0
 vramp vin_source vin_mid pwl(0 0 2u 0 142u 1.4)
 rvin vin_source vin 50
 
+* probe at the cut, 0 V and 0 A at dc
+vprobe vrail rail_sense dc 0 ac 0
+iprobe 0 vrail dc 0 ac 0
+
 xbias avdd 0 ibias bias
-xldo avdd 0 vref ibias vrail ldo
+xldo avdd 0 vref ibias vrail rail_sense ldo_open
 xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 + tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank
 
@@ -41,10 +51,7 @@ meas dc lowest_threshold find v(vin) when v(t01)=half_rail cross=1
 let vin_low = lowest_threshold
 echo lowest_threshold_vin = $&vin_low
 
-* The loop gain is T = v(fb)/(v(vref) - v(fb)) with the ac drive on vref. It equals the
-* loop broken at the fb input of the pair as long as the pair treats both inputs alike.
-alter vvref acmag = 1
-save v(vref) v(xldo.fb)
+save v(vrail) i(vprobe)
 setplot const
 
 * Points 1 to 6 straddle the lowest threshold, where comparator 01 loads the rail hardest.
@@ -65,15 +72,33 @@ let gm = vector(9)
 let index = 0
 while index < 9
   alter vvin dc = points[index]
+
+  * voltage injection
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
   ac dec 15 1k 10g
-  let loop = v(xldo.fb)/(v(vref) - v(xldo.fb))
+  let v_voltage = v(vrail)
+  let i_voltage = i(vprobe)
+  set voltage_plot = $curplot
+
+  * current injection
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 15 1k 10g
+  let v_current = v(vrail)
+  let i_current = i(vprobe)
+  let v_voltage = {$voltage_plot}.v_voltage
+  let i_voltage = {$voltage_plot}.i_voltage
+
+  * T is positive at dc for negative feedback, and the closed loop goes as 1/(1 + T).
+  let loop = -1/(1 - 1/(2*(i_voltage*v_current - v_voltage*i_current) + v_voltage + i_current))
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
   meas ac unity_hz when loop_db=0 fall=1
   meas ac raw_phase find loop_phase when loop_db=0 fall=1
 
-  * A negative load conductance puts an open-loop pole in the right half plane, and the
-  * unwrapped phase then starts a turn away. Shift it so the unity-gain phase lies in (-360, 0].
+  * The unwrapped phase may start a turn away, so it is shifted to put the
+  * unity-gain phase in (-360, 0].
   let turns = ceil(raw_phase/360)
   let loop_phase = loop_phase - 360*turns
   let phase_at_unity = raw_phase - 360*turns

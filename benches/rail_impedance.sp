@@ -44,6 +44,6 @@ meas ac z_1meg_ohm find impedance at=1meg
 meas ac z_10meg_ohm find impedance at=10meg
 meas ac z_100meg_ohm find impedance at=100meg
 meas ac z_peak_ohm max impedance from=1k to=250meg
-meas ac z_peak_hz when impedance=z_peak_ohm
+meas ac z_peak_hz when impedance=z_peak_ohm*0.99 cross=1
 .endc
 .end
