@@ -26,8 +26,9 @@ xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 set noaskquit
 
 * load points from a slow input ramp
-* A ramp finds the peak far faster than a dc sweep, which needs gmin stepping at most
-* points here. The comparators lag it by a few mV, so the threshold is refined in dc.
+* A ramp finds the peak far faster than a dc sweep, which needs gmin stepping at
+* every point here. The threshold is then refined on a second ramp twenty times
+* slower, over 14 mV around it.
 save v(vin) v(vrail) v(t01) i(vavdd)
 tran 100n 142u
 let supply = -i(vavdd)
@@ -39,16 +40,17 @@ meas tran peak_fall find v(vin) when supply=peak_current*0.995 fall=last
 meas tran coarse_threshold find v(vin) when v(t01)=half_rail cross=1
 let vin_peak = (peak_rise + peak_fall)/2
 let low_start = coarse_threshold - 0.004
-let low_stop = coarse_threshold + 0.01
 echo load_peak_ua = $&peak_ua
 echo load_peak_vin = $&vin_peak
 
-* refine the lowest threshold
-alter @vramp[pwl] = [ 0 0 1 0 ]
-dc vvin $&low_start $&low_stop 0.00025
+* refine the lowest threshold at 0.5 mV/us
+alter vvin dc = $&low_start
+alter @vramp[pwl] = [ 0 0 1u 0 29u 0.014 ]
+tran 50n 29u
 let half_rail = v(vrail)/2
-meas dc lowest_threshold find v(vin) when v(t01)=half_rail cross=1
+meas tran lowest_threshold find v(vin) when v(t01)=half_rail cross=1
 let vin_low = lowest_threshold
+alter @vramp[pwl] = [ 0 0 1 0 ]
 echo lowest_threshold_vin = $&vin_low
 
 save v(vrail) i(vprobe)
@@ -59,12 +61,12 @@ setplot const
 * regeneration through the rail, not the regulator, sets the small-signal response.
 let points = vector(9)
 let points[0] = 0
-let points[1] = dc1.vin_low - 2m
-let points[2] = dc1.vin_low - 1m
-let points[3] = dc1.vin_low - 0.5m
-let points[4] = dc1.vin_low + 0.5m
-let points[5] = dc1.vin_low + 1m
-let points[6] = dc1.vin_low + 2m
+let points[1] = tran2.vin_low - 2m
+let points[2] = tran2.vin_low - 1m
+let points[3] = tran2.vin_low - 0.5m
+let points[4] = tran2.vin_low + 0.5m
+let points[5] = tran2.vin_low + 1m
+let points[6] = tran2.vin_low + 2m
 let points[7] = tran1.vin_peak
 let points[8] = 1.4
 let pm = vector(9)
@@ -76,7 +78,7 @@ while index < 9
   * voltage injection
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 15 1k 10g
+  ac dec 12 10k 3g
   let v_voltage = v(vrail)
   let i_voltage = i(vprobe)
   set voltage_plot = $curplot
@@ -84,7 +86,7 @@ while index < 9
   * current injection
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 15 1k 10g
+  ac dec 12 10k 3g
   let v_current = v(vrail)
   let i_current = i(vprobe)
   let v_voltage = {$voltage_plot}.v_voltage

@@ -34,8 +34,8 @@ xpl1 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 xpl2 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
-* The amplifier's loop crosses near 1 MHz, below the shunt's 10 to 20 MHz, and
-* xcf keeps follow still against xsense's gate capacitance above that.
+* The amplifier only sets the rail's dc level, so it is kept far slower than the
+* shunt, and xcf keeps follow still against xsense's gate capacitance.
 xcc stage1 zero sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 xrz zero follow vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30k
 xcf follow vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
@@ -45,8 +45,8 @@ xcf follow vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 * onto the wide shunt gate, and xshunt sinks what the bank leaves of the pass
 * current. The loop's figure is gm(xsense) gm(xshunt) / C(gain), so gain sees
 * only drains and the follower's gate; the buffer lets xshunt be wide enough
-* for weak inversion. The rail impedance is near 1/(gm(xsense) R(gain) gm(xshunt)),
-* 5 to 12 ohm from 1 to 20 MHz.
+* for weak inversion. Below the loop's 10 to 21 MHz crossing the rail impedance
+* is near 1/(gm(xsense) R(gain) gm(xshunt)), under 12 ohm at tt.
 xsense gain follow rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=48 l=0.85 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ own well at the rail, weak inversion at 20 uA
 xsink1 gain ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, so gain's resistance damps the loop
 xsink2 gain ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,8 +67,8 @@ xshunt vrail shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.35 nf=16 ad=13.
 * shunt current servo
 * xreplica copies the shunt's current at about 1/120, and drive settles where
 * that copy equals one 2 uA unit. The pass device therefore carries the bank's
-* mean current plus about 250 uA, and only the shunt follows the bank within
-* a period. The servo crosses near 1 MHz through the pass gate's capacitance.
+* mean current plus about 250 uA, and the shunt takes the bank's changes
+* faster than the pass gate's capacitance lets the servo follow.
 xreplica replica shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xpd replica replica avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpm drive replica avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -43,3 +43,21 @@ The first sizing run measured each first inverter's weights (dVtrip/dVtn and dVt
 
 ## A DC sweep before a transient voids d_cosim
 The first aperture bench found the static transitions with a DC sweep of the whole converter and then ran the fast ramps. The encoder's d_cosim instance had already run during the sweep and reported no inputs in the transient, so the run failed. The aperture bench now simulates bias, LDO, bank and level shifters only, which the encoder does not load, and takes the static transitions from a 1 ms ramp in a first transient.
+
+## The rail followed the bank's current
+The first cut closed its only loop through the 480 um pass gate, which ran out of gain above about 1 MHz, with 102 pF on the rail. A full-scale sine at 4.88 MHz moved the rail 53 mV peak to peak, one at 49.8 MHz 18 mV, and the 1 us ramp sagged it 96 mV. The thresholds move about half as much as the rail, and 5 mV of rail is already 0.25 of ss_cold's LSB at the top transition, so the rail must hold to about 19 ohm over the bank's 260 uA swing from 1 to 100 MHz, and to 10 ohm near 10 MHz, where the 4.88 MHz sine puts its second harmonic. We now hold the rail with a shunt whose loop crosses at 10 to 21 MHz and let the pass device follow only the bank's mean current. A servo moves the pass gate until the shunt carries about 250 uA on average (279 uA at tt), which is the price of the scheme: the LDO and bias now take 0.71 mW from avdd with the bank idle, against 0.20 mW before. The decap grew from 56 to 100 cells, and each cell stacks both MIM layers over a MOS capacitor, so it holds about 10 pF where one MIM held 1.8 pF (about 1.0 nF in all, schematic).
+
+## Loop broken at the shunt gate
+The first double-injection probe sat at the shunt gate, and its return ratio started at 180 degrees. With the error amplifier feeding that node as a current, the sense device's output conductance closes a second path from the node through the rail and the amplifier back to it. That path is positive and has the amplifier's full dc gain, so the network with the probe open is unstable and the margins mean nothing. The same happened with the amplifier on the sense gate, because the amplifier's path through the sense device's source current into the rail stayed closed. The probe now sits on the rail itself, between the devices that drive it and those that sense it (ldo_open). There every loop crosses it and the return ratio starts at 0 degrees with one crossing.
+
+## Shunt gate capacitance on the gain node
+The shunt loop's bandwidth goes as gm(xsense) gm(xshunt)/C(gain). With a 24 um shunt device on the gain node, about 130 fF, the rail impedance peaked at 30 to 55 ohm near 15 MHz at tt. A source follower (xfollow) now buffers the gain node onto a 96 um shunt device in weak inversion, and the peak fell to about 12 ohm. More current in the sense device made things worse, because its output resistance fell faster than its transconductance rose, and it now runs at 20 uA.
+
+## Gain node out of range at the skewed corners
+With an nmos follower, the gain node sat near 1.2 V and xsense left saturation at fs_cold. With a pmos follower it fell to 0.16 V at sf_hot, where the sinks went into triode and the rail impedance reached 31 ohm at 4 MHz. 4 uA through a 25k resistor (xshift, bypassed by 2 pF) now lifts the gain node by 0.1 V, which keeps both sides in saturation at every corner.
+
+## Ripple near fs/5 set by the input itself
+At 49.8 MHz most of the rail's movement is at the input frequency, in phase with vin, and not at twice it where the bank's current peaks. About 8 pF of the bank's pmos gates couples vin to the rail (2.05 mV of rail for 128 mV of vin with 500 pF of decap at tt, schematic), and the shunt's loop has no gain left there. Only capacitance reduces it, which set the decap at 1 nF: ff_hot has the widest full scale (367 mV) and the lowest MIM capacitance.
+
+## Rail impedance at the balance point of comparator 08
+The rail_impedance row biases vin exactly at comparator 08's transition. There its four inverters are at full gain, and their supply current responds to the rail through the trip point, so the measured impedance peaks at 112 ohm near 6 MHz at tt and 127 ohm near 8 MHz at fs_cold. With vin 1 mV above or below that point the peak at tt is 11.4 or 11.6 ohm, and the row is met at the other three corners (2.7 to 7.4 ohm). The row stays as it is and is not met.
