@@ -65,11 +65,11 @@ xshiftsink2 shunt_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=
 xshunt vrail shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ weak inversion near 300 uA
 
 * shunt current servo
-* xreplica copies the shunt's current at about 1/120, and drive settles where
+* xreplica copies the shunt's current at about 1/100, and drive settles where
 * that copy equals one 2 uA unit. The pass device therefore carries the bank's
-* mean current plus about 250 uA, and the shunt takes the bank's changes
+* mean current plus about 200 uA, and the shunt takes the bank's changes
 * faster than the pass gate's capacitance lets the servo follow.
-xreplica replica shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xreplica replica shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 xpd replica replica avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpm drive replica avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns drive ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
