@@ -53,6 +53,7 @@ echo fs_high_v = $&fs_high
 echo lsb_mv = $&lsb_mv
 set fs_low = $&fs_low
 set fs_high = $&fs_high
+set middle_v = $&middle
 let half_span = fs_high - middle
 
 * The source amplitude is 5% above the half span at 49.8 MHz and 1% above
@@ -104,6 +105,30 @@ meas tran rail_max max v(vrail) from=$&enter to=$&leave
 meas tran rail_min min v(vrail) from=$&enter to=$&leave
 let ramp_pp_mv = (rail_max - rail_min)*1e3
 echo ramp_vrail_pp_mv = $&ramp_pp_mv
+
+* recovery from over-range: vin held 1 us at 0.98 V (above every corner's
+* full scale), then back to mid-scale in 100 ps; the time until vrail stays
+* within 2.5 mV of its settled value, that is inside a 5 mV band. The same
+* from 0.50 V, below every full scale.
+alter @vlevel[pwl] = [ 0 0.98 1u 0.98 1.0001u $middle_v 3u $middle_v ]
+tran 0.5n 3u
+meas tran settled avg v(vrail) from=2.5u to=3u
+let outside = abs(v(vrail) - settled) gt 2.5m
+let recovery_ns = (vecmax(outside * time) - 1u)*1e9
+if recovery_ns lt 0
+  let recovery_ns = 0
+end
+echo recovery_from_above_ns = $&recovery_ns
+
+alter @vlevel[pwl] = [ 0 0.50 1u 0.50 1.0001u $middle_v 3u $middle_v ]
+tran 0.5n 3u
+meas tran settled avg v(vrail) from=2.5u to=3u
+let outside = abs(v(vrail) - settled) gt 2.5m
+let recovery_ns = (vecmax(outside * time) - 1u)*1e9
+if recovery_ns lt 0
+  let recovery_ns = 0
+end
+echo recovery_from_below_ns = $&recovery_ns
 .endc
 
 .end

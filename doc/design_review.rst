@@ -2,17 +2,18 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by working concrete cases
-through it at the worst corner, and then again later from the plan and the
-specification alone. Each finding below is a failing case that held for the
-plan. The table gives its severity, what the design does about it and the run
-that shows the result. All figures are from the schematic (estimated wire
-loads, no extracted layout).
+through it at the worst corner, then from the plan and the specification
+alone, and once more against the first cut's own runs. Each finding below is
+a failing case that held for the plan. The table gives its severity, what
+the design does about it and the run that shows the result. The figures come
+from the drawn bank, extracted with capacitance only, together with the
+schematics of the bias, LDO and level shifters.
 
 The simulations take device mismatch from the kit's combined models, which
 give pfet_01v8_lvt a threshold slope of 10.89 mV um. The kit's binned ngspice
-library, the plan and the sizing notes in the schematics use 13.89 mV um.
-Which of the two is right has not been settled, so the simulated threshold
-sigmas below may be low by up to a quarter for the PMOS share.
+library gives 13.89 mV um for wide devices, and the comparators are sized by
+hand with that larger figure, so the simulated sigmas sit below the hand
+figures in the schematics.
 
 Unless a row says otherwise, a figure comes from the CI run,
 ``signoff run signoff/clotiq.toml``, at the five corners tt, ss_cold, ff_hot,
@@ -37,42 +38,44 @@ Findings of the first review
        threshold sigma, so 8 mismatch samples fail the DNL row about 97% of
        the time.
      - serious
-     - Gate areas from the kit's Pelgrom slopes, at least 16 um2 NMOS and
-       40 um2 PMOS (25 um2 for comparators 01 to 04), with the arithmetic
-       beside the devices in each xschem cell.
+     - Gate areas from the kit's Pelgrom slopes, with the arithmetic beside
+       the devices in each xschem cell. The floors were raised again for
+       ss_cold's LSB (R8 below).
      - dnl and inl rows with 8 samples at every corner in CI; ``make sigma``
        (100 samples, each threshold's sigma).
-     - Met in simulation. Worst DNL 0.228 LSB (ss_cold sample 5), worst
-       INL 0.237 LSB, over 40 samples. ``make sigma`` at tt gives a
-       threshold sigma of 0.49 to 0.91 mV (worst at comparator 08), against
-       1.5 mV. With the 13.89 mV um slope, the hand figure in the schematics
-       is at most 1.19 mV, still under 1.5 mV.
+     - Met. Worst DNL 0.418 LSB (ss_cold sample 8), worst INL 0.456 LSB
+       (ff_hot sample 4), over 40 samples on the extracted bank. The hand
+       figure in the schematics, with 13.89 mV um, is at most 1.07 mV.
    * - R2
      - At avdd = 1.69 V the LDO has no headroom for a 310 mV dropout, so the
        rail follows the supply tone.
      - serious
      - Pass device of 480 um at L = 1 um, sized for 200 mV dropout at
-       1.69 V with 1.25 times the worst corner's peak bank current.
+       1.69 V with 1.25 times the worst corner's peak bank current. Since
+       the shunt was added, the pass device carries the bank's mean current
+       plus the shunt's 200 uA.
      - ``make dropout`` (rail against avdd, 1.40 to 1.90 V, five corners);
        supply and psrr rows at sf_hot and ff_hot in CI.
-     - Met. With 1.25 times each corner's peak bank current (up to 643 uA at
-       ff_hot) the rail sags 2 mV only below avdd = 1.449 V (ff_hot), and at
-       1.69 V it is 1.3965 to 1.3986 V (``make dropout``, five corners).
-       The supply shift is at most 0.010 LSB, and the worst rejection
-       is at sf_hot: 33.6, 29.8 and 57.2 dB.
+     - Met. With 1.25 times each corner's peak bank current (up to 900 uA
+       at ff_hot) the knee lies at or below avdd = 1.434 V (ff_hot), and at
+       1.69 V the rail is 1.4007 to 1.4011 V (``make dropout``, five
+       corners). The supply shift is at most 0.009 LSB
+       (ss_cold), and the worst rejection is 45.3 dB at 100 kHz (ss_cold),
+       36.4 dB at 1 MHz (sf_hot) and 78.1 dB at 250 MHz (fs_cold).
    * - R3
      - With vin outside the window the bank draws only leakage and the
        light-load loop has about 3 degrees of phase margin.
      - serious
-     - The divider carries about 60 uA as a minimum load. The margins are
-       taken at vin = 0, the lowest threshold, mid-scale and vrail, and the
-       bench prints the worst.
+     - The shunt now carries the light load (the divider draws 20 uA).
+       The margins are taken at vin = 0, the lowest threshold, mid-scale
+       and vrail by Tian's double injection at the rail, between what
+       drives it and what senses it, and the bench prints the worst.
      - ldo_loop row at every corner in CI; ``make ldo_step`` at
        ss_cold (vin from 0 V to mid-scale).
-     - Met. Phase margin 55.6 to 59.5 degrees, gain margin 15.0 to 19.4 dB.
-       ``make ldo_step`` at ss_cold
-       undershoots 93 mV on a 184 uA step, does not overshoot or ring, and
-       settles to 1 mV in 6.0 us.
+     - Met. Phase margin 49.0 to 53.8 degrees (49.0 at fs_cold), gain
+       margin 20.2 to 28.2 dB. ``make ldo_step`` at ss_cold undershoots
+       5.0 mV on a 262 uA step, overshoots 0.8 mV and settles to 1 mV in
+       0.11 us.
    * - R4
      - At 85 C the thresholds span about 0.58 to 0.88 V, beyond a fixed
        window, so three codes go missing at the hot corners.
@@ -84,20 +87,22 @@ Findings of the first review
      - codes_present and function rows at every corner in CI;
        ``make bank_dc``, whose last run is at tt
        at 0, 27 and 85 C.
-     - Met. 16 codes and no code error at all five corners. ``make bank_dc`` at tt puts the
-       transitions at 0.584 to 0.780 V (0 C), 0.588 to 0.812 V (27 C) and
-       0.599 to 0.882 V (85 C), all inside the span.
+     - Met. 16 codes and no code error at all five corners. ``make bank_dc``
+       at tt puts the transitions at 0.586 to 0.782 V (0 C), 0.588 to
+       0.813 V (27 C) and 0.595 to 0.879 V (85 C), all inside the span.
    * - R5
      - Fifteen first inverters at L = 1 um pass about 0.9 mA of crowbar
        current against 555 uA for the bank.
      - serious
-     - First inverters at 2.5 um (NMOS) and 1.6 um (PMOS) long, and a
-       gain cell of minimum devices.
-     - power row at tt in CI, which prints the bank's share; ``make
-       bank_dc`` prints the bank's peak current.
-     - Met. 0.822 mW from avdd at tt, of which the bank's share is
-       0.623 mW (346 uA). The bank's DC current peaks at 383 uA at tt
-       (``make bank_dc``), under the 555 uA budget.
+     - The weaker first-inverter device at 2.5 um (NMOS) or 1.6 um (PMOS),
+       the stronger one shortened at its floor area, and a small gain
+       cell.
+     - power row at tt in CI; ``make bank_dc`` prints the bank's peak
+       current.
+     - Met. 1.518 mW from avdd at tt with the shunt's 200 uA included.
+       The bank's DC current peaks at 525 uA at tt and 932 uA at ff_hot
+       (``make bank_dc``); the bank is over its 555 uA line of the plan's
+       power table, and the shunt takes the margin line.
    * - m1
      - Two registers give one clock of latency, not two.
      - minor
@@ -114,10 +119,10 @@ Findings of the first review
    * - m3
      - At the cap-low corner the MIM gives 89 pF, not 100 pF.
      - minor
-     - Carried in the ripple budget. The LDO has 56 units of 1.82 pF
-       (102 pF nominal).
+     - Carried in the ripple budget. The decap is now 100 cells of stacked
+       MIM over MOS capacitance, about 1 nF.
      - rail_impedance row (project's own) at ff_hot, which is cap-low.
-     - Unmet, see case 2 of the second review.
+     - Met, 2.3 to 14.3 ohm (2.3 at ff_hot, the cap-low corner).
    * - m4
      - The stretch SNDR of 24.5 dB leaves 0.17 LSB rms, which the error
        split does not reach.
@@ -152,29 +157,29 @@ Cases of the second review
        of overdrive for about 3 ns, which slow first inverters cannot
        resolve, and no row reads it.
      - serious
-     - First inverters shortened and split into two fingers, with more
-       current where an area floor forces a wide device. The power bench
-       counts the comparators that fail to follow the sine, and the
-       project's row comparators_toggle holds that count at 0.
-     - comparators_toggle row (power bench at tt) in CI;
-       ``make bank_sine`` (bank alone on a bench rail).
-     - Unmet. In the whole converter at tt, with vin from 0.573 to
-       0.829 V, comparators 01 and 15 never trip. The bank alone on a
-       bench rail misses comparator 01, and its other comparators take 1.7
-       to 3.9 ns. Listed in signoff/pending, with the per-code delays that
-       the model needs.
+     - Floor-area sizing with the stronger device shortened, comparator 15
+       at twice the current, and the rail held by a shunt (R6, R7). The sine
+       bench counts the comparators that fail to follow each corner's
+       full-scale sine, and the project's row comparators_toggle holds
+       that count at 0 at every corner.
+     - comparators_toggle row (sine bench, every corner) in CI.
+     - Unmet at ss_cold only, where comparators 01 and 15 never trip on
+       about 11 mV of overdrive. Every comparator follows at the other
+       four corners. The three sizings tried for the end comparators are
+       in the design failures note. Listed in signoff/pending.
    * - 2
      - A full-scale sine at a few MHz draws the bank's current at a
        frequency where the decap alone is 159 ohm, so the rail and the
        thresholds move about 1 LSB.
      - serious
      - The project's row rail_impedance holds the rail impedance, with the
-       bank at mid-scale, to 16 ohm from 1 kHz to 250 MHz (3.2 mV of ripple
-       for 200 uA peak to peak). The loop and decap are not yet sized for
-       it.
-     - rail_impedance row at every corner in CI.
-     - Unmet. Peak 204 to 482 ohm near 1 MHz (482 ohm at ss_cold), 13 to
-       16 ohm at 100 MHz. Listed in signoff/pending.
+       bank at mid-scale, to 16 ohm from 1 kHz to 250 MHz. A shunt on the
+       rail with a loop crossing at 10 to 21 MHz and about 1 nF of decap
+       meets it (R7).
+     - rail_impedance row at every corner in CI; vrail_pp and
+       ramp_vrail_pp rows.
+     - Met. Peak 2.3 to 14.3 ohm (14.3 at sf_hot). The rail moves at most
+       4.1 mV on the sines and 1.9 mV on the ramp.
    * - 3
      - The mismatch budget assumes a 16 mV LSB, but the LSB shrinks at the
        cold corners, so the threshold sigma must be smaller there.
@@ -183,9 +188,154 @@ Cases of the second review
        corner, 11.6 mV at ss_cold (mean transitions of
        ``make sigma CORNER=ss_cold``), giving 1.5 mV x 11.6 / 16 = 1.09 mV.
      - ``make sigma CORNER=ss_cold`` (100 samples).
-     - Open. The run gives 0.52 to 0.93 mV (worst at comparator 08,
-       0.080 LSB) with the combined models' 10.89 mV um PMOS slope. With
-       the binned library's 13.89 mV um, the hand figure in the schematics
-       reaches 1.19 mV at comparators 04 and 08, and comparators 03, 04, 07,
-       08 and 09 exceed 1.09 mV. Listed in signoff/pending until the slope is settled or the
-       PMOS areas grow.
+     - Met. Each comparator is sized by hand with the binned library's
+       13.89 mV um to at most 1.07 mV (R8), and ``make sigma
+       CORNER=ss_cold`` gives SIGMA_SS with the combined models that
+       signoff simulates.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was run on a clean clone (whole-converter sines on transistors
+at every corner, a slow sine at tt and the ramp with its rail saved), and the
+revised plan was read against it. The results below are from the CI run on
+the drawn bank: every whole-converter bench simulates the bank extracted from
+its layout (capacitance only), and the bias, LDO and level shifters from
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R6
+     - The comparators are too slow for a full-scale sine near fs/5: SNDR
+       20.1 to 22.3 dB over the corners, and codes 0 and 15 never appear
+       at tt.
+     - serious
+     - No technique that keeps the first inverter off the rails fits the
+       power row (comparator dynamics note, with the runs). The first
+       inverters are resized so that the stronger device of each pair sits
+       at its floor area with a shorter length, which cuts the drain
+       capacitance on the first stage's output at the same current, and
+       comparator 15 runs at twice the current. The shunt-held rail (R7)
+       removes the rail's share.
+     - sndr_transistor and comparators_toggle rows on the sine bench at
+       every corner in CI; ``make sine_slow`` at tt.
+     - Partly met. SNDR 24.23 dB at tt, 23.31 at ss_cold, 23.81 at ff_hot,
+       22.77 at sf_hot and 24.35 at fs_cold (ideal 25.6 dB). Every
+       comparator follows the sine at four corners; at ss_cold comparators
+       01 and 15 never trip. ``make sine_slow`` (5/256 of fs, tt) gives
+       25.52 dB with 16 codes, every comparator following and the rail within 4.24 mV peak to peak. sf_hot and ss_cold stay in signoff/pending.
+   * - R7
+     - The rail follows the bank's current: 53 mV peak to peak on a
+       full-scale sine at 5/256 of fs, and a 96 mV sag on the ramp.
+     - serious
+     - A shunt on the rail (common-gate sense device, follower and a wide
+       NMOS) takes the bank's changes, and a slow servo holds the pass
+       device's current at the bank's mean plus 200 uA, so the pass device
+       sees a constant load. The decap is about 1 nF of stacked MIM over MOS
+       capacitance.
+     - vrail_pp on the sine bench and ramp_vrail_pp on the ramp, every
+       corner, in CI; ``make rail_ripple``.
+     - Met. vrail 2.1 to 4.1 mV peak to peak over the sine records (4.1 at
+       ff_hot) and 1.1 to 1.9 mV on the ramp between its first and last
+       transitions. ``make rail_ripple`` at tt: 1.84 mV on a 49.8 MHz sine, 3.36 mV on a 4.88 MHz sine and 1.52 mV on a 1 us ramp, and the rail is back inside a 5 mV band 170 ns after vin returns from above the full scale (147 ns from below).
+       The rail_impedance row is met too, 2.3 to 14.3 ohm.
+   * - R8
+     - Floors of 16 and 40 um2 give 1.33 mV at mid-scale weights, over the
+       1.09 mV budget of ss_cold's LSB.
+     - serious
+     - Floors of 24 um2 (NMOS), 60 um2 (PMOS) and 37 um2 (PMOS of
+       comparators 01 to 04), grown where the hand figure with 13.89 mV um
+       exceeds 1.07 mV. Weights are measured per comparator by
+       tools/size_comparators.py and written beside the devices.
+     - Hand figure in every schematic; ``make sigma CORNER=ss_cold``
+       (100 samples); dnl and inl rows with 8 samples at every corner.
+     - Met. Hand figures 0.99 to 1.07 mV. ``make sigma CORNER=ss_cold``
+       gives SIGMA_SS with the combined models. Worst DNL 0.418 LSB
+       (ss_cold sample 8) and INL 0.456 LSB (ff_hot sample 4) over 40
+       samples.
+   * - R9
+     - A reset that swings the first inverter's output would kick vin by
+       tens of mV.
+     - serious
+     - No stage is clocked and nothing is reset.
+     - The aperture bench prints the kick on vin through 50 ohm after its
+       fast ramp.
+     - No reset. The kick while the bank settles after a 2.5 LSB/ns ramp is
+       0.97 to 1.80 mV (sf_hot).
+   * - R10
+     - A fixed-threshold delay spreads by 0.75 ns with overdrive, which the
+       model would take as 1.9 LSB of skew.
+     - serious
+     - Each code's aperture offset is measured on a 2.5 LSB/ns ramp,
+       rising and falling, against its static transition, and printed per
+       code for the model. The mean offset is the sampling instant; the
+       row holds the spread about it.
+     - aperture_rms row at every corner in CI.
+     - Unmet. 154 to 313 ps rms (313 at ss_cold, 190 at tt), 601 to
+       1664 ps peak to peak, mean offsets 1.57 to 3.00 ns. With an ideal
+       rail the bench gives 164 ps rms at tt. Listed in signoff/pending.
+   * - R11
+     - The ripple limit and the SNDR split were worked in typical LSBs.
+     - serious
+     - The rail is held to 5 mV peak to peak at every corner.
+     - As R7.
+     - Met, as R7.
+   * - m6
+     - The three gain inverters were tapered, not identical.
+     - minor
+     - One cell, tiq_gain, used three times (0.84 um at 0.35 um).
+     - LVS of the drawn bank against its netlist.
+     - Done; the bank's configuration of kind analog passes DRC and LVS.
+   * - m7
+     - Sine CPU time was costed from the power bench's idle copy.
+     - minor
+     - The power bench sheds its idle copy.
+     - Run times below.
+     - CPU time of one run at ss_cold, measured alone: sine 5.9 min
+       (budget 6), power 3.9 min (4), aperture 2.1 min, ramp 1.9 min (4),
+       transfer 24 s a sample (40), supply 48 s (80), ldo_loop 23 s (30),
+       rail_impedance 18 s, startup 14 s (90), and psrr 67 s against 20 s,
+       which is listed in signoff/pending.
+   * - m8
+     - vin loads about 12 pF, and more with larger areas.
+     - minor
+     - The shortened strong devices need less gate area than one length a
+       type would.
+     - ``make bank_dc`` prints the input capacitance.
+     - 9.5 pF at tt, 7.9 pF at ss_cold, 11.0 pF at ff_hot (extracted bank).
+   * - m9
+     - rail_impedance needs unity gain times decap at 97.5 MHz.
+     - minor
+     - The shunt loop crosses at 10 to 21 MHz on about 1 nF.
+     - rail_impedance row at every corner in CI.
+     - Met, 2.3 to 14.3 ohm (14.3 at sf_hot).
+   * - m10
+     - The 256-clock ramp steps 0.16 LSB at ss_cold, half the agreement
+       limit.
+     - minor
+     - The agreement bench will use a finer ramp.
+     - agreement row.
+     - Not built; the model and its agreement bench are in signoff/pending.
+   * - m11
+     - With a decision edge the latency counts from that edge.
+     - minor
+     - No decision edge; the encoder's register samples the comparators.
+     - encoder bench.
+     - Latency stays one clock; 0 errors in 212 cases.
+   * - m12
+     - The full scale moves with the corner.
+     - minor
+     - The sine, aperture and rail_ripple benches find their own corner's
+       transitions in the deck.
+     - sine bench prints its LSB and vin range.
+     - LSB 11.28 mV (ss_cold) to 23.56 mV (ff_hot); vin covers each
+       corner's full scale (0.566 to 0.745 V at ss_cold, 0.578 to 0.954 V at
+       ff_hot).

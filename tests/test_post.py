@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from clotiq import post
+from conftest import printed_figures
 from clotiq.records import RecordError, read_table
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -18,20 +19,12 @@ def write_transfer(folder, edges, step=0.1e-3, low=0.55, high=0.85, dvdd=1.8):
     np.savetxt(folder / "transfer.txt", table, header=header, comments="", fmt="%.9g")
 
 
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
-
-
 def test_transfer_prints_known_dnl(tmp_path, capsys):
     widths = np.array([1.0] * 6 + [1.45] + [1.0] * 6 + [0.6])
     edges = 0.6 + 0.016 * np.concatenate([[0], np.cumsum(widths)])
     write_transfer(tmp_path, edges)
     assert post.main(["transfer", "--folder", str(tmp_path), "--dvdd", "1.8"]) == 0
-    printed = figures(capsys)
+    printed = printed_figures(capsys.readouterr().out)
     lsb = widths.mean()
     assert printed["dnl_lsb"] == pytest.approx(max(abs(widths / lsb - 1)), abs=0.01)
     assert printed["dnl07"] == pytest.approx(1.45 / lsb - 1, abs=0.01)
@@ -67,7 +60,7 @@ def test_ramp_counts_codes(tmp_path, capsys):
     table = np.column_stack([time, np.linspace(0.5, 0.98, 300), *bits])
     np.savetxt(tmp_path / "ramp.txt", table, header="time vin code0 code1 code2 code3", comments="", fmt="%.9g")
     assert post.main(["ramp", "--folder", str(tmp_path), "--dvdd", "1.8", "--start", str(20 * period)]) == 0
-    printed = figures(capsys)
+    printed = printed_figures(capsys.readouterr().out)
     assert printed["codes_present"] == 16
     assert printed["code_errors"] == 1
 
@@ -90,7 +83,7 @@ def test_supply_prints_worst_shift(tmp_path, capsys):
         np.savetxt(tmp_path / f"supply_{side}.txt", np.column_stack([vin, *levels]),
                    header=" ".join(["vin", *post.output_names()]), comments="", fmt="%.9g")
     assert post.main(["supply", "--folder", str(tmp_path), "--dvdd", "1.8"]) == 0
-    printed = figures(capsys)
+    printed = printed_figures(capsys.readouterr().out)
     assert printed["shift_lsb"] == pytest.approx(3.0 / 16, abs=0.005)
     assert printed["shift12"] == pytest.approx(-3.0 / 16, abs=0.005)
     assert printed["shift04"] == pytest.approx(2.0 / 16, abs=0.005)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from clotiq import post, sndr
+from conftest import printed_figures
 from clotiq.records import RecordError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -105,14 +106,6 @@ def write_sine(folder, cycles=51, periods=262, delay=100e-12, swapped=False, sil
     return sampled
 
 
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
-
-
 def run_post(folder):
     return post.main(["sine", "--folder", str(folder), "--dvdd", str(DVDD)])
 
@@ -121,7 +114,7 @@ def run_post(folder):
 def test_record_gives_ideal_figure(tmp_path, capsys, cycles):
     sampled = write_sine(tmp_path, cycles=cycles)
     assert run_post(tmp_path) == 0
-    printed = figures(capsys)
+    printed = printed_figures(capsys.readouterr().out)
     assert printed["sndr_db"] == pytest.approx(sine_fit_db(sampled[:256], cycles), abs=1e-4)
     assert printed["untoggled"] == 0
     assert printed["codes_present"] == 16
@@ -130,7 +123,7 @@ def test_record_gives_ideal_figure(tmp_path, capsys, cycles):
 def test_record_with_swapped_bits_is_far_off(tmp_path, capsys):
     write_sine(tmp_path, swapped=True)
     assert run_post(tmp_path) == 0
-    assert figures(capsys)["sndr_db"] < 5
+    assert printed_figures(capsys.readouterr().out)["sndr_db"] < 5
 
 
 def test_code_changing_at_read_instant_fails(tmp_path):
@@ -154,7 +147,7 @@ def test_read_just_after_the_edge_fails():
 def test_comparators_that_miss_the_sine(tmp_path, capsys, silent, halved):
     write_sine(tmp_path, silent=silent, halved=halved)
     assert run_post(tmp_path) == 0
-    printed = figures(capsys)
+    printed = printed_figures(capsys.readouterr().out)
     assert printed["untoggled"] == 2
     assert printed["fewest_rising_edges"] == 0
     assert printed["most_rising_edges"] == 51

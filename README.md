@@ -20,7 +20,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | avdd | supply | 1.71 to 1.89 V | bias and LDO only |
 | dvdd | supply | 1.71 to 1.89 V | level shifters and encoder |
 | vss | ground | 0 V | shared by both domains |
-| vin | input | 0.572 to 0.828 V full scale at tt | bank gates only, 12 pF at tt (`make bank_dc`, schematic) |
+| vin | input | 0.573 to 0.829 V full scale at tt; moves with corner | bank gates only, 9.5 pF at tt (`make bank_dc`, extracted bank) |
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
@@ -29,26 +29,30 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures come from the schematic (estimated wire loads, no extracted layout), the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off.
+Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
-| Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | schematic |
-| Ramp samples that step down or skip a code | 0 | 0 | every corner | schematic |
-| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.228 LSB | ss_cold | schematic |
-| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.237 LSB | ss_cold | schematic |
-| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.149 LSB | tt | schematic |
-| Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.010 LSB | ss_cold | schematic |
-| Supply rejection at 100 kHz | at least 30 dB | 33.6 dB | sf_hot | schematic |
-| Supply rejection at 1 MHz | at least 20 dB | 29.8 dB | sf_hot | schematic |
-| Supply rejection at 250 MHz | at least 20 dB | 57.2 dB | sf_hot | schematic |
-| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 0.822 mW | tt | schematic |
-| Comparators that miss a full-scale sine near fs/5 | 0 | 2 (unmet) | tt | schematic |
-| LDO phase margin, worst of four load points | at least 45 deg | 55.6 deg | tt | schematic |
-| LDO gain margin, worst of four load points | at least 10 dB | 15.0 dB | ff_hot | schematic |
-| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | schematic |
-| Rail settling to 1% | at most 20 us | 8.8 us | ss_cold | schematic |
-| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 482 ohm (unmet) | ss_cold | schematic |
+| Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted bank |
+| Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted bank |
+| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.418 LSB | ss_cold | extracted bank |
+| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.456 LSB | ff_hot | extracted bank |
+| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.203 LSB | tt | extracted bank |
+| Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted bank |
+| Supply rejection at 100 kHz | at least 30 dB | 45.3 dB | ss_cold | extracted bank |
+| Supply rejection at 1 MHz | at least 20 dB | 36.4 dB | sf_hot | extracted bank |
+| Supply rejection at 250 MHz | at least 20 dB | 78.1 dB | fs_cold | extracted bank |
+| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.518 mW | tt | extracted bank |
+| LDO phase margin, worst of four load points | at least 45 deg | 49.0 deg | fs_cold | extracted bank |
+| LDO gain margin, worst of four load points | at least 10 dB | 20.2 dB | fs_cold | extracted bank |
+| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted bank |
+| Rail settling to 1% | at most 20 us | 3.5 us | ss_cold | extracted bank |
+| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 14.3 ohm | sf_hot | extracted bank |
+| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 22.77 dB (unmet) | sf_hot | extracted bank |
+| Comparators that miss that sine | 0 | 2 (unmet) | ss_cold | extracted bank |
+| vrail peak to peak over that sine | at most 5 mV | 4.12 mV | ff_hot | extracted bank |
+| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 1.86 mV | sf_hot | extracted bank |
+| Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 313 ps (unmet) | ss_cold | extracted bank |
 | SNDR with a 20 mV, 1 MHz supply tone | at least 23 dB | not built | | model |
 | Model transitions against the transistor ramp | within 0.15 LSB | not built | | model |
 | Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |
@@ -56,19 +60,21 @@ Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the
 | Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.268 and 0.091 ns | slow and fast Liberty | routed design, OpenROAD |
 | Encoder routing violations | 0 | 0 | | routed design, OpenROAD |
 
+The comparators' dynamics, and why the aperture row is out of reach within the power row, are in doc/comparator_dynamics.md.
+
 ## Blocks
 
 | Block | File | Form |
 |---|---|---|
 | bias | circuits/bias.spice | hand-written SPICE, beta multiplier on res_high_po with start-up |
-| ldo | circuits/ldo.spice | hand-written SPICE, pfet_01v8_lvt pass device, two-stage Miller amplifier referenced to avdd, res_high_po divider, 56 cap_mim_m3_1 units |
+| ldo | circuits/ldo.spice | hand-written SPICE, pfet_01v8_lvt pass device on a slow current servo, a fast shunt that holds the rail, two-stage Miller amplifier, res_high_po divider, about 1 nF of stacked MIM over MOS capacitance |
 | tiq_comp_01 to tiq_comp_15, tiq_gain | circuits/xschem/*.sch | xschem schematics, typed out by tools/gen_comparators.py from its sizing table; the netlists in circuits/ are written by xschem (mk/netlists.mk) |
-| tiq_bank | circuits/tiq_bank.spice | SPICE netlist of the fifteen cells and two dummies with estimated wire loads, typed out by tools/gen_comparators.py |
+| tiq_bank | circuits/tiq_bank.spice, tools/draw_bank.py | SPICE netlist of the fifteen cells and two dummies, typed out by tools/gen_comparators.py; its layout is drawn by tools/draw_bank.py from the sizing table and the cell netlists (doc/bank_layout.md), and every converter bench simulates the extracted bank |
 | level_shifter | circuits/level_shifter.spice | hand-written SPICE, cross-coupled PMOS to dvdd and an inverter |
 | clotiq_encoder | rtl/clotiq_encoder.sv | SystemVerilog, run in ngspice through d_cosim and Icarus (circuits/encoder_cosim.spice) |
 | clotiq | circuits/clotiq.spice | top netlist |
 
-Every first inverter sets its trip point with both widths at one length per device type (2.5 um NMOS, 1.6 um PMOS). The gate areas follow the kit's Pelgrom slopes, and the threshold sigma arithmetic sits beside the devices in each schematic. The other three inverters of every comparator are one gain cell (tiq_gain).
+Every first inverter sets its trip point with the weaker device at its type's nominal length (2.5 um NMOS, 1.6 um PMOS) and the stronger one shortened at its floor area, so that the strength ratio costs the least drain capacitance. tools/size_comparators.py places each trip point at tt and prints the sizing table. The gate areas follow the kit's Pelgrom slopes, and the threshold sigma arithmetic sits beside the devices in each schematic. The other three inverters of every comparator are one gain stage, tiq_gain, used three times.
 
 ## Getting started
 
@@ -92,10 +98,12 @@ and every test, as CI runs it, is
 | make bank_sine | the bank alone on a full-scale sine near fs/5, with each comparator's delays (CORNER=tt by default) |
 | make sigma | each threshold's sigma over 100 mismatch samples (CORNER=tt by default) |
 | make sine_slow | the sine bench at 5/256 of fs (4.9 MHz), where the rail moves most (CORNER=tt by default) |
+| make rail_ripple | bias, LDO and bank on full-scale sines at 49.8 and 4.88 MHz and a 1 us ramp, and the rail's recovery from over-range, every corner |
+| make layout | the bank's GDS under build/layout, from tools/draw_bank.py |
 
 ## Measurement code
 
-Code widths, DNL and INL come from ramp records by the histogram method, with an endpoint fit, in clotiq/linearity.py. The benches write their records with ngspice's wrdata, and clotiq/post.py prints the figures that signoff reads. The sine bench runs the whole converter on each corner's own full scale near fs/5, and clotiq/sndr.py takes its SNDR from 256 coherent output codes, each read in the middle of its clock period once its bits have settled. The tests in tests/ check the code on a synthetic converter with unequal known widths in both sweep directions, and check that a truncated or garbled record fails.
+Code widths, DNL and INL come from ramp records by the histogram method, with an endpoint fit, in clotiq/linearity.py. The benches write their records with ngspice's wrdata, and clotiq/post.py prints the figures that signoff reads. The sine bench runs the whole converter on each corner's own full scale near fs/5, and clotiq/sndr.py takes its SNDR from 256 coherent output codes, each read in the middle of its clock period once its bits have settled. The aperture bench prints each code's aperture offset, rising and falling, for the error model, and the spread about their mean. The tests in tests/ check the code on a synthetic converter with unequal known widths in both sweep directions, and check that a truncated or garbled record fails.
 
 ## Open items
 

@@ -1,6 +1,6 @@
 # Comparator bank layout
 
-The bank is one row of seventeen cells in a single orientation: dummy_low, comparators 01 to 15 in order, then dummy_high. The row is drawn by tools/draw_bank.py with klayout.db. The script takes the first inverters' total widths and lengths from the sizing table in tools/gen_comparators.py, their finger counts from the comparator netlists, and every gain device (W, L and nets) from the gain cell's netlist. A change to any of these moves the drawing with it, and LVS reports any case the script does not follow.
+The bank is one row of seventeen cells in a single orientation: dummy_low, comparators 01 to 15 in order, then dummy_high. The row is drawn by tools/draw_bank.py with klayout.db. The script takes the first inverters' fingers from the comparator netlists and checks their total widths and lengths against the sizing table in tools/gen_comparators.py, and it takes every gain device (W, L and nets) from the gain cell's netlist. A change to any of these moves the drawing with it, and LVS reports any case the script does not follow.
 
 ![The drawn row, wells, diffusion, poly and metal](tiq_bank.png)
 
@@ -11,16 +11,16 @@ Every cell runs across the row in five bands:
 | Band | Contents |
 |---|---|
 | top | the vrail bar, 4 um of met1 over 4 um of met2 |
-| n-well | the first inverter's PMOS fingers, the gain cell's PMOS and the n-tap columns |
-| channel | gate contacts, the gain cell's met2 tracks, the vin bar on met3 and the met1 strap that joins the first inverter's drains |
-| substrate | the first inverter's NMOS fingers, the gain cell's NMOS and the p-tap columns |
+| n-well | the first inverter's PMOS fingers, the gain stages' PMOS and the n-tap columns |
+| channel | gate contacts, the gain stages' met2 tracks, the vin bar on met3 and the met1 strap that joins the first inverter's drains |
+| substrate | the first inverter's NMOS fingers, the gain stages' NMOS and the p-tap columns |
 | bottom | the vss bar, as the vrail bar |
 
-The first inverter's fingers stand upright, with the sources on the outer strips and the drain shared between them, exactly as the schematic fingers each device. A tap column runs the full height on both sides of each device, so every finger sees the same surroundings. The narrower of the two devices is centred between its taps. Sources run straight into the bars. Drains run into the channel, where a met1 strap joins them and takes the first inverter's output to the gain cell. Each device's gates are joined by a poly bar and a li strap on the channel side, then by a met2 line. In a comparator that line drops to the vin bar through via2. In a dummy the left p-tap's met1 reaches up to the NMOS gate pads instead.
+The first inverter's fingers stand upright, with the sources on the outer strips and the drain shared between them, exactly as the schematic fingers each device. A tap column runs the full height on both sides of each device, so every finger sees the same surroundings. The narrower of the two devices is centred between its taps. Sources run straight into the bars. Drains run into the channel, where a met1 strap joins them and takes the first inverter's output to the first gain stage. Each device's gates are joined by a poly bar and a li strap on the channel side, then by a met2 line. In a comparator that line drops to the vin bar through via2. In a dummy the left p-tap's met1 reaches up to the NMOS gate pads instead.
 
-The gain devices are single fingers placed left to right in netlist order. Every terminal goes straight across the channel on met1 to one met2 track per net. The vrail track is at the top, the gain cell's input next, and the vss track at the bottom. A PMOS and the NMOS next to it share a column when none of their wires would cross. This works for an inverter, but not for a transmission gate, whose two gates go to opposite rails. The tap columns at the right end of each cell tie the vrail and vss tracks to the bars.
+The gain devices, three identical stages of one inverter each, are single fingers placed left to right in netlist order. Every terminal goes straight across the channel on met1 to one met2 track per net. The vrail track is at the top and the vss track at the bottom. A PMOS and the NMOS next to it share a column when none of their wires would cross. The tap columns at the right end of each cell tie the vrail and vss tracks to the bars.
 
-The row height is set by the tallest finger. Today that is comparator 15's PMOS, two fingers of 84.6 um each at L = 1.6 um, so the n-well band is mostly empty over the smaller comparators. With more fingers in the sizing table the row gets lower: with four fingers per device it is 64.0 um tall instead of 113.7 um (a trial copy of the netlists under build/, DRC and LVS clean).
+The row height is set by the tallest finger. The generator splits every first-inverter device into pairs of fingers no wider than 12 um, so comparator 15's PMOS (125 um) is twelve fingers of 10.4 um and the row is 37 um tall.
 
 ## Ports
 
@@ -35,29 +35,27 @@ Every port is labelled in the top cell.
 
 ## Checks
 
-    make layout                          # build/layout/tiq_bank.gds and the LVS netlist
+    make layout                          # build/layout/tiq_bank.gds
     make layout_png                      # doc/tiq_bank.png
     signoff run signoff/tiq_bank.toml
 
-circuits/tiq_bank.spice still carries estimated wire loads, which are ideal capacitors that LVS refuses. `make layout` therefore also writes build/layout/tiq_bank.spice, a copy without them, and signoff/tiq_bank.toml checks the layout against that copy. The configuration has one row, the bank's DC transfer on a 1.40 V bench rail (benches/bank_transfer.sp), simulated on the extracted netlist at tt, ss_cold and ff_hot. A transition is the input at which t crosses tb, since that is the point the level shifter resolves. The planted fault tests/faults/bank_gate_mcon.patch drops the mcon from the gain devices' gate pads, which leaves every gain gate open, and LVS catches it.
+signoff/tiq_bank.toml checks the layout against circuits/tiq_bank.spice, which carries no wire-load estimates since the bank is drawn, and signoff/clotiq.toml points the bank's cell at the same GDS, so every converter bench simulates the extracted bank. The configuration has one row, the bank's DC transfer on a 1.40 V bench rail (benches/bank_transfer.sp), simulated on the extracted netlist at tt, ss_cold and ff_hot. A transition is the input at which t crosses tb, since that is the point the level shifter resolves. The planted fault tests/faults/bank_gate_mcon.patch drops the mcon from the gain devices' gate pads, which leaves every gain gate open, and LVS catches it.
 
 ## Results
 
-All figures below come from `signoff run signoff/tiq_bank.toml`, on the extracted netlist with capacitance only and no mismatch, unless a row says otherwise.
+All figures below come from `signoff run signoff/tiq_bank.toml`, on the extracted netlist with capacitance only and no mismatch.
 
 | Figure | Value |
 |---|---|
-| Row | 252.96 by 113.67 um, 28,754 um2 |
+| Row | 317.0 by 37.0 um, 11,742 um2 |
 | DRC errors, kit's KLayout deck and Magic's full rules | 0 |
-| LVS | 170 devices and 33 ports match |
-| Wiring capacitance | 3,155 fF in all, 2,708 fF of it between vrail and vss (mostly the n-well's junction) |
-| Wiring on vin | 227 fF (60 fF estimated in the schematic) |
-| Wiring on each t and tb | 3.0 and 4.0 fF (10 fF estimated) |
-| Systematic DNL, tt, ss_cold and ff_hot | 0.002, 0.034 and 0.040 LSB (limit 0.5) |
-| Transitions, first and last | 0.588 to 0.812 V (tt), 0.570 to 0.733 V (ss_cold), 0.609 to 0.930 V (ff_hot) |
-| Run time | 19 s wall, 50 s of CPU |
-
-The extracted transitions lie within 0.5 mV of the schematic's (`signoff sim signoff/tiq_bank.toml bank_transfer --schematic` at each corner).
+| LVS | 230 devices and 33 ports match |
+| Wiring capacitance | 1,122 fF in all, about 790 fF of it on vrail and 820 fF on vss |
+| Wiring on vin | 250 fF |
+| Wiring on each t and tb | 2.6 and 4.0 fF |
+| Systematic DNL, tt, ss_cold and ff_hot | 0.036, 0.111 and 0.150 LSB (limit 0.5) |
+| Transitions, first and last | 0.588 to 0.813 V (tt), 0.576 to 0.734 V (ss_cold), 0.600 to 0.929 V (ff_hot) |
+| Run time | about 20 s wall, 50 s of CPU |
 
 ## Not covered
 

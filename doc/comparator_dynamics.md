@@ -32,6 +32,24 @@ A dash is a falling edge that the measurement did not find (the strong feedback 
 
 Within the power row the delay is set by gm1/C1 of the first inverter, and the first cut wasted C1 in its stronger device. With one length per type, the device that has to be strong (the NMOS of comparator 01, the PMOS of comparator 15) reaches its strength by width alone, several times its floor area, and its drain carries all of that width. We now keep the weaker device of each pair at its type's nominal length (2.5 um NMOS, 1.6 um PMOS) and at its floor area, and place the trip point by shortening the stronger device at its own floor area. The strength ratio then costs the least width, so the least drain capacitance on first, at the same current. Where the hand sigma with 13.89 mV um for pfet_01v8_lvt would exceed 1.09 mV, the device that contributes more is grown, by area, to meet it. tools/size_comparators.py does this at tt and prints the table that tools/gen_comparators.py holds.
 
+Comparator 15 is sized from nominal lengths of 1.77 and 1.13 um, at twice the current, because the crest of a full-scale sine gives it only 1 LSB of overdrive, in its slow direction. Doing the same for comparator 01, or going to three times for comparator 15, moves their trip points against their neighbours between corners by up to 0.33 LSB (design failures, End comparators at ss_cold).
+
 The three gain stages are one cell, tiq_gain, used three times, sized small (0.84 um at 0.35 um for both devices) so that it adds only about 2 fF to first.
 
-This does not change the technique, and the delays still follow the square-root law above. The review finding R6 and the aperture rows stay open with their figures.
+## Results
+
+On single comparators (exploration runs as above, before comparator 15 was changed) the floor-area sizing gives ramp delays of 1.28 to 1.96 ns at tt (40 mV/ns) and 1.87 to 2.70 ns at ss_cold (29 mV/ns), against 1.62 to 2.48 ns for the first cut's sizes at tt. The bank draws 493 uA at its DC peak at tt.
+
+The whole converter, from the CI run on the extracted bank:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| SNDR, full-scale sine at 51/256 of fs, 20 mV tone (dB) | 24.23 | 23.31 | 23.81 | 22.77 | 24.35 |
+| Comparators that miss the sine | 0 | 2 (01, 15) | 0 | 0 | 0 |
+| Aperture offset, rms about the mean (ps) | 190 | 313 | 154 | 203 | 192 |
+| Aperture offset, peak to peak (ps) | 788 | 1664 | 601 | 822 | 752 |
+| Mean offset, the sampling instant (ns) | 2.09 | 3.00 | 1.57 | 2.17 | 1.90 |
+
+At tt the aperture bench gave 287 ps rms with the first LDO, whose rail moved 40 mV during the fast ramps, 190 ps with the shunt-held rail, and 164 ps with an ideal 1.40 V source in place of the LDO. What remains is the square-root law at work on fifteen different first inverters. The rising and falling offsets of one comparator differ by up to 0.5 ns at the ends of the range, because there one device of the pair runs at a much smaller overdrive than the other.
+
+The technique is unchanged, and the aperture row (50 ps rms) is out of reach by a factor of three to six within the power row. It stays in signoff/pending with these figures, and the per-code offsets that the aperture bench prints are what the error model will take as skew.

@@ -61,3 +61,14 @@ At 49.8 MHz most of the rail's movement is at the input frequency, in phase with
 
 ## Rail impedance at the balance point of comparator 08
 The rail_impedance row biases vin exactly at comparator 08's transition. There its four inverters are at full gain, and their supply current responds to the rail through the trip point, so the measured impedance peaks at 112 ohm near 6 MHz at tt and 127 ohm near 8 MHz at fs_cold. With vin 1 mV above or below that point the peak at tt is 11.4 or 11.6 ohm, and the row is met at the other three corners (2.7 to 7.4 ohm). The row stays as it is and is not met.
+
+## End comparators at ss_cold
+With the floor-area sizing, a full-scale sine at ss_cold gives comparators 01 and 15 about 11 mV of overdrive at its trough and crest, in each one's slow direction (comparator 15 rises against its weak NMOS, comparator 01 falls against its weak PMOS). A first inverter's speed at fixed area grows only with the square root of its current, and its lengths also set how its trip point moves between corners. Three sizings were run (sine bench, extracted bank, first LDO):
+
+| Sizing of 01 and 15 | ss_cold | Other effect |
+|---|---|---|
+| Both at the bank's nominal lengths | 01 and 15 never trip, 23.6 dB | 15 never trips at tt |
+| Both at twice the current (nominal lengths over 1.41) | 01 and 02 never trip, 15 trips 28 times in 51 periods, 23.2 dB | comparator 01's trip point lands 4 mV high at ss_cold, so code 1 is 5.8 mV wide against an 10.9 mV LSB |
+| 01 at 0.8 um (NMOS) and 1.0 um (PMOS), 15 at three times the current | 15 follows, 01 and 02 never trip, 21.5 dB | systematic DNL of the bank alone 0.33 LSB at ss_cold (comparator 01) and 0.31 LSB at ff_hot (comparator 15) |
+
+A shorter first inverter moves its trip point differently from its neighbours over process and temperature, and at the end of the range that eats the DNL budget. The bank keeps comparator 15 at twice the current (all comparators follow at tt, systematic DNL at most 0.15 LSB at any corner) and comparator 01 at the nominal lengths. The comparators_toggle row stays open at ss_cold.
