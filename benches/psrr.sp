@@ -1,7 +1,8 @@
 clotiq psrr: avdd to the input-referred mid-scale transition
 * bias, LDO, bank and level shifters; vin from 50 ohm, biased at the
 * eighth comparator's transition found at this corner by a slow ramp and
-* then a short DC sweep (a long DC sweep needs gmin stepping at every point)
+* then a ramp of 1 mV over 100 us around it (a DC sweep needs gmin stepping
+* at every point with the LDO in the loop)
 
 vavdd avdd 0 dc {vdd} ac 0
 vdvdd dvdd 0 {dvdd}
@@ -39,8 +40,9 @@ tran 200n 400u 0 200n
 meas tran coarse find v(source) when v(t08)=0.7 rise=1
 let low = coarse - 0.5m
 let high = coarse + 0.5m
-dc vsource $&low $&high 25u
-meas dc mid when v(t08)=0.7 rise=1
+alter @vsource[pwl] = [ 0 $&low 100u $&high ]
+tran 200n 100u 0 200n
+meas tran mid find v(source) when v(t08)=0.7 rise=1
 echo "transition_v = $&mid"
 alter vsource dc = $&mid
 op

@@ -302,8 +302,7 @@ their schematics.
      - CPU time of one run at ss_cold, measured alone: sine 5.9 min
        (budget 6), power 3.9 min (4), aperture 2.1 min, ramp 1.9 min (4),
        transfer 24 s a sample (40), supply 48 s (80), ldo_loop 23 s (30),
-       rail_impedance 18 s, startup 14 s (90), and psrr 67 s against 20 s,
-       which is listed in signoff/pending.
+       rail_impedance 18 s, startup 14 s (90) and psrr 18 s (20).
    * - m8
      - vin loads about 12 pF, and more with larger areas.
      - minor
