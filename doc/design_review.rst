@@ -190,7 +190,7 @@ Cases of the second review
      - ``make sigma CORNER=ss_cold`` (100 samples).
      - Met. Each comparator is sized by hand with the binned library's
        13.89 mV um to at most 1.07 mV (R8), and ``make sigma
-       CORNER=ss_cold`` gives SIGMA_SS with the combined models that
+       CORNER=ss_cold`` gives 0.74 to 0.93 mV (worst at comparator 02) on the extracted bank with the combined models that
        signoff simulates.
 
 Findings of the review of the first cut
@@ -243,10 +243,15 @@ their schematics.
        capacitance.
      - vrail_pp on the sine bench and ramp_vrail_pp on the ramp, every
        corner, in CI; ``make rail_ripple``.
-     - Met. vrail 2.1 to 4.1 mV peak to peak over the sine records (4.1 at
-       ff_hot) and 1.1 to 1.9 mV on the ramp between its first and last
-       transitions. ``make rail_ripple`` at tt: 1.84 mV on a 49.8 MHz sine, 3.36 mV on a 4.88 MHz sine and 1.52 mV on a 1 us ramp, and the rail is back inside a 5 mV band 170 ns after vin returns from above the full scale (147 ns from below).
-       The rail_impedance row is met too, 2.3 to 14.3 ohm.
+     - Met in every whole-converter run. vrail 2.1 to 4.1 mV peak to peak over
+       the sine records (4.1 at ff_hot) and 1.1 to 1.9 mV on the ramp between
+       its first and last transitions. ``make rail_ripple`` (bias, LDO and
+       bank, no supply tone) gives 0.98 to 3.34 mV on a 49.8 MHz sine and 1.2
+       to 2.0 mV on a 1 us ramp at every corner, and 1.7 to 4.6 mV on a 4.88
+       MHz sine except at ff_hot, where it gives 5.95 mV (listed in
+       signoff/pending). The rail is back inside a 5 mV band 58 to 340 ns after
+       vin returns from beyond the full scale (170 and 147 ns at tt). The
+       rail_impedance row is met too, 2.3 to 14.3 ohm.
    * - R8
      - Floors of 16 and 40 um2 give 1.33 mV at mid-scale weights, over the
        1.09 mV budget of ss_cold's LSB.
@@ -258,7 +263,7 @@ their schematics.
      - Hand figure in every schematic; ``make sigma CORNER=ss_cold``
        (100 samples); dnl and inl rows with 8 samples at every corner.
      - Met. Hand figures 0.99 to 1.07 mV. ``make sigma CORNER=ss_cold``
-       gives SIGMA_SS with the combined models. Worst DNL 0.418 LSB
+       gives 0.74 to 0.93 mV (worst at comparator 02) on the extracted bank with the combined models. Worst DNL 0.418 LSB
        (ss_cold sample 8) and INL 0.456 LSB (ff_hot sample 4) over 40
        samples.
    * - R9
