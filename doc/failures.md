@@ -60,7 +60,7 @@ With an nmos follower, the gain node sat near 1.2 V and xsense left saturation a
 At 49.8 MHz most of the rail's movement is at the input frequency, in phase with vin, and not at twice it where the bank's current peaks. About 8 pF of the bank's pmos gates couples vin to the rail (2.05 mV of rail for 128 mV of vin with 500 pF of decap at tt, schematic), and the shunt's loop has no gain left there. Only capacitance reduces it, which set the decap at 1 nF: ff_hot has the widest full scale (367 mV) and the lowest MIM capacitance.
 
 ## Rail impedance at the balance point of comparator 08
-The rail_impedance row biases vin exactly at comparator 08's transition. There its four inverters are at full gain, and their supply current responds to the rail through the trip point, so the measured impedance peaks at 112 ohm near 6 MHz at tt and 127 ohm near 8 MHz at fs_cold. With vin 1 mV above or below that point the peak at tt is 11.4 or 11.6 ohm, and the row was met at the other three corners (2.7 to 7.4 ohm). These figures are from the first cut's bank. With the resized bank, whose comparator 08 has less gain at its balance point, the row is met at every corner (2.3 to 14.3 ohm in the CI run), with the bench unchanged.
+The rail_impedance row biases vin exactly at comparator 08's transition. There its four inverters are at full gain, and their supply current responds to the rail through the trip point, so the measured impedance peaks at 112 ohm near 6 MHz at tt and 127 ohm near 8 MHz at fs_cold. With vin 1 mV above or below that point the peak at tt is 11.4 or 11.6 ohm, and the row was met at the other three corners (2.7 to 7.4 ohm). These figures are from the first cut's bank. With the resized bank the row is met at every corner (2.3 to 14.3 ohm in the CI run) with the bench unchanged. Why comparator 08 no longer lifts the peak was not looked into.
 
 ## End comparators at ss_cold
 With the floor-area sizing, a full-scale sine at ss_cold gives comparators 01 and 15 about 11 mV of overdrive at its trough and crest, in each one's slow direction (comparator 15 rises against its weak NMOS, comparator 01 falls against its weak PMOS). A first inverter's speed at fixed area grows only with the square root of its current, and its lengths also set how its trip point moves between corners. Three sizings were run (sine bench, extracted bank, first LDO):
