@@ -340,6 +340,7 @@ their schematics.
      - The sine, aperture and rail_ripple benches find their own corner's
        transitions in the deck.
      - sine bench prints its LSB and vin range.
-     - LSB 11.28 mV (ss_cold) to 23.56 mV (ff_hot); vin covers each
-       corner's full scale (0.566 to 0.745 V at ss_cold, 0.578 to 0.954 V at
-       ff_hot).
+     - LSB 11.28 mV (ss_cold) to 23.56 mV (ff_hot). vin spans 0.566 to
+       0.745 V at ss_cold and 0.578 to 0.954 V at ff_hot, which falls short
+       of each corner's full scale by up to 1.45 mV (0.06 LSB, ff_hot);
+       listed in signoff/pending.

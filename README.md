@@ -20,7 +20,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | avdd | supply | 1.71 to 1.89 V | bias and LDO only |
 | dvdd | supply | 1.71 to 1.89 V | level shifters and encoder |
 | vss | ground | 0 V | shared by both domains |
-| vin | input | 0.573 to 0.829 V full scale at tt; moves with corner | bank gates only, 9.5 pF at tt (`make bank_dc`, extracted bank) |
+| vin | input | 0.572 to 0.828 V full scale at tt (transitions of the CI sine run); moves with corner | bank gates only, 9.5 pF at tt (`make bank_dc`, extracted bank) |
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
@@ -29,30 +29,30 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot.
+Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
-| Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted bank |
-| Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted bank |
-| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.418 LSB | ss_cold | extracted bank |
-| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.456 LSB | ff_hot | extracted bank |
-| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.203 LSB | tt | extracted bank |
-| Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted bank |
-| Supply rejection at 100 kHz | at least 30 dB | 45.3 dB | ss_cold | extracted bank |
-| Supply rejection at 1 MHz | at least 20 dB | 36.4 dB | sf_hot | extracted bank |
-| Supply rejection at 250 MHz | at least 20 dB | 78.1 dB | fs_cold | extracted bank |
-| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.518 mW | tt | extracted bank |
-| LDO phase margin, worst of four load points | at least 45 deg | 49.0 deg | fs_cold | extracted bank |
-| LDO gain margin, worst of four load points | at least 10 dB | 20.2 dB | fs_cold | extracted bank |
-| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted bank |
-| Rail settling to 1% | at most 20 us | 3.5 us | ss_cold | extracted bank |
-| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 14.3 ohm | sf_hot | extracted bank |
-| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 22.77 dB (unmet) | sf_hot | extracted bank |
-| Comparators that miss that sine | 0 | 2 (unmet) | ss_cold | extracted bank |
-| vrail peak to peak over that sine | at most 5 mV | 4.12 mV | ff_hot | extracted bank |
-| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 1.86 mV | sf_hot | extracted bank |
-| Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 313 ps (unmet) | ss_cold | extracted bank |
+| Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted bank, rest schematic |
+| Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted bank, rest schematic |
+| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.418 LSB | ss_cold | extracted bank, rest schematic |
+| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.456 LSB | ff_hot | extracted bank, rest schematic |
+| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.203 LSB | tt | extracted bank, rest schematic |
+| Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted bank, rest schematic |
+| Supply rejection at 100 kHz | at least 30 dB | 45.3 dB | ss_cold | extracted bank, rest schematic |
+| Supply rejection at 1 MHz | at least 20 dB | 36.4 dB | sf_hot | extracted bank, rest schematic |
+| Supply rejection at 250 MHz | at least 20 dB | 78.1 dB | fs_cold | extracted bank, rest schematic |
+| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.518 mW | tt | extracted bank, rest schematic |
+| LDO phase margin, worst of four load points | at least 45 deg | 49.0 deg | fs_cold | extracted bank, rest schematic |
+| LDO gain margin, worst of four load points | at least 10 dB | 20.2 dB | fs_cold | extracted bank, rest schematic |
+| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted bank, rest schematic |
+| Rail settling to 1% | at most 20 us | 3.5 us | ss_cold | extracted bank, rest schematic |
+| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 14.3 ohm | sf_hot | extracted bank, rest schematic |
+| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 22.77 dB (unmet) | sf_hot | extracted bank, rest schematic |
+| Comparators that miss that sine | 0 | 2 (unmet) | ss_cold | extracted bank, rest schematic |
+| vrail peak to peak over that sine | at most 5 mV | 4.12 mV | ff_hot | extracted bank, rest schematic |
+| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 1.86 mV | sf_hot | extracted bank, rest schematic |
+| Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 313 ps (unmet) | ss_cold | extracted bank, rest schematic |
 | SNDR with a 20 mV, 1 MHz supply tone | at least 23 dB | not built | | model |
 | Model transitions against the transistor ramp | within 0.15 LSB | not built | | model |
 | Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |

@@ -75,3 +75,9 @@ A shorter first inverter moves its trip point differently from its neighbours ov
 
 ## psrr over its run-time budget
 With the shunt and 1 nF on the rail, the psrr bench took 67 s of CPU at ss_cold against 20 s. Of that, 25 s went to its short DC sweep around the transition, since each point needs gmin stepping with the LDO in the loop. A second transient that ramps 1 mV over 100 us around the coarse transition finds the same bias point, and the bench now takes 14 to 18 s with the same rejection figures (45.26 dB at 100 kHz at ss_cold before and after).
+
+## Rail at ff_hot on the slow sine after the shunt was cut to 200 uA
+With the resized bank and the shunt's standing current at 250 uA the converter drew 1.614 mW at tt, over the power row. Cutting the shunt to 200 uA brought it to 1.518 mW, and every whole-converter run still holds the rail within 4.1 mV. At ff_hot, though, the bank alone on a full-scale 4.88 MHz sine (`make rail_ripple`) moves the rail 5.95 mV, because the bank's current there peaks at 932 uA and its swing about its mean exceeds the shunt's standing current for part of each period. Not fixed. It is listed in signoff/pending.
+
+## Sine bench short of full scale
+The sine bench scales its source for the drop across 50 ohm with a fixed 12 pF of input capacitance. On the extracted bank vin falls short of the full scale by 0.8 to 1.5 mV at the low end and by up to 0.7 mV at the top (CI run; 1.45 mV, 0.06 LSB, at ff_hot). The bank's input capacitance is 7.9 to 11.0 pF and depends on vin, and the fixed figure does not account for the shortfall at the low end, whose cause has not been found. The end comparators therefore get up to 0.06 LSB less overdrive than a true full-scale sine gives them. Not fixed. It is listed in signoff/pending.
