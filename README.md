@@ -20,7 +20,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | avdd | supply | 1.71 to 1.89 V | bias and LDO only |
 | dvdd | supply | 1.71 to 1.89 V | level shifters and encoder |
 | vss | ground | 0 V | shared by both domains |
-| vin | input | 0.572 to 0.828 V full scale at tt (transitions of the CI sine run); moves with corner | bank gates only, 9.5 pF at tt (`make bank_dc`, extracted bank) |
+| vin | input | 0.572 to 0.829 V full scale at tt (from the transitions in the CI sine run); moves with corner | bank gates only, 9.5 pF at tt (`make bank_dc`, extracted bank) |
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
