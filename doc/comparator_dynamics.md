@@ -38,7 +38,7 @@ The three gain stages are one cell, tiq_gain, used three times, sized small (0.8
 
 ## Results
 
-On single comparators (exploration runs as above, before comparator 15 was changed) the floor-area sizing gives ramp delays of 1.28 to 1.96 ns at tt (40 mV/ns) and 1.87 to 2.70 ns at ss_cold (29 mV/ns), against 1.62 to 2.48 ns for the first cut's sizes at tt. The bank draws 493 uA at its DC peak at tt.
+On single comparators (exploration runs as above, before comparator 15 was changed) the floor-area sizing gives ramp delays of 1.28 to 1.96 ns at tt (40 mV/ns) and 1.87 to 2.70 ns at ss_cold (29 mV/ns), against 1.62 to 2.48 ns for the first cut's sizes at tt. The bank drew 493 uA at its DC peak at tt in that sizing, and draws 525 uA with comparator 15 at twice the current (`make bank_dc`, extracted bank).
 
 The whole converter, from the CI run on the extracted bank:
 
