@@ -45,5 +45,10 @@ meas ac z_10meg_ohm find impedance at=10meg
 meas ac z_100meg_ohm find impedance at=100meg
 meas ac z_peak_ohm max impedance from=1k to=250meg
 meas ac z_peak_hz when impedance=z_peak_ohm*0.99 cross=1
+
+* the curve, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata rail_impedance.txt impedance
 .endc
 .end
