@@ -3,7 +3,7 @@ clotiq power: avdd power at 250 MS/s, full-scale sine near fs/5
 * for the drop across 50 ohm into the bank's input, so vin is 0.700 V +/- 128 mV
 * (printed as vin_min and vin_max).
 * clock from a pulse source with 30 ps edges through a dvdd buffer
-.include circuits/clotiq.spice
+.include circuits/encoder_cosim.spice
 .include benches/clock_buffer.spice
 
 .param period=4n
@@ -20,14 +20,45 @@ xclock clock_in clk dvdd 0 clock_buffer
 vreset reset_in 0 pwl(0 0 20n 0 20.03n {dvdd})
 xreset reset_in rst_n dvdd 0 clock_buffer
 
-xdut avdd dvdd 0 vin vref clk rst_n code0 code1 code2 code3 vrail clotiq
+* ammeters
+* The blocks of circuits/clotiq.spice are placed here one by one and wired as
+* there, so that each block's supply pin gets a 0 V source to read its
+* current. ngspice's .probe reaches only top-level instances. Keep the list
+* below in step with circuits/clotiq.spice.
+vbias_sense avdd avdd_bias 0
+vldo_sense avdd avdd_ldo 0
+vbank_sense vrail vrail_bank 0
+vshifters_sense dvdd dvdd_shifters 0
+
+* the converter
+xbias avdd_bias 0 ibias bias
+xldo avdd_ldo 0 vref ibias vrail ldo
+xbank vin vrail_bank 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
++ tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank
+xshift01 t01 tb01 d01 dvdd_shifters 0 level_shifter
+xshift02 t02 tb02 d02 dvdd_shifters 0 level_shifter
+xshift03 t03 tb03 d03 dvdd_shifters 0 level_shifter
+xshift04 t04 tb04 d04 dvdd_shifters 0 level_shifter
+xshift05 t05 tb05 d05 dvdd_shifters 0 level_shifter
+xshift06 t06 tb06 d06 dvdd_shifters 0 level_shifter
+xshift07 t07 tb07 d07 dvdd_shifters 0 level_shifter
+xshift08 t08 tb08 d08 dvdd_shifters 0 level_shifter
+xshift09 t09 tb09 d09 dvdd_shifters 0 level_shifter
+xshift10 t10 tb10 d10 dvdd_shifters 0 level_shifter
+xshift11 t11 tb11 d11 dvdd_shifters 0 level_shifter
+xshift12 t12 tb12 d12 dvdd_shifters 0 level_shifter
+xshift13 t13 tb13 d13 dvdd_shifters 0 level_shifter
+xshift14 t14 tb14 d14 dvdd_shifters 0 level_shifter
+xshift15 t15 tb15 d15 dvdd_shifters 0 level_shifter
+xencoder clk rst_n d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
++ code0 code1 code2 code3 dvdd 0 encoder_cosim
 
 * The sine starts at 0 s and the LDO needs a few us to settle to its mean
 * load. Power is read over ten whole input periods from 1 us on, where the
 * rail's drift charges the 1 nF decap by under 1% of the load (printed as
 * decap_ua).
 .control
-save i(vavdd) vrail vin
+save i(vavdd) i(vbias_sense) i(vldo_sense) i(vbank_sense) i(vshifters_sense) vrail vin
 let settle = 1u
 let stop = settle + 10/(250e6*51/256)
 tran 0.5n $&stop
@@ -44,5 +75,23 @@ let decap_ua = 1n*(vrail_end - vrail_start)/(last_start - settle)*1e6
 echo "decap_ua = $&decap_ua"
 let avdd_mw = -avdd_current*1.0e3*@vavdd[dc]
 echo "avdd_mw = $&avdd_mw"
+
+* by block over the same window
+* The LDO's figure is what it draws beyond the bank's own current, which
+* passes through it, so the three avdd figures add up to avdd_mw.
+meas tran bias_current avg i(vbias_sense) from=$&settle to=$&stop
+meas tran ldo_current avg i(vldo_sense) from=$&settle to=$&stop
+meas tran bank_current avg i(vbank_sense) from=$&settle to=$&stop
+meas tran shifters_current avg i(vshifters_sense) from=$&settle to=$&stop
+let bias_mw = bias_current*1.0e3*@vavdd[dc]
+let ldo_mw = (ldo_current - bank_current)*1.0e3*@vavdd[dc]
+let bank_mw = bank_current*1.0e3*@vavdd[dc]
+let bank_rail_mw = bank_current*1.0e3*(vrail_start + vrail_end)/2
+let shifters_mw = shifters_current*1.0e3*@vdvdd[dc]
+echo "bias_mw = $&bias_mw"
+echo "ldo_mw = $&ldo_mw"
+echo "bank_mw = $&bank_mw"
+echo "bank_rail_mw = $&bank_rail_mw"
+echo "shifters_mw = $&shifters_mw"
 .endc
 .end
