@@ -1,0 +1,4 @@
+* The cells of bench psrr
+* tiq_bank
+* bias
+* ldo

@@ -1,0 +1,4 @@
+* The cells of bench sine
+* tiq_bank, extracted by Magic
+* bias
+* ldo
