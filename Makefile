@@ -18,6 +18,7 @@ NETLIST_DIR := build/netlists
 
 include mk/rtl.mk
 include mk/netlists.mk
+include mk/datasheet.mk
 
 build: rtl netlists layout
 

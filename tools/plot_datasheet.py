@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""The datasheet's plots, drawn from the run folders of a signoff run."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+from clotiq import linearity, post, ramp, sndr  # noqa: E402
+from clotiq.records import RecordError, read_table  # noqa: E402
+from datasheet_table import RunError, read_config  # noqa: E402
+
+PERIOD = 4e-9
+SAMPLES = 256
+SIZE = (6, 4)
+DPI = 100
+
+
+class PlotError(ValueError):
+    """Input that a plot needs is missing or cannot be read."""
+
+
+def dvdd_of(folder):
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise PlotError(f"{deck}: no such file")
+    match = re.search(r"^\.param dvdd\s*=\s*(\S+)\s*$", deck.read_text(), flags=re.MULTILINE)
+    if not match:
+        raise PlotError(f"{deck}: no .param dvdd")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise PlotError(f"{deck}: dvdd '{match.group(1)}' is not a number") from None
+
+
+def printed(folder, name):
+    """A figure that the run's post script printed, to hold our reading of the record to it."""
+    log = folder / "post.log"
+    if not log.is_file():
+        raise PlotError(f"{log}: no such file")
+    match = re.search(rf"^{name} = (\S+)$", log.read_text(), flags=re.MULTILINE)
+    if not match:
+        raise PlotError(f"{log}: no {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise PlotError(f"{log}: {name} '{match.group(1)}' is not a number") from None
+    if not np.isfinite(value):
+        raise PlotError(f"{log}: {name} is {match.group(1)}")
+    return value
+
+
+def run_folders(spec, bench, corner):
+    folders = [folder for folder in (spec / bench).glob(f"{corner}_sample_*")
+               if re.fullmatch(rf"{corner}_sample_\d+", folder.name)]
+    folders.sort(key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if not folders and (spec / bench / corner).is_dir():
+        folders = [spec / bench / corner]
+    if not folders:
+        raise PlotError(f"{spec / bench}: no run at {corner}")
+    return folders
+
+
+# data
+
+def transfer_data(spec, corner):
+    samples = []
+    for folder in run_folders(spec, "transfer", corner):
+        vin, levels = post.sweep(folder, "transfer.txt")
+        codes = linearity.thermometer_codes(levels, dvdd_of(folder) / 2)
+        result = linearity.from_histogram(vin, codes)
+        if abs(result.worst_dnl - printed(folder, "dnl_lsb")) > 1e-4:
+            raise PlotError(f"{folder}: DNL {result.worst_dnl:.6g} from the record, "
+                            f"{printed(folder, 'dnl_lsb'):.6g} in post.log")
+        samples.append((folder.name, result))
+    return samples
+
+
+def sine_data(spec, corner):
+    folder = run_folders(spec, "sine", corner)[0]
+    bits = [f"code{bit}" for bit in range(4)]
+    table = read_table(folder / "sine.txt", ["time", "clk", *bits, "cycles"])
+    time = np.asarray(table["time"])
+    threshold = dvdd_of(folder) / 2
+
+    # each code read in the middle of its clock period, as the sine bench's post script reads it
+    edges = sndr.rising_edges(time, table["clk"], threshold)
+    instants = sndr.read_instants(edges, SAMPLES, PERIOD)
+    levels = [table[bit] for bit in bits]
+    codes = ramp.binary_codes(sndr.settled_bits(time, levels, instants, 2 * threshold, PERIOD / 4), 0.5)
+
+    cycles = np.asarray(table["cycles"])
+    if np.ptp(cycles) > 1e-6 or abs(cycles[0] - round(cycles[0])) > 1e-6:
+        raise PlotError(f"{folder / 'sine.txt'}: the cycles column does not hold one whole number")
+    cycles = int(round(cycles[0]))
+    sndr_db = sndr.sndr_db(codes, cycles)
+    if abs(sndr_db - printed(folder, "sndr_db")) > 0.01:
+        raise PlotError(f"{folder}: SNDR {sndr_db:.4g} dB from the record, "
+                        f"{printed(folder, 'sndr_db'):.4g} in post.log")
+    return codes, cycles, sndr_db
+
+
+def spectrum_dbc(codes, cycles):
+    """One-sided power of each bin against the signal's, in dB, bins 1 to N/2."""
+    values = np.asarray(codes, dtype=float)
+    values = values - values.mean()
+    count = values.size
+    power = np.abs(np.fft.fft(values)) ** 2
+    half = count // 2
+    one_sided = power[1:half + 1].copy()
+    one_sided[:half - 1] += power[count - 1:count - half:-1]
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(one_sided / one_sided[cycles - 1])
+
+
+def impedance_data(spec, corners):
+    curves = {}
+    for corner in corners:
+        folder = run_folders(spec, "rail_impedance", corner)[0]
+        table = read_table(folder / "rail_impedance.txt", ["frequency", "impedance"])
+        frequency = np.asarray(table["frequency"])
+        impedance = np.asarray(table["impedance"])
+        if frequency.size < 10 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+            raise PlotError(f"{folder / 'rail_impedance.txt'}: frequencies are not a rising sweep")
+        if np.any(impedance <= 0):
+            raise PlotError(f"{folder / 'rail_impedance.txt'}: impedance not above 0 ohm")
+        curves[corner] = (frequency, impedance)
+    return curves
+
+
+def limit(rows, name, side):
+    row = next((row for row in rows if row.name == name), None)
+    value = getattr(row, side) if row else None
+    if value is None:
+        raise PlotError(f"the configuration has no {side} for row {name}")
+    return value
+
+
+# plots
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    print(f"{path}: {path.stat().st_size // 1024} kB")
+
+
+def plot_transfer(pyplot, samples, dnl_limit, path):
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=SIZE)
+    for name, result in samples:
+        edges = result.transitions
+        span = edges[-1] - edges[0]
+        vin = np.concatenate([[edges[0] - 0.08 * span], np.repeat(edges, 2), [edges[-1] + 0.08 * span]])
+        codes = np.concatenate([[0], np.repeat(np.arange(edges.size + 1), 2)[1:-1], [edges.size]])
+        left.plot(vin, codes, linewidth=0.8)
+        right.plot(np.arange(1, result.dnl.size + 1), result.dnl, marker="o", markersize=2.5, linewidth=0.6)
+    left.set_xlabel("vin (V)")
+    left.set_ylabel("code")
+    left.set_title("Transfer", fontsize=10)
+    left.grid(alpha=0.3)
+    for level in (-dnl_limit, dnl_limit):
+        right.axhline(level, color="black", linestyle="--", linewidth=0.8)
+    right.set_xlabel("code")
+    right.set_ylabel("DNL (LSB)")
+    right.set_title(f"DNL, {len(samples)} mismatch samples", fontsize=10)
+    right.grid(alpha=0.3)
+    figure.suptitle("Bank DC transfer at tt, extracted bank", fontsize=10)
+    save(figure, path)
+    pyplot.close(figure)
+
+
+def plot_spectrum(pyplot, codes, cycles, sndr_db, path):
+    power = spectrum_dbc(codes, cycles)
+    frequency = np.arange(1, power.size + 1) / (SAMPLES * PERIOD) / 1e6
+    floor = -80
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    axes.vlines(frequency, floor, np.maximum(power, floor), linewidth=1.0)
+    axes.set_ylim(floor, 5)
+    axes.set_xlim(0, frequency[-1])
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power against the signal (dB)")
+    axes.set_title(f"Output spectrum at tt, {SAMPLES} samples, tone in bin {cycles}: SNDR {sndr_db:.2f} dB",
+                   fontsize=10)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+    pyplot.close(figure)
+
+
+def plot_impedance(pyplot, curves, impedance_limit, path):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner, (frequency, impedance) in curves.items():
+        axes.loglog(frequency, impedance, label=corner, linewidth=1.0)
+    axes.axhline(impedance_limit, color="black", linestyle="--", linewidth=0.8, label="limit")
+    axes.set_ylim(top=2 * impedance_limit)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("vrail impedance (ohm)")
+    axes.set_title("vrail impedance, bank at mid-scale", fontsize=10)
+    axes.grid(which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("build", nargs="?", type=Path, default=ROOT / "build" / "signoff" / "clotiq",
+                        help="signoff's output folder of the run")
+    parser.add_argument("out", nargs="?", type=Path, default=ROOT / "doc")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "clotiq.toml")
+    arguments = parser.parse_args(argv)
+    spec = arguments.build / "spec"
+
+    # read everything first, so that a bad input leaves no plot behind
+    try:
+        corners, rows = read_config(arguments.config)
+        transfer = transfer_data(spec, "tt")
+        sine = sine_data(spec, "tt")
+        curves = impedance_data(spec, corners)
+        dnl_limit = limit(rows, "dnl", "maximum")
+        impedance_limit = limit(rows, "rail_impedance", "maximum")
+    except (RecordError, RunError, PlotError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    plot_transfer(pyplot, transfer, dnl_limit, arguments.out / "datasheet_transfer.png")
+    plot_spectrum(pyplot, *sine, arguments.out / "datasheet_spectrum.png")
+    plot_impedance(pyplot, curves, impedance_limit, arguments.out / "datasheet_rail_impedance.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
