@@ -1,0 +1,139 @@
+# clotiq datasheet
+
+clotiq is a 4-bit flash ADC that converts at 250 MS/s on the SkyWater SKY130 PDK. It is meant for the baseband receive path of a radio SoC. The comparators are fifteen threshold inverters (TIQ). Each is a chain of four inverters, and the first inverter trips at a voltage set by its PMOS-to-NMOS strength ratio, so there is no reference ladder and no sample-and-hold in front of the bank. A trip point is a fixed fraction of its inverter's supply, so the bank runs from its own 1.40 V rail (vrail). An LDO makes that rail from the analog supply, biased by a beta multiplier. Level shifters take the thermometer code from the rail up to dvdd, and a SystemVerilog encoder registers it, removes single bubbles and encodes it to binary.
+
+The thermometer register in the encoder samples the comparators directly. The comparators are not clocked, so their delay, which depends on the input's slope and overdrive, sets when vin is really sampled (see Sampling and latency).
+
+```
+                avdd                                        dvdd
+                 |                                           |
+  vref ----> [ ldo ] <-- ibias -- [ bias ]                   |
+                 |                                           |
+                 +--> vrail (1.40 V, about 1 nF inside)      |
+                 |                                           v
+  vin -------> [ tiq_bank ] --- t, tb (15 pairs) ---> [ level_shifter x15 ]
+               15 comparators, 2 dummies                     |
+                                                             v
+  clk, rst_n --------------------------------------> [ clotiq_encoder ] ---> code[3:0]
+```
+
+| Block | Built as | What the figures below simulate |
+|---|---|---|
+| bias | SPICE schematic | schematic |
+| ldo, with its decap of stacked MIM over MOS capacitance | SPICE schematic, not drawn | schematic |
+| tiq_bank | drawn, 317.02 x 37.04 um as tools/draw_bank.py reports it. DRC and LVS pass in the bank's own configuration, signoff/tiq_bank.toml, in the CI run | extracted from its layout, capacitance only |
+| level_shifter | SPICE schematic | schematic |
+| clotiq_encoder | SystemVerilog, routed on sky130_fd_sc_hd by the OpenROAD flow | RTL in Icarus, inside ngspice through d_cosim |
+
+Unless a figure says otherwise it comes from the CI run of commit ddb7873 (`signoff run` on every configuration in signoff/). Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
+
+## Pins
+
+| Pin | Direction | Level | Load or drive |
+|---|---|---|---|
+| avdd | supply | 1.71 to 1.89 V | bias and LDO, which carries the bank's current (see Power) |
+| dvdd | supply | 1.71 to 1.89 V | level shifters and encoder (see Power) |
+| vss | ground | 0 V | one ground for both domains |
+| vin | analog input | see Input range and offset | the bank's gates only, 9.5 pF at mid-scale at tt (7.9 pF at ss_cold, 11.0 pF at ff_hot) on the extracted bank, recorded by `make bank_dc` in the design review and not run again for this datasheet |
+| vref | analog input | 0.700 V | a PMOS gate of the LDO's error amplifier, so no DC current |
+| clk | input | 250 MHz, 0 to dvdd | encoder only, loaded in simulation by a 2 fF estimate of a standard-cell input |
+| rst_n | input | 0 to dvdd, active low | encoder only, 2 fF estimate as for clk |
+| code[3:0] | output | 0 to dvdd | from the encoder's output register, whose load has not been simulated because the encoder runs as RTL |
+| vrail | analog output | 1.40 V | for observation only. It carries the rail's decap and must not be loaded. |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| avdd | 1.71 to 1.89 V |
+| dvdd | 1.71 to 1.89 V |
+| Temperature | 0 to 85 C |
+| Clock | 250 MHz |
+| vref | 0.700 V |
+
+The analog figures are taken at one or more of five corners.
+
+| Corner | Process | avdd and dvdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.71 V | 0 C | high |
+| ff_hot | fast | 1.89 V | 85 C | low |
+| sf_hot | slow NMOS, fast PMOS | 1.71 V | 85 C | typical |
+| fs_cold | fast NMOS, slow PMOS | 1.89 V | 0 C | typical |
+
+## Using the converter
+
+### Reference
+
+The LDO holds vrail at twice vref through a divider of four equal res_high_po units, so vref = 0.700 V gives the 1.40 V rail. Every transition is a fixed fraction of vrail, the top one about 0.58 of it. An error or noise on vref therefore moves the whole transfer. For example, 1 mV on vref moves vrail by 2 mV and the top transition by about 1.2 mV, which is 0.07 LSB at tt. The LDO rejects avdd, but it copies vref onto the rail with a gain of 2 at low frequency, so vref must come from a quiet source.
+
+### Start-up and reset
+
+The bias starts by itself on a supply ramp of 1 us or 100 us. The rail settles to within 1% of its final value at most 3.49 us after avdd reaches 90% (startup bench, ss_cold, extracted bank, rest schematic). Codes taken before then are not valid.
+
+rst_n clears the encoder asynchronously and is released through a two-flop synchroniser on clk. code[3:0] reads 0 while rst_n is low. After rst_n rises, the third rising edge of clk takes the first sample and the fourth puts it on code[3:0] (a short Icarus run of rtl/clotiq_encoder.sv). The encoder_reset bench in CI checks that no output bit is unknown after reset.
+
+### Sampling and latency
+
+The code appears at code[3:0] one clock after the rising edge that samples the thermometer code (encoder bench, RTL in Icarus). The comparators are not clocked, and their outputs follow vin with a delay, so the code registered on an edge reflects vin as it was somewhat earlier. The aperture bench measures that delay as each code's aperture offset, from vin crossing the code's static transition to the level-shifted output crossing dvdd/2, on a ramp of 2.5 LSB/ns rising and falling. The mean offset is 2.09 ns at tt, from 1.57 ns at ff_hot to 3.00 ns at ss_cold (CI run, extracted bank, rest schematic), so the converter samples vin about that long before the clock edge. The offsets of the fifteen codes spread about their mean by 154 to 313 ps rms, against 50 ps in the specification, which is an open row. A receiver that needs a known sampling phase must allow for the mean offset, which moves by 1.4 ns across the corners.
+
+### Driving the input
+
+Every bench drives vin from 50 ohm with real edges, and the converter is characterised that way. vin sees only the bank's gates, 9.5 pF at mid-scale at tt, so the time constant from 50 ohm is about 0.5 ns. On a full-scale sine at 49.8 MHz the power bench's source of 0.1316 V amplitude gives vin from 0.5717 to 0.8291 V at tt, 2.2% short of the source's swing (CI run, extracted bank, rest schematic). The comparators kick back onto vin as they switch. After a 2.5 LSB/ns ramp the kick through 50 ohm is 0.97 to 1.80 mV, largest at sf_hot (aperture bench, CI run). A driver with a higher output impedance sees a larger kick and a slower input.
+
+## Input range and offset
+
+The converter is not trimmed, and its transitions move with process and temperature, so range and offset are given for each corner. They come from the transfer bench of the CI run, which sweeps the extracted bank on its regulated rail (bias, LDO and level shifters as schematics) with 8 mismatch samples at each corner. The table gives the mean over those samples. The input range runs from half an LSB below the first transition to half an LSB above the last, and the offset is the range's centre less 0.700 V. The LSB is the endpoint fit's, the last transition less the first, over 14.
+
+| Corner | Samples | First transition | Last transition | LSB | Input range | Offset | Offset, least to greatest sample |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 0.5872 V | 0.8110 V | 15.99 mV | 0.5792 to 0.8190 V | -0.9 mV (-0.06 LSB) | -6.9 to +6.0 mV |
+| ss_cold | 8 | 0.5752 V | 0.7324 V | 11.23 mV | 0.5696 to 0.7381 V | -46.2 mV (-4.11 LSB) | -52.1 to -39.3 mV |
+| ff_hot | 8 | 0.5991 V | 0.9280 V | 23.49 mV | 0.5873 to 0.9397 V | +63.5 mV (+2.70 LSB) | +57.7 to +70.5 mV |
+| sf_hot | 8 | 0.5365 V | 0.7764 V | 17.13 mV | 0.5279 to 0.7849 V | -43.6 mV (-2.54 LSB) | -49.5 to -36.4 mV |
+| fs_cold | 8 | 0.6410 V | 0.8814 V | 17.17 mV | 0.6324 to 0.8899 V | +61.2 mV (+3.56 LSB) | +55.5 to +67.8 mV |
+
+`python3 tools/datasheet_table.py BUILD_DIR --range` prints the table from each transfer run's post.log, with BUILD_DIR the run's build/signoff/clotiq. Note that the LSB runs from 11.23 mV at ss_cold to 23.49 mV at ff_hot, so an input that fills the range at one corner overdrives the converter or leaves codes unused at another. A full-scale sine as the sine bench sets it reaches one LSB beyond each end transition, half an LSB past the range above at each end.
+
+## Power
+
+The power bench runs the whole converter at 250 MS/s on a full-scale sine at 49.8 MHz (51/256 of fs) and averages each block's supply current over ten input periods. The blocks below are split by a 0 V source in each block's supply pin. The figures come from `signoff sim signoff/clotiq.toml power --corner tt` at commit 48ba8e5, the first commit whose power bench splits the current (extracted bank, rest schematic). Its avdd figure, 1.5176 mW, is the CI run's to the printed digits.
+
+| Block | Supply | Current | Power |
+|---|---|---|---|
+| bias | avdd | 28.9 uA | 0.052 mW |
+| ldo, its own current (amplifier, shunt and divider) | avdd | 340.2 uA | 0.612 mW |
+| tiq_bank, through the LDO | avdd | 474.0 uA | 0.853 mW (0.664 mW at the 1.40 V rail) |
+| avdd in all | avdd | 843.1 uA | 1.518 mW, against 1.6 mW in the specification |
+| level shifters | dvdd | 19.5 uA | 0.035 mW |
+| clotiq_encoder | dvdd | not simulated | not simulated |
+
+The bank's current passes through the LDO's pass device, so the bank's line counts it at avdd and the LDO's line holds only what the LDO draws beyond it. The three avdd lines add up to the avdd total. The encoder runs as RTL through d_cosim, which draws no supply current, so its power is not in this table.
+
+## Plots
+
+![DC transfer and DNL at tt](datasheet_transfer.png)
+
+DC transfer and DNL of the 8 mismatch samples at tt, from each sample's transfer.txt in the CI run (transfer bench, extracted bank, rest schematic). The dashed lines are the specification's ±0.5 LSB.
+
+![Output spectrum at tt](datasheet_spectrum.png)
+
+Spectrum of 256 coherent output codes at tt, with the tone in bin 51 (49.8 MHz) and the 20 mV, 1 MHz tone on avdd, from sine.txt of the CI run's sine bench (whole converter, extracted bank, rest schematic, no mismatch).
+
+![vrail impedance at every corner](datasheet_rail_impedance.png)
+
+Impedance of vrail from 1 kHz to 250 MHz with the bank at mid-scale, at the five corners. The CI run of ddb7873 printed only each corner's peak, so the curves come from `signoff sim signoff/clotiq.toml rail_impedance` at the five corners at commit df05abc, which adds the curve to the bench's output (extracted bank, rest schematic). The peaks, 2.28 ohm at ff_hot to 14.29 ohm at sf_hot, are the CI run's to the printed digits. The dashed line is the 16 ohm limit.
+
+![The drawn bank](tiq_bank.png)
+
+The drawn bank, a row of the fifteen comparators between two dummies (tools/plot_bank.py, described in the bank layout note).
+
+The plots are drawn by `make datasheet_plots`, which runs tools/plot_datasheet.py on build/signoff/clotiq. It reads the records through clotiq/linearity.py and clotiq/sndr.py, and it stops with an error, drawing nothing, if a run folder, record or column is missing or a record disagrees with what the bench's post script printed.
+
+## Specification rows
+
+Every row of the specification and of the project, at every corner, with its limit, figure and source, is in the [table of specification rows](datasheet_table.md). `make datasheet_table` writes it from a signoff run. The rows that are not met, and why, are listed in signoff/pending: the transistor SNDR at sf_hot (22.77 dB against 23 dB), two comparators that miss a full-scale sine at ss_cold and the aperture offsets at every corner. The model rows are not run, because the error model is not built. signoff/pending also lists what lies outside the rows, such as the LDO and its decap, which are not drawn.
+
+## DNL error budget
+
+The split of DNL among mismatch, rail ripple, noise and skew is not in yet, because it comes from the error model, which is not built.
