@@ -19,6 +19,7 @@ NETLIST_DIR := build/netlists
 include mk/rtl.mk
 include mk/netlists.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
 build: rtl netlists layout
 
