@@ -91,3 +91,28 @@ def crossings(vin, level, threshold):
     index = int(np.argmax(above))
     low, high = level[index - 1], level[index]
     return float(vin[index - 1] + (threshold - low) / (high - low) * (vin[index] - vin[index - 1]))
+
+
+def from_sine_histogram(codes, bits=4):
+    """Transitions, DNL and INL from the code density of a sine that overdrives both ends.
+
+    A sine spends a share acos(-x)/pi of its samples below level x (in units
+    of its amplitude), so transition k sits at -cos(pi * C_k / N), where C_k
+    is the count of samples below code k. The LSB is the endpoint fit.
+    """
+    top = 2**bits - 1
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 16 * (top + 1):
+        raise RecordError(f"{codes.size} samples is too short a record for a code density")
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > top:
+        raise RecordError(f"codes outside 0 to {top}")
+    counts = np.bincount(codes.astype(int), minlength=top + 1)
+    if counts[0] == 0 or counts[top] == 0:
+        raise RecordError("the sine does not reach both end codes")
+
+    below = np.cumsum(counts)[:top]
+    edges = -np.cos(np.pi * below / codes.size)
+    lsb = (edges[-1] - edges[0]) / (top - 1)
+    dnl = np.diff(edges) / lsb - 1
+    inl = (edges - edges[0]) / lsb - np.arange(top)
+    return Linearity(counts=counts, lsb=lsb, transitions=edges, dnl=dnl, inl=inl)
