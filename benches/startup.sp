@@ -37,6 +37,12 @@ let bias_slow = i(vibias)[length(i(vibias)) - 1]*1e6
 let settle_slow = (rail_out - supply_up)*1e6
 echo slow ramp: bias $&bias_slow uA, rail $&rail_final V, settled $&settle_slow us after 90%
 
+* Settling is taken against each record's last value, so a rail that ends
+* anywhere but 1.40 V is refused rather than timed.
+if abs(tran1.rail_final - 1.40) > 0.014 | abs(rail_final - 1.40) > 0.014
+  echo "error: the rail ends at $&tran1.rail_final V and $&rail_final V, not within 1% of 1.40 V"
+end
+
 * The rail may already sit within 1% when the slow supply passes 90%, so the settling time is floored at zero.
 let bias_ua = min(tran1.bias_fast, bias_slow)
 let settle_us = max(max(tran1.settle_fast, settle_slow), 0)

@@ -147,6 +147,39 @@ class Sine:
         return 2 * np.pi * self.frequency * np.sqrt(reach)
 
 
+@dataclass
+class Ramp:
+    """A rising ramp, sampled at the converter's rate from its first sample on.
+
+    It is not periodic, so the rail's deviation is taken as zero: at the slow
+    slopes that a ramp test uses, the rail sits at its DC value, which the
+    static transitions already hold.
+    """
+    samples: int
+    start: float                # V at the first sample
+    step: float                 # V a sample
+    rate: float = RATE
+    oversampling: int = 1
+    tone: float = 0.0
+
+    def __post_init__(self):
+        if self.samples < 2 or not self.step > 0:
+            raise RecordError("a ramp needs two samples and a rising step")
+
+    @property
+    def rising_slope(self):
+        return self.step * self.rate
+
+    def value(self, time):
+        return self.start + self.rising_slope * np.asarray(time)
+
+    def slope(self, time):
+        return np.full(np.shape(time), self.rising_slope)
+
+    def crossing_slope(self, level):
+        return np.full(np.shape(level), self.rising_slope)
+
+
 def encode(thermometer):
     """The encoder's majority vote, 1-of-n stage and OR tree, on bits[comparator, sample]."""
     bits = np.asarray(thermometer, dtype=bool)
@@ -185,7 +218,7 @@ class Converter:
         """dvrail over one record period on a grid `oversampling` times finer than the samples."""
         points = record.samples * record.oversampling
         time = np.arange(points) / (record.rate * record.oversampling)
-        if not self.errors.ripple:
+        if not self.errors.ripple or isinstance(record, Ramp):
             return time, np.zeros(points)
         current = np.interp(record.value(time), self.rail.vin, self.rail.current)
         spectrum = np.fft.rfft(current - current.mean())

@@ -127,3 +127,42 @@ def test_range_with_garbled_log_fails(tmp_path):
 
     log.write_text("dnl_lsb = 0.12\n")
     assert datasheet_table.main([str(run), "--config", str(CONFIG), "--range"]) == 1
+
+
+def write_model_logs(run, worse_first):
+    """Two model samples at each corner, the worse one first or second."""
+    terms = datasheet_table.TERMS
+    for corner in ("tt", "ss_cold"):
+        samples = [(0.30, 22.0), (0.10, 24.0)]
+        if not worse_first:
+            samples.reverse()
+        for number, (dnl, sndr) in enumerate(samples, start=1):
+            folder = run / "spec" / "model" / f"{corner}_sample_{number}"
+            folder.mkdir(parents=True)
+            lines = [f"dnl_{term}_lsb = {dnl + index / 100}" for index, term in enumerate(terms)]
+            lines += [f"sndr_{term}_db = {sndr - index / 10}" for index, term in enumerate(terms)]
+            (folder / "command.log").write_text("\n".join(["note: a line that is not a figure"] + lines) + "\n")
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_budget_takes_the_worst_sample(tmp_path, capsys, worse_first):
+    run = copy_run(tmp_path)
+    write_model_logs(run, worse_first)
+    assert datasheet_table.main([str(run), "--config", str(CONFIG), "--budget"]) == 0
+    rows = table_rows(capsys.readouterr().out)
+    assert rows["tt"][1] == "2"
+    assert rows["tt"][2:7] == ["0.300", "0.310", "0.320", "0.330", "0.340"]
+    assert rows["ss_cold"][7] == "22.00 dB"
+    assert rows["ss_cold"][11] == "21.60 dB"
+
+
+def test_budget_with_a_missing_term_fails(tmp_path):
+    run = copy_run(tmp_path)
+    write_model_logs(run, True)
+    log = run / "spec" / "model" / "tt_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("dnl_skew_lsb", "dnl_skw_lsb"))
+    assert datasheet_table.main([str(run), "--config", str(CONFIG), "--budget"]) == 1
+
+
+def test_budget_without_model_runs_fails(tmp_path):
+    assert datasheet_table.main([str(copy_run(tmp_path)), "--config", str(CONFIG), "--budget"]) == 1

@@ -82,7 +82,6 @@ def png_size(path):
 
 
 def test_plots_drawn(run, tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib draws the plots")
     out = tmp_path / "doc"
     assert draw(run, out) == 0
     for name in PLOTS:

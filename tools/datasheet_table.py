@@ -366,6 +366,59 @@ def range_table(build, config):
     return "\n".join(lines) + "\n"
 
 
+# DNL budget from the model
+
+TERMS = ["mismatch", "ripple", "noise", "skew", "all"]
+
+
+def printed_figures(path):
+    """The 'name = number' lines of a command bench's log; other lines are left alone."""
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"{path}: '{line}' is not a number") from None
+    return figures
+
+
+def model_budget(build, corners):
+    """Worst DNL and SNDR with each error term alone, over the model runs of each corner."""
+    runs = {}
+    model = Path(build) / "spec" / "model"
+    for corner in corners:
+        folders = [folder for folder in sorted(model.glob(f"{corner}*"))
+                   if re.fullmatch(rf"{corner}(_sample_\d+)?", folder.name)]
+        if not folders:
+            raise RunError(f"{model}: no model run at {corner}")
+        runs[corner] = []
+        for folder in folders:
+            figures = printed_figures(folder / "command.log")
+            needed = [f"dnl_{term}_lsb" for term in TERMS] + [f"sndr_{term}_db" for term in TERMS]
+            missing = [name for name in needed if name not in figures]
+            if missing:
+                raise RunError(f"{folder / 'command.log'}: no {', '.join(missing)}")
+            runs[corner].append(figures)
+    return runs
+
+
+def budget_table(build, config):
+    corners, _ = read_config(config)
+    runs = model_budget(build, corners)
+    head = " | ".join(f"DNL {term}" for term in TERMS) + " | " + " | ".join(f"SNDR {term}" for term in TERMS)
+    lines = [f"| Corner | Samples | {head} |", "|---" * (2 + 2 * len(TERMS)) + "|"]
+    for corner in corners:
+        dnl = [max(run[f"dnl_{term}_lsb"] for run in runs[corner]) for term in TERMS]
+        sndr = [min(run[f"sndr_{term}_db"] for run in runs[corner]) for term in TERMS]
+        lines.append(f"| {corner} | {len(runs[corner])} | " + " | ".join(f"{value:.3f}" for value in dnl)
+                     + " | " + " | ".join(f"{value:.2f} dB" for value in sndr) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", type=Path, default=ROOT / "build" / "signoff" / "clotiq",
@@ -375,9 +428,14 @@ def main(argv=None):
     parser.add_argument("--run", help="words naming the run in the file's first line; the build folder by default")
     parser.add_argument("--range", action="store_true",
                         help="print the input range and offset by corner from the transfer runs, and write nothing")
+    parser.add_argument("--budget", action="store_true",
+                        help="print the model's DNL and SNDR with each error term alone, by corner, and write nothing")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.budget:
+            print(budget_table(arguments.build, arguments.config), end="")
+            return 0
         if arguments.range:
             print(range_table(arguments.build, arguments.config), end="")
             return 0
