@@ -129,6 +129,12 @@ def converter_transitions(vin, codes, count=15):
     return np.array(found)
 
 
+def worst_error(measured, model, lsb):
+    """The largest transition difference in LSB, either sign."""
+    errors = (np.asarray(measured) - np.asarray(model)) / lsb
+    return float(np.max(np.abs(errors))), errors
+
+
 def main():
     try:
         setting = blocks.Setting.from_environment()
@@ -155,8 +161,8 @@ def main():
             outside = int(np.argmax(np.abs(measured - model) > HALF_WIDTH * lsb)) + 1
             print(f"note: transition {outside} lies outside its window")
 
-        errors = (measured - model) / lsb
-        show("transition_error_lsb", float(np.max(np.abs(errors))))
+        worst, errors = worst_error(measured, model, lsb)
+        show("transition_error_lsb", worst)
         show("mean_error_lsb", float(np.mean(errors)))
         show("dynamic_shift_lsb", float(np.mean(model - comparators.thresholds)) / lsb)
         show("lsb_mv", lsb * 1e3)

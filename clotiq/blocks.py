@@ -107,8 +107,12 @@ def run(setting, name, title, body, control, options=""):
         text.append(options)
     text += [body, ".control", "set num_threads=1", control.strip(), ".endc", ".end", ""]
     deck.write_text("\n".join(text))
+    return run_deck(setting, deck)
 
-    log = setting.folder / f"{name}.log"
+
+def run_deck(setting, deck):
+    """Run a deck in the run folder on one thread; returns what it printed as figures."""
+    log = setting.folder / f"{deck.stem}.log"
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
@@ -116,7 +120,7 @@ def run(setting, name, title, body, control, options=""):
         raise RecordError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
     errors = [line for line in result.stdout.splitlines()
               if re.match(r"^\s*(error|Error)\b", line) or "fatal" in line.lower()
-              or "measure failed" in line.lower() or "timestep too small" in line.lower()]
+              or "failed!" in line or "timestep too small" in line.lower()]
     if errors:
         raise RecordError(f"{deck.name}: {errors[0].strip()}")
 

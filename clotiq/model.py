@@ -22,7 +22,7 @@ OR tree, as in the RTL.
 """
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -118,6 +118,8 @@ class Sine:
     amplitude: float            # V
     tone: float = 0.0           # V peak on avdd
     tone_cycles: int = 0        # tone periods in the record
+    phase: float = 0.0          # rad, of the sine at the first sample
+    tone_phase: float = 0.0     # rad, of the tone at the first sample
     rate: float = RATE
     oversampling: int = 16
 
@@ -136,10 +138,10 @@ class Sine:
         return self.tone_cycles * self.rate / self.samples
 
     def value(self, time):
-        return self.centre + self.amplitude * np.sin(2 * np.pi * self.frequency * time)
+        return self.centre + self.amplitude * np.sin(2 * np.pi * self.frequency * time + self.phase)
 
     def slope(self, time):
-        return 2 * np.pi * self.frequency * self.amplitude * np.cos(2 * np.pi * self.frequency * time)
+        return 2 * np.pi * self.frequency * self.amplitude * np.cos(2 * np.pi * self.frequency * time + self.phase)
 
     def crossing_slope(self, level):
         """Slope at which the sine crosses each level (zero where it never does)."""
@@ -227,7 +229,8 @@ class Converter:
         deviation = np.fft.irfft(-(self.rail.response("impedance", frequency) - dc) * spectrum, points)
         if record.tone:
             gain = self.rail.response("supply", record.tone_frequency)
-            deviation += record.tone * abs(gain) * np.sin(2 * np.pi * record.tone_frequency * time + np.angle(gain))
+            deviation += record.tone * abs(gain) * np.sin(2 * np.pi * record.tone_frequency * time
+                                                           + record.tone_phase + np.angle(gain))
         return time, deviation
 
     def decisions(self, record):

@@ -5,7 +5,6 @@ Run by signoff as a command bench from the project's root. Prints figures as
 """
 
 import json
-import math
 import sys
 
 import numpy as np

@@ -101,18 +101,20 @@ def rising_counts(time, levels, start, stop, threshold):
     return [sndr.rising_edges(time[window], np.asarray(level)[window], threshold).size for level in levels]
 
 
-def sine_figures(arguments):
-    shifters = [f"xdut.d{index:02d}" for index in range(1, COMPARATORS + 1)]
+SHIFTERS = [f"xdut.d{index:02d}" for index in range(1, COMPARATORS + 1)]
+
+
+def sine_record(folder, threshold, samples, period):
+    """The sine bench's record: its table, the read instants, the codes read there and the input periods."""
     bits = [f"code{bit}" for bit in range(4)]
-    table = read_table(run_folder(arguments) / "sine.txt", ["time", "clk", *bits, "vin", "cycles", *shifters])
+    table = read_table(Path(folder) / "sine.txt", ["time", "clk", *bits, "vin", "cycles", *SHIFTERS])
     time = np.asarray(table["time"])
-    threshold = logic_threshold(arguments)
 
     # read each code in the middle of its clock period, once it has settled
     edges = sndr.rising_edges(time, table["clk"], threshold)
-    instants = sndr.read_instants(edges, arguments.samples, arguments.period)
+    instants = sndr.read_instants(edges, samples, period)
     levels = [table[bit] for bit in bits]
-    codes = ramp.binary_codes(sndr.settled_bits(time, levels, instants, 2 * threshold, arguments.period / 4), 0.5)
+    codes = ramp.binary_codes(sndr.settled_bits(time, levels, instants, 2 * threshold, period / 4), 0.5)
 
     cycles = np.asarray(table["cycles"])
     if np.ptp(cycles) > 1e-6 or abs(cycles[0] - round(cycles[0])) > 1e-6:
@@ -121,6 +123,14 @@ def sine_figures(arguments):
     tone = sndr.strongest_bin(np.interp(instants, time, table["vin"]))
     if tone != cycles:
         raise RecordError(f"vin peaks in bin {tone}, the deck set {cycles} periods")
+    return table, instants, codes, cycles
+
+
+def sine_figures(arguments):
+    threshold = logic_threshold(arguments)
+    table, instants, codes, cycles = sine_record(run_folder(arguments), threshold, arguments.samples,
+                                                 arguments.period)
+    time = np.asarray(table["time"])
 
     show("sndr_db", sndr.sndr_db(codes, cycles))
     show("codes_present", ramp.codes_present(codes))
@@ -128,7 +138,7 @@ def sine_figures(arguments):
     # every level-shifted output must rise once an input period
     start = instants[0] - arguments.period / 2
     stop = start + arguments.samples * arguments.period
-    counts = rising_counts(time, [table[name] for name in shifters], start, stop, threshold)
+    counts = rising_counts(time, [table[name] for name in SHIFTERS], start, stop, threshold)
     show("untoggled", sum(abs(count - cycles) > 1 for count in counts))
     show("fewest_rising_edges", min(counts))
     show("most_rising_edges", max(counts))

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from clotiq import linearity, post, ramp, sndr  # noqa: E402
+from clotiq import linearity, post, sndr  # noqa: E402
 from clotiq.records import RecordError, read_table  # noqa: E402
 from datasheet_table import RunError, read_config  # noqa: E402
 
@@ -84,21 +84,7 @@ def transfer_data(spec, corner):
 
 def sine_data(spec, corner):
     folder = run_folders(spec, "sine", corner)[0]
-    bits = [f"code{bit}" for bit in range(4)]
-    table = read_table(folder / "sine.txt", ["time", "clk", *bits, "cycles"])
-    time = np.asarray(table["time"])
-    threshold = dvdd_of(folder) / 2
-
-    # each code read in the middle of its clock period, as the sine bench's post script reads it
-    edges = sndr.rising_edges(time, table["clk"], threshold)
-    instants = sndr.read_instants(edges, SAMPLES, PERIOD)
-    levels = [table[bit] for bit in bits]
-    codes = ramp.binary_codes(sndr.settled_bits(time, levels, instants, 2 * threshold, PERIOD / 4), 0.5)
-
-    cycles = np.asarray(table["cycles"])
-    if np.ptp(cycles) > 1e-6 or abs(cycles[0] - round(cycles[0])) > 1e-6:
-        raise PlotError(f"{folder / 'sine.txt'}: the cycles column does not hold one whole number")
-    cycles = int(round(cycles[0]))
+    _, _, codes, cycles = post.sine_record(folder, dvdd_of(folder) / 2, SAMPLES, PERIOD)
     sndr_db = sndr.sndr_db(codes, cycles)
     if abs(sndr_db - printed(folder, "sndr_db")) > 0.01:
         raise PlotError(f"{folder}: SNDR {sndr_db:.4g} dB from the record, "
