@@ -61,11 +61,11 @@ tran 0.5u {settle + ramp:.6g} {settle:.6g} 0.5u
 let bank = i(vsense)
 set wr_singlescale
 set wr_vecnames
-wrdata coarse.txt vin vrail bank {outputs}
+wrdata coarse.txt source vin vrail bank {outputs}
 """
     blocks.run(setting, "coarse", "coarse sweep of the bank's transitions and current",
                blocks.front_end(setting, source), control)
-    data = blocks.table(setting, "coarse.txt", ["vin", "vrail", "bank"] + [f"d{name}" for name in NAMES])
+    data = blocks.table(setting, "coarse.txt", ["source", "vin", "vrail", "bank"] + [f"d{name}" for name in NAMES])
     levels = [data[f"d{name}"] for name in NAMES]
     return data, rising_crossings(data["vin"], levels, setting.dvdd / 2)
 
@@ -147,13 +147,18 @@ def static(setting):
     if np.any(np.abs(found["nominal"] - rough) > WINDOW):
         raise RecordError("a fine transition lies outside its window about the coarse one")
     rail_step = rails["rail"] - rails["nominal"]
+
+    # The bank's current is taken against the source's side of the 50 ohm,
+    # whose ramp is exact; vin itself wanders by microvolts as comparators switch.
+    rising = np.concatenate([[True], np.diff(data["source"]) > 0])
+    grid = data["source"][rising]
     if not 0.5 * 2 * VREF_STEP < rail_step < 1.5 * 2 * VREF_STEP:
         raise RecordError(f"vref raised by {VREF_STEP * 1e3:.1f} mV moved the rail by {rail_step * 1e3:.2f} mV")
     return Static(thresholds=found["nominal"],
                   supply_slope=(found["supply"] - found["nominal"]) / (other_vdd - setting.vdd),
                   rail_slope=(found["rail"] - found["nominal"]) / rail_step,
                   temperature_slope=(found["temperature"] - found["nominal"]) / temperature_step,
-                  vin=data["vin"], current=data["bank"], vrail=rails["nominal"])
+                  vin=grid, current=data["bank"][rising], vrail=rails["nominal"])
 
 
 @dataclass

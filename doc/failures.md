@@ -81,3 +81,22 @@ With the resized bank and the shunt's standing current at 250 uA the converter d
 
 ## Sine bench short of full scale
 The sine bench scales its source for the drop across 50 ohm with a fixed 12 pF of input capacitance. On the extracted bank vin falls short of the full scale by 0.8 to 1.5 mV at the low end and by up to 0.7 mV at the top (CI run; 1.45 mV, 0.06 LSB, at ff_hot). The bank's input capacitance is 7.9 to 11.0 pF and depends on vin, and the fixed figure does not account for the shortfall at the low end, whose cause has not been found. The end comparators therefore get up to 0.06 LSB less overdrive than a true full-scale sine gives them. Not fixed. It is listed in signoff/pending.
+
+## Model slopes read from a switching output
+The model bench first took each transition from the level-shifted output crossing dvdd/2. That output switches within one step of the slow ramp, so the supply, rail and temperature slopes came out in multiples of the 0.2 mV step (0.00111 V/V of avdd, 0.04 V/V of rail, 40 uV/K at ss_cold). The transition is now taken where the first inverter's output meets the first gain stage's (first and second are equal at the gain stage's own trip point), which is smooth in vin and interpolates well inside a step. The output's switching point is still checked to lie within two steps of it.
+
+## Model bench windows at the hot and cold corners
+With windows of 5 mV about each coarse transition, a 5 K temperature step moved comparator 15 out of its window at fs_cold and moved comparator 14's output to the window's edge at ff_hot and sf_hot, so the bench stopped there. The temperature step is now 2 K and the vref step 2 mV (4 mV of rail), which keep every shifted transition at least 2 mV inside its window.
+
+## Model SNDR at ss_cold and sf_hot
+The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_hot over its 4 mismatch samples, against 23 dB (`signoff sim signoff/clotiq.toml model` at each corner, extracted bank, rest schematic). With each error alone at ss_cold, the aperture offsets give 22.5 dB and mismatch, rail ripple and noise each cost less than 0.7 dB. Scaling the model's offsets at ss_cold (sample 3) shows that the spread about the mean at 2.5 LSB/ns is only half of it:
+
+| Offsets' spread | Slope dependence | SNDR |
+|---|---|---|
+| as measured | as measured | 22.06 dB |
+| halved | as measured | 22.86 dB |
+| none | as measured | 21.77 dB |
+| halved | halved | 24.17 dB |
+| none | none | 24.60 dB |
+
+The comparators near the ends of the range are crossed at less than half the sine's peak slope, and a first inverter's delay grows as the slope falls (about slope^-0.3 between 0.25 and 2.5 LSB/ns). Since the mean offset is 3.1 ns at ss_cold, that growth alone moves the end transitions by more than the spread does. Both would have to roughly halve, which is the same bound that the comparator dynamics note works out for the aperture row. The sndr row stays open with that note's three recorded attempts on the comparators.
