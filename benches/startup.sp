@@ -16,12 +16,15 @@ set noaskquit
 save v(avdd) v(vrail) i(vibias)
 
 * 1 us ramp
+* The rail is held to 1% of its 1.40 V target. The last instant it lies outside
+* that band is found as the latest time so marked, so a rail that never
+* arrives settles at the end of the record, a bound that fails the row.
 tran 20n 40u uic
 let supply_final = v(avdd)[length(v(avdd)) - 1]
 let rail_final = v(vrail)[length(v(vrail)) - 1]
-let rail_error = abs(v(vrail) - rail_final)/rail_final
+let outside = time * (abs(v(vrail) - 1.40) gt 0.014)
+let rail_out = vecmax(outside)
 meas tran supply_up when v(avdd)=supply_final*0.9 rise=1
-meas tran rail_out when rail_error=0.01 cross=last
 let bias_fast = i(vibias)[length(i(vibias)) - 1]*1e6
 let settle_fast = (rail_out - supply_up)*1e6
 echo fast ramp: bias $&bias_fast uA, rail $&rail_final V, settled $&settle_fast us after 90%
@@ -30,18 +33,12 @@ echo fast ramp: bias $&bias_fast uA, rail $&rail_final V, settled $&settle_fast 
 alter @vavdd[pwl] = [ 0 0 100u $&supply_final ]
 tran 100n 140u uic
 let rail_final = v(vrail)[length(v(vrail)) - 1]
-let rail_error = abs(v(vrail) - rail_final)/rail_final
+let outside = time * (abs(v(vrail) - 1.40) gt 0.014)
+let rail_out = vecmax(outside)
 meas tran supply_up when v(avdd)=tran1.supply_final*0.9 rise=1
-meas tran rail_out when rail_error=0.01 cross=last
 let bias_slow = i(vibias)[length(i(vibias)) - 1]*1e6
 let settle_slow = (rail_out - supply_up)*1e6
 echo slow ramp: bias $&bias_slow uA, rail $&rail_final V, settled $&settle_slow us after 90%
-
-* Settling is taken against each record's last value, so a rail that ends
-* anywhere but 1.40 V is refused rather than timed.
-if abs(tran1.rail_final - 1.40) > 0.014 | abs(rail_final - 1.40) > 0.014
-  echo "error: the rail ends at $&tran1.rail_final V and $&rail_final V, not within 1% of 1.40 V"
-end
 
 * The rail may already sit within 1% when the slow supply passes 90%, so the settling time is floored at zero.
 let bias_ua = min(tran1.bias_fast, bias_slow)
