@@ -15,8 +15,7 @@ import sys
 import numpy as np
 
 from . import blocks, characterise, model_bench, ramp, sndr
-from .model import Comparators
-from .records import RecordError
+from .records import RecordError, command, show
 
 PERIOD = 4e-9
 STEP = 0.025            # LSB a clock inside a window
@@ -25,10 +24,6 @@ MOVE = 0.25             # LSB a clock between windows
 SETTLE = 15             # clocks before the first window
 START = 42e-9           # first sampling edge
 TAIL = 4                # clocks after the last window
-
-
-def show(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def predicted(comparators, slope):
@@ -135,47 +130,42 @@ def worst_error(measured, model, lsb):
     return float(np.max(np.abs(errors))), errors
 
 
+def work():
+    setting = blocks.Setting.from_environment()
+    static = characterise.static(setting)
+    fast = characterise.aperture(setting, static.thresholds)
+    slow = characterise.aperture(setting, static.thresholds, slope_lsb_ns=model_bench.SECOND_SLOPE)
+    # the transistors are silent in a transient, so the model runs without noise
+    comparators = model_bench.comparators_from(static, fast, slow, np.zeros(len(static.thresholds)))
+    lsb = comparators.lsb
+    slope = STEP * lsb / PERIOD
+    model = predicted(comparators, slope)
+    if np.any(np.diff(model) <= 0):
+        raise RecordError("the model's ramp transitions are not in rising order")
+
+    points, stop = window_ramp(model, lsb)
+    data = transistor_ramp(setting, points, stop)
+    vin, codes = sampled(setting, data)
+    measured = converter_transitions(vin, codes)
+    if np.any(np.abs(measured - model) > HALF_WIDTH * lsb):
+        outside = int(np.argmax(np.abs(measured - model) > HALF_WIDTH * lsb)) + 1
+        print(f"note: transition {outside} lies outside its window")
+
+    worst, errors = worst_error(measured, model, lsb)
+    show("transition_error_lsb", worst)
+    show("mean_error_lsb", float(np.mean(errors)))
+    show("dynamic_shift_lsb", float(np.mean(model - comparators.thresholds)) / lsb)
+    show("lsb_mv", lsb * 1e3)
+    show("step_lsb", STEP)
+    for index, error in enumerate(errors, start=1):
+        show(f"error{index:02d}_lsb", error)
+    first = np.searchsorted(data["time"], points[1][0])
+    show("vrail_pp_mv", float(np.ptp(data["vrail"][first:])) * 1e3)
+    show("code_errors", ramp.code_errors(codes))
+
+
 def main():
-    try:
-        setting = blocks.Setting.from_environment()
-        static = characterise.static(setting)
-        fast = characterise.aperture(setting, static.thresholds)
-        slow = characterise.aperture(setting, static.thresholds, slope_lsb_ns=model_bench.SECOND_SLOPE)
-        comparators = Comparators(
-            thresholds=static.thresholds, rail_slope=static.rail_slope,
-            rising=fast.rising, falling=fast.falling, reference_slope=fast.slope,
-            rising_exponent=model_bench.exponents(fast.rising, slow.rising, fast.slope, slow.slope),
-            falling_exponent=model_bench.exponents(fast.falling, slow.falling, fast.slope, slow.slope),
-            noise=np.zeros(len(static.thresholds)))
-        lsb = comparators.lsb
-        slope = STEP * lsb / PERIOD
-        model = predicted(comparators, slope)
-        if np.any(np.diff(model) <= 0):
-            raise RecordError("the model's ramp transitions are not in rising order")
-
-        points, stop = window_ramp(model, lsb)
-        data = transistor_ramp(setting, points, stop)
-        vin, codes = sampled(setting, data)
-        measured = converter_transitions(vin, codes)
-        if np.any(np.abs(measured - model) > HALF_WIDTH * lsb):
-            outside = int(np.argmax(np.abs(measured - model) > HALF_WIDTH * lsb)) + 1
-            print(f"note: transition {outside} lies outside its window")
-
-        worst, errors = worst_error(measured, model, lsb)
-        show("transition_error_lsb", worst)
-        show("mean_error_lsb", float(np.mean(errors)))
-        show("dynamic_shift_lsb", float(np.mean(model - comparators.thresholds)) / lsb)
-        show("lsb_mv", lsb * 1e3)
-        show("step_lsb", STEP)
-        for index, error in enumerate(errors, start=1):
-            show(f"error{index:02d}_lsb", error)
-        first = np.searchsorted(data["time"], points[1][0])
-        show("vrail_pp_mv", float(np.ptp(data["vrail"][first:])) * 1e3)
-        show("code_errors", ramp.code_errors(codes))
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(work)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import blocks, characterise, linearity, sndr
 from .model import Comparators, Converter, Rail, coherent_cycles, full_scale_sine
-from .records import RecordError
+from .records import RecordError, command, show
 
 SAMPLES = 4096
 BUDGET_SAMPLES = 2**15
@@ -20,15 +20,21 @@ TONE = 20e-3            # V peak on avdd
 TONE_FREQUENCY = 1e6
 
 
-def show(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def exponents(fast, slow, fast_slope, slow_slope):
     """alpha in tau ~ s**-alpha from offsets at two slopes."""
     if np.any(fast <= 0) or np.any(slow <= 0):
         raise RecordError("an aperture offset is not positive, so no slope law can be fitted")
     return np.log(slow / fast) / np.log(fast_slope / slow_slope)
+
+
+def comparators_from(static, fast, slow, noise):
+    """The model's comparators from the static and aperture block runs."""
+    return Comparators(
+        thresholds=static.thresholds, rail_slope=static.rail_slope,
+        rising=fast.rising, falling=fast.falling, reference_slope=fast.slope,
+        rising_exponent=exponents(fast.rising, slow.rising, fast.slope, slow.slope),
+        falling_exponent=exponents(fast.falling, slow.falling, fast.slope, slow.slope),
+        noise=noise, supply_slope=static.supply_slope, temperature_slope=static.temperature_slope)
 
 
 def characterised(setting):
@@ -41,13 +47,7 @@ def characterised(setting):
     if not 0.8 < noise.resistor_ratio < 1.25:
         raise RecordError(f"a res_high_po gives {noise.resistor_ratio:.3f} of its thermal noise in .noise")
 
-    comparators = Comparators(
-        thresholds=static.thresholds, rail_slope=static.rail_slope,
-        rising=fast.rising, falling=fast.falling, reference_slope=fast.slope,
-        rising_exponent=exponents(fast.rising, slow.rising, fast.slope, slow.slope),
-        falling_exponent=exponents(fast.falling, slow.falling, fast.slope, slow.slope),
-        noise=noise.input_rms, supply_slope=static.supply_slope,
-        temperature_slope=static.temperature_slope)
+    comparators = comparators_from(static, fast, slow, noise.input_rms)
     model_rail = Rail(vin=static.vin, current=static.current, frequency=rail.frequency,
                       impedance=rail.impedance, supply=rail.supply)
     return comparators, model_rail, noise
@@ -97,36 +97,35 @@ def seed_number(setting):
     return int(setting.seed) if setting.seed.isdigit() else 1
 
 
+def work():
+    setting = blocks.Setting.from_environment()
+    comparators, rail, noise = characterised(setting)
+    write_parameters(setting, comparators, rail)
+    converter = Converter(comparators, rail, seed=seed_number(setting))
+
+    lsb = comparators.lsb
+    show("lsb_mv", lsb * 1e3)
+    show("first_transition_v", comparators.thresholds[0])
+    show("last_transition_v", comparators.thresholds[-1])
+    skew = np.concatenate([comparators.rising, comparators.falling])
+    show("aperture_rms_ps", np.std(skew) * 1e12)
+    show("noise_estimate_lsb", float(np.max(comparators.noise)) / lsb)
+    show("resistor_noise_ratio", noise.resistor_ratio)
+    show("rail_slope_top", comparators.rail_slope[-1])
+    tone_gain = abs(rail.response("supply", tone_cycles(SAMPLES) * 250e6 / SAMPLES))
+    show("tone_threshold_lsb", float(np.max(comparators.rail_slope)) * tone_gain * TONE / lsb)
+
+    show("sndr_db", sine_sndr(converter, SAMPLES))
+    show("sndr_no_tone_db", sndr.sndr_db(
+        converter.codes(full_scale_sine(comparators, SAMPLES, coherent_cycles(SAMPLES, 0.2))),
+        coherent_cycles(SAMPLES, 0.2)))
+    show("sndr_256_db", sine_sndr(converter, 256))
+    for name, value in budget(converter).items():
+        show(name, value)
+
+
 def main():
-    try:
-        setting = blocks.Setting.from_environment()
-        comparators, rail, noise = characterised(setting)
-        write_parameters(setting, comparators, rail)
-        converter = Converter(comparators, rail, seed=seed_number(setting))
-
-        lsb = comparators.lsb
-        show("lsb_mv", lsb * 1e3)
-        show("first_transition_v", comparators.thresholds[0])
-        show("last_transition_v", comparators.thresholds[-1])
-        skew = np.concatenate([comparators.rising, comparators.falling])
-        show("aperture_rms_ps", np.std(skew) * 1e12)
-        show("noise_estimate_lsb", float(np.max(comparators.noise)) / lsb)
-        show("resistor_noise_ratio", noise.resistor_ratio)
-        show("rail_slope_top", comparators.rail_slope[-1])
-        tone_gain = abs(rail.response("supply", tone_cycles(SAMPLES) * 250e6 / SAMPLES))
-        show("tone_threshold_lsb", float(np.max(comparators.rail_slope)) * tone_gain * TONE / lsb)
-
-        show("sndr_db", sine_sndr(converter, SAMPLES))
-        show("sndr_no_tone_db", sndr.sndr_db(
-            converter.codes(full_scale_sine(comparators, SAMPLES, coherent_cycles(SAMPLES, 0.2))),
-            coherent_cycles(SAMPLES, 0.2)))
-        show("sndr_256_db", sine_sndr(converter, 256))
-        for name, value in budget(converter).items():
-            show(name, value)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(work)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import linearity, ramp, sndr
-from .records import RecordError, read_table
+from .records import RecordError, command, read_table, show
 
 COMPARATORS = 15
 
@@ -33,10 +33,6 @@ def logic_threshold(arguments):
 
 def output_names():
     return [f"out{index:02d}" for index in range(1, COMPARATORS + 1)]
-
-
-def show(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def ramp_figures(arguments):
@@ -156,12 +152,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     figures = {"ramp": ramp_figures, "transfer": transfer_figures, "supply": supply_figures, "sine": sine_figures}
-    try:
-        figures[arguments.record](arguments)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(figures[arguments.record], arguments)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Strict readers for the tables that the benches write with ngspice's wrdata."""
 
 import math
+import sys
 from pathlib import Path
 
 
@@ -40,3 +41,18 @@ def read_table(path, columns):
             table[name].append(value)
 
     return {name: table[name.lower()] for name in columns}
+
+
+def show(name, value):
+    """Print a figure as signoff reads it."""
+    print(f"{name} = {value:.6g}")
+
+
+def command(work, *arguments):
+    """Run a bench's work; a refused record prints why on stderr and gives exit status 1."""
+    try:
+        work(*arguments)
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

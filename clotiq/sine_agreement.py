@@ -14,15 +14,11 @@ import numpy as np
 
 from . import agreement, blocks, model_bench, post, sndr
 from .model import Converter, Sine
-from .records import RecordError
+from .records import RecordError, command, show
 
 PERIOD = 4e-9
 SAMPLES = 256
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def show(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def spice_number(text):
@@ -71,27 +67,26 @@ def same_input(table, instants, cycles, start, tone, tone_cycles):
                 tone=tone, tone_cycles=tone_cycles, phase=phase, tone_phase=tone_phase)
 
 
+def work():
+    setting = blocks.Setting.from_environment()
+    comparators, rail, _ = model_bench.characterised(setting)
+    converter = Converter(comparators, rail).with_errors(noise=False)
+
+    (table, instants, codes, cycles), start = transistor_sine(setting)
+    transistor = sndr.sndr_db(codes, cycles)
+    record = same_input(table, instants, cycles, start, model_bench.TONE, model_bench.tone_cycles(SAMPLES))
+    modelled = sndr.sndr_db(converter.codes(record), cycles)
+
+    show("transistor_sndr_db", transistor)
+    show("model_sndr_db", modelled)
+    show("sndr_gap_db", abs(modelled - transistor))
+    show("input_amplitude_lsb", record.amplitude / comparators.lsb)
+    show("input_centre_v", record.centre)
+    show("codes_differing", int(np.count_nonzero(converter.codes(record) != codes)))
+
+
 def main():
-    try:
-        setting = blocks.Setting.from_environment()
-        comparators, rail, _ = model_bench.characterised(setting)
-        converter = Converter(comparators, rail).with_errors(noise=False)
-
-        (table, instants, codes, cycles), start = transistor_sine(setting)
-        transistor = sndr.sndr_db(codes, cycles)
-        record = same_input(table, instants, cycles, start, model_bench.TONE, model_bench.tone_cycles(SAMPLES))
-        modelled = sndr.sndr_db(converter.codes(record), cycles)
-
-        show("transistor_sndr_db", transistor)
-        show("model_sndr_db", modelled)
-        show("sndr_gap_db", abs(modelled - transistor))
-        show("input_amplitude_lsb", record.amplitude / comparators.lsb)
-        show("input_centre_v", record.centre)
-        show("codes_differing", int(np.count_nonzero(converter.codes(record) != codes)))
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(work)
 
 
 if __name__ == "__main__":

@@ -310,13 +310,16 @@ def table(build, config, run):
 
 # input range and offset
 
-def post_figures(path):
+def post_figures(path, strict=True):
+    """The 'name = number' lines of a log; with strict, every line must be one."""
     if not path.is_file():
         raise RunError(f"{path}: no such file")
     figures = {}
     for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if not match:
+            if not strict:
+                continue
             raise RunError(f"{path}:{line_number}: '{line}' is not 'name = number'")
         try:
             figures[match.group(1)] = float(match.group(2))
@@ -371,21 +374,6 @@ def range_table(build, config):
 TERMS = ["mismatch", "ripple", "noise", "skew", "all"]
 
 
-def printed_figures(path):
-    """The 'name = number' lines of a command bench's log; other lines are left alone."""
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{path}: '{line}' is not a number") from None
-    return figures
-
-
 def model_budget(build, corners):
     """Worst DNL and SNDR with each error term alone, over the model runs of each corner."""
     runs = {}
@@ -397,7 +385,7 @@ def model_budget(build, corners):
             raise RunError(f"{model}: no model run at {corner}")
         runs[corner] = []
         for folder in folders:
-            figures = printed_figures(folder / "command.log")
+            figures = post_figures(folder / "command.log", strict=False)
             needed = [f"dnl_{term}_lsb" for term in TERMS] + [f"sndr_{term}_db" for term in TERMS]
             missing = [name for name in needed if name not in figures]
             if missing:

@@ -26,34 +26,29 @@ class PlotError(ValueError):
     """Input that a plot needs is missing or cannot be read."""
 
 
-def dvdd_of(folder):
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise PlotError(f"{deck}: no such file")
-    match = re.search(r"^\.param dvdd\s*=\s*(\S+)\s*$", deck.read_text(), flags=re.MULTILINE)
+def number_in(path, pattern, what):
+    """The one number that `pattern` finds in a file, which must be there and finite."""
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    match = re.search(pattern, path.read_text(), flags=re.MULTILINE)
     if not match:
-        raise PlotError(f"{deck}: no .param dvdd")
+        raise PlotError(f"{path}: no {what}")
     try:
-        return float(match.group(1))
+        value = float(match.group(1))
     except ValueError:
-        raise PlotError(f"{deck}: dvdd '{match.group(1)}' is not a number") from None
+        raise PlotError(f"{path}: {what} '{match.group(1)}' is not a number") from None
+    if not np.isfinite(value):
+        raise PlotError(f"{path}: {what} is {match.group(1)}")
+    return value
+
+
+def dvdd_of(folder):
+    return number_in(folder / "run.sp", r"^\.param dvdd\s*=\s*(\S+)\s*$", ".param dvdd")
 
 
 def printed(folder, name):
     """A figure that the run's post script printed, to hold our reading of the record to it."""
-    log = folder / "post.log"
-    if not log.is_file():
-        raise PlotError(f"{log}: no such file")
-    match = re.search(rf"^{name} = (\S+)$", log.read_text(), flags=re.MULTILINE)
-    if not match:
-        raise PlotError(f"{log}: no {name}")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise PlotError(f"{log}: {name} '{match.group(1)}' is not a number") from None
-    if not np.isfinite(value):
-        raise PlotError(f"{log}: {name} is {match.group(1)}")
-    return value
+    return number_in(folder / "post.log", rf"^{name} = (\S+)$", name)
 
 
 def run_folders(spec, bench, corner):
