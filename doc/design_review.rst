@@ -127,10 +127,10 @@ Findings of the first review
      - The stretch SNDR of 24.5 dB leaves 0.17 LSB rms, which the error
        split does not reach.
      - minor
-     - None yet. Stated as not reached.
-     - sndr_stretch row (model).
-     - Not run. The error model is not built yet and stands in
-       signoff/pending.
+     - None. Stated as not reached.
+     - sndr_stretch row (model) at every corner in CI.
+     - Not reached. The model gives 24.06 to 24.38 dB at tt and less
+       elsewhere over its 4 mismatch samples; listed in signoff/pending.
    * - m5
      - A metastable thermometer flop read differently by two majority gates
        gives a sparkle.
@@ -281,12 +281,17 @@ their schematics.
      - serious
      - Each code's aperture offset is measured on a 2.5 LSB/ns ramp,
        rising and falling, against its static transition, and printed per
-       code for the model. The mean offset is the sampling instant; the
-       row holds the spread about it.
-     - aperture_rms row at every corner in CI.
+       code. The mean offset is the sampling instant; the row holds the
+       spread about it. The model takes the offsets at 2.5 and 0.25 LSB/ns
+       and uses, for each comparator, the offset at the slope with which a
+       sine crosses its transition.
+     - aperture_rms row at every corner in CI; sndr row (model).
      - Unmet. 154 to 313 ps rms (313 at ss_cold, 190 at tt), 601 to
        1664 ps peak to peak, mean offsets 1.57 to 3.00 ns. With an ideal
-       rail the bench gives 164 ps rms at tt. Listed in signoff/pending.
+       rail the bench gives 164 ps rms at tt. The offsets grow about as
+       slope^-0.3 below 2.5 LSB/ns, and in the model that growth costs as
+       much SNDR at ss_cold as the spread does (design failures note, Model
+       SNDR at ss_cold and sf_hot). Listed in signoff/pending.
    * - R11
      - The ripple limit and the SNDR split were worked in typical LSBs.
      - serious
@@ -325,9 +330,13 @@ their schematics.
      - The 256-clock ramp steps 0.16 LSB at ss_cold, half the agreement
        limit.
      - minor
-     - The agreement bench will use a finer ramp.
-     - agreement row.
-     - Not built; the model and its agreement bench are in signoff/pending.
+     - The agreement bench ramps at 0.025 LSB a clock in a window of
+       0.25 LSB either side of each predicted transition, and fast between
+       windows, about 360 clocks through the whole converter.
+     - model_agreement row at every corner in CI.
+     - Met, 0.025 to 0.037 LSB (ss_cold). At that slope the transitions sit
+       0.03 to 0.10 LSB above the static ones, which the model places
+       through the growth of each aperture offset at lower slopes.
    * - m11
      - With a decision edge the latency counts from that edge.
      - minor

@@ -53,7 +53,7 @@ def test_missing_figures_are_not_run(tmp_path):
     assert write_table(RUN, out) == 0
     rows = table_rows(out.read_text())
     assert rows["Supply rejection, 100 kHz"][3:6] == ["48.4", "not run", "not run at ss_cold"]
-    assert rows["SNDR (model)"][3:7] == ["not run", "not run", "not run", "model"]
+    assert rows["SNDR (model)"][3:7] == ["not run", "not run", "not run", datasheet_table.MODEL_BENCHES["model"]]
     # the psrr run simulated the bank's schematic, and says so
     assert rows["Supply rejection, 100 kHz"][6] == "schematic"
 

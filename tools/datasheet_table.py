@@ -18,7 +18,11 @@ LOGIC_SOURCES = {
     "encoder_reset": "RTL, Icarus",
     "encoder_flow": "routed design, OpenROAD",
 }
-MODEL_BENCHES = {"model", "agreement"}
+MODEL_BENCHES = {
+    "model": "model, from block runs of the extracted bank, rest schematic",
+    "agreement": "model against the whole converter, extracted bank, rest schematic",
+    "sine_agreement": "model against the whole converter, extracted bank, rest schematic",
+}
 CONVERTER_SOURCE = "extracted bank, rest schematic"
 
 
@@ -188,7 +192,7 @@ def source(row, spec_folder, values):
     if row.bench in LOGIC_SOURCES:
         return LOGIC_SOURCES[row.bench]
     if row.bench in MODEL_BENCHES:
-        return "model"
+        return MODEL_BENCHES[row.bench]
     folders = sorted(path for path in (Path(spec_folder) / row.bench).glob("*") if path.is_dir())
     if not folders:
         if values:

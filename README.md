@@ -29,7 +29,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met and parts that are not built yet are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot.
+Every figure below is from the CI run of commit efefd6b, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
@@ -53,8 +53,11 @@ Every figure below is from the CI run, `signoff run signoff/clotiq.toml`, at the
 | vrail peak to peak over that sine | at most 5 mV | 4.12 mV | ff_hot | extracted bank, rest schematic |
 | vrail peak to peak on the ramp, first transition to last | at most 5 mV | 1.86 mV | sf_hot | extracted bank, rest schematic |
 | Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 313 ps (unmet) | ss_cold | extracted bank, rest schematic |
-| SNDR with a 20 mV, 1 MHz supply tone | at least 23 dB | not built | | model |
-| Model transitions against the transistor ramp | within 0.15 LSB | not built | | model |
+| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 22.06 dB (unmet) | ss_cold | model, block runs of the extracted bank, rest schematic |
+| SNDR as above at typical | at least 23 dB | 24.06 dB | tt | model, as above |
+| SNDR as above (stretch) | at least 24.5 dB | 24.06 dB at tt, 22.06 dB at worst (unmet) | ss_cold | model, as above |
+| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.037 LSB | ss_cold | model against extracted bank, rest schematic |
+| Model SNDR against the transistor sine bench, same input | within 1 dB | 0.13 dB | tt | model against extracted bank, rest schematic |
 | Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |
 | Encoder outputs unknown after reset | 0 | 0 | | RTL, Icarus |
 | Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.268 and 0.091 ns | slow and fast Liberty | routed design, OpenROAD |
@@ -100,10 +103,16 @@ and every test, as CI runs it, is
 | make sine_slow | the sine bench at 5/256 of fs (4.9 MHz), where the rail moves most (CORNER=tt by default) |
 | make rail_ripple | bias, LDO and bank on full-scale sines at 49.8 and 4.88 MHz and a 1 us ramp, and the rail's recovery from over-range, every corner |
 | make layout | the bank's GDS under build/layout, from tools/draw_bank.py |
+| make crossings | each block's shortest bench at the four corner crossings (doc/crossings.md) |
+| make datasheet_plots, make datasheet_table | the datasheet's plots and table of rows from the CI run's build/signoff/clotiq |
 
 ## Measurement code
 
-Code widths, DNL and INL come from ramp records by the histogram method, with an endpoint fit, in clotiq/linearity.py. The benches write their records with ngspice's wrdata, and clotiq/post.py prints the figures that signoff reads. The sine bench runs the whole converter on each corner's own full scale near fs/5, and clotiq/sndr.py takes its SNDR from 256 coherent output codes, each read in the middle of its clock period once its bits have settled. The aperture bench prints each code's aperture offset, rising and falling, for the error model, and the spread about their mean. The tests in tests/ check the code on a synthetic converter with unequal known widths in both sweep directions, and check that a truncated or garbled record fails.
+Code widths, DNL and INL come from ramp records by the histogram method, with an endpoint fit, in clotiq/linearity.py. The benches write their records with ngspice's wrdata, and clotiq/post.py prints the figures that signoff reads. The sine bench runs the whole converter on each corner's own full scale near fs/5, and clotiq/sndr.py takes its SNDR from 256 coherent output codes, each read in the middle of its clock period once its bits have settled. The aperture bench prints each code's aperture offset, rising and falling, and the spread about their mean. The tests in tests/ check the code on a synthetic converter with unequal known widths in both sweep directions, and check that a truncated or garbled record fails.
+
+## Error model
+
+clotiq/model.py is the error model: fifteen thresholds on a rail that moves with the bank's current and the avdd tone, each sampled with its aperture offset and input-referred noise, and encoded as the RTL does. Its parameters come from block runs in clotiq/characterise.py, made afresh by each command bench at its own corner and mismatch sample through the netlists that signoff supplies. Three command benches use it: `model` prints the SNDR row and the DNL budget, `agreement` holds its transitions to a slow windowed ramp through the whole converter, and `sine_agreement` holds its SNDR to the transistor sine bench at tt. doc/error_model.md gives the equations, the block runs and what the model leaves out, and tests/test_model.py checks it against answers worked by hand.
 
 ## Open items
 

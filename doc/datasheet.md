@@ -25,7 +25,7 @@ The thermometer register in the encoder samples the comparators directly. The co
 | level_shifter | SPICE schematic | schematic |
 | clotiq_encoder | SystemVerilog, routed on sky130_fd_sc_hd by the OpenROAD flow | RTL in Icarus, inside ngspice through d_cosim |
 
-Unless a figure says otherwise it comes from the CI run of commit ddb7873 (`signoff run` on every configuration in signoff/). Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
+Unless a figure says otherwise it comes from the CI run of commit efefd6b (`signoff run` on every configuration in signoff/). Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
 
 ## Pins
 
@@ -97,7 +97,7 @@ The converter is not trimmed, and its transitions move with process and temperat
 
 ## Power
 
-The power bench runs the whole converter at 250 MS/s on a full-scale sine at 49.8 MHz (51/256 of fs) and averages each block's supply current over ten input periods. The blocks below are split by a 0 V source in each block's supply pin. The figures come from `signoff sim signoff/clotiq.toml power --corner tt` at commit 48ba8e5, the first commit whose power bench splits the current (extracted bank, rest schematic). Its avdd figure, 1.5176 mW, is the CI run's to the printed digits.
+The power bench runs the whole converter at 250 MS/s on a full-scale sine at 49.8 MHz (51/256 of fs) and averages each block's supply current over ten input periods. The blocks are split by a 0 V source in each block's supply pin (power bench at tt in the CI run, extracted bank, rest schematic).
 
 | Block | Supply | Current | Power |
 |---|---|---|---|
@@ -106,9 +106,11 @@ The power bench runs the whole converter at 250 MS/s on a full-scale sine at 49.
 | tiq_bank, through the LDO | avdd | 474.0 uA | 0.853 mW (0.664 mW at the 1.40 V rail) |
 | avdd in all | avdd | 843.1 uA | 1.518 mW, against 1.6 mW in the specification |
 | level shifters | dvdd | 19.5 uA | 0.035 mW |
-| clotiq_encoder | dvdd | not simulated | not simulated |
+| clotiq_encoder | dvdd | | about 0.40 mW, an estimate (see below) |
 
-The bank's current passes through the LDO's pass device, so the bank's line counts it at avdd and the LDO's line holds only what the LDO draws beyond it. The three avdd lines add up to the avdd total. The encoder runs as RTL through d_cosim, which draws no supply current, so its power is not in this table.
+The bank's current passes through the LDO's pass device, so the bank's line counts it at avdd and the LDO's line holds only what the LDO draws beyond it. The three avdd lines add up to the avdd total.
+
+The encoder runs as RTL through d_cosim, which draws no supply current, so its line is not simulated. The figure given is OpenROAD's report_power on the routed encoder at the flow's slow Liberty corner (ss, 100 C, 1.60 V) at 250 MHz with the tool's default switching activity, 0.397 mW, of which the clock tree is 42% (encoder flow of the CI run). It is an estimate and is not held to any row.
 
 ## Plots
 
@@ -122,7 +124,7 @@ Spectrum of 256 coherent output codes at tt, with the tone in bin 51 (49.8 MHz) 
 
 ![vrail impedance at every corner](datasheet_rail_impedance.png)
 
-Impedance of vrail from 1 kHz to 250 MHz with the bank at mid-scale, at the five corners. The CI run of ddb7873 printed only each corner's peak, so the curves come from `signoff sim signoff/clotiq.toml rail_impedance` at the five corners at commit df05abc, which adds the curve to the bench's output (extracted bank, rest schematic). The peaks, 2.28 ohm at ff_hot to 14.29 ohm at sf_hot, are the CI run's to the printed digits. The dashed line is the 16 ohm limit.
+Impedance of vrail from 1 kHz to 250 MHz with the bank at mid-scale, at the five corners, from the rail_impedance bench of the CI run (extracted bank, rest schematic). The peaks run from 2.28 ohm at ff_hot to 14.29 ohm at sf_hot. The dashed line is the 16 ohm limit.
 
 ![The drawn bank](tiq_bank.png)
 
@@ -132,8 +134,25 @@ The plots are drawn by `make datasheet_plots`, which runs tools/plot_datasheet.p
 
 ## Specification rows
 
-Every row of the specification and of the project, at every corner, with its limit, figure and source, is in the [table of specification rows](datasheet_table.md). `make datasheet_table` writes it from a signoff run. The rows that are not met, and why, are listed in signoff/pending: the transistor SNDR at sf_hot (22.77 dB against 23 dB), two comparators that miss a full-scale sine at ss_cold and the aperture offsets at every corner. The model rows are not run, because the error model is not built. signoff/pending also lists what lies outside the rows, such as the LDO and its decap, which are not drawn.
+Every row of the specification and of the project, at every corner, with its limit, figure and source, is in the [table of specification rows](datasheet_table.md). `make datasheet_table` writes it from a signoff run. The rows that are not met, and why, are listed in signoff/pending:
+
+- the SNDR on the error model, 22.06 dB at ss_cold and 22.80 dB at sf_hot against 23 dB (worst of 4 mismatch samples);
+- the transistor SNDR at sf_hot, 22.77 dB against 23 dB;
+- two comparators that miss a full-scale sine at ss_cold;
+- the aperture offsets, 154 to 313 ps rms against 50 ps, at every corner.
+
+The model's transitions agree with a slow ramp through the whole converter within 0.025 to 0.037 LSB at every corner (limit 0.15 LSB), and its SNDR at tt differs from the transistor sine bench's on the same input by 0.13 dB (24.36 against 24.23 dB, limit 1 dB). signoff/pending also lists what lies outside the rows, such as the LDO and its decap, which are not drawn.
 
 ## DNL error budget
 
-The split of DNL among mismatch, rail ripple, noise and skew is not in yet, because it comes from the error model, which is not built.
+The error model (doc/error_model.md) splits the converter's dynamic DNL among its four error terms. Each column below comes from one model record of 32768 samples, a full-scale sine near fs/5 with the 20 mV, 1 MHz tone on avdd, with only that term turned on. The others are off, which means evenly spread transitions for mismatch, a still rail for ripple, no noise, and no aperture offsets for skew. DNL is taken by code density with an endpoint fit, and the table gives the worst of the 4 mismatch samples at each corner (model bench of the CI run, parameters from block runs of the extracted bank, rest schematic). The SNDR of the same records is given beside it, against 25.6 dB for an ideal converter on this record.
+
+| Corner | DNL, mismatch | DNL, rail ripple | DNL, noise | DNL, skew | DNL, all | SNDR, mismatch | SNDR, rail ripple | SNDR, noise | SNDR, skew | SNDR, all |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.188 | 0.005 | 0.008 | 0.122 | 0.195 | 25.45 dB | 25.58 dB | 25.59 dB | 24.18 dB | 24.09 dB |
+| ss_cold | 0.260 | 0.013 | 0.010 | 0.267 | 0.298 | 24.64 dB | 25.57 dB | 25.58 dB | 22.12 dB | 22.02 dB |
+| ff_hot | 0.190 | 0.002 | 0.006 | 0.113 | 0.258 | 24.50 dB | 25.58 dB | 25.59 dB | 24.21 dB | 23.48 dB |
+| sf_hot | 0.182 | 0.004 | 0.007 | 0.235 | 0.258 | 24.51 dB | 25.58 dB | 25.59 dB | 23.77 dB | 22.76 dB |
+| fs_cold | 0.185 | 0.003 | 0.008 | 0.109 | 0.217 | 25.59 dB | 25.58 dB | 25.58 dB | 24.06 dB | 23.95 dB |
+
+The mismatch column holds the sizing's systematic error as well, and it matches the transfer bench on the same samples within 0.005 LSB (at ss_cold, samples 1 to 4: 0.220, 0.189, 0.260 and 0.237 LSB in the model against 0.225, 0.188, 0.265 and 0.238 LSB on the transfer bench, CI run). The transfer bench's worst, 0.418 LSB at ss_cold, is in its sample 8, which the model's 4 samples do not include. Skew shows in code density only through the difference between a comparator's rising and falling offsets, and its full cost is in the SNDR, where it is the largest term at every corner. The rail ripple in the model is the bank's static current through the rail impedance and the tone through the LDO's rejection. It leaves out the bank's switching current, so it is smaller than the 4.1 mV that the transistor sine shows. The noise is an estimate from .noise, at most 0.035 LSB rms at any comparator, corner and sample.

@@ -89,7 +89,7 @@ The model bench first took each transition from the level-shifted output crossin
 With windows of 5 mV about each coarse transition, a 5 K temperature step moved comparator 15 out of its window at fs_cold and moved comparator 14's output to the window's edge at ff_hot and sf_hot, so the bench stopped there. The temperature step is now 2 K and the vref step 2 mV (4 mV of rail), which keep every shifted transition at least 2 mV inside its window.
 
 ## Model SNDR at ss_cold and sf_hot
-The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_hot over its 4 mismatch samples, against 23 dB (`signoff sim signoff/clotiq.toml model` at each corner, extracted bank, rest schematic). With each error alone at ss_cold, the aperture offsets give 22.5 dB and mismatch, rail ripple and noise each cost less than 0.7 dB. Scaling the model's offsets at ss_cold (sample 3) shows that the spread about the mean at 2.5 LSB/ns is only half of it:
+The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_hot over its 4 mismatch samples, against 23 dB (`signoff sim signoff/clotiq.toml model` at each corner, extracted bank, rest schematic). With each error alone at ss_cold (CI run of commit efefd6b, 32768-sample records), the aperture offsets give 22.12 dB at worst, mismatch 24.64 dB, and rail ripple and noise 25.57 and 25.58 dB, against 25.6 dB for an ideal converter. Scaling the model's offsets at ss_cold (sample 3) shows that the spread about the mean at 2.5 LSB/ns is only half of it:
 
 | Offsets' spread | Slope dependence | SNDR |
 |---|---|---|
@@ -100,3 +100,6 @@ The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_h
 | none | none | 24.60 dB |
 
 The comparators near the ends of the range are crossed at less than half the sine's peak slope, and a first inverter's delay grows as the slope falls (about slope^-0.3 between 0.25 and 2.5 LSB/ns). Since the mean offset is 3.1 ns at ss_cold, that growth alone moves the end transitions by more than the spread does. Both would have to roughly halve, which is the same bound that the comparator dynamics note works out for the aperture row. The sndr row stays open with that note's three recorded attempts on the comparators.
+
+## Planted sizing slip aimed at an open row
+The comparator 08 sizing slip (its first PMOS 14.455 um for 41.455 um) was first aimed at the sndr row. In the CI run of commit efefd6b it took the model's SNDR down to 19.68 to 22.68 dB at every corner and sample, but signoff counts no catch on a row that already fails without the fault, and sndr is open at ss_cold and sf_hot. The fault now aims at sndr_typical, the same figure held at tt alone, where the model meets 23 dB (24.06 dB at worst) and the slip gives 21.90 to 22.27 dB (`signoff sim` of the model bench at tt on a patched copy).
