@@ -312,7 +312,10 @@ their schematics.
      - CPU time of one run at ss_cold, measured alone: sine 5.9 min
        (budget 6), power 3.9 min (4), aperture 2.1 min, ramp 1.9 min (4),
        transfer 24 s a sample (40), supply 48 s (80), ldo_loop 23 s (30),
-       rail_impedance 18 s, startup 14 s (90) and psrr 18 s (20).
+       rail_impedance 18 s, startup 14 s (90) and psrr 18 s (20). The
+       error model's benches, measured alone: model 1.8 min a sample at
+       ss_cold (2), agreement 2.8 min at ss_cold (6) and sine_agreement
+       5.9 min at tt.
    * - m8
      - vin loads about 12 pF, and more with larger areas.
      - minor

@@ -29,7 +29,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit efefd6b, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block and the DNL budget.
+Every figure below is from the CI run of commit 92bd7f6, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
@@ -117,3 +117,14 @@ clotiq/model.py is the error model: fifteen thresholds on a rail that moves with
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet. doc/design_review.rst keeps the review findings with the run that covers each, and doc/failures.md the design failures met so far.
+
+`signoff run signoff/clotiq.toml --release`, run once at commit 92bd7f6, ends in SIGNOFF FAIL, because four rows of the specification are not met and none of them is yet marked out of reach in the locked limits. Every other check passes there, the three planted faults included.
+
+| Row | Worst figure | Reason |
+|---|---|---|
+| sndr (model) | 22.06 dB at ss_cold, 22.80 dB at sf_hot, against 23 dB | the comparators' aperture offsets, both their spread and their growth at lower input slopes |
+| sndr_transistor | 22.77 dB at sf_hot, against 23 dB | the same offsets on the transistors |
+| comparators_toggle | 2 at ss_cold, against 0 | comparators 01 and 15 get about 11 mV of overdrive at the sine's trough and crest and never trip |
+| aperture_rms | 313 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note) |
+
+The project's own open items (the stretch SNDR, the rail on the slow sine at ff_hot, the LDO's decap stack, which is not drawn, and the sine bench's shortfall from full scale) are not release bars of signoff and are listed in signoff/pending with their reasons.

@@ -38,7 +38,7 @@ Every figure below comes from one `make crossings` run, with the bank extracted 
 | ss_rc_low | tiq_bank on its rail | transfer | dnl 0.416 LSB, sample 8, inl 0.428 LSB, sample 3 | pass | `make crossing_ss_rc_low`, build/crossings/ss_rc_low/transfer | extracted bank, rest schematic |
 | ss_rc_low | whole converter | ramp | codes_present 16, code errors 0, ramp_vrail_pp 0.68 mV | pass | `make crossing_ss_rc_low`, build/crossings/ss_rc_low/ramp | extracted bank, encoder RTL, rest schematic |
 
-The code errors figure is the one that both function rows judge. The ldo_loop figures are the worst of its nine load points, and the transfer figures the worst of the 8 samples.
+The startup figures were taken while the bench still timed settling against the rail's last value. It now times it against 1.40 V, which moves the CI run's figure at ss_cold from 3.49 to 3.52 us, and these crossings were not run again. The code errors figure is the one that both function rows judge. The ldo_loop figures are the worst of its nine load points, and the transfer figures the worst of the 8 samples.
 
 The closest figures sit where the CI corners already put them. The slow crossings give DNL of 0.426 and 0.416 LSB against 0.418 LSB at ss_cold in CI, from the same sample, and the fast ones give INL of 0.458 LSB against 0.456 LSB at ff_hot. The rail moves most on the ramp at ff_rc_high (2.79 mV, against 1.40 mV at ff_low_supply), where the bias current falls from 13.9 to 8.9 uA with the high resistors. The shunt's standing current follows the bias current, which is the likely cause, but we did not measure it.
 

@@ -25,7 +25,7 @@ The thermometer register in the encoder samples the comparators directly. The co
 | level_shifter | SPICE schematic | schematic |
 | clotiq_encoder | SystemVerilog, routed on sky130_fd_sc_hd by the OpenROAD flow | RTL in Icarus, inside ngspice through d_cosim |
 
-Unless a figure says otherwise it comes from the CI run of commit efefd6b (`signoff run` on every configuration in signoff/). Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
+Unless a figure says otherwise it comes from the CI run of commit 92bd7f6 (`signoff run` on every configuration in signoff/). Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
 
 ## Pins
 
@@ -69,7 +69,7 @@ The LDO holds vrail at twice vref through a divider of four equal res_high_po un
 
 ### Start-up and reset
 
-The bias starts by itself on a supply ramp of 1 us or 100 us. The rail settles to within 1% of its final value at most 3.49 us after avdd reaches 90% (startup bench, ss_cold, extracted bank, rest schematic). Codes taken before then are not valid.
+The bias starts by itself on a supply ramp of 1 us or 100 us. The rail settles to within 1% of 1.40 V at most 3.52 us after avdd reaches 90% (startup bench, ss_cold, extracted bank, rest schematic). Codes taken before then are not valid.
 
 rst_n clears the encoder asynchronously and is released through a two-flop synchroniser on clk. code[3:0] reads 0 while rst_n is low. After rst_n rises, the third rising edge of clk takes the first sample and the fourth puts it on code[3:0] (a short Icarus run of rtl/clotiq_encoder.sv). The encoder_reset bench in CI checks that no output bit is unknown after reset.
 

@@ -41,7 +41,7 @@ The sine agreement bench (`python3 -m clotiq.sine_agreement`, bench `sine_agreem
 
 ## Results
 
-These figures are from the CI run of commit efefd6b, with the model's parameters from block runs of the extracted bank, bias, LDO and level shifters as schematics.
+These figures are from the CI run of commit 92bd7f6, with the model's parameters from block runs of the extracted bank, bias, LDO and level shifters as schematics.
 
 | Corner | SNDR, worst of 4 samples | Transition error against the ramp | Aperture offsets, rms | Noise, largest (estimate) |
 |---|---|---|---|---|

@@ -89,7 +89,7 @@ The model bench first took each transition from the level-shifted output crossin
 With windows of 5 mV about each coarse transition, a 5 K temperature step moved comparator 15 out of its window at fs_cold and moved comparator 14's output to the window's edge at ff_hot and sf_hot, so the bench stopped there. The temperature step is now 2 K and the vref step 2 mV (4 mV of rail), which keep every shifted transition at least 2 mV inside its window.
 
 ## Model SNDR at ss_cold and sf_hot
-The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_hot over its 4 mismatch samples, against 23 dB (`signoff sim signoff/clotiq.toml model` at each corner, extracted bank, rest schematic). With each error alone at ss_cold (CI run of commit efefd6b, 32768-sample records), the aperture offsets give 22.12 dB at worst, mismatch 24.64 dB, and rail ripple and noise 25.57 and 25.58 dB, against 25.6 dB for an ideal converter. Scaling the model's offsets at ss_cold (sample 3) shows that the spread about the mean at 2.5 LSB/ns is only half of it:
+The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_hot over its 4 mismatch samples, against 23 dB (`signoff sim signoff/clotiq.toml model` at each corner, extracted bank, rest schematic). With each error alone at ss_cold (CI run of commit 92bd7f6, 32768-sample records), the aperture offsets give 22.12 dB at worst, mismatch 24.64 dB, and rail ripple and noise 25.57 and 25.58 dB, against 25.6 dB for an ideal converter. Scaling the model's offsets at ss_cold (sample 3) shows that the spread about the mean at 2.5 LSB/ns is only half of it:
 
 | Offsets' spread | Slope dependence | SNDR |
 |---|---|---|
