@@ -34,7 +34,7 @@ Unless a figure says otherwise it comes from the CI run of commit 92bd7f6 (`sign
 | avdd | supply | 1.71 to 1.89 V | bias and LDO, which carries the bank's current (see Power) |
 | dvdd | supply | 1.71 to 1.89 V | level shifters and encoder (see Power) |
 | vss | ground | 0 V | one ground for both domains |
-| vin | analog input | see Input range and offset | the bank's gates only, 9.5 pF at mid-scale at tt (7.9 pF at ss_cold, 11.0 pF at ff_hot) on the extracted bank, recorded by `make bank_dc` in the design review and not run again for this datasheet |
+| vin | analog input | see Input range and offset | the bank's gates only, 9.5 pF at mid-scale at tt (7.9 pF at ss_cold, 11.0 pF at ff_hot) on the extracted bank, recorded by `make bank_dc` in the design review (run again at tt for this datasheet, `signoff sim mk/records.toml bank_dc --corner tt`, 9.45 pF; the other corners were not run again) |
 | vref | analog input | 0.700 V | a PMOS gate of the LDO's error amplifier, so no DC current |
 | clk | input | 250 MHz, 0 to dvdd | encoder only, loaded in simulation by a 2 fF estimate of a standard-cell input |
 | rst_n | input | 0 to dvdd, active low | encoder only, 2 fF estimate as for clk |
