@@ -8,7 +8,7 @@ CORNER ?= tt
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow rail_ripple clean
+.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow rail_ripple ldo_load clean
 
 all: build
 
@@ -68,6 +68,10 @@ sine_slow: build
 
 rail_ripple: build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) rail_ripple --corner $$corner || exit 1; done
+
+# the regulator with the bank idle and with 1.5 mA more, at every corner
+ldo_load: build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) ldo_load --corner $$corner || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

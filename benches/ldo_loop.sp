@@ -29,7 +29,7 @@ set noaskquit
 * A ramp finds the peak far faster than a dc sweep, which needs gmin stepping at
 * every point here. The threshold is then refined on a second ramp twenty times
 * slower, over 14 mV around it.
-save v(vin) v(vrail) v(t01) i(vavdd)
+save v(vin) v(vrail) v(t01) v(t02) v(t03) v(t04) v(t05) v(t06) v(t07) v(t08) v(t09) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) i(vavdd)
 tran 100n 142u
 let supply = -i(vavdd)
 let half_rail = v(vrail)/2
@@ -39,6 +39,21 @@ meas tran peak_rise find v(vin) when supply=peak_current*0.995 rise=1
 meas tran peak_fall find v(vin) when supply=peak_current*0.995 fall=last
 meas tran coarse_threshold find v(vin) when v(t01)=half_rail cross=1
 let vin_peak = (peak_rise + peak_fall)/2
+
+* The peak point is kept 2 mV clear of every transition. The bank's current
+* peaks where a comparator balances, and there the comparator's own
+* regeneration sets the rail's small-signal response, as at the lowest
+* threshold below.
+foreach output t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
+  meas tran transition find v(vin) when v($output)=half_rail cross=1
+  if abs(vin_peak - transition) lt 2m
+    if vin_peak ge transition
+      let vin_peak = transition + 2m
+    else
+      let vin_peak = transition - 2m
+    end
+  end
+end
 let low_start = coarse_threshold - 0.004
 echo load_peak_ua = $&peak_ua
 echo load_peak_vin = $&vin_peak

@@ -1,7 +1,7 @@
 clotiq rail_impedance: vrail impedance with the bank as load
-* bias, LDO, bank and level shifters; vin from 50 ohm at the eighth
-* comparator's transition, found at this corner as in the psrr bench; a 1 A
-* AC test current into vrail reads as ohms
+* bias, LDO, bank and level shifters; vin from 50 ohm, 1 mV either side of
+* the eighth comparator's transition found at this corner; a 1 A AC test
+* current into vrail reads as ohms
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -33,12 +33,35 @@ xshift14 t14 tb14 out14 dvdd 0 level_shifter
 xshift15 t15 tb15 out15 dvdd 0 level_shifter
 
 .control
+* The impedance is read 1 mV below and 1 mV above the transition, and the
+* worse side counts. At the transition itself comparator 08 regenerates
+* through the rail, and its admittance there swings between about -0.8 S and
+* +2.4 S within 50 uV of vin, so a figure taken there describes where the
+* ramp's interpolation landed and not the regulator.
 tran 200n 400u 0 200n
 meas tran mid find v(source) when v(t08)=0.7 rise=1
-alter vsource dc = $&mid
+let below = mid - 1m
+let above = mid + 1m
+set below_v = $&below
+set above_v = $&above
+
+alter vsource dc = $below_v
 op
 ac dec 20 1k 250meg
 let impedance = mag(v(vrail))
+meas ac z_below_peak_ohm max impedance from=1k to=250meg
+set below_peak = $&z_below_peak_ohm
+set below_plot = $curplot
+
+alter vsource dc = $above_v
+op
+ac dec 20 1k 250meg
+let impedance = mag(v(vrail))
+meas ac z_above_peak_ohm max impedance from=1k to=250meg
+if $below_peak gt z_above_peak_ohm
+  setplot $below_plot
+end
+
 meas ac z_100k_ohm find impedance at=100k
 meas ac z_1meg_ohm find impedance at=1meg
 meas ac z_10meg_ohm find impedance at=10meg
