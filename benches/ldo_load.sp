@@ -1,7 +1,8 @@
 clotiq ldo at the ends of its load range: loop margins and rail impedance
 * Bias, LDO and bank with vin at 0 V, so the bank draws only leakage, and an
 * extra load of 0 or 1.5 mA at the rail. The loop is broken at the rail cut as
-* in ldo_loop, and the rail impedance is read with the loop closed.
+* in ldo_loop, and the rail impedance is read with the loop closed. Last, the
+* pass device's vds and vdsat with avdd at 1.69 V and 1.875 mA more.
 
 vavdd avdd 0 {vdd}
 vvref vref 0 0.7
@@ -31,7 +32,9 @@ foreach extra 0 1.5e-3
   alter iextra dc = $extra
   op
   let pass_ua = @m.xldo.xpass.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+  let pass_ms = @m.xldo.xpass.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
   echo "pass_{$load}_ua = $&pass_ua"
+  echo "pass_gm_{$load}_ms = $&pass_ms"
 
   * voltage injection
   alter vprobe acmag = 1
@@ -79,6 +82,17 @@ foreach extra 0 1.5e-3
   setplot const
   let index = index + 1
 end
+
+* saturation at the lowest supply with 1.25 times 1.5 mA
+alter vavdd dc = 1.69
+alter iextra dc = 1.875m
+op
+let rail_low = v(vrail)
+let pass_vds = v(avdd) - v(vrail)
+let pass_vdsat = @m.xldo.xpass.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "rail_169_v = $&rail_low"
+echo "pass_vds_169_v = $&pass_vds"
+echo "pass_vdsat_169_v = $&pass_vdsat"
 .endc
 
 .end

@@ -35,11 +35,15 @@ xpl2 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 
 * compensation
 * The amplifier sets the rail's dc level and adds its gain to the output
-* stage's up to about 1 MHz. A faster one rings with the decap near 5 MHz.
-* xcf holds follow still against xsense's gate capacitance.
-xcc stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+* stage's up to about 0.5 MHz. It must stay below the output stage's lowest
+* crossing, 0.7 MHz with the bank idle at ff_hot, and a faster one rings with
+* the decap near 5 MHz. xcf holds follow still against xsense's gate
+* capacitance.
+xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two
+xcc2 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz zero follow vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30k
-xcf follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pF
+xcf1 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two
+xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * output stage
 * A flipped voltage follower. xsense, a common-gate stage from the rail, feeds
@@ -67,8 +71,10 @@ xlagtop lag vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 * keeps gain under the cascode at ff_hot with the bank idle. xshiftc, four
 * times the pass gate, carries the signal past it.
 xshift drive shifted vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ about 3.6k
-xshiftc drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-xshiftctop drive shifted sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=2
+xshiftc1 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xshiftc2 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xshiftctop1 drive shifted sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xshiftctop2 drive shifted sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=4 ad=23.2 as=34.8 pd=165.8 ps=248.7 $ 80 uA
 
 * pass device
@@ -81,13 +87,39 @@ xrb1 fb bottom_mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bottom_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * decap
-* 100 unit cells of 30 x 30 um, each with both MIM layers over a MOS capacitor
-* of six 30 x 4.5 um fingers, about 10 pF a cell and 1.0 nF in all. m is the
-* cell count, as the kit's symbols write it, and 30 um is the kit's largest
-* MIM side. vin reaches the rail through about 8 pF of the bank's pmos gates,
-* so above the loop's crossing only this capacitance holds the rail.
-xmim vrail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=100
-xmimtop vrail vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=100
-xmos vss vrail vss vss sky130_fd_pr__nfet_01v8 w=180 l=4.5 nf=6 ad=26.1 as=26.97 pd=181.74 ps=187.8 m=100
+* Ten rows of ten 30 x 30 um cells, about 1.0 nF in all (see ldo_decap_cell).
+* vin reaches the rail through about 8 pF of the bank's pmos gates, so above
+* the loop's crossing only this capacitance holds the rail.
+xdecap0 vrail vss ldo_decap_row
+xdecap1 vrail vss ldo_decap_row
+xdecap2 vrail vss ldo_decap_row
+xdecap3 vrail vss ldo_decap_row
+xdecap4 vrail vss ldo_decap_row
+xdecap5 vrail vss ldo_decap_row
+xdecap6 vrail vss ldo_decap_row
+xdecap7 vrail vss ldo_decap_row
+xdecap8 vrail vss ldo_decap_row
+xdecap9 vrail vss ldo_decap_row
 
 .ends ldo_open
+
+* One decap cell, about 10 pF: both MIM layers, 30 um a side (the largest
+* the kit's generator draws), over an nfet of six 30 x 4.5 um fingers.
+.subckt ldo_decap_cell top bottom
+xmim top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xmimtop top bottom sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xmos bottom top bottom bottom sky130_fd_pr__nfet_01v8 w=180 l=4.5 nf=6 ad=26.1 as=26.97 pd=181.74 ps=187.8
+.ends ldo_decap_cell
+
+.subckt ldo_decap_row top bottom
+xcell0 top bottom ldo_decap_cell
+xcell1 top bottom ldo_decap_cell
+xcell2 top bottom ldo_decap_cell
+xcell3 top bottom ldo_decap_cell
+xcell4 top bottom ldo_decap_cell
+xcell5 top bottom ldo_decap_cell
+xcell6 top bottom ldo_decap_cell
+xcell7 top bottom ldo_decap_cell
+xcell8 top bottom ldo_decap_cell
+xcell9 top bottom ldo_decap_cell
+.ends ldo_decap_row
