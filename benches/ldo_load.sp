@@ -36,6 +36,20 @@ foreach extra 0 1.5e-3
   echo "pass_{$load}_ua = $&pass_ua"
   echo "pass_gm_{$load}_ms = $&pass_ms"
 
+  * output stage headroom
+  let gate_v = v(xldo.drive)
+  let gain_v = v(xldo.gain)
+  let cascode_vds = @m.xldo.xcascode.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let cascode_vdsat = @m.xldo.xcascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let sink_vds = @m.xldo.xsink.msky130_fd_pr__nfet_01v8[vds]
+  let sink_vdsat = @m.xldo.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "pass_gate_{$load}_v = $&gate_v"
+  echo "gain_node_{$load}_v = $&gain_v"
+  echo "cascode_vds_{$load}_v = $&cascode_vds"
+  echo "cascode_vdsat_{$load}_v = $&cascode_vdsat"
+  echo "sink_vds_{$load}_v = $&sink_vds"
+  echo "sink_vdsat_{$load}_v = $&sink_vdsat"
+
   * voltage injection
   alter vprobe acmag = 1
   alter iprobe acmag = 0
