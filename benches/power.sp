@@ -55,7 +55,7 @@ xencoder clk rst_n d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
 
 * The sine starts at 0 s and the LDO needs a few us to settle to its mean
 * load. Power is read over ten whole input periods from 1 us on, where the
-* rail's drift charges the 1 nF decap by under 1% of the load (printed as
+* rail's drift charges the 1.2 nF decap by under 1% of the load (printed as
 * decap_ua).
 .control
 save i(vavdd) i(vbias_sense) i(vldo_sense) i(vbank_sense) i(vshifters_sense) vrail vin
@@ -71,7 +71,7 @@ let first_end = settle + 1/(250e6*51/256)
 let last_start = stop - 1/(250e6*51/256)
 meas tran vrail_start avg v(vrail) from=$&settle to=$&first_end
 meas tran vrail_end avg v(vrail) from=$&last_start to=$&stop
-let decap_ua = 1n*(vrail_end - vrail_start)/(last_start - settle)*1e6
+let decap_ua = 1.2n*(vrail_end - vrail_start)/(last_start - settle)*1e6
 echo "decap_ua = $&decap_ua"
 let avdd_mw = -avdd_current*1.0e3*@vavdd[dc]
 echo "avdd_mw = $&avdd_mw"

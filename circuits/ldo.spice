@@ -36,7 +36,7 @@ xpl2 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 * compensation
 * The amplifier sets the rail's dc level and adds its gain to the output
 * stage's up to about 0.5 MHz. It must stay below the output stage's lowest
-* crossing, 0.7 MHz with the bank idle at ff_hot, and a faster one rings with
+* crossing, 0.6 MHz with the bank idle at ff_hot, and a faster one rings with
 * the decap near 5 MHz. xcf holds follow still against xsense's gate
 * capacitance.
 xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two
@@ -87,9 +87,10 @@ xrb1 fb bottom_mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bottom_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * decap
-* Ten rows of ten 30 x 30 um cells, about 1.0 nF in all (see ldo_decap_cell).
-* vin reaches the rail through about 8 pF of the bank's pmos gates, so above
-* the loop's crossing only this capacitance holds the rail.
+* Twelve rows of ten 30 x 30 um cells, about 1.2 nF in all. vin reaches the
+* rail through about 8 pF of the bank's pmos gates, so above the loop's
+* crossing only this capacitance holds the rail. With 1.0 nF a full-scale sine
+* at ff_hot moved the rail 5.2 mV.
 xdecap0 vrail vss ldo_decap_row
 xdecap1 vrail vss ldo_decap_row
 xdecap2 vrail vss ldo_decap_row
@@ -100,6 +101,8 @@ xdecap6 vrail vss ldo_decap_row
 xdecap7 vrail vss ldo_decap_row
 xdecap8 vrail vss ldo_decap_row
 xdecap9 vrail vss ldo_decap_row
+xdecap10 vrail vss ldo_decap_row
+xdecap11 vrail vss ldo_decap_row
 
 .ends ldo_open
 
