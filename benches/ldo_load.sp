@@ -3,6 +3,7 @@ clotiq ldo at the ends of its load range: loop margins and rail impedance
 * extra load of 0 or 1.5 mA at the rail. The loop is broken at the rail cut as
 * in ldo_loop, and the rail impedance is read with the loop closed. Last, the
 * pass device's vds and vdsat with avdd at 1.69 V and 1.875 mA more.
+.include circuits/ldo.spice
 
 vavdd avdd 0 {vdd}
 vvref vref 0 0.7
