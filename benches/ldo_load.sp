@@ -23,7 +23,7 @@ xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 
 .control
 set noaskquit
-save v(vrail) i(vprobe)
+save v(vrail) v(avdd) i(vprobe) v(xldo.drive) v(xldo.gain)
 let index = 0
 foreach extra 0 1.5e-3
   set load = idle
