@@ -49,11 +49,12 @@ xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * A flipped voltage follower. xsense, a common-gate stage from the rail, feeds
 * its current through xcascode into gain, xfollow buffers gain onto the pass
 * gate, and the pass device follows the bank. Above 1 MHz the loop's
-* transconductance is A gm(xpass), with A = gm(xsense) R(xrgain) near 25,
-* and the decap holds the rail above its 10 to 27 MHz crossing.
+* transconductance is A gm(xpass), with A = gm(xsense) R(xrgain) near 30,
+* and the decap holds the rail above its crossing (9 to 15 MHz at the bank's
+* peak, up to 23 MHz at 1.5 mA).
 xsense sensed follow rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ own well at the rail, moderate inversion at about 55 uA
 xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=51.48 ps=77.22 $ keeps xsense's output resistance off gain
-xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode gate 0.6 to 0.7 V below the rail
+xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode gate 0.45 to 0.7 V below the rail
 xcbsink cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink gain ibias vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=31.2 ps=45.8 $ sets xsense's current, small drain on gain
 xfollow vss gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=42.9 ps=63.6 $ own well, pole near 80 MHz on the pass gate
@@ -61,15 +62,16 @@ xfollow vss gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad
 * gain node load
 * xrgain sets A above 1 MHz, as high as the pass gate and gain poles allow at
 * 1.5 mA. xlag takes it off below 0.85 MHz, so there gain sees only the sink
-* and the cascode, and a full-scale ramp at ff_hot holds the rail within 4 mV.
+* and the cascode, which holds the rail against the slow part of a ramp.
 xrgain gain lag vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 52k
 xlag lag vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xlagtop lag vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 
 * level shift
-* 80 uA through xshift lifts drive 0.29 V above the follower's source, which
-* keeps gain under the cascode at ff_hot with the bank idle. xshiftc, four
-* times the pass gate, carries the signal past it.
+* The follower's current through xshift lifts drive 0.23 to 0.46 V above its
+* source, which keeps gain between the sink's and the cascode's saturation from
+* idle to 1.5 mA. Only with the bank idle at ff_hot does the cascode run short,
+* and A falls there. xshiftc, four times the pass gate, carries the signal past it.
 xshift drive shifted vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ about 3.6k
 xshiftc1 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftc2 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -78,7 +80,7 @@ xshiftctop2 drive shifted sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=4 ad=23.2 as=34.8 pd=165.8 ps=248.7 $ 80 uA
 
 * pass device
-xpass vrail drive avdd avdd sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 nf=72 ad=104.4 as=107.3 pd=740.9 ps=761.5 $ saturated at 1.69 V and 1.9 mA at every corner
+xpass vrail drive avdd avdd sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 nf=72 ad=104.4 as=107.3 pd=740.9 ps=761.5 $ saturated at 1.69 V and 1.875 mA at every corner
 
 * feedback divider, 7 uA
 xrt1 rail_sense top_mid vss sky130_fd_pr__res_high_po w=0.35 l=50 $ four equal units for ratio 2
