@@ -108,8 +108,8 @@ xdecap11 vrail vss ldo_decap_row
 
 .ends ldo_open
 
-* One decap cell, about 10 pF: both MIM layers, 30 um a side (the largest
-* the kit's generator draws), over an nfet of six 30 x 4.5 um fingers.
+* One decap cell, about 10 pF: both MIM layers, 30 um a side, over an nfet
+* of six 30 x 4.5 um fingers.
 .subckt ldo_decap_cell top bottom
 xmim top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmimtop top bottom sky130_fd_pr__cap_mim_m3_2 w=30 l=30

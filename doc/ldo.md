@@ -1,0 +1,132 @@
+# LDO
+
+The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak. Above the output stage's crossing, 1.2 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
+
+Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim` at commit 4e2bcee unless it names another commit. Each names its bench and corner. Later commits change only comments and the ldo_load testbench.
+
+## Circuit
+
+| Device | Size (um) | Current | Job |
+|---|---|---|---|
+| xpass | pfet_01v8_lvt 720/0.5, 72 fingers | bank plus 43 to 86 uA | pass device, saturated at 1.69 V and 1.875 mA |
+| xsense | pfet_01v8_lvt 96/0.5, own well at the rail | 35 to 65 uA | common-gate sense device, source on the rail, gate on follow |
+| xcascode | pfet_01v8_lvt 48/0.35 | as xsense | holds xsense's drain, so its output resistance does not load gain |
+| xcbdiode, xcbsink | 8/2 diode on 2 uA | 2 uA | cascode gate 0.45 to 0.7 V below the rail |
+| xsink | nfet_01v8 28/1 | as xsense | sets xsense's current |
+| xrgain, xlag | res_high_po 52k, 3.6 pF MIM | | gain node load above 0.85 MHz |
+| xfollow | pfet_01v8_lvt 40/0.35, own well | 50 to 115 uA | source follower onto the pass gate |
+| xshift, xshiftc | res_high_po 3.6k, 7.2 pF MIM | as xfollow | 0.23 to 0.46 V level shift, bypassed above a few MHz |
+| xfsource | pfet_01v8_lvt 160/2 | 80 uA at tt | follower's current |
+| error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 3.6 pF with 30k, 3.6 pF on follow |
+| divider | four res_high_po 0.35/50 | 7 uA | ratio 2 |
+| decap | 120 cells in twelve rows of ten | | 1.2 nF |
+
+A decap cell stacks cap_mim_m3_1 and cap_mim_m3_2, each 30 x 30 um, over an nfet_01v8 of six 30 x 4.5 um fingers, and holds about 10 pF. The netlist lists one cell, a row of ten cells and twelve rows, so no instance carries m. The list that it replaces gave m=100 to the kit's devices. ngspice honoured that m: the rail impedance at 100 MHz, where only the decap holds the rail, was the same to five digits with m=100 (commit e42fcb0) and with the ten rows written out (commit 11b38e1) at every corner, for example 1.6971 ohm at tt (rail_impedance). With twelve rows it is 1.3998 ohm, 1/1.21 of that.
+
+## Loops
+
+### Output stage
+
+When the rail rises, xsense's source rises against its fixed gate, so its current into gain grows. The follower lifts the pass gate with gain, the pass device gives less current, and the rail falls back. Between 1 MHz and the non-dominant poles the loop gain is
+
+    T(s) = A gm(xpass) / (s C),   A = gm(xsense) R(xrgain)
+
+with C the decap plus the bank, so the loop crosses at f_u = A gm(xpass) / (2 pi C), and below f_u the rail impedance is about 1/(A gm(xpass)). A is about 30 (0.6 to 0.7 mS into 52k). The two poles above f_u are the gain node (52k against about 60 fF, near 50 MHz) and the pass gate (the follower's transconductance against 1.6 to 1.8 pF of gate at full load, near 80 MHz). The level shift's resistor is bypassed by four times the pass gate's capacitance, so it adds a pole-zero pair that almost cancels.
+
+What moves is the pass device's gm. With the bank idle it carries only the regulator's own 43 to 86 uA and sits in weak inversion, and with the bank at its peak it is in moderate inversion, so the crossing moves about tenfold over the load range:
+
+| Corner | bank idle: crossing, phase margin | bank at its peak: load, crossing, phase margin |
+|---|---|---|
+| tt | 2.2 MHz, 61.8 deg | 680 uA, 13.1 MHz, 65.1 deg |
+| ss_cold | 1.9 MHz, 64.1 deg | 384 uA, 8.6 MHz, 70.0 deg |
+| ff_hot | 0.55 MHz, 48.6 deg | 1169 uA, 14.7 MHz, 62.3 deg |
+| sf_hot | 2.1 MHz, 61.3 deg | 681 uA, 10.7 MHz, 66.3 deg |
+| fs_cold | 1.7 MHz, 62.3 deg | 810 uA, 14.1 MHz, 62.7 deg |
+
+These are from ldo_loop at each corner. The rail impedance at mid-scale (the rail_impedance row) comes out at 9.6 to 14.5 ohm, highest at ss_cold, where the bank draws least. A shunt at a fixed current, as in the regulator this one replaces, has no such spread, but it pays for it with a standing current.
+
+### Lag below 1 MHz
+
+xrgain is ac-coupled through xlag, so below 0.85 MHz gain sees only xsink and the cascode, whose output resistance is several hundred kilohm. A grows about sixfold there, which holds the rail against the slow part of the bank's current on a full-scale ramp.
+
+### Error amplifier
+
+The amplifier drives follow, the sense device's gate. The output stage makes the rail follow follow one to one (plus xsense's source-gate drop), so the amplifier's loop is its own gain times the divider's 0.5. Its Miller capacitor is 3.6 pF, and it crosses near 0.5 MHz.
+
+The amplifier must stay below the output stage's lowest crossing. That is at ff_hot with the bank idle, where the pass gate is only 0.17 V below avdd and A falls several fold (see Operating range). With a 1.8 pF Miller capacitor the two loops crossed together near 0.8 MHz, and ldo_loop at ff_hot gave 34.4 deg there (commit e42fcb0). With 3.6 pF it gives 48.6 deg. The cost is rejection near 1 MHz, where the amplifier now adds less gain: psrr_1meg is 29.2 to 31.3 dB, and the sine bench's 1 MHz supply tone moves the rail more than before.
+
+### Where the loops are broken
+
+ldo_open splits the rail into the side that drives it (the pass device, the decap and the bank) and the side that senses it (xsense, the cascode's bias diode and the divider). Both loops cross that cut, so the loop-break probe in ldo_loop sees all of the regulator's feedback at once.
+
+## Operating range
+
+The pass gate sits 0.17 to 0.75 V below avdd, from ff_hot with the bank idle to ss_cold at 1.5 mA. The gain node follows it down by the follower's source-gate drop and the drop across xshift. It has to stay below the cascode's source less its saturation voltage and above xsink's saturation voltage (0.10 to 0.15 V). Both hold from idle to 1.5 mA at every corner but one. With the bank idle at ff_hot the gain node sits at 1.14 V, the cascode is out of saturation (0.11 V of vds against 0.21 V), and A falls several fold. The error amplifier's compensation allows for that, and the rail stays regulated.
+
+We check the regulator over the load that the bank may draw once its comparators take the current freed here: the bank at tt is expected at 650 to 680 uA, and above 1 mA at ff_hot on a full-scale sine. ldo_load adds 1.5 mA to the idle bank at every corner:
+
+| Corner | idle: pass current, gain node, cascode vds / vdsat, crossing, phase margin, peak impedance | 1.5 mA: gain node, xsink vds / vdsat, crossing, phase margin, peak impedance |
+|---|---|---|
+| tt | 54 uA, 0.74 V, 0.47 / 0.11 V, 2.2 MHz, 61.8 deg, 66 ohm at 1.3 MHz | 0.46 V, 0.46 / 0.11 V, 23.0 MHz, 50.1 deg, 6.8 ohm |
+| ss_cold | 43 uA, 0.45 V, 0.76 / 0.07 V, 1.9 MHz, 64.1 deg, 74 ohm at 1.1 MHz | 0.18 V, 0.18 / 0.10 V, 17.1 MHz, 51.9 deg, 8.5 ohm |
+| ff_hot | 86 uA, 1.14 V, 0.11 / 0.21 V, 0.60 MHz, 49.7 deg, 290 ohm at 0.46 MHz | 0.73 V, 0.73 / 0.15 V, 19.5 MHz, 55.0 deg, 7.7 ohm |
+| sf_hot | 55 uA, 0.48 V, 0.70 / 0.11 V, 2.1 MHz, 61.3 deg, 69 ohm at 1.3 MHz | 0.18 V, 0.18 / 0.13 V, 11.9 MHz, 62.4 deg, 11.1 ohm |
+| fs_cold | 58 uA, 1.06 V, 0.18 / 0.13 V, 1.7 MHz, 62.3 deg, 85 ohm at 1.1 MHz | 0.77 V, 0.77 / 0.10 V, 22.2 MHz, 49.4 deg, 7.2 ohm |
+
+These come from `signoff sim mk/records.toml ldo_load --corner CORNER` at commit e7a8a4c, whose circuit is that of 4e2bcee. With avdd at 1.69 V and 1.875 mA more, the rail stays at 1.4007 to 1.4011 V and the pass device keeps 0.289 V of vds against a vdsat of 0.19 V (ss_cold) to 0.27 V (ff_hot).
+
+With the bank idle the rail impedance peaks at 66 to 290 ohm below 1.5 MHz, because the pass device's gm is then small. The bank draws no current to move the rail there, and the rows that matter for conversion are read with the bank at mid-scale.
+
+The pass device is 720/0.5 so that it stays saturated with avdd at 1.69 V and 1.875 mA (1.25 times 1.5 mA).
+
+## Figures
+
+### Rail rows
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| rail_impedance (ohm) | at most 16 | 10.15 | 14.54 | 9.67 | 12.27 | 9.56 | rail_impedance |
+| vrail_pp (mV) | at most 5 | not run | 3.43 | 4.66 | not run | not run | sine |
+| ramp_vrail_pp (mV) | at most 5 | 3.17 | 2.48 | 4.73 | 2.66 | 4.31 | ramp |
+| psrr_100k (dB) | at least 30 | 44.91 | 41.40 | 47.32 | 43.08 | 45.16 | psrr |
+| psrr_1meg (dB) | at least 20 | 30.74 | 29.39 | 31.29 | 29.19 | 30.92 | psrr |
+| psrr_250meg (dB) | at least 20 | 68.91 | 74.56 | 65.33 | 69.68 | 67.43 | psrr |
+| supply_shift (LSB) | at most 0.25 | 0.0035 | 0.0087 | 0.0042 | 0.0032 | 0.0048 | supply |
+| ldo_phase_margin (deg) | at least 45 | 61.77 | 64.10 | 48.55 | 61.25 | 62.25 | ldo_loop |
+| ldo_gain_margin (dB) | at least 10 | 21.24 | 25.27 | 20.63 | 23.20 | 20.92 | ldo_loop |
+| bias_startup (uA) | at least 5 | 9.60 | 7.30 | 14.26 | 10.73 | 9.20 | startup |
+| rail_settle (us) | at most 20 | 2.78 | 4.92 | 1.85 | 3.52 | 3.19 | startup |
+
+Each figure is from `signoff sim signoff/clotiq.toml BENCH --corner CORNER`. The sine bench runs the whole converter and is long, so it was run at ff_hot, where the bank's swing and full scale are widest, and at ss_cold. With 1.0 nF of decap the sine at ff_hot moved the rail 5.25 mV (commit 11b38e1). Most of that is at the input frequency, through the bank's gate capacitance, which only decap reduces. With 1.2 nF it is 4.66 mV.
+
+### Recorded runs
+
+| Run | Corner | Figures |
+|---|---|---|
+| dropout | tt | rail 1.4008 V at 1.69 and 1.71 V, knee 1.428 V. With 1.25 times the bank's 520 uA peak, knee 1.435 V |
+| dropout | ss_cold | rail 1.4008 V at 1.69 and 1.71 V, knee 1.444 V, and with 1.25 times 265 uA, knee 1.453 V |
+| dropout | ff_hot | rail 1.4010 V at 1.69 and 1.71 V, knee 1.435 V, and with 1.25 times 938 uA, knee 1.444 V |
+| dropout | sf_hot | rail 1.4011 V at 1.69 and 1.71 V, knee 1.470 V, and with 1.25 times 506 uA, knee 1.484 V |
+| dropout | fs_cold | rail 1.4006 V at 1.69 and 1.71 V, knee 1.417 V, and with 1.25 times 651 uA, knee 1.421 V |
+| ldo_step | ss_cold | 265 uA step in 1 ns: undershoot 6.32 mV, overshoot 0.09 mV, within 1 mV after 0.40 us |
+| rail_ripple | ff_hot | full-scale sine at 49.8 MHz 2.79 mV, at 4.88 MHz 5.51 mV. 1 us ramp over 0.50 to 0.98 V 5.43 mV. Recovery from over-range 75 ns (above) and 185 ns (below) |
+
+Each is `signoff sim mk/records.toml BENCH --corner CORNER` at commit 4e2bcee (`make dropout` runs the five dropout corners in turn). The knee is the supply at which the rail has sagged 2 mV below its value at 1.89 V. With the shunt regulator, rail_ripple at ff_hot gave 5.95 mV on the 4.88 MHz sine. The new stage brings it to 5.51 mV, still above 5 mV, because the bank's current swing at 4.88 MHz falls on the rail impedance near its 7.8 MHz peak (9.7 ohm at ff_hot).
+
+### Power
+
+The power bench at tt reads each block's supply current over ten input periods of a full-scale sine at 49.8 MHz.
+
+| Block | Supply | Current | Power |
+|---|---|---|---|
+| tiq_bank, through the LDO | avdd | 473.8 uA | 0.853 mW |
+| ldo, its own current | avdd | 130.9 uA | 0.236 mW |
+| bias | avdd | 28.9 uA | 0.052 mW |
+| avdd total | avdd | 633.6 uA | 1.140 mW (at most 1.6) |
+| level shifters | dvdd | 19.4 uA | 0.035 mW |
+
+The bank's current passes through the pass device, so the LDO's line holds only what it draws beyond the bank. The follower's current source and the sense branch take most of it. With the bank at 670 uA and the rest unchanged, the avdd total would be about 830 uA, or 1.49 mW.
+
+## Limits
+
+The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked. The phase margin with the bank idle at ff_hot (48.6 deg) and the rail's movement on the ff_hot sine (4.66 mV) and ramp (4.73 mV) are the closest rows. A full-scale sine at 4.88 MHz at ff_hot still moves the rail more than 5 mV (rail_ripple).
