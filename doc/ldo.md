@@ -109,9 +109,13 @@ Each figure is from `signoff sim signoff/clotiq.toml BENCH --corner CORNER`. The
 | dropout | sf_hot | rail 1.4011 V at 1.69 and 1.71 V, knee 1.470 V, and with 1.25 times 506 uA, knee 1.484 V |
 | dropout | fs_cold | rail 1.4006 V at 1.69 and 1.71 V, knee 1.417 V, and with 1.25 times 651 uA, knee 1.421 V |
 | ldo_step | ss_cold | 265 uA step in 1 ns: undershoot 6.32 mV, overshoot 0.09 mV, within 1 mV after 0.40 us |
-| rail_ripple | ff_hot | full-scale sine at 49.8 MHz 2.79 mV, at 4.88 MHz 5.51 mV. 1 us ramp over 0.50 to 0.98 V 5.43 mV. Recovery from over-range 75 ns (above) and 185 ns (below) |
+| rail_ripple | tt | full-scale sine at 49.8 MHz 1.53 mV, at 4.88 MHz 3.20 mV. 1 us ramp over 0.50 to 0.98 V 3.57 mV. Recovery from over-range 165 ns (above) and 143 ns (below) |
+| rail_ripple | ss_cold | 0.79 mV, 1.99 mV. Ramp 2.74 mV. Recovery 210 ns and 154 ns |
+| rail_ripple | ff_hot | 2.79 mV, 5.51 mV. Ramp 5.43 mV. Recovery 75 ns and 185 ns |
+| rail_ripple | sf_hot | 1.54 mV, 3.48 mV. Ramp 3.10 mV. Recovery 200 ns and 93 ns |
+| rail_ripple | fs_cold | 1.84 mV, 3.98 mV. Ramp 4.83 mV. Recovery 120 ns and 229 ns |
 
-Each is `signoff sim mk/records.toml BENCH --corner CORNER` at commit 4e2bcee (`make dropout` runs the five dropout corners in turn). The knee is the supply at which the rail has sagged 2 mV below its value at 1.89 V. With the shunt regulator, rail_ripple at ff_hot gave 5.95 mV on the 4.88 MHz sine. The new stage brings it to 5.51 mV, still above 5 mV, because the bank's current swing at 4.88 MHz falls on the rail impedance near its 7.8 MHz peak (9.7 ohm at ff_hot).
+Each is `signoff sim mk/records.toml BENCH --corner CORNER` at commit 4e2bcee, and rail_ripple at tt, ss_cold, sf_hot and fs_cold at 31ac023, whose circuit is the same (`make dropout` and `make rail_ripple` run the five corners in turn). The knee is the supply at which the rail has sagged 2 mV below its value at 1.89 V. With the shunt regulator, rail_ripple at ff_hot gave 5.95 mV on the 4.88 MHz sine. The new stage brings it to 5.51 mV, still above 5 mV, because the bank's current swing at 4.88 MHz falls on the rail impedance near its 7.8 MHz peak (9.7 ohm at ff_hot). The steeper ramp of this bench, 1.3 times the ramp bench's slope, also moves the rail 5.43 mV there. Every other corner and stimulus stays within 4.83 mV.
 
 ### Power
 
@@ -129,4 +133,4 @@ The bank's current passes through the pass device, so the LDO's line holds only 
 
 ## Limits
 
-The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked. The phase margin with the bank idle at ff_hot (48.6 deg) and the rail's movement on the ff_hot sine (4.66 mV) and ramp (4.73 mV) are the closest rows. A full-scale sine at 4.88 MHz at ff_hot still moves the rail more than 5 mV (rail_ripple).
+The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked. The phase margin with the bank idle at ff_hot (48.6 deg) and the rail's movement on the ff_hot sine (4.66 mV) and ramp (4.73 mV) are the closest rows. At ff_hot a full-scale sine at 4.88 MHz and the rail_ripple bench's 1 us ramp still move the rail more than 5 mV. The bank is expected to draw about 40% more once its comparators are resized, which will take from the margins of vrail_pp and ramp_vrail_pp at ff_hot, so both must be run again with the resized bank.
