@@ -115,7 +115,7 @@ Each figure is from `signoff sim signoff/clotiq.toml BENCH --corner CORNER`. The
 | rail_ripple | sf_hot | 1.54 mV, 3.48 mV. Ramp 3.10 mV. Recovery 200 ns and 93 ns |
 | rail_ripple | fs_cold | 1.84 mV, 3.98 mV. Ramp 4.83 mV. Recovery 120 ns and 229 ns |
 
-Each is `signoff sim mk/records.toml BENCH --corner CORNER` at commit 4e2bcee, and rail_ripple at tt, ss_cold, sf_hot and fs_cold at 31ac023, whose circuit is the same (`make dropout` and `make rail_ripple` run the five corners in turn). The knee is the supply at which the rail has sagged 2 mV below its value at 1.89 V. With the shunt regulator, rail_ripple at ff_hot gave 5.95 mV on the 4.88 MHz sine. The new stage brings it to 5.51 mV, still above 5 mV, because the bank's current swing at 4.88 MHz falls on the rail impedance near its 7.8 MHz peak (9.7 ohm at ff_hot). The steeper ramp of this bench, 1.3 times the ramp bench's slope, also moves the rail 5.43 mV there. Every other corner and stimulus stays within 4.83 mV.
+Each is `signoff sim mk/records.toml BENCH --corner CORNER` at commit 4e2bcee, and rail_ripple at tt, ss_cold, sf_hot and fs_cold at 31ac023, whose circuit is the same (`make dropout` and `make rail_ripple` run the five corners in turn). The knee is the supply at which the rail has sagged 2 mV below its value at 1.89 V. With the shunt regulator, rail_ripple at ff_hot gave 5.95 mV on the 4.88 MHz sine. The new stage brings it to 5.51 mV, still above 5 mV, because the bank's current swing at 4.88 MHz falls on the rail impedance near its 7.8 MHz peak (9.7 ohm at ff_hot). Its 1 us ramp moves the rail 5.43 mV there. It has nearly the ramp bench's slope, but it reads the rail over the whole full scale, one LSB beyond the first and last transitions, where the ramp_vrail_pp row stops at the transitions (4.73 mV). Every other corner and stimulus stays within 4.83 mV.
 
 ### Power
 
