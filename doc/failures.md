@@ -77,7 +77,7 @@ A shorter first inverter moves its trip point differently from its neighbours ov
 With the shunt and 1 nF on the rail, the psrr bench took 67 s of CPU at ss_cold against 20 s. Of that, 25 s went to its short DC sweep around the transition, since each point needs gmin stepping with the LDO in the loop. A second transient that ramps 1 mV over 100 us around the coarse transition finds the same bias point, and the bench now takes 14 to 18 s with the same rejection figures (45.26 dB at 100 kHz at ss_cold before and after).
 
 ## Rail at ff_hot on the slow sine after the shunt was cut to 200 uA
-With the resized bank and the shunt's standing current at 250 uA the converter drew 1.614 mW at tt, over the power row. Cutting the shunt to 200 uA brought it to 1.518 mW, and every whole-converter run still holds the rail within 4.1 mV. At ff_hot, though, the bank alone on a full-scale 4.88 MHz sine (`make rail_ripple`) moves the rail 5.95 mV, because the bank's current there peaks at 932 uA and its swing about its mean exceeds the shunt's standing current for part of each period. Not fixed. It is listed in signoff/pending.
+With the resized bank and the shunt's standing current at 250 uA the converter drew 1.614 mW at tt, over the power row. Cutting the shunt to 200 uA brought it to 1.518 mW, and every whole-converter run still holds the rail within 4.1 mV. At ff_hot, though, the bank alone on a full-scale 4.88 MHz sine (`make rail_ripple`) moves the rail 5.95 mV, because the bank's current there peaks at 932 uA and its swing about its mean exceeds the shunt's standing current for part of each period. The flipped-voltage-follower regulator that replaced the shunt (below) brings it to 5.51 mV, still over 5 mV, and it stays listed in signoff/pending.
 
 ## Sine bench short of full scale
 The sine bench scales its source for the drop across 50 ohm with a fixed 12 pF of input capacitance. On the extracted bank vin falls short of the full scale by 0.8 to 1.5 mV at the low end and by up to 0.7 mV at the top (CI run; 1.45 mV, 0.06 LSB, at ff_hot). The bank's input capacitance is 7.9 to 11.0 pF and depends on vin, and the fixed figure does not account for the shortfall at the low end, whose cause has not been found. The end comparators therefore get up to 0.06 LSB less overdrive than a true full-scale sine gives them. Not fixed. It is listed in signoff/pending.
@@ -103,3 +103,15 @@ The comparators near the ends of the range are crossed at less than half the sin
 
 ## Planted sizing slip aimed at an open row
 The comparator 08 sizing slip (its first PMOS 14.455 um for 41.455 um) was first aimed at the sndr row. In the CI run of commit efefd6b it took the model's SNDR down to 19.68 to 22.68 dB at every corner and sample, but signoff counts no catch on a row that already fails without the fault, and sndr is open at ss_cold and sf_hot. The fault now aims at sndr_typical, the same figure held at tt alone, where the model meets 23 dB (24.06 dB at worst) and the slip gives 21.90 to 22.27 dB (`signoff sim` of the model bench at tt on a patched copy).
+
+## Regulator's standing current over a third of the power
+
+The shunt-held rail drew 340 uA of its own at tt (the shunt's standing 200 uA, its follower, the divider and the amplifier) against 474 uA in the bank, so the bank could not have the current that its delay needs within the power row. The shunt and its servo were replaced by a flipped-voltage-follower output stage, in which the pass device follows the bank's current in a fast local loop through a common-gate sense device, and nothing carries a standing current sized to the bank's swing. The LDO's own current is 130.9 uA at tt (power bench, LDO note).
+
+## LDO phase margin at ff_hot with the bank idle
+
+The first cut of the follower stage gave 34.4 degrees at ff_hot with the bank idle (ldo_loop). The pass device runs in weak inversion there with its gate 0.17 V below avdd, the gain node rises to 1.14 V, the cascode leaves saturation and the output stage's loop gain collapses, so it crosses at 0.75 to 0.8 MHz, on top of the error amplifier's own crossing. Doubling the amplifier's Miller capacitor to 3.6 pF gives 48.6 degrees with 1.2 nF on the rail. A longer level-shift resistor gave 39.7 to 43.7 degrees and cost the sink its headroom at 1.5 mA.
+
+## Rail on the ff_hot sine with 1.0 nF
+
+With 1.0 nF on the rail the whole-converter sine moved vrail 5.25 mV at ff_hot. About 3.2 mV of it is at the input frequency, coupled through the bank's gate capacitance, and about 2 mV is slow, mostly the 1 MHz supply tone, which the larger Miller capacitor rejects 2.3 dB less well. Twelve rows of decap cells (1.2 nF) bring it to 4.66 mV.
