@@ -8,7 +8,8 @@ clotiq sine: whole converter on a full-scale sine near fs/5 with a supply tone
 .param sweep=1m
 .param approach=100u
 .param start={sweep + approach}
-.param settle=512n
+.param cycle={256*period/cycles}
+.param settle={max(512n, 8*cycle)}
 .param input_capacitance=12p
 
 * full-scale sweep, unclocked
@@ -28,13 +29,41 @@ clast last_held 0 10p
 bcentre centre 0 v = (v(first_held) + v(last_held))/2
 blsb lsb 0 v = (v(last_held) - v(first_held))/14
 
+* vin's extremes over one input period in each of two passes, held after it
+* The source's amplitude and centre are set again after each pass so that
+* vin, not the source, spans the full scale. The 50 ohm into the bank's
+* input capacitance, which changes with vin, makes the two ends differ.
+bhigh1 0 high1 i = time < {start + 2*cycle} ? 50m*(v(vin) - v(high1))
++ : time < {start + 3*cycle} ? 50m*max(v(vin) - v(high1), 0) : 0
+blow1 0 low1 i = time < {start + 2*cycle} ? 50m*(v(vin) - v(low1))
++ : time < {start + 3*cycle} ? 50m*min(v(vin) - v(low1), 0) : 0
+bhigh2 0 high2 i = time < {start + 5*cycle} ? 50m*(v(vin) - v(high2))
++ : time < {start + 6*cycle} ? 50m*max(v(vin) - v(high2), 0) : 0
+blow2 0 low2 i = time < {start + 5*cycle} ? 50m*(v(vin) - v(low2))
++ : time < {start + 6*cycle} ? 50m*min(v(vin) - v(low2), 0) : 0
+chigh1 high1 0 1p
+clow1 low1 0 1p
+chigh2 high2 0 1p
+clow2 low2 0 1p
+
+* amplitude and centre of the source before, between and after the passes
+* The first guess makes up for the drop across 50 ohm into the input
+* capacitance at the sine's frequency.
+btop top 0 v = v(last_held) + v(lsb)
+bbottom bottom 0 v = v(first_held) - v(lsb)
+bamplitude0 amplitude0 0 v = 8*v(lsb)*sqrt(1 + (2*pi*{frequency}*50*{input_capacitance})^2)
+bamplitude1 amplitude1 0 v = v(amplitude0)*(v(top) - v(bottom))/max(v(high1) - v(low1), 1m)
+bamplitude2 amplitude2 0 v = v(amplitude1)*(v(top) - v(bottom))/max(v(high2) - v(low2), 1m)
+bcentre1 centre1 0 v = v(centre) + (v(top) + v(bottom))/2 - (v(high1) + v(low1))/2
+bcentre2 centre2 0 v = v(centre1) + (v(top) + v(bottom))/2 - (v(high2) + v(low2))/2
+
 * source: the sweep, a slow return to the centre, then the sine
-* The amplitude makes up for the drop across 50 ohm into the input
-* capacitance, so that vin spans the full scale (printed as vin_min and vin_max).
 bsource source 0 v = time < {sweep} ? 0.50 + 0.48*time/{sweep}
 + : time < {start - 20u} ? 0.98 + (v(centre) - 0.98)*(time - {sweep})/{approach - 20u}
 + : time < {start} ? v(centre)
-+ : v(centre) + 8*v(lsb)*sqrt(1 + (2*pi*{frequency}*50*{input_capacitance})^2)*sin(2*pi*{frequency}*(time - {start}))
++ : time < {start + 3*cycle} ? v(centre) + v(amplitude0)*sin(2*pi*{frequency}*(time - {start}))
++ : time < {start + 6*cycle} ? v(centre1) + v(amplitude1)*sin(2*pi*{frequency}*(time - {start}))
++ : v(centre2) + v(amplitude2)*sin(2*pi*{frequency}*(time - {start}))
 rsource source vin 50
 
 * supply tone, 20 mV at 1/256 of fs, with the sine
@@ -112,6 +141,8 @@ else
   echo "lsb_mv = $&lsb_mv"
   echo "centre_v = $&centre"
   echo "vrail_pp_mv = $&vrail_pp_mv"
+  echo "vin_min = $&vin_min"
+  echo "vin_max = $&vin_max"
 
   let cycles = 0*time + periods
   set wr_singlescale

@@ -28,8 +28,7 @@ TAIL = 4                # clocks after the last window
 
 def predicted(comparators, slope):
     """Each transition on a rising ramp of `slope` V/s, as the model places it."""
-    delays = comparators.delays(np.full(len(comparators.thresholds), slope), True)
-    return comparators.thresholds + slope * delays
+    return comparators.thresholds + slope * comparators.ramp_offsets(slope, rising=True)
 
 
 def window_ramp(levels, lsb):
@@ -133,10 +132,9 @@ def worst_error(measured, model, lsb):
 def work():
     setting = blocks.Setting.from_environment()
     static = characterise.static(setting)
-    fast = characterise.aperture(setting, static.thresholds)
-    slow = characterise.aperture(setting, static.thresholds, slope_lsb_ns=model_bench.SECOND_SLOPE)
+    _, fit, _ = model_bench.dynamics(setting, static)
     # the transistors are silent in a transient, so the model runs without noise
-    comparators = model_bench.comparators_from(static, fast, slow, np.zeros(len(static.thresholds)))
+    comparators = model_bench.comparators_from(static, fit, np.zeros(len(static.thresholds)))
     lsb = comparators.lsb
     slope = STEP * lsb / PERIOD
     model = predicted(comparators, slope)

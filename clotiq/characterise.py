@@ -1,17 +1,18 @@
 """Block runs that give the error model its parameters, at the corner and sample of the run.
 
-Static transitions come from slow ramps, first coarse over the whole span and
-then through a window about each transition, repeated with avdd at the other
-end of its range, with vref raised and with the temperature moved. Aperture
-offsets come from 2.5 LSB/ns ramps, the rail from two AC runs, and the
-comparator noise from .noise.
+Static transitions and the first inverters' transfer come from slow ramps,
+first coarse over the whole span and then through a window about each
+transition, repeated with avdd at the other end of its range, with vref
+raised and with the temperature moved. The comparators' dynamics come from
+ramps at three slopes and from crest pulses on the end comparators, the rail
+from two AC runs, and the comparator noise from .noise.
 """
 
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import blocks
+from . import blocks, model
 from .blocks import NAMES, RecordError
 
 SPAN = (0.50, 0.98)         # every corner's transitions with 2 LSB to spare
@@ -22,6 +23,8 @@ STEP = 0.2e-3               # V between points in a window
 VREF_STEP = 2e-3            # V, moves the rail by 4 mV
 TEMPERATURE_STEP = 2.0      # K
 APERTURE_SLOPE = 2.5        # LSB/ns
+TRANSFER_SPAN = 0.12        # V either side of a transition kept of each first inverter's transfer
+TRANSFER_STEP = 0.1e-3      # V
 
 
 @dataclass
@@ -33,6 +36,7 @@ class Static:
     vin: np.ndarray                 # V, grid of the bank's current
     current: np.ndarray             # A drawn from the rail by the bank
     vrail: float                    # V, at the first transition
+    transfer: object                # model.Transfer, net first against vin less T_k
 
 
 def rising_crossings(x, levels, threshold):
@@ -49,23 +53,33 @@ def rising_crossings(x, levels, threshold):
     return np.array(found)
 
 
+def first_nodes(setting):
+    """Save and let lines that give each first inverter's output as first01 to first15."""
+    nodes = [setting.first_node(index) for index in range(1, len(NAMES) + 1)]
+    lets = [f"let first{name} = v({node})" for name, node in zip(NAMES, nodes)]
+    return " ".join(nodes), "\n".join(lets), " ".join(f"first{name}" for name in NAMES)
+
+
 def coarse(setting):
     low, high = SPAN
     settle = 5e-6
     ramp = (high - low) / COARSE_SLOPE
     source = blocks.pwl([(0, low), (settle, low), (settle + ramp, high)])
     outputs = " ".join(f"d{name}" for name in NAMES)
+    nodes, lets, firsts = first_nodes(setting)
     control = f"""
-save source vin vrail i(vsense) {outputs}
-tran 0.5u {settle + ramp:.6g} {settle:.6g} 0.5u
+save source vin vrail i(vsense) {outputs} {nodes}
+tran 0.05u {settle + ramp:.6g} {settle:.6g} 0.05u
 let bank = i(vsense)
+{lets}
 set wr_singlescale
 set wr_vecnames
-wrdata coarse.txt source vin vrail bank {outputs}
+wrdata coarse.txt source vin vrail bank {outputs} {firsts}
 """
-    blocks.run(setting, "coarse", "coarse sweep of the bank's transitions and current",
+    blocks.run(setting, "coarse", "coarse sweep of the bank's transitions, current and first inverters",
                blocks.front_end(setting, source), control)
-    data = blocks.table(setting, "coarse.txt", ["source", "vin", "vrail", "bank"] + [f"d{name}" for name in NAMES])
+    data = blocks.table(setting, "coarse.txt", ["source", "vin", "vrail", "bank"] + [f"d{name}" for name in NAMES]
+                        + [f"first{name}" for name in NAMES])
     levels = [data[f"d{name}"] for name in NAMES]
     return data, rising_crossings(data["vin"], levels, setting.dvdd / 2)
 
@@ -120,12 +134,17 @@ def fine(setting, transitions):
         for index in range(1, len(NAMES) + 1):
             control.append(f"let gap{index:02d} = v({setting.second_node(index)}) - v({setting.first_node(index)})")
             differences.append(f"gap{index:02d}")
-        control.append(f"wrdata fine_{name}.txt vin vrail {outputs} {' '.join(differences)}")
+        if name == "nominal":
+            _, lets, firsts = first_nodes(setting)
+            control += [lets, f"wrdata fine_{name}.txt vin vrail {outputs} {' '.join(differences)} {firsts}"]
+        else:
+            control.append(f"wrdata fine_{name}.txt vin vrail {outputs} {' '.join(differences)}")
     blocks.run(setting, "fine", "transitions at the corner, at the other avdd, with vref raised and warmer",
                blocks.front_end(setting, blocks.pwl(points)), "\n".join(control))
 
     found = {}
     rails = {}
+    nominal = None
     for name, _ in runs:
         columns = [f"d{index}" for index in NAMES] + [f"gap{index}" for index in NAMES]
         data = blocks.table(setting, f"fine_{name}.txt", ["vin", "vrail"] + columns)
@@ -138,12 +157,14 @@ def fine(setting, transitions):
         if np.any(np.abs(switched - found[name]) > 2 * STEP):
             raise RecordError(f"{name}: an output switches more than two steps from its first inverter's trip")
         rails[name] = float(np.interp(found[name][0], data["vin"], data["vrail"]))
-    return found, rails, other_vdd, other_temp - setting.temp
+        if name == "nominal":
+            nominal = blocks.table(setting, "fine_nominal.txt", ["vin"] + [f"first{index}" for index in NAMES])
+    return found, rails, other_vdd, other_temp - setting.temp, nominal
 
 
 def static(setting):
     data, rough = coarse(setting)
-    found, rails, other_vdd, temperature_step = fine(setting, rough)
+    found, rails, other_vdd, temperature_step, nominal = fine(setting, rough)
     if np.any(np.abs(found["nominal"] - rough) > WINDOW):
         raise RecordError("a fine transition lies outside its window about the coarse one")
     rail_step = rails["rail"] - rails["nominal"]
@@ -154,18 +175,45 @@ def static(setting):
     grid = data["source"][rising]
     if not 0.5 * 2 * VREF_STEP < rail_step < 1.5 * 2 * VREF_STEP:
         raise RecordError(f"vref raised by {VREF_STEP * 1e3:.1f} mV moved the rail by {rail_step * 1e3:.2f} mV")
+    transfer = first_transfer([data, nominal], found["nominal"])
     return Static(thresholds=found["nominal"],
                   supply_slope=(found["supply"] - found["nominal"]) / (other_vdd - setting.vdd),
                   rail_slope=(found["rail"] - found["nominal"]) / rail_step,
                   temperature_slope=(found["temperature"] - found["nominal"]) / temperature_step,
-                  vin=grid, current=data["bank"][rising], vrail=rails["nominal"])
+                  vin=grid, current=data["bank"][rising], vrail=rails["nominal"], transfer=transfer)
+
+
+def first_transfer(tables, thresholds):
+    """Each first inverter's static transfer against vin less its transition.
+
+    Every row of the coarse and fine sweeps is static (the fastest moves are
+    4.8 mV/us), so they are pooled and sorted by vin.
+    """
+    vin = np.concatenate([table["vin"] for table in tables])
+    order = np.argsort(vin, kind="stable")
+    vin = vin[order]
+    offsets = np.arange(-TRANSFER_SPAN, TRANSFER_SPAN + TRANSFER_STEP / 2, TRANSFER_STEP)
+    values = []
+    for name, level in zip(NAMES, thresholds):
+        first = np.concatenate([table[f"first{name}"] for table in tables])[order]
+        values.append(np.interp(level + offsets, vin, first))
+    return model.Transfer(start=float(offsets[0]), step=TRANSFER_STEP, values=np.array(values))
 
 
 @dataclass
-class Aperture:
-    rising: np.ndarray      # s, output crossing less the input's crossing of the static transition
-    falling: np.ndarray
-    slope: float            # V/s
+class Edges:
+    """A transient of the front end: the input, and where each comparator's output and input cross."""
+    name: str
+    slope: float            # V/s, of the input through the transitions (0 for crest pulses)
+    time: np.ndarray        # s
+    vin: np.ndarray         # V
+    spans: list             # (start, stop) of the input's stretch about each comparator
+    inputs: dict            # (comparator, rising): input's crossing of T_k in its span
+    outputs: dict           # (comparator, rising): level-shifted output's crossing of dvdd/2 in its span
+
+    def offsets(self, rising):
+        """Output crossing less input crossing, one per comparator."""
+        return np.array([self.outputs[index, rising] - self.inputs[index, rising] for index in range(len(NAMES))])
 
 
 def edge_times(time, level, threshold, rising):
@@ -176,7 +224,43 @@ def edge_times(time, level, threshold, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def aperture(setting, thresholds, slope_lsb_ns=APERTURE_SLOPE, settle=60e-9, step=10e-12):
+def edge_run(setting, name, title, points, step):
+    """A PWL input on the front end; returns time, vin and the level-shifted outputs."""
+    outputs = " ".join(f"d{index}" for index in NAMES)
+    stop = points[-1][0]
+    control = f"""
+save vin vrail {outputs}
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt vin vrail {outputs}
+"""
+    blocks.run(setting, name, title, blocks.front_end(setting, blocks.pwl(points)), control)
+    return blocks.table(setting, f"{name}.txt", ["time", "vin", "vrail"] + [f"d{index}" for index in NAMES])
+
+
+def crossings_in(setting, data, thresholds, spans):
+    """One input and one output crossing each way in each comparator's span; raises otherwise."""
+    time = data["time"]
+    inputs, outputs = {}, {}
+    for index, (name, level) in enumerate(zip(NAMES, thresholds)):
+        start, stop = spans[index]
+        for rising in (True, False):
+            found_in = edge_times(time, data["vin"], level, rising)
+            found_out = edge_times(time, data[f"d{name}"], setting.dvdd / 2, rising)
+            found_in = found_in[(found_in >= start) & (found_in <= stop)]
+            found_out = found_out[(found_out >= start) & (found_out <= stop)]
+            if found_in.size != 1 or found_out.size != 1:
+                raise RecordError(f"comparator {name}: {found_in.size} input and {found_out.size} output "
+                                  f"crossings {'up' if rising else 'down'}, one each expected")
+            inputs[index, rising] = found_in[0]
+            outputs[index, rising] = found_out[0]
+    return inputs, outputs
+
+
+def aperture(setting, thresholds, slope_lsb_ns=APERTURE_SLOPE, settle=60e-9):
+    """Ramps over the whole span up and down; every comparator is crossed once each way."""
+    step = 10e-12 * min(np.sqrt(APERTURE_SLOPE / slope_lsb_ns), 3.0)
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
     slope = slope_lsb_ns * lsb / 1e-9
     low, high = thresholds[0] - 2 * lsb, thresholds[-1] + 2 * lsb
@@ -185,32 +269,96 @@ def aperture(setting, thresholds, slope_lsb_ns=APERTURE_SLOPE, settle=60e-9, ste
     turn = top + 8e-9
     bottom = turn + ramp
     stop = bottom + 8e-9
-    source = blocks.pwl([(0, low), (settle, low), (top, high), (turn, high), (bottom, low)])
-    outputs = " ".join(f"d{name}" for name in NAMES)
-    control = f"""
-save vin vrail {outputs}
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
-set wr_singlescale
-set wr_vecnames
-wrdata aperture.txt vin vrail {outputs}
-"""
-    blocks.run(setting, "aperture", f"aperture offsets on {slope_lsb_ns:g} LSB/ns ramps up and down",
-               blocks.front_end(setting, source), control)
-    data = blocks.table(setting, "aperture.txt", ["time", "vin", "vrail"] + [f"d{name}" for name in NAMES])
-    time = data["time"]
-    rising, falling = [], []
-    for index, (name, level) in enumerate(zip(NAMES, thresholds)):
-        crossings = {}
-        for direction in (True, False):
-            inputs = edge_times(time, data["vin"], level, direction)
-            outputs_at = edge_times(time, data[f"d{name}"], setting.dvdd / 2, direction)
-            if inputs.size != 1 or outputs_at.size != 1:
-                raise RecordError(f"comparator {name}: {inputs.size} input and {outputs_at.size} output "
-                                  f"crossings {'up' if direction else 'down'}, one each expected")
-            crossings[direction] = outputs_at[0] - inputs[0]
-        rising.append(crossings[True])
-        falling.append(crossings[False])
-    return Aperture(rising=np.array(rising), falling=np.array(falling), slope=slope)
+    points = [(0, low), (settle, low), (top, high), (turn, high), (bottom, low), (stop, low)]
+    name = f"aperture_{slope_lsb_ns:g}".replace(".", "p")
+    data = edge_run(setting, name, f"aperture offsets on {slope_lsb_ns:g} LSB/ns ramps up and down",
+                    points, step)
+    spans = [(settle - 2e-9, stop)] * len(NAMES)
+    inputs, outputs = crossings_in(setting, data, thresholds, spans)
+    return Edges(name, slope, data["time"], data["vin"], spans, inputs, outputs)
+
+
+def triangle_points(thresholds, lsb, slope, below, above, move, settle):
+    """From `below` under each transition up to `above` over it and back down as far at `slope`.
+
+    The input moves at `move` between transitions. Returns the points and
+    each transition's span, from the start of its rise to the end of its fall.
+    """
+    points = [(0.0, thresholds[0] - below - lsb), (settle, thresholds[0] - below - lsb)]
+    spans = []
+    for level in thresholds:
+        low = level - below
+        time = points[-1][0] + abs(low - points[-1][1]) / move
+        points.append((time, low))
+        top = time + (below + above) / slope
+        points.append((top, level + above))
+        points.append((top + 2 * above / slope, level - above))
+        spans.append((time, points[-1][0]))
+    return points, spans
+
+
+def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=100e-12):
+    """A triangle through each transition at the agreement ramp's slope, one comparator after another.
+
+    At 0.025 LSB a clock the output changes up to 0.15 LSB after the input
+    crosses (20 ns at ss_cold), so each triangle reaches 0.25 LSB past the
+    transition, and starts only 0.1 LSB below it to save time.
+    """
+    lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
+    slope = slope_lsb_clock * lsb / 4e-9
+    order = np.argsort(thresholds)
+    points, spans = triangle_points(thresholds[order], lsb, slope, 0.1 * lsb, 0.25 * lsb, 0.25 * lsb / 1e-9, 60e-9)
+    spans = [spans[int(np.nonzero(order == index)[0][0])] for index in range(len(NAMES))]
+    data = edge_run(setting, "aperture_slow", f"triangles through each transition at {slope_lsb_clock:g} LSB a clock",
+                    points + [(points[-1][0] + 8e-9, points[-1][1])], step)
+    inputs, outputs = crossings_in(setting, data, thresholds, spans)
+    return Edges("aperture_slow", slope, data["time"], data["vin"], spans, inputs, outputs)
+
+
+CREST_OVERDRIVES = np.linspace(0.5, 1.5, 9)     # LSB past the end transitions
+CREST_FREQUENCY = 250e6 * 51 / 256
+
+
+def crest_points(first, last, lsb, overdrives, frequency=CREST_FREQUENCY, lead=60e-9, points_a_period=200):
+    """A sine about the end transitions' midpoint whose crest and trough pass them by each overdrive in turn.
+
+    The amplitude changes only at upward zero crossings, so each period is a
+    whole sine of its own amplitude.
+    """
+    centre = (first + last) / 2
+    period = 1 / frequency
+    phase = np.arange(points_a_period) / points_a_period
+    points = [(0.0, centre)]
+    for number, overdrive in enumerate(overdrives):
+        amplitude = (last - first) / 2 + overdrive * lsb
+        times = lead + (number + phase) * period
+        points += list(zip(times, centre + amplitude * np.sin(2 * np.pi * phase)))
+    points.append((lead + len(overdrives) * period, centre))
+    points.append((lead + (len(overdrives) + 0.25) * period, centre))
+    return points, [lead + number * period for number in range(len(overdrives) + 1)]
+
+
+@dataclass
+class Crest:
+    time: np.ndarray        # s
+    vin: np.ndarray         # V
+    periods: list           # start of each period, and the end of the last
+    overdrives: np.ndarray  # LSB
+    tripped: dict           # comparator index: bool for each period, from the transistors
+
+
+def crest(setting, thresholds, step=20e-12):
+    """Crest pulses on comparator 15 and trough pulses on comparator 01, as a full-scale sine gives them."""
+    lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
+    points, periods = crest_points(thresholds[0], thresholds[-1], lsb, CREST_OVERDRIVES)
+    data = edge_run(setting, "crest", "sine crests and troughs of 0.5 to 1.5 LSB past the end transitions",
+                    points, step)
+    tripped = {}
+    for index, rising in ((0, False), (len(NAMES) - 1, True)):
+        edges = edge_times(data["time"], data[f"d{NAMES[index]}"], setting.dvdd / 2, rising)
+        tripped[index] = [bool(np.any((edges >= start) & (edges < stop)))
+                          for start, stop in zip(periods[:-1], periods[1:])]
+    return Crest(data["time"], data["vin"], periods, CREST_OVERDRIVES, tripped)
 
 
 @dataclass

@@ -1,24 +1,32 @@
-"""Error model of the converter: fifteen thresholds on a moving rail, sampled with skew and noise.
+"""Error model of the converter: fifteen one-pole comparators on a moving rail, sampled by the encoder.
 
-Comparator k decides at sample n on
+Comparator k sees the input less its static transition T_k and less the
+threshold's move with the rail,
 
-    vin(t_n - tau_k) + e_kn  >  T_k + g_k * dvrail(t_n - tau_k)
+    x_k(t) = vin(t) - T_k - g_k * dvrail(t) - e_k(t),
 
-where T_k is its static transition on the regulated rail, g_k its slope
-against vrail, e_kn its input-referred noise (Gaussian, sigma_k) and tau_k
-its aperture offset. The offset depends on the direction and slope s at
-which the input crosses T_k,
+where g_k is its slope against vrail and e_k its input-referred noise, a
+Gaussian draw (sigma_k) held for each sample. Its first inverter's output v
+is a one-pole node clamped to the rails,
 
-    tau_k(s) = tau_ref,k * (s / s_ref) ** -alpha_k,
+    tau_k dv/dt = c_k - A_k x_k - v,    floor_k <= v <= ceiling_k,
 
-with alpha_k from offsets measured at two slopes. The rail moves with the
-bank's static current I(vin) through the rail impedance above DC (the DC
-part is already in T_k) and with the avdd tone through avdd-to-vrail:
+where c_k is the first gain stage's trip point (the first inverter's output
+at the static transition) and A_k the drive gain. A_k and tau_k each take
+one value while the input rises (A_rise, tau_rise) and another while it
+falls (A_fall, tau_fall). The
+comparator's output changes a fixed delay d_rise,k or d_fall,k after v
+crosses c_k, and the encoder samples that output.
+
+The rail moves with the bank's static current I(vin) through the rail
+impedance above DC (the DC part is already in T_k) and with the avdd tone
+through avdd-to-vrail:
 
     dvrail = IFFT[-(Z(f) - Z(0)) * FFT[I(vin)]] + a * |H(f_tone)| sin(2 pi f_tone t + arg H).
 
-The thermometer code goes through the encoder's majority vote, 1-of-n and
-OR tree, as in the RTL.
+The node is integrated exactly for an input that is linear in time over
+each step. The thermometer code goes through the encoder's majority vote,
+1-of-n and OR tree, as in the RTL.
 """
 
 import math
@@ -31,43 +39,207 @@ from .records import RecordError
 COMPARATORS = 15
 BITS = 4
 RATE = 250e6
+STEP = 20e-12           # s, longest integration step of a block run's window
+FEWEST_STEPS = 16
+MOST_STEPS = 4096
+SUBSTEPS = 64           # integration steps a sample in a record
+CHUNK = 128             # samples integrated as one lane
+
+
+@dataclass
+class Transfer:
+    """The first inverters' static transfer against x = vin - T_k, on one uniform grid."""
+    start: float            # V, first grid point
+    step: float             # V
+    values: np.ndarray      # V, [comparator, point]
+
+    def __post_init__(self):
+        self.values = np.array(self.values, dtype=float)
+        if self.values.ndim != 2 or self.values.shape[0] != COMPARATORS or self.values.shape[1] < 3:
+            raise RecordError(f"the first inverters' transfer must be {COMPARATORS} rows of 3 points or more")
+        if not np.all(np.isfinite(self.values)) or not self.step > 0 or not np.isfinite(self.start):
+            raise RecordError("the first inverters' transfer is not finite on a rising grid")
+        if np.any(self.values[:, 0] <= self.values[:, -1]):
+            raise RecordError("a first inverter's output does not fall as its input rises")
+
+    def offsets(self):
+        return self.start + self.step * np.arange(self.values.shape[1])
+
+    @property
+    def rails(self):
+        """The node's clamps: the transfer's ends, (floor, ceiling)."""
+        return self.values[:, -1].copy(), self.values[:, 0].copy()
+
+    def at_transition(self):
+        """Value at x = 0, where the gain stage trips."""
+        return np.array([np.interp(0.0, self.offsets(), row) for row in self.values])
+
+    def gain(self, half_width):
+        """Slope of each transfer at its transition, a straight line over x within half_width."""
+        grid = self.offsets()
+        near = np.abs(grid) <= half_width
+        if np.count_nonzero(near) < 3:
+            raise RecordError("too few transfer points about the transition for its gain")
+        return np.array([-np.polyfit(grid[near], row[near], 1)[0] for row in self.values])
+
+
+@dataclass
+class Lanes:
+    """Node parameters of each lane (a comparator over one stretch of time)."""
+    trip: np.ndarray
+    gain_rise: np.ndarray
+    gain_fall: np.ndarray
+    tau_rise: np.ndarray
+    tau_fall: np.ndarray
+    floor: np.ndarray
+    ceiling: np.ndarray
+
+    def pick(self, which):
+        return Lanes(*(getattr(self, name)[which] for name in self.__dataclass_fields__))
+
+    def target(self, x, rising):
+        return self.trip - x * np.where(rising, self.gain_rise, self.gain_fall)
+
+    def settled(self, x, rising):
+        return np.clip(self.target(x, rising), self.floor, self.ceiling)
 
 
 @dataclass
 class Comparators:
     thresholds: np.ndarray          # V
     rail_slope: np.ndarray          # V per V of vrail
-    rising: np.ndarray              # s, aperture offset at the reference slope
-    falling: np.ndarray             # s
-    reference_slope: float          # V/s
-    rising_exponent: np.ndarray     # alpha, rising
-    falling_exponent: np.ndarray    # alpha, falling
+    trip: np.ndarray                # V of net first at T_k
+    floor: np.ndarray               # V, node's clamps
+    ceiling: np.ndarray
+    gain_rise: np.ndarray           # V/V, drive gain while the input rises
+    gain_fall: np.ndarray
+    tau_rise: np.ndarray            # s
+    tau_fall: np.ndarray
+    delay_rise: np.ndarray          # s, node's trip to the sampled output
+    delay_fall: np.ndarray
     noise: np.ndarray               # V rms, input-referred (estimate)
+    static_gain: np.ndarray = None          # V/V, the recorded transfer's slope at T_k (kept, not used)
     supply_slope: np.ndarray = None         # V per V of avdd, DC (kept, not used in records)
     temperature_slope: np.ndarray = None    # V/K (kept, not used in records)
 
+    NODE = ("trip", "floor", "ceiling", "gain_rise", "gain_fall", "tau_rise", "tau_fall")
+
     def __post_init__(self):
-        for name in ("thresholds", "rail_slope", "rising", "falling", "rising_exponent",
-                     "falling_exponent", "noise"):
+        for name in ("thresholds", "rail_slope", *self.NODE, "delay_rise", "delay_fall", "noise"):
             value = np.asarray(getattr(self, name), dtype=float)
             if value.shape != (COMPARATORS,) or not np.all(np.isfinite(value)):
                 raise RecordError(f"comparator parameter {name} must be {COMPARATORS} finite numbers")
             setattr(self, name, value)
         if np.any(self.noise < 0):
             raise RecordError("negative noise")
-        if not self.reference_slope > 0:
-            raise RecordError("the aperture offsets need a positive reference slope")
+        for name in ("gain_rise", "gain_fall", "tau_rise", "tau_fall"):
+            if np.any(getattr(self, name) <= 0):
+                raise RecordError(f"a comparator's {name.replace('_', ' ')} is not positive")
+        if np.any(self.trip >= self.ceiling) or np.any(self.trip <= self.floor):
+            raise RecordError("a trip point lies outside its node's rails")
 
     @property
     def lsb(self):
         return (self.thresholds[-1] - self.thresholds[0]) / (COMPARATORS - 1)
 
-    def delays(self, slope, rising):
-        """Aperture offsets at input slopes `slope` (V/s, one per comparator)."""
-        ratio = np.maximum(np.abs(slope), 1e-3 * self.reference_slope) / self.reference_slope
-        if rising:
-            return self.rising * ratio ** -self.rising_exponent
-        return self.falling * ratio ** -self.falling_exponent
+    def lanes(self, rows):
+        return Lanes(*(getattr(self, name)[rows] for name in ("trip", "gain_rise", "gain_fall", "tau_rise",
+                                                               "tau_fall", "floor", "ceiling")))
+
+    def ramp_offsets(self, slope, rising=True):
+        """Output crossing less input crossing of T_k on a ramp of `slope` V/s, one slope per comparator."""
+        slope = np.broadcast_to(np.abs(np.asarray(slope, dtype=float)), (COMPARATORS,)).copy()
+        if np.any(slope <= 0):
+            raise RecordError("a ramp needs a slope")
+        crossing = ramp_crossings(self.lanes(np.arange(COMPARATORS)), slope, rising)
+        return crossing + (self.delay_rise if rising else self.delay_fall)
+
+
+def integrate(lanes, begin, length, offset_at, start=None, steps=None):
+    """The node of each lane from begin to begin + length.
+
+    offset_at(times, which) gives x of lanes `which` at `times`. The node
+    starts at `start`, or settled where that is None. Returns the node at
+    each lane's end and its trip crossings as (lane, time, node falling).
+    """
+    count = len(lanes.trip)
+    # lanes of like length share a loop; above 256 steps the groups double
+    if steps is None:
+        steps = np.clip(np.ceil(length / STEP), FEWEST_STEPS, MOST_STEPS)
+        steps = np.where(steps <= 256, FEWEST_STEPS * np.ceil(steps / FEWEST_STEPS),
+                         2 ** np.ceil(np.log2(steps))).astype(int)
+    end = np.zeros(count)
+    found = ([], [], [])
+    for group in np.unique(steps):
+        which = np.nonzero(steps == group)[0]
+        lane = lanes.pick(which)
+        step = length[which] / group
+        rise_decay = np.exp(-step / lane.tau_rise)
+        fall_decay = np.exp(-step / lane.tau_fall)
+
+        time = begin[which].copy()
+        x = offset_at(time, which)
+        rising = offset_at(time + step, which) >= x
+        node = lane.settled(x, rising) if start is None else np.asarray(start, dtype=float)[which].copy()
+        above = node > lane.trip
+        for index in range(1, group + 1):
+            later = begin[which] + index * step
+            next_x = offset_at(later, which)
+            rising = np.where(next_x > x, True, np.where(next_x < x, False, rising))
+            target = lane.target(x, rising)
+            next_target = lane.target(next_x, rising)
+            decay = np.where(rising, rise_decay, fall_decay)
+            lag = np.where(rising, lane.tau_rise, lane.tau_fall) * (next_target - target) / step
+            next_node = np.clip(next_target - lag + (node - target + lag) * decay, lane.floor, lane.ceiling)
+            now_above = next_node > lane.trip
+            changed = np.nonzero(now_above != above)[0]
+            if changed.size:
+                fraction = (node[changed] - lane.trip[changed]) / (node[changed] - next_node[changed])
+                found[0].append(which[changed])
+                found[1].append(time[changed] + fraction * step[changed])
+                found[2].append(above[changed])
+            node, time, above, x = next_node, later, now_above, next_x
+        end[which] = node
+    crossings = tuple(np.concatenate(part) if part else np.zeros(0, dtype=kind)
+                      for part, kind in zip(found, (int, float, bool)))
+    return end, crossings
+
+
+def ramp_crossings(lanes, slope, rising):
+    """Node's trip less the input's crossing of T_k on ramps that start with the node on its rail.
+
+    The ramp is integrated in two parts that meet where the input crosses,
+    so that the crossing's own steps are short however slow the ramp.
+    """
+    rows = len(lanes.trip)
+    gain = lanes.gain_rise if rising else lanes.gain_fall
+    tau = lanes.tau_rise if rising else lanes.tau_fall
+    rail_in = lanes.ceiling - lanes.trip if rising else lanes.trip - lanes.floor
+    rail_out = lanes.trip - lanes.floor if rising else lanes.ceiling - lanes.trip
+    sign = 1.0 if rising else -1.0
+
+    def offsets(times, which):
+        return sign * slope[which] * times
+
+    before = 1.2 * rail_in / gain / slope
+    end, _ = integrate(lanes, -before, before, offsets)
+    after = 2 * rail_out / gain / slope + 30 * tau
+    _, (lane, time, falling) = integrate(lanes, np.zeros(rows), after, offsets, end)
+    found = np.full(rows, np.nan)
+    wanted = falling == rising
+    order = np.argsort(-time[wanted])
+    found[lane[wanted][order]] = time[wanted][order]
+    if np.any(np.isnan(found)):
+        raise RecordError("a comparator does not trip on a ramp through its whole swing")
+    return found
+
+
+def periodic_lookup(values, spacing, times):
+    """Linear interpolation of one period of values on a uniform grid that starts at 0."""
+    position = np.mod(np.asarray(times) / spacing, values.size)
+    index = position.astype(int) % values.size
+    fraction = position - np.floor(position)
+    return values[index] * (1 - fraction) + values[(index + 1) % values.size] * fraction
 
 
 @dataclass
@@ -107,7 +279,7 @@ class Errors:
     mismatch: bool = True   # static transitions as measured; off: evenly spread between the ends
     ripple: bool = True     # rail from the bank's current and the avdd tone
     noise: bool = True
-    skew: bool = True       # aperture offsets; off: none
+    skew: bool = True       # comparator dynamics; off: each compares the input at the sampling instant
 
 
 @dataclass
@@ -122,6 +294,7 @@ class Sine:
     tone_phase: float = 0.0     # rad, of the tone at the first sample
     rate: float = RATE
     oversampling: int = 16
+    periodic = True
 
     def __post_init__(self):
         if math.gcd(self.cycles, self.samples) != 1 or not 0 < self.cycles < self.samples / 2:
@@ -143,10 +316,45 @@ class Sine:
     def slope(self, time):
         return 2 * np.pi * self.frequency * self.amplitude * np.cos(2 * np.pi * self.frequency * time + self.phase)
 
-    def crossing_slope(self, level):
-        """Slope at which the sine crosses each level (zero where it never does)."""
-        reach = np.clip(self.amplitude ** 2 - (np.asarray(level) - self.centre) ** 2, 0, None)
-        return 2 * np.pi * self.frequency * np.sqrt(reach)
+
+@dataclass
+class Waveform:
+    """A recorded input over one record period, repeated; time from the first sampling instant."""
+    samples: int
+    cycles: int
+    time: np.ndarray            # s
+    vin: np.ndarray             # V
+    tone: float = 0.0
+    tone_cycles: int = 0
+    tone_phase: float = 0.0
+    rate: float = RATE
+    oversampling: int = 16
+    periodic = True
+
+    def __post_init__(self):
+        self.time = np.asarray(self.time, dtype=float)
+        self.vin = np.asarray(self.vin, dtype=float)
+        period = self.samples / self.rate
+        if (self.time.size < 2 * self.samples or self.time.shape != self.vin.shape
+                or np.any(np.diff(self.time) <= 0) or self.time[0] < 0 or self.time[-1] >= period):
+            raise RecordError("a recorded input needs rising times within one record period, "
+                              "two points a sample or more")
+        if not np.all(np.isfinite(self.vin)):
+            raise RecordError("the recorded input is not finite")
+        if math.gcd(self.cycles, self.samples) != 1 or not 0 < self.cycles < self.samples / 2:
+            raise RecordError(f"{self.cycles} cycles in {self.samples} samples is not a coherent record")
+        self.spacing = period / (self.samples * self.RESAMPLED)
+        self.uniform = np.interp(np.arange(self.samples * self.RESAMPLED) * self.spacing, self.time, self.vin,
+                                 period=period)
+
+    RESAMPLED = 400             # points a sample, 10 ps at 250 MS/s
+
+    @property
+    def tone_frequency(self):
+        return self.tone_cycles * self.rate / self.samples
+
+    def value(self, time):
+        return periodic_lookup(self.uniform, self.spacing, time)
 
 
 @dataclass
@@ -161,8 +369,9 @@ class Ramp:
     start: float                # V at the first sample
     step: float                 # V a sample
     rate: float = RATE
-    oversampling: int = 1
+    oversampling: int = 16
     tone: float = 0.0
+    periodic = False
 
     def __post_init__(self):
         if self.samples < 2 or not self.step > 0:
@@ -175,11 +384,28 @@ class Ramp:
     def value(self, time):
         return self.start + self.rising_slope * np.asarray(time)
 
-    def slope(self, time):
-        return np.full(np.shape(time), self.rising_slope)
 
-    def crossing_slope(self, level):
-        return np.full(np.shape(level), self.rising_slope)
+@dataclass
+class Trace:
+    """A recorded input, not repeated, from time 0 to its last point; held past the ends."""
+    time: np.ndarray            # s
+    vin: np.ndarray             # V
+    rate: float = RATE
+    oversampling: int = 16
+    tone: float = 0.0
+    periodic = False
+
+    def __post_init__(self):
+        self.time = np.asarray(self.time, dtype=float)
+        self.vin = np.asarray(self.vin, dtype=float)
+        if self.time.size < 2 or self.time.shape != self.vin.shape or np.any(np.diff(self.time) <= 0):
+            raise RecordError("a recorded input needs rising times and one value at each")
+        if not np.all(np.isfinite(self.vin)):
+            raise RecordError("the recorded input is not finite")
+        self.samples = int(math.ceil(self.time[-1] * self.rate))
+
+    def value(self, time):
+        return np.interp(time, self.time, self.vin)
 
 
 def encode(thermometer):
@@ -198,6 +424,15 @@ def encode(thermometer):
     for index in range(COMPARATORS):
         codes |= np.where(one_hot[index], index + 1, 0)
     return codes
+
+
+@dataclass
+class Events:
+    """Output changes of every comparator over a record, and the input crossings they answer."""
+    comparator: np.ndarray      # index of the comparator
+    time: np.ndarray            # s, output change at the sampled output
+    rises: np.ndarray           # output goes to 1, the input having risen through T_k
+    initial: np.ndarray         # output of each comparator before its first change
 
 
 class Converter:
@@ -220,7 +455,7 @@ class Converter:
         """dvrail over one record period on a grid `oversampling` times finer than the samples."""
         points = record.samples * record.oversampling
         time = np.arange(points) / (record.rate * record.oversampling)
-        if not self.errors.ripple or isinstance(record, Ramp):
+        if not self.errors.ripple or not record.periodic:
             return time, np.zeros(points)
         current = np.interp(record.value(time), self.rail.vin, self.rail.current)
         spectrum = np.fft.rfft(current - current.mean())
@@ -233,45 +468,150 @@ class Converter:
                                                            + record.tone_phase + np.angle(gain))
         return time, deviation
 
+    def offset_function(self, record):
+        """x_k(t) without noise, for comparator rows at times, and the window grid it was sampled on."""
+        levels = self.thresholds()
+        slopes = self.comparators.rail_slope
+        grid, deviation = self.rail_deviation(record)
+        spacing = grid[1] - grid[0]
+
+        def offsets(times, rows):
+            shift = 0.0
+            if self.errors.ripple and record.periodic:
+                shift = slopes[rows] * periodic_lookup(deviation, spacing, times)
+            return record.value(times) - levels[rows] - shift
+        return offsets, grid
+
+    def events(self, record):
+        """Every output change of the fifteen comparators over one record.
+
+        The record is cut into chunks that are integrated side by side, each
+        from f at its start. A second pass starts each chunk where the one
+        before it ended; the node forgets its start within a few tau, far
+        inside a chunk, so two passes settle every chunk.
+        """
+        comparators = self.comparators
+        offsets, _ = self.offset_function(record)
+        period = record.samples / record.rate
+        chunk = min(CHUNK, record.samples)
+        chunks = int(math.ceil(record.samples / chunk))
+        rows = np.tile(np.arange(COMPARATORS), chunks)
+        begin = np.repeat(np.arange(chunks) * chunk / record.rate, COMPARATORS)
+        length = np.full(rows.size, chunk / record.rate)
+        steps = np.full(rows.size, chunk * SUBSTEPS)
+
+        noise = None
+        if self.errors.noise:
+            rng = np.random.default_rng(self.seed)
+            noise = rng.normal(0.0, 1.0, (COMPARATORS, chunks * chunk)) * comparators.noise[:, None]
+
+        def lane_offsets(times, which):
+            x = offsets(times, rows[which])
+            if noise is not None:
+                held = np.minimum((times * record.rate).astype(int), chunks * chunk - 1) % (chunks * chunk)
+                x = x - noise[rows[which], held]
+            return x
+
+        lanes = comparators.lanes(rows)
+        everything = np.arange(rows.size)
+        first = lane_offsets(begin, everything)
+        start = lanes.settled(first, lane_offsets(begin + 1 / (record.rate * SUBSTEPS), everything) >= first)
+        previous = np.arange(rows.size) - COMPARATORS
+        if record.periodic:
+            previous %= rows.size
+        linked = np.nonzero(previous >= 0)[0]
+        end, crossings = integrate(lanes, begin, length, lane_offsets, start, steps)
+        for _ in range(3):
+            carried = start.copy()
+            carried[linked] = end[previous[linked]]
+            again = np.nonzero(np.abs(carried - start) > 1e-6)[0]
+            if again.size == 0:
+                break
+            start[again] = carried[again]
+            redo_end, redo = integrate(lanes.pick(again), begin[again], length[again],
+                                       lambda times, which: lane_offsets(times, again[which]), start[again],
+                                       steps[again])
+            end[again] = redo_end
+            keep = ~np.isin(crossings[0], again)
+            crossings = tuple(np.concatenate([old[keep], new if index else again[new]])
+                              for index, (old, new) in enumerate(zip(crossings, redo)))
+
+        window, time, falling = crossings
+        inside = time < (period if record.periodic else np.inf)
+        window, time, falling = window[inside], time[inside], falling[inside]
+        delay = np.where(falling, comparators.delay_rise[rows[window]], comparators.delay_fall[rows[window]])
+        initial = start[:COMPARATORS] < comparators.trip
+        return Events(comparator=rows[window], time=time + delay, rises=falling, initial=initial)
+
     def decisions(self, record):
         """Thermometer bits[comparator, sample] for one record."""
-        comparators = self.comparators
-        levels = self.thresholds()
         instants = np.arange(record.samples) / record.rate
+        if not self.errors.skew:
+            offsets, _ = self.offset_function(record)
+            rng = np.random.default_rng(self.seed)
+            bits = np.zeros((COMPARATORS, record.samples), bool)
+            for k in range(COMPARATORS):
+                x = offsets(instants, np.full(record.samples, k))
+                if self.errors.noise:
+                    x = x + rng.normal(0.0, self.comparators.noise[k], record.samples)
+                bits[k] = x > 0
+            return bits
+
+        events = self.events(record)
         period = record.samples / record.rate
-        rail_time, deviation = self.rail_deviation(record)
-
-        if self.errors.skew:
-            slope = record.crossing_slope(levels)
-            rising = comparators.delays(slope, True)
-            falling = comparators.delays(slope, False)
-        else:
-            rising = falling = np.zeros(COMPARATORS)
-        rng = np.random.default_rng(self.seed)
-
         bits = np.zeros((COMPARATORS, record.samples), bool)
         for k in range(COMPARATORS):
-            # the direction is the input's at the instant the rising offset points to
-            up = record.slope(instants - rising[k]) >= 0
-            decide = instants - np.where(up, rising[k], falling[k])
-            shift = comparators.rail_slope[k] * np.interp(np.mod(decide, period), rail_time, deviation,
-                                                          period=period)
-            vin = record.value(decide)
-            if self.errors.noise:
-                vin = vin + rng.normal(0.0, comparators.noise[k], record.samples)
-            bits[k] = vin > levels[k] + shift
+            mine = events.comparator == k
+            times = events.time[mine]
+            if record.periodic:
+                times = np.mod(times, period)
+            order = np.argsort(times, kind="stable")
+            times, states = times[order], events.rises[mine][order]
+            if times.size == 0:
+                bits[k] = events.initial[k]
+                continue
+            index = np.searchsorted(times, instants, side="right") - 1
+            before = states[-1] if record.periodic else events.initial[k]
+            bits[k] = np.where(index >= 0, states[np.maximum(index, 0)], before)
         return bits
 
     def codes(self, record):
         return encode(self.decisions(record))
 
+    def crossing_offsets(self, record):
+        """Mean output change less the input's crossing of T_k, rising and falling, over a record."""
+        quiet = self.with_errors(noise=False, ripple=False)
+        events = quiet.events(record)
+        offsets, grid = quiet.offset_function(record)
+        found = {True: np.full(COMPARATORS, np.nan), False: np.full(COMPARATORS, np.nan)}
+        for k in range(COMPARATORS):
+            x = offsets(grid, np.full(grid.size, k))
+            for rises in (True, False):
+                step = np.nonzero((x[:-1] <= 0) & (x[1:] > 0) if rises else (x[:-1] > 0) & (x[1:] <= 0))[0]
+                if step.size == 0:
+                    continue
+                inputs = grid[step] + x[step] / (x[step] - x[step + 1]) * (grid[1] - grid[0])
+                outputs = events.time[(events.comparator == k) & (events.rises == rises)]
+                if outputs.size == 0:
+                    continue
+                if record.periodic:
+                    period = record.samples / record.rate
+                    outputs = np.mod(outputs, period)
+                    outputs = np.concatenate([outputs, outputs + period])
+                outputs = np.sort(outputs)
+                index = np.searchsorted(outputs, inputs)
+                keep = index < outputs.size
+                if np.any(keep):
+                    found[rises][k] = float(np.mean(outputs[index[keep]] - inputs[keep]))
+        return found[True], found[False]
 
-def full_scale_sine(comparators, samples, cycles, tone=0.0, tone_cycles=0):
-    """The sine bench's full scale: one LSB below the first transition to one LSB above the last."""
+
+def full_scale_sine(comparators, samples, cycles, tone=0.0, tone_cycles=0, fraction=1.0):
+    """The sine bench's full scale, one LSB below the first transition to one LSB above the last, or a fraction of it."""
     levels = comparators.thresholds
     lsb = comparators.lsb
     return Sine(samples=samples, cycles=cycles, centre=(levels[0] + levels[-1]) / 2,
-                amplitude=(2 ** BITS) / 2 * lsb, tone=tone, tone_cycles=tone_cycles)
+                amplitude=fraction * (2 ** BITS) / 2 * lsb, tone=tone, tone_cycles=tone_cycles)
 
 
 def coherent_cycles(samples, fraction):

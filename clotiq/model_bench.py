@@ -6,61 +6,160 @@ Run by signoff as a command bench from the project's root. Prints figures as
 
 import json
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
-from . import blocks, characterise, linearity, sndr
-from .model import Comparators, Converter, Rail, coherent_cycles, full_scale_sine
+from . import blocks, characterise, fitting, linearity, sndr
+from .model import (COMPARATORS, Comparators, Converter, Errors, Rail, Trace, coherent_cycles,
+                    full_scale_sine)
 from .records import RecordError, command, show
 
 SAMPLES = 4096
 BUDGET_SAMPLES = 2**15
-SECOND_SLOPE = 0.25     # LSB/ns, for the aperture offsets' slope exponent
+SECOND_SLOPE = 0.25     # LSB/ns
+GAIN_WIDTH = 0.1        # LSB either side of a transition over which its static gain is taken
 TONE = 20e-3            # V peak on avdd
 TONE_FREQUENCY = 1e6
 
 
-def exponents(fast, slow, fast_slope, slow_slope):
-    """alpha in tau ~ s**-alpha from offsets at two slopes."""
-    if np.any(fast <= 0) or np.any(slow <= 0):
-        raise RecordError("an aperture offset is not positive, so no slope law can be fitted")
-    return np.log(slow / fast) / np.log(fast_slope / slow_slope)
+@dataclass
+class Characterised:
+    comparators: Comparators
+    rail: Rail
+    noise: object           # characterise.Noise
+    runs: list              # characterise.Edges at the three slopes
+    fit: object             # fitting.Fit
+    crest: object           # characterise.Crest
 
 
-def comparators_from(static, fast, slow, noise):
-    """The model's comparators from the static and aperture block runs."""
+def node_from(static):
+    """What the fit holds fixed, from the recorded transfer: trip point, rails and gain at the transition."""
+    transfer = static.transfer
+    lsb = (static.thresholds[-1] - static.thresholds[0]) / (COMPARATORS - 1)
+    floor, ceiling = transfer.rails
+    return fitting.Node(thresholds=static.thresholds, trip=transfer.at_transition(), floor=floor, ceiling=ceiling,
+                        static_gain=transfer.gain(GAIN_WIDTH * lsb))
+
+
+def comparators_from(static, fit, noise):
+    """The model's comparators from the static block runs and the fitted dynamics."""
+    node = node_from(static)
     return Comparators(
-        thresholds=static.thresholds, rail_slope=static.rail_slope,
-        rising=fast.rising, falling=fast.falling, reference_slope=fast.slope,
-        rising_exponent=exponents(fast.rising, slow.rising, fast.slope, slow.slope),
-        falling_exponent=exponents(fast.falling, slow.falling, fast.slope, slow.slope),
-        noise=noise, supply_slope=static.supply_slope, temperature_slope=static.temperature_slope)
+        thresholds=static.thresholds, rail_slope=static.rail_slope, trip=node.trip, floor=node.floor,
+        ceiling=node.ceiling, gain_rise=fit.gain_rise, gain_fall=fit.gain_fall, tau_rise=fit.tau_rise,
+        tau_fall=fit.tau_fall, delay_rise=fit.delay_rise, delay_fall=fit.delay_fall, noise=noise,
+        static_gain=node.static_gain, supply_slope=static.supply_slope,
+        temperature_slope=static.temperature_slope)
 
 
-def characterised(setting):
+def dynamics(setting, static):
+    """Ramps at the three slopes and the crest pulses, and the fit to both."""
+    runs = [characterise.aperture(setting, static.thresholds),
+            characterise.aperture(setting, static.thresholds, slope_lsb_ns=SECOND_SLOPE),
+            characterise.slow_aperture(setting, static.thresholds)]
+    crest = characterise.crest(setting, static.thresholds)
+    fit = fitting.fit(node_from(static), runs, crest)
+    return runs, fit, crest
+
+
+def characterised(setting, noise_runs=True):
     """Every block run the model needs, at this corner and sample."""
     static = characterise.static(setting)
-    fast = characterise.aperture(setting, static.thresholds)
-    slow = characterise.aperture(setting, static.thresholds, slope_lsb_ns=SECOND_SLOPE)
+    runs, fit, crest = dynamics(setting, static)
     rail = characterise.rail(setting, static.thresholds[len(static.thresholds) // 2])
-    noise = characterise.noise(setting, static.thresholds)
-    if not 0.8 < noise.resistor_ratio < 1.25:
-        raise RecordError(f"a res_high_po gives {noise.resistor_ratio:.3f} of its thermal noise in .noise")
+    noise = None
+    input_noise = np.zeros(len(static.thresholds))
+    if noise_runs:
+        noise = characterise.noise(setting, static.thresholds)
+        if not 0.8 < noise.resistor_ratio < 1.25:
+            raise RecordError(f"a res_high_po gives {noise.resistor_ratio:.3f} of its thermal noise in .noise")
+        input_noise = noise.input_rms
 
-    comparators = comparators_from(static, fast, slow, noise.input_rms)
+    comparators = comparators_from(static, fit, input_noise)
     model_rail = Rail(vin=static.vin, current=static.current, frequency=rail.frequency,
                       impedance=rail.impedance, supply=rail.supply)
-    return comparators, model_rail, noise
+    return Characterised(comparators, model_rail, noise, runs, fit, crest)
+
+
+def crest_trips(comparators, crest):
+    """Periods of the crest run in which the model's comparators 01 and 15 trip."""
+    converter = Converter(comparators, None, Errors(ripple=False, noise=False))
+    events = converter.events(Trace(crest.time, crest.vin))
+    periods = np.asarray(crest.periods)
+    tripped = {}
+    for index, rises in ((0, False), (COMPARATORS - 1, True)):
+        times = events.time[(events.comparator == index) & (events.rises == rises)]
+        tripped[index] = [bool(np.any((times >= start) & (times < stop)))
+                          for start, stop in zip(periods[:-1], periods[1:])]
+    return tripped
+
+
+def least_tripping(overdrives, tripped):
+    """The smallest overdrive that trips, or one step past the largest when none does."""
+    found = [overdrive for overdrive, trip in zip(overdrives, tripped) if trip]
+    if found:
+        return min(found)
+    return overdrives[-1] + (overdrives[-1] - overdrives[-2])
+
+
+def show_dynamics(characterised):
+    """The fit's parameters, its residual against the ramps, and the crest runs against the model."""
+    comparators = characterised.comparators
+    fit = characterised.fit
+    for name in ("rise", "fall"):
+        gain = getattr(comparators, f"gain_{name}") / comparators.static_gain
+        tau = getattr(comparators, f"tau_{name}")
+        show(f"gain_{name}_min", float(np.min(gain)))
+        show(f"gain_{name}_max", float(np.max(gain)))
+        show(f"tau_{name}_ns_min", float(np.min(tau)) * 1e9)
+        show(f"tau_{name}_ns_max", float(np.max(tau)) * 1e9)
+    show("delay_ns_min", float(np.min([comparators.delay_rise, comparators.delay_fall])) * 1e9)
+    show("delay_ns_max", float(np.max([comparators.delay_rise, comparators.delay_fall])) * 1e9)
+    errors = np.concatenate([fit.fitted[key] - fit.measured[key] for key in fit.measured])
+    show("fit_error_rms_ps", float(np.sqrt(np.mean(errors ** 2))) * 1e12)
+    show("fit_error_worst_ps", float(np.max(np.abs(errors))) * 1e12)
+    for run in characterised.runs:
+        for rising in (True, False):
+            error = fit.fitted[run.name, rising] - fit.measured[run.name, rising]
+            lsb = comparators.lsb
+            show(f"fit_{run.name}_{'rise' if rising else 'fall'}_worst_lsb",
+                 float(np.max(np.abs(error))) * run.slope / lsb)
+
+    crest = characterised.crest
+    modelled = crest_trips(comparators, crest)
+    disagreements = 0
+    for index in crest.tripped:
+        name = f"{index + 1:02d}"
+        show(f"crest{name}_transistor_lsb", least_tripping(crest.overdrives, crest.tripped[index]))
+        show(f"crest{name}_model_lsb", least_tripping(crest.overdrives, modelled[index]))
+        disagreements += sum(a != b for a, b in zip(crest.tripped[index], modelled[index]))
+    show("crest_disagreements", disagreements)
+
+
+def sine_sndr(converter, samples, fraction=1.0):
+    comparators = converter.comparators
+    record = full_scale_sine(comparators, samples, coherent_cycles(samples, 0.2), TONE, tone_cycles(samples),
+                             fraction=fraction)
+    return sndr.sndr_db(converter.codes(record), record.cycles)
+
+
+def show_crossing_offsets(converter, samples):
+    """Each code's rising and falling offset where the corner's full-scale sine crosses it, and their rms."""
+    record = full_scale_sine(converter.comparators, samples, coherent_cycles(samples, 0.2))
+    rising, falling = converter.crossing_offsets(record)
+    if np.any(np.isnan(rising)) or np.any(np.isnan(falling)):
+        raise RecordError("a comparator does not follow the full-scale sine in the model")
+    for index, (up, down) in enumerate(zip(rising, falling), start=1):
+        show(f"crossing_rise{index:02d}_ps", up * 1e12)
+        show(f"crossing_fall{index:02d}_ps", down * 1e12)
+    both = np.concatenate([rising, falling])
+    show("crossing_offset_mean_ns", float(np.mean(both)) * 1e9)
+    show("crossing_offset_rms_ps", float(np.std(both)) * 1e12)
 
 
 def tone_cycles(samples):
     return max(1, int(round(TONE_FREQUENCY * samples / 250e6)))
-
-
-def sine_sndr(converter, samples):
-    comparators = converter.comparators
-    record = full_scale_sine(comparators, samples, coherent_cycles(samples, 0.2), TONE, tone_cycles(samples))
-    return sndr.sndr_db(converter.codes(record), record.cycles)
 
 
 def budget(converter):
@@ -81,9 +180,8 @@ def budget(converter):
 
 def write_parameters(setting, comparators, rail):
     parameters = {name: np.asarray(getattr(comparators, name)).tolist()
-                  for name in ("thresholds", "rail_slope", "rising", "falling", "rising_exponent",
-                               "falling_exponent", "noise", "supply_slope", "temperature_slope")}
-    parameters["reference_slope"] = comparators.reference_slope
+                  for name in ("thresholds", "rail_slope", *Comparators.NODE, "delay_rise", "delay_fall",
+                               "noise", "static_gain", "supply_slope", "temperature_slope")}
     parameters["rail"] = {"vin": rail.vin.tolist(), "current": rail.current.tolist(),
                           "frequency": rail.frequency.tolist(),
                           "impedance": [[value.real, value.imag] for value in rail.impedance],
@@ -99,7 +197,8 @@ def seed_number(setting):
 
 def work():
     setting = blocks.Setting.from_environment()
-    comparators, rail, noise = characterised(setting)
+    found = characterised(setting)
+    comparators, rail, noise = found.comparators, found.rail, found.noise
     write_parameters(setting, comparators, rail)
     converter = Converter(comparators, rail, seed=seed_number(setting))
 
@@ -107,19 +206,22 @@ def work():
     show("lsb_mv", lsb * 1e3)
     show("first_transition_v", comparators.thresholds[0])
     show("last_transition_v", comparators.thresholds[-1])
-    skew = np.concatenate([comparators.rising, comparators.falling])
-    show("aperture_rms_ps", np.std(skew) * 1e12)
+    fast = found.runs[0]
+    show("aperture_rms_ps", np.std(np.concatenate([fast.offsets(True), fast.offsets(False)])) * 1e12)
     show("noise_estimate_lsb", float(np.max(comparators.noise)) / lsb)
     show("resistor_noise_ratio", noise.resistor_ratio)
     show("rail_slope_top", comparators.rail_slope[-1])
     tone_gain = abs(rail.response("supply", tone_cycles(SAMPLES) * 250e6 / SAMPLES))
     show("tone_threshold_lsb", float(np.max(comparators.rail_slope)) * tone_gain * TONE / lsb)
+    show_dynamics(found)
 
     show("sndr_db", sine_sndr(converter, SAMPLES))
     show("sndr_no_tone_db", sndr.sndr_db(
         converter.codes(full_scale_sine(comparators, SAMPLES, coherent_cycles(SAMPLES, 0.2))),
         coherent_cycles(SAMPLES, 0.2)))
     show("sndr_256_db", sine_sndr(converter, 256))
+    show("sndr_half_db", sine_sndr(converter, SAMPLES, fraction=0.5))
+    show_crossing_offsets(converter, SAMPLES)
     for name, value in budget(converter).items():
         show(name, value)
 

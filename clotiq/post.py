@@ -122,22 +122,26 @@ def sine_record(folder, threshold, samples, period):
     return table, instants, codes, cycles
 
 
-def sine_figures(arguments):
-    threshold = logic_threshold(arguments)
-    table, instants, codes, cycles = sine_record(run_folder(arguments), threshold, arguments.samples,
-                                                 arguments.period)
+def sine_results(folder, threshold, samples, period):
+    """SNDR, codes present and the comparators that do not follow the sine, from the sine bench's record."""
+    table, instants, codes, cycles = sine_record(folder, threshold, samples, period)
     time = np.asarray(table["time"])
 
-    show("sndr_db", sndr.sndr_db(codes, cycles))
-    show("codes_present", ramp.codes_present(codes))
-
     # every level-shifted output must rise once an input period
-    start = instants[0] - arguments.period / 2
-    stop = start + arguments.samples * arguments.period
+    start = instants[0] - period / 2
+    stop = start + samples * period
     counts = rising_counts(time, [table[name] for name in SHIFTERS], start, stop, threshold)
-    show("untoggled", sum(abs(count - cycles) > 1 for count in counts))
-    show("fewest_rising_edges", min(counts))
-    show("most_rising_edges", max(counts))
+    figures = {"sndr_db": sndr.sndr_db(codes, cycles), "codes_present": ramp.codes_present(codes),
+               "untoggled": sum(abs(count - cycles) > 1 for count in counts),
+               "fewest_rising_edges": min(counts), "most_rising_edges": max(counts)}
+    return figures, (table, instants, codes, cycles)
+
+
+def sine_figures(arguments):
+    figures, _ = sine_results(run_folder(arguments), logic_threshold(arguments), arguments.samples,
+                              arguments.period)
+    for name, value in figures.items():
+        show(name, value)
 
 
 def main(argv=None):

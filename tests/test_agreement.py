@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from clotiq import agreement, characterise, model_bench, sine_agreement
+from clotiq import agreement, characterise
 from clotiq.records import RecordError
 
 LSB = 0.016
@@ -34,17 +34,6 @@ def test_static_window_source_rises_and_holds_every_window():
     for level in LEVELS:
         assert any(low <= level - characterise.WINDOW and level + characterise.WINDOW <= high
                    for (_, low), (_, high) in zip(points[:-1], points[1:]))
-
-
-def test_slope_exponent_from_two_slopes():
-    fast = np.full(15, 2e-9)
-    slow = fast * 10 ** 0.3
-    assert model_bench.exponents(fast, slow, 2.5, 0.25) == pytest.approx(np.full(15, 0.3))
-
-
-def test_slope_exponent_refuses_a_negative_offset():
-    with pytest.raises(RecordError):
-        model_bench.exponents(np.full(15, -1e-9), np.full(15, 2e-9), 2.5, 0.25)
 
 
 def test_window_ramp_dwells_at_the_step_about_each_level():
@@ -84,27 +73,3 @@ def test_worst_error_is_the_largest_either_sign(order):
     worst, errors = agreement.worst_error(measured, model, LSB)
     assert worst == pytest.approx(0.12)
     assert errors[9] == pytest.approx(-order * 0.12)
-
-
-def test_same_input_recovers_the_sine_at_the_sampling_edges():
-    period = sine_agreement.PERIOD
-    samples = sine_agreement.SAMPLES
-    instants = 1e-6 + (np.arange(samples) + 1.5) * period
-    time = np.linspace(0.9e-6, 3e-6, 200001)
-    frequency = 51 / (samples * period)
-    table = {"time": time, "vin": 0.71 + 0.12 * np.sin(2 * np.pi * frequency * (time - 1e-6) + 0.4)}
-    record = sine_agreement.same_input(table, instants, 51, 1e-6, 0.02, 1)
-    assert record.centre == pytest.approx(0.71, abs=1e-5)
-    assert record.amplitude == pytest.approx(0.12, rel=1e-4)
-    assert record.phase % (2 * np.pi) == pytest.approx(0.4, abs=1e-3)
-    assert record.tone_phase == pytest.approx(0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("text, value", [("1m", 1e-3), ("100u", 1e-4), ("2meg", 2e6), ("4.5", 4.5)])
-def test_spice_numbers(text, value):
-    assert sine_agreement.spice_number(text) == pytest.approx(value)
-
-
-def test_garbled_spice_number_fails():
-    with pytest.raises(RecordError):
-        sine_agreement.spice_number("1 ms")

@@ -7,15 +7,23 @@ from clotiq.records import RecordError
 LSB = 0.016
 LEVELS = 0.700 + (np.arange(15) - 7) * LSB
 SLOPE = 2.5 * LSB / 1e-9
+HIGH, LOW, TRIP = 1.4, 0.0, 0.35
+GAIN = 50.0
 
 
-def comparators(levels=LEVELS, rising=0.0, falling=0.0, exponent=0.0, noise=0.0):
+def comparators(levels=LEVELS, tau_rise=1e-13, tau_fall=None, delay_rise=0.0, delay_fall=None, noise=0.0,
+                gain_rise=GAIN, gain_fall=None):
     count = len(levels)
-    return model.Comparators(thresholds=np.array(levels, dtype=float), rail_slope=np.full(count, 0.5),
-                             rising=np.broadcast_to(rising, count).astype(float),
-                             falling=np.broadcast_to(falling, count).astype(float),
-                             reference_slope=SLOPE, rising_exponent=np.full(count, exponent),
-                             falling_exponent=np.full(count, exponent), noise=np.full(count, noise))
+    tau_fall = tau_rise if tau_fall is None else tau_fall
+    delay_fall = delay_rise if delay_fall is None else delay_fall
+    gain_fall = gain_rise if gain_fall is None else gain_fall
+
+    def each(value):
+        return np.broadcast_to(value, count).astype(float)
+    return model.Comparators(thresholds=np.array(levels, dtype=float), rail_slope=each(0.5), trip=each(TRIP),
+                             floor=each(LOW), ceiling=each(HIGH), gain_rise=each(gain_rise),
+                             gain_fall=each(gain_fall), tau_rise=each(tau_rise), tau_fall=each(tau_fall),
+                             delay_rise=each(delay_rise), delay_fall=each(delay_fall), noise=each(noise))
 
 
 def quiet_rail(impedance=0.0, supply=0.0):
@@ -68,48 +76,137 @@ def test_mismatch_off_spreads_the_thresholds_evenly():
     assert np.allclose(converter.thresholds(), LEVELS)
 
 
-# aperture offsets
+# the comparator's node
 
-def ramp_transitions(parts, record):
-    codes = model.Converter(parts, quiet_rail()).codes(record)
-    vin = record.value(np.arange(record.samples) / record.rate)
-    return np.array([vin[np.argmax(codes >= code)] - record.step / 2 for code in range(1, 16)])
+def node_after(offsets, start, tau_rise=1e-9, tau_fall=3e-9, length=20e-9):
+    """Integrate one lane of each comparator with x stepped to offsets[k]; returns its crossings.
 
-
-def test_aperture_offset_moves_a_transition_by_slope_times_offset():
-    offsets = np.zeros(15)
-    offsets[4] = 200e-12
-    parts = comparators(rising=offsets)
-    step = 0.01 * LSB
-    record = model.Ramp(samples=20000, start=LEVELS[0] - LSB, step=step)
-    found = ramp_transitions(parts, record)
-    expected = LEVELS.copy()
-    expected[4] += record.rising_slope * 200e-12
-    assert np.allclose(found, expected, atol=step)
+    x creeps on by 1 uV a microsecond in the step's direction, which tells the
+    node the input's direction and moves its target by nothing that shows.
+    """
+    parts = comparators(tau_rise=tau_rise, tau_fall=tau_fall)
+    lanes = parts.lanes(np.arange(15))
+    return model.integrate(lanes, np.zeros(15), np.full(15, length),
+                           lambda times, which: offsets[which] * (1 + times), np.full(15, start))
 
 
-def test_aperture_offset_follows_its_slope_law():
-    offsets = np.full(15, 1e-9)
-    parts = comparators(rising=offsets, exponent=0.5)
-    step = 0.025 * LSB     # 1/400 of the reference slope, so the offset grows to 20 ns
-    record = model.Ramp(samples=8000, start=LEVELS[0] - LSB, step=step)
-    assert record.rising_slope == pytest.approx(SLOPE / 400)
-    shift = record.rising_slope * 20e-9
-    assert np.allclose(ramp_transitions(parts, record) - LEVELS, shift, atol=step)
+@pytest.mark.parametrize("tau_rise, tau_fall", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_step_down_crosses_at_the_closed_form(tau_rise, tau_fall):
+    # input held 20 mV above its transition: target TRIP - 1 V, node from HIGH with tau_rise
+    _, (lane, time, falling) = node_after(np.full(15, 0.02), HIGH, tau_rise, tau_fall)
+    assert np.array_equal(np.sort(lane), np.arange(15)) and np.all(falling)
+    target = TRIP - GAIN * 0.02
+    expected = tau_rise * np.log((HIGH - target) / (TRIP - target))
+    assert time == pytest.approx(np.full(15, expected), rel=1e-3)
 
 
-def test_falling_offsets_apply_when_the_input_falls():
-    parts = comparators(rising=0.0, falling=np.full(15, 400e-12))
+@pytest.mark.parametrize("tau_rise, tau_fall", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_step_up_crosses_at_the_closed_form(tau_rise, tau_fall):
+    _, (lane, time, falling) = node_after(np.full(15, -0.02), LOW, tau_rise, tau_fall)
+    assert not np.any(falling)
+    target = TRIP + GAIN * 0.02
+    assert time == pytest.approx(np.full(15, tau_fall * np.log(target / (target - TRIP))), rel=1e-3)
+
+
+def ramp_closed_form(slope, gain_in, tau_in, gain_out, tau_out, rail):
+    """Node's trip less the input's crossing on a ramp, from the closed form of a one-pole.
+
+    Before the crossing the target sweeps linearly from the rail to TRIP over
+    t1 = |rail - TRIP| / (gain_in * slope) with the first side's values, and
+    the node lags it: v(0) = TRIP + sign * r tau (1 - exp(-t1/tau)). After it
+    the target moves on at r = gain_out * slope, and
+    v(t) = TRIP - sign * r t + sign * r tau + (v(0) - TRIP - sign * r tau) exp(-t/tau).
+    """
+    sign = 1.0 if rail > TRIP else -1.0
+    rate_in = gain_in * slope
+    start = TRIP + sign * rate_in * tau_in * (1 - np.exp(-abs(rail - TRIP) / rate_in / tau_in))
+    rate = gain_out * slope
+
+    def node(time):
+        return TRIP - sign * rate * time + sign * rate * tau_out + (start - TRIP - sign * rate * tau_out) * np.exp(
+            -time / tau_out)
+    low, high = 0.0, 100 * tau_out
+    for _ in range(200):
+        middle = (low + high) / 2
+        beyond = (node(middle) - TRIP) * sign <= 0
+        low, high = (low, middle) if beyond else (middle, high)
+    return low
+
+
+@pytest.mark.parametrize("slope_lsb_ns", [2.5, 0.25, 0.00625])
+@pytest.mark.parametrize("tau_rise, tau_fall, gain_rise, gain_fall", [(2e-9, 0.5e-9, 80.0, 30.0),
+                                                                      (0.5e-9, 2e-9, 30.0, 80.0)])
+def test_ramp_offset_matches_the_closed_form(slope_lsb_ns, tau_rise, tau_fall, gain_rise, gain_fall):
+    slope = slope_lsb_ns * LSB / 1e-9
+    parts = comparators(tau_rise=tau_rise, tau_fall=tau_fall, delay_rise=0.3e-9, delay_fall=0.1e-9,
+                        gain_rise=gain_rise, gain_fall=gain_fall)
+    rising = ramp_closed_form(slope, gain_rise, tau_rise, gain_rise, tau_rise, HIGH) + 0.3e-9
+    falling = ramp_closed_form(slope, gain_fall, tau_fall, gain_fall, tau_fall, LOW) + 0.1e-9
+    assert parts.ramp_offsets(slope, rising=True) == pytest.approx(np.full(15, rising), rel=2e-3)
+    assert parts.ramp_offsets(slope, rising=False) == pytest.approx(np.full(15, falling), rel=2e-3)
+
+
+def test_slow_ramp_lags_by_the_time_constant_and_delay():
+    parts = comparators(tau_rise=2e-9, delay_rise=0.5e-9)
+    slope = 0.025 * LSB / 4e-9
+    assert parts.ramp_offsets(slope) == pytest.approx(np.full(15, 2.5e-9), rel=2e-3)
+
+
+def crest(peak_lsb, width):
+    """A parabola that passes comparator 15's transition by peak_lsb for `width`, from 3 LSB below."""
+    time = np.arange(0, 200e-9, 10e-12)
+    vin = LEVELS[-1] + peak_lsb * LSB * (1 - ((time - 100e-9) / (width / 2)) ** 2)
+    return model.Trace(time=time, vin=np.maximum(vin, LEVELS[-1] - 3 * LSB))
+
+
+def trips(parts, record):
+    events = model.Converter(parts, None, model.Errors(ripple=False, noise=False)).events(record)
+    return np.count_nonzero((events.comparator == 14) & events.rises)
+
+
+def test_brief_crest_does_not_trip_a_slow_comparator():
+    record = crest(1.0, 2e-9)
+    vin = record.vin
+    assert np.count_nonzero(vin > LEVELS[-1]) > 100          # a static comparator would trip for over 1 ns
+    assert trips(comparators(tau_rise=3e-9), record) == 0
+    assert trips(comparators(tau_rise=0.1e-9), record) == 1
+    # the same comparator trips on a crest twice as long
+    assert trips(comparators(tau_rise=3e-9), crest(1.0, 4e-9)) == 1
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(1e-9, 2.5e-9), (2.5e-9, 1e-9)])
+def test_sine_offsets_follow_each_direction(tau_rise, tau_fall):
+    parts = comparators(tau_rise=tau_rise, tau_fall=tau_fall, delay_rise=0.2e-9, delay_fall=0.6e-9)
     converter = model.Converter(parts, quiet_rail())
-    record = sine(parts)
+    rising, falling = converter.crossing_offsets(sine(parts, samples=256))
+    slope = model.full_scale_sine(parts, 256, 51).frequency * 2 * np.pi * 8 * LSB
+    # the middle comparator is crossed at the sine's peak slope
+    assert rising[7] == pytest.approx(parts.ramp_offsets(slope, True)[7], rel=0.02)
+    assert falling[7] == pytest.approx(parts.ramp_offsets(slope, False)[7], rel=0.02)
+    assert np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))
+
+
+def test_falling_delay_leaves_rising_codes_alone():
+    late = comparators(tau_rise=1e-9, delay_rise=0.2e-9, delay_fall=1.5e-9)
+    prompt = comparators(tau_rise=1e-9, delay_rise=0.2e-9, delay_fall=0.2e-9)
+    record = sine(late)
     instants = np.arange(record.samples) / record.rate
-    codes = converter.codes(record)
-    prompt = converter.with_errors(skew=False).codes(record)
-    falling = record.slope(instants) < 0
-    assert np.array_equal(codes[~falling], prompt[~falling])
-    # where the input falls, a late comparator reads a higher input, so codes never drop below the ideal ones
-    assert np.all(codes[falling] >= prompt[falling])
-    assert np.any(codes[falling] > prompt[falling])
+    codes = model.Converter(late, quiet_rail()).codes(record)
+    reference = model.Converter(prompt, quiet_rail()).codes(record)
+    rising = (record.slope(instants) > 0) & (record.slope(instants - 6e-9) > 0)
+    assert np.array_equal(codes[rising], reference[rising])
+    # a late comparator reads a higher input, so codes never drop below
+    assert np.all(codes >= reference)
+    assert np.any(codes > reference)
+
+
+def test_recorded_input_gives_the_codes_of_its_sine():
+    parts = comparators(tau_rise=1.5e-9, tau_fall=2e-9, delay_rise=0.3e-9)
+    record = sine(parts, samples=256)
+    time = np.arange(256 * 100) * (1 / record.rate / 100)
+    recorded = model.Waveform(samples=256, cycles=record.cycles, time=time, vin=record.value(time))
+    converter = model.Converter(parts, quiet_rail())
+    assert np.array_equal(converter.codes(recorded), converter.codes(record))
 
 
 # noise and rail
@@ -177,15 +274,35 @@ def test_worst_dnl_takes_the_largest_magnitude_either_sign(sign):
     {"thresholds": LEVELS[:14]},
     {"rail_slope": np.full(15, np.nan)},
     {"noise": np.full(15, -1e-3)},
-    {"reference_slope": 0.0},
+    {"tau_rise": np.zeros(15)},
+    {"gain_fall": np.full(15, -50.0)},
+    {"trip": np.full(15, 1.5)},
 ])
 def test_missing_or_garbled_comparator_parameters_fail(change):
-    arguments = dict(thresholds=LEVELS, rail_slope=np.full(15, 0.5), rising=np.zeros(15), falling=np.zeros(15),
-                     reference_slope=SLOPE, rising_exponent=np.zeros(15), falling_exponent=np.zeros(15),
-                     noise=np.zeros(15))
+    arguments = dict(thresholds=LEVELS, rail_slope=np.full(15, 0.5), trip=np.full(15, TRIP), floor=np.zeros(15),
+                     ceiling=np.full(15, HIGH), gain_rise=np.full(15, GAIN), gain_fall=np.full(15, GAIN),
+                     tau_rise=np.full(15, 1e-9), tau_fall=np.full(15, 1e-9), delay_rise=np.zeros(15),
+                     delay_fall=np.zeros(15), noise=np.zeros(15))
     arguments.update(change)
     with pytest.raises(RecordError):
         model.Comparators(**arguments)
+
+
+@pytest.mark.parametrize("values", [np.zeros((14, 11)), np.full((15, 11), np.nan),
+                                    np.tile(np.linspace(0, 1.4, 11), (15, 1))])
+def test_garbled_transfer_fails(values):
+    with pytest.raises(RecordError):
+        model.Transfer(start=-0.01, step=2e-3, values=values)
+
+
+def test_transfer_gives_its_gain_trip_and_rails():
+    grid = np.arange(-0.05, 0.05 + 1e-5, 1e-4)
+    values = np.clip(0.7 - 60 * grid - 400 * grid ** 2, 0.02, 1.38)
+    transfer = model.Transfer(start=-0.05, step=1e-4, values=np.tile(values, (15, 1)))
+    assert transfer.at_transition() == pytest.approx(np.full(15, 0.7), abs=1e-9)
+    assert transfer.gain(2e-3) == pytest.approx(np.full(15, 60.0), rel=1e-3)
+    floor, ceiling = transfer.rails
+    assert floor == pytest.approx(np.full(15, 0.02)) and ceiling == pytest.approx(np.full(15, 1.38))
 
 
 def test_missing_comparator_parameter_fails():

@@ -24,12 +24,20 @@ def write_deck(folder):
     (folder / "run.sp").write_text("* run at tt\n.param vdd=1.8\n.param dvdd=1.8\n.include cells.spice\n")
 
 
-def write_post_log(folder, record):
+def write_post_log(folder, record, log="post.log"):
     """post.log as signoff leaves it, printed by the project's own post script."""
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         assert post.main([record, "--folder", str(folder), "--dvdd", "1.8"]) == 0
-    (folder / "post.log").write_text(printed.getvalue())
+    (folder / log).write_text(printed.getvalue())
+
+
+def write_command_files(folder):
+    """What signoff leaves in a command bench's folder: header.spice and command.log, with other lines."""
+    (folder / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n.param dvdd=1.8\n")
+    write_post_log(folder, "sine", "command.log")
+    log = folder / "command.log"
+    log.write_text("vin_min = 0.57\n" + log.read_text() + "model_sndr_db = 25.1\n")
 
 
 @pytest.fixture(scope="module")
@@ -50,8 +58,7 @@ def source_run(tmp_path_factory):
     folder = spec / "sine" / "tt"
     folder.mkdir(parents=True)
     write_sine(folder)
-    write_deck(folder)
-    write_post_log(folder, "sine")
+    write_command_files(folder)
 
     # a rail of 10 ohm from its loop's crossing, damped above 30 MHz
     frequency = np.logspace(3, np.log10(250e6), 60)
@@ -139,7 +146,7 @@ def test_missing_column_fails(run, tmp_path):
 
 
 @pytest.mark.parametrize("path", ["transfer/tt_sample_2/transfer.txt", "transfer/tt_sample_1/run.sp",
-                                  "sine/tt/sine.txt", "sine/tt/post.log"])
+                                  "sine/tt/sine.txt", "sine/tt/command.log", "sine/tt/header.spice"])
 def test_missing_file_fails(run, tmp_path, path):
     (run / "spec" / path).unlink()
     assert draw(run, tmp_path / "doc") == 1
@@ -156,8 +163,8 @@ def test_record_unlike_its_post_log_fails(run, tmp_path, printed):
     assert no_plots(tmp_path / "doc")
 
 
-def test_sine_unlike_its_post_log_fails(run, tmp_path):
-    log = run / "spec" / "sine" / "tt" / "post.log"
+def test_sine_unlike_its_command_log_fails(run, tmp_path):
+    log = run / "spec" / "sine" / "tt" / "command.log"
     text = log.read_text()
     sndr = next(line for line in text.splitlines() if line.startswith("sndr_db = "))
     log.write_text(text.replace(sndr, "sndr_db = 24.2"))

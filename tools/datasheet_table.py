@@ -21,7 +21,10 @@ LOGIC_SOURCES = {
 MODEL_BENCHES = {
     "model": "model, from block runs of the extracted bank, rest schematic",
     "agreement": "model against the whole converter, extracted bank, rest schematic",
-    "sine_agreement": "model against the whole converter, extracted bank, rest schematic",
+}
+# figures of a converter bench that compare the model with it
+MODEL_FIGURES = {
+    "sine.sndr_gap_db": "model against the whole converter, extracted bank, rest schematic",
 }
 CONVERTER_SOURCE = "extracted bank, rest schematic"
 
@@ -193,6 +196,8 @@ def source(row, spec_folder, values):
         return LOGIC_SOURCES[row.bench]
     if row.bench in MODEL_BENCHES:
         return MODEL_BENCHES[row.bench]
+    if row.figure in MODEL_FIGURES:
+        return MODEL_FIGURES[row.figure]
     folders = sorted(path for path in (Path(spec_folder) / row.bench).glob("*") if path.is_dir())
     if not folders:
         if values:

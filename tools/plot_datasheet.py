@@ -42,13 +42,13 @@ def number_in(path, pattern, what):
     return value
 
 
-def dvdd_of(folder):
-    return number_in(folder / "run.sp", r"^\.param dvdd\s*=\s*(\S+)\s*$", ".param dvdd")
+def dvdd_of(folder, deck="run.sp"):
+    return number_in(folder / deck, r"^\.param dvdd\s*=\s*(\S+)\s*$", ".param dvdd")
 
 
-def printed(folder, name):
-    """A figure that the run's post script printed, to hold our reading of the record to it."""
-    return number_in(folder / "post.log", rf"^{name} = (\S+)$", name)
+def printed(folder, name, log="post.log"):
+    """A figure that the run's script printed, to hold our reading of the record to it."""
+    return number_in(folder / log, rf"^{name} = (\S+)$", name)
 
 
 def run_folders(spec, bench, corner):
@@ -78,12 +78,13 @@ def transfer_data(spec, corner):
 
 
 def sine_data(spec, corner):
+    """The sine bench's codes; it is a command bench, so signoff leaves header.spice and command.log."""
     folder = run_folders(spec, "sine", corner)[0]
-    _, _, codes, cycles = post.sine_record(folder, dvdd_of(folder) / 2, SAMPLES, PERIOD)
+    _, _, codes, cycles = post.sine_record(folder, dvdd_of(folder, "header.spice") / 2, SAMPLES, PERIOD)
     sndr_db = sndr.sndr_db(codes, cycles)
-    if abs(sndr_db - printed(folder, "sndr_db")) > 0.01:
-        raise PlotError(f"{folder}: SNDR {sndr_db:.4g} dB from the record, "
-                        f"{printed(folder, 'sndr_db'):.4g} in post.log")
+    logged = printed(folder, "sndr_db", "command.log")
+    if abs(sndr_db - logged) > 0.01:
+        raise PlotError(f"{folder}: SNDR {sndr_db:.4g} dB from the record, {logged:.4g} in command.log")
     return codes, cycles, sndr_db
 
 

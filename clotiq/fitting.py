@@ -1,0 +1,182 @@
+"""Drive gains, time constants and delays of the model's comparators, fitted to the transistors' ramps."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import model
+from .records import RecordError
+
+GAINS = np.geomspace(0.3, 40, 18)           # of the static gain, first search
+TAUS = np.geomspace(0.3e-9, 200e-9, 30)     # s, first search
+REFINE = np.geomspace(1 / 1.25, 1.25, 5)    # about the best, then again at half the span
+LEAD = 10e-9                                # s of record ahead of each comparator's own stretch
+ROUNDS = 2
+
+
+@dataclass
+class Fit:
+    gain_rise: np.ndarray
+    gain_fall: np.ndarray
+    tau_rise: np.ndarray
+    tau_fall: np.ndarray
+    delay_rise: np.ndarray
+    delay_fall: np.ndarray
+    measured: dict          # (run name, rising): offsets, s
+    fitted: dict            # (run name, rising): offsets that the model gives, s
+
+
+@dataclass
+class Node:
+    """What the fit keeps fixed: each comparator's transition, trip point and rails."""
+    thresholds: np.ndarray
+    trip: np.ndarray
+    floor: np.ndarray
+    ceiling: np.ndarray
+    static_gain: np.ndarray
+
+
+def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall):
+    """The node's first downward and next upward trip crossing on a recorded run, less the input's.
+
+    The parameters hold one value a lane: comparator k's lanes are k, k + 15,
+    k + 30 and so on. Returns (rising, falling), nan where the node does not cross.
+    """
+    count = len(tau_rise)
+    rows = np.arange(count) % model.COMPARATORS
+    lanes = model.Lanes(node.trip[rows], gain_rise, gain_fall, tau_rise, tau_fall, node.floor[rows],
+                        node.ceiling[rows])
+    begin = np.array([max(0.0, run.spans[row][0] - LEAD) for row in range(model.COMPARATORS)])[rows]
+    stop = np.array([run.spans[row][1] for row in range(model.COMPARATORS)])[rows]
+    levels = node.thresholds[rows]
+
+    def offsets(times, which):
+        return np.interp(times, run.time, run.vin) - levels[which]
+
+    _, (lane, time, falling) = model.integrate(lanes, begin, stop - begin, offsets)
+    rising = np.full(count, np.nan)
+    after = np.full(count, np.nan)
+    order = np.lexsort((time, lane))
+    lane, time, falling = lane[order], time[order], falling[order]
+    starts = np.searchsorted(lane, np.arange(count))
+    stops = np.searchsorted(lane, np.arange(count), side="right")
+    for index in range(count):
+        times, down = time[starts[index]:stops[index]], falling[starts[index]:stops[index]]
+        first = np.nonzero(down)[0]
+        if first.size:
+            rising[index] = times[first[0]]
+            up = np.nonzero(~down[first[0]:])[0]
+            if up.size:
+                after[index] = times[first[0] + up[0]]
+    inputs_up = np.array([run.inputs[row, True] for row in rows])
+    inputs_down = np.array([run.inputs[row, False] for row in rows])
+    return rising - inputs_up, after - inputs_down
+
+
+CREST_MISS = 1e-9 ** 2        # s squared added to the cost for each crest period tripped unlike the transistors
+
+
+def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
+    """Periods of the crest run in which each lane of comparators 01 and 15 trips, [lane, period].
+
+    Lanes are laid out as in node_crossings; those of other comparators get
+    no answer (False).
+    """
+    count = len(tau_rise)
+    rows = np.arange(count) % model.COMPARATORS
+    ends = np.nonzero((rows == 0) | (rows == model.COMPARATORS - 1))[0]
+    lanes = model.Lanes(node.trip[rows], gain_rise, gain_fall, tau_rise, tau_fall, node.floor[rows],
+                        node.ceiling[rows]).pick(ends)
+    levels = node.thresholds[rows[ends]]
+    periods = np.asarray(crest.periods)
+
+    def offsets(times, which):
+        return np.interp(times, crest.time, crest.vin) - levels[which]
+
+    begin = np.zeros(ends.size)
+    _, (lane, time, falling) = model.integrate(lanes, begin, np.full(ends.size, crest.time[-1]), offsets)
+    tripped = np.zeros((count, periods.size - 1), bool)
+    # comparator 15 trips as its node falls at a crest, comparator 01 as its node rises at a trough
+    wanted = np.where(rows[ends[lane]] == 0, ~falling, falling)
+    period = np.searchsorted(periods, time[wanted], side="right") - 1
+    inside = (period >= 0) & (period < periods.size - 1)
+    tripped[ends[lane[wanted][inside]], period[inside]] = True
+    return tripped
+
+
+def fit(node, runs, crest=None):
+    """Drive gain, tau and delay for each comparator and direction, least squares over the runs' offsets.
+
+    The delay is held at zero or more. With a crest run, each period in which
+    comparator 01 or 15 trips unlike the transistors adds CREST_MISS to its cost.
+    """
+    if len(runs) < 3:
+        raise RecordError("the comparators' dynamics need three slopes")
+    if crest is not None:
+        observed = np.zeros((model.COMPARATORS, len(crest.periods) - 1), bool)
+        for index, trips in crest.tripped.items():
+            observed[index] = trips
+    comparators = model.COMPARATORS
+    measured = {(run.name, rising): run.offsets(rising) for run in runs for rising in (True, False)}
+    # residuals count as the input's move over them, so each run weighs as its slope squared
+    slopes = np.array([run.slope for run in runs])
+    weights = (slopes / slopes.max())[:, None, None] ** 2
+    gain = {True: 2 * node.static_gain, False: 2 * node.static_gain}
+    tau = {True: np.full(comparators, 5e-9), False: np.full(comparators, 5e-9)}
+
+    def costs(rising, gains, taus):
+        """Squared residuals about their mean, [candidate, comparator], for candidates[candidate, comparator]."""
+        number = gains.shape[0]
+        trial_gain, trial_tau = gains.reshape(-1), taus.reshape(-1)
+        other_gain, other_tau = np.tile(gain[not rising], number), np.tile(tau[not rising], number)
+        residuals = []
+        for run in runs:
+            if rising:
+                up, down = node_crossings(node, run, trial_gain, other_gain, trial_tau, other_tau)
+            else:
+                up, down = node_crossings(node, run, other_gain, trial_gain, other_tau, trial_tau)
+            found = (up if rising else down).reshape(number, comparators)
+            residuals.append(measured[run.name, rising][None, :] - found)
+        residuals = np.array(residuals)
+        delay = np.maximum(np.sum(weights * residuals, axis=0) / np.sum(weights), 0.0)
+        cost = np.sum(weights * (residuals - delay) ** 2, axis=0)
+        if crest is not None:
+            if rising:
+                trips = crest_trips(node, crest, trial_gain, other_gain, trial_tau, other_tau)
+            else:
+                trips = crest_trips(node, crest, other_gain, trial_gain, other_tau, trial_tau)
+            ends = [0, comparators - 1]
+            misses = np.sum(trips.reshape(number, comparators, -1)[:, ends] != observed[None, ends], axis=2)
+            cost[:, ends] += CREST_MISS * misses
+        return np.where(np.isfinite(cost), cost, np.inf)
+
+    def search(rising, gains, taus):
+        cost = costs(rising, gains, taus)
+        if np.any(np.all(np.isinf(cost), axis=0)):
+            raise RecordError("no drive gain and time constant make a comparator's node cross on every run")
+        pick = np.argmin(cost, axis=0)
+        columns = np.arange(comparators)
+        gain[rising], tau[rising] = gains[pick, columns], taus[pick, columns]
+
+    for _ in range(ROUNDS):
+        for rising in (True, False):
+            gains, taus = np.meshgrid(GAINS, TAUS, indexing="ij")
+            search(rising, gains.reshape(-1, 1) * node.static_gain[None, :],
+                   np.repeat(taus.reshape(-1, 1), comparators, axis=1))
+            for spread in (REFINE, np.sqrt(REFINE), REFINE ** 0.25):
+                gains, taus = np.meshgrid(spread, spread, indexing="ij")
+                search(rising, gains.reshape(-1, 1) * gain[rising][None, :], taus.reshape(-1, 1) * tau[rising][None, :])
+
+    delay, fitted = {}, {}
+    crossings = [node_crossings(node, run, gain[True], gain[False], tau[True], tau[False]) for run in runs]
+    for rising in (True, False):
+        found = np.array([up if rising else down for up, down in crossings])
+        residual = np.array([measured[run.name, rising] for run in runs]) - found
+        delay[rising] = np.maximum(np.sum(weights[:, 0] * residual, axis=0) / np.sum(weights[:, 0]), 0.0)
+        for run, offsets in zip(runs, found):
+            fitted[run.name, rising] = offsets + delay[rising]
+    for value in (*gain.values(), *tau.values(), *delay.values()):
+        if not np.all(np.isfinite(value)):
+            raise RecordError("a comparator's drive gain, time constant or delay could not be fitted")
+    return Fit(gain_rise=gain[True], gain_fall=gain[False], tau_rise=tau[True], tau_fall=tau[False],
+               delay_rise=delay[True], delay_fall=delay[False], measured=measured, fitted=fitted)

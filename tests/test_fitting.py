@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from clotiq import characterise, fitting, model
+from clotiq.records import RecordError
+
+LSB = 0.016
+LEVELS = 0.700 + (np.arange(15) - 7) * LSB
+TRIP, FLOOR, CEILING, STATIC_GAIN = 0.7, 0.0, 1.4, 100.0
+TRUE = {"gain_rise": 2.0, "gain_fall": 5.0, "tau_rise": 8e-9, "tau_fall": 20e-9,
+        "delay_rise": 0.8e-9, "delay_fall": 1.5e-9}
+
+
+def node():
+    each = np.full(15, 1.0)
+    return fitting.Node(thresholds=LEVELS, trip=TRIP * each, floor=FLOOR * each, ceiling=CEILING * each,
+                        static_gain=STATIC_GAIN * each)
+
+
+def lanes(values):
+    return model.Lanes(np.full(15, TRIP), np.full(15, values["gain_rise"] * STATIC_GAIN),
+                       np.full(15, values["gain_fall"] * STATIC_GAIN), np.full(15, values["tau_rise"]),
+                       np.full(15, values["tau_fall"]), np.full(15, FLOOR), np.full(15, CEILING))
+
+
+def ramp_run(name, slope_lsb_ns, values=TRUE):
+    """A ramp up over the whole scale and back, with outputs where the model with `values` puts them."""
+    slope = slope_lsb_ns * LSB / 1e-9
+    low, high = LEVELS[0] - 2 * LSB, LEVELS[-1] + 2 * LSB
+    ramp = (high - low) / slope
+    points = [(0, low), (20e-9, low), (20e-9 + ramp, high), (28e-9 + ramp, high), (28e-9 + 2 * ramp, low),
+              (36e-9 + 2 * ramp, low)]
+    time = np.linspace(0, points[-1][0], 20001)
+    vin = np.interp(time, *zip(*points))
+    inputs = {}
+    for index, level in enumerate(LEVELS):
+        inputs[index, True] = characterise.edge_times(time, vin, level, True)[0]
+        inputs[index, False] = characterise.edge_times(time, vin, level, False)[0]
+    run = characterise.Edges(name, slope, time, vin, [(18e-9, time[-1])] * 15, inputs, {})
+    every = lanes(values)
+    up, down = fitting.node_crossings(node(), run, every.gain_rise, every.gain_fall, every.tau_rise,
+                                      every.tau_fall)
+    for index in range(15):
+        run.outputs[index, True] = inputs[index, True] + up[index] + values["delay_rise"]
+        run.outputs[index, False] = inputs[index, False] + down[index] + values["delay_fall"]
+    return run
+
+
+@pytest.fixture(scope="module")
+def runs():
+    return [ramp_run("fast", 2.5), ramp_run("middle", 0.25), ramp_run("slow", 0.05)]
+
+
+def test_fit_recovers_the_model_that_made_the_offsets(runs, monkeypatch):
+    monkeypatch.setattr(fitting, "GAINS", np.geomspace(0.5, 8, 5))
+    monkeypatch.setattr(fitting, "TAUS", np.geomspace(2e-9, 50e-9, 8))
+    monkeypatch.setattr(fitting, "ROUNDS", 1)
+    found = fitting.fit(node(), runs)
+    for run in runs:
+        for rising in (True, False):
+            error = (found.fitted[run.name, rising] - found.measured[run.name, rising]) * run.slope / LSB
+            assert np.max(np.abs(error)) < 0.02
+    assert found.delay_rise == pytest.approx(np.full(15, TRUE["delay_rise"]), abs=0.1e-9)
+    assert found.delay_fall == pytest.approx(np.full(15, TRUE["delay_fall"]), abs=0.2e-9)
+    # rising and falling came out apart, each near its own value; the ramps start only 2 LSB from the end
+    # comparators, which leaves their time constants loosely held
+    assert found.tau_rise[1:-1] == pytest.approx(np.full(13, TRUE["tau_rise"]), rel=0.15)
+    assert found.tau_fall[1:-1] == pytest.approx(np.full(13, TRUE["tau_fall"]), rel=0.15)
+
+
+def test_offsets_grow_as_the_slope_falls(runs):
+    fast, middle, slow = runs
+    for rising in (True, False):
+        assert np.all(fast.offsets(rising) < middle.offsets(rising))
+        assert np.all(middle.offsets(rising) < slow.offsets(rising))
+
+
+def test_two_slopes_are_refused(runs):
+    with pytest.raises(RecordError):
+        fitting.fit(node(), runs[:2])
+
+
+def test_node_that_never_crosses_gives_nan(runs):
+    # spans that end before the ramp reaches any transition
+    fast = runs[0]
+    cut = characterise.Edges(fast.name, fast.slope, fast.time, fast.vin, [(0.0, 21e-9)] * 15, fast.inputs, {})
+    every = lanes(TRUE)
+    up, down = fitting.node_crossings(node(), cut, every.gain_rise, every.gain_fall, every.tau_rise, every.tau_fall)
+    assert np.all(np.isnan(up)) and np.all(np.isnan(down))
+
+
+def test_triangles_pass_each_transition_both_ways():
+    points, spans = characterise.triangle_points(LEVELS, LSB, 0.1 * LSB / 4e-9, 0.1 * LSB, 0.25 * LSB,
+                                                 0.25 * LSB / 1e-9, 60e-9)
+    time = np.array([point[0] for point in points])
+    vin = np.array([point[1] for point in points])
+    assert np.all(np.diff(time) > 0)
+    for level, (start, stop) in zip(LEVELS, spans):
+        inside = (time >= start) & (time <= stop)
+        assert vin[inside].max() == pytest.approx(level + 0.25 * LSB)
+        assert vin[inside].min() == pytest.approx(level - 0.25 * LSB)
+        fine = np.linspace(start, stop, 2001)
+        path = np.interp(fine, time, vin)
+        assert characterise.edge_times(fine, path, level, True).size == 1
+        assert characterise.edge_times(fine, path, level, False).size == 1
+
+
+def test_crest_periods_pass_the_end_transitions_by_each_overdrive():
+    overdrives = np.array([0.5, 1.0, 1.5])
+    points, periods = characterise.crest_points(LEVELS[0], LEVELS[-1], LSB, overdrives)
+    time = np.array([point[0] for point in points])
+    vin = np.array([point[1] for point in points])
+    for overdrive, start, stop in zip(overdrives, periods[:-1], periods[1:]):
+        inside = (time >= start) & (time < stop)
+        assert vin[inside].max() - LEVELS[-1] == pytest.approx(overdrive * LSB, rel=1e-3)
+        assert LEVELS[0] - vin[inside].min() == pytest.approx(overdrive * LSB, rel=1e-3)
