@@ -131,7 +131,7 @@ def worst_error(measured, model, lsb):
 
 def work():
     setting = blocks.Setting.from_environment()
-    static = characterise.static(setting)
+    static = characterise.static(setting, extras=False)
     _, fit, _ = model_bench.dynamics(setting, static)
     # the transistors are silent in a transient, so the model runs without noise
     comparators = model_bench.comparators_from(static, fit, np.zeros(len(static.thresholds)))

@@ -112,7 +112,8 @@ def window_source(transitions):
     return points, time
 
 
-def fine(setting, transitions):
+def fine(setting, transitions, extras=True):
+    """Windows about each transition; with extras, again at the other avdd, with vref raised and warmer."""
     points, stop = window_source(transitions)
     outputs = " ".join(f"d{name}" for name in NAMES)
     step = STEP / STATIC_SLOPE
@@ -120,9 +121,10 @@ def fine(setting, transitions):
     other_temp = setting.temp + TEMPERATURE_STEP if hot else setting.temp - TEMPERATURE_STEP
     other_vdd = 1.89 if setting.vdd < 1.85 else 1.71
     runs = [("nominal", ""),
-            ("supply", f"alter vavdd = {other_vdd}"),
-            ("rail", f"alter vavdd = {setting.vdd}\nalter vref = {0.700 + VREF_STEP}"),
-            ("temperature", f"alter vref = 0.700\noption temp = {other_temp}")]
+            ("rail", f"alter vref = {0.700 + VREF_STEP}")]
+    if extras:
+        runs += [("supply", f"alter vref = 0.700\nalter vavdd = {other_vdd}"),
+                 ("temperature", f"alter vavdd = {setting.vdd}\noption temp = {other_temp}")]
     inner = []
     for index in range(1, len(NAMES) + 1):
         inner += [setting.first_node(index), setting.second_node(index)]
@@ -162,9 +164,10 @@ def fine(setting, transitions):
     return found, rails, other_vdd, other_temp - setting.temp, nominal
 
 
-def static(setting):
+def static(setting, extras=True):
+    """Transitions, rail slopes, current and transfer; the supply and temperature slopes only with extras."""
     data, rough = coarse(setting)
-    found, rails, other_vdd, temperature_step, nominal = fine(setting, rough)
+    found, rails, other_vdd, temperature_step, nominal = fine(setting, rough, extras)
     if np.any(np.abs(found["nominal"] - rough) > WINDOW):
         raise RecordError("a fine transition lies outside its window about the coarse one")
     rail_step = rails["rail"] - rails["nominal"]
@@ -176,10 +179,12 @@ def static(setting):
     if not 0.5 * 2 * VREF_STEP < rail_step < 1.5 * 2 * VREF_STEP:
         raise RecordError(f"vref raised by {VREF_STEP * 1e3:.1f} mV moved the rail by {rail_step * 1e3:.2f} mV")
     transfer = first_transfer([data, nominal], found["nominal"])
-    return Static(thresholds=found["nominal"],
-                  supply_slope=(found["supply"] - found["nominal"]) / (other_vdd - setting.vdd),
-                  rail_slope=(found["rail"] - found["nominal"]) / rail_step,
-                  temperature_slope=(found["temperature"] - found["nominal"]) / temperature_step,
+    supply_slope = temperature_slope = None
+    if extras:
+        supply_slope = (found["supply"] - found["nominal"]) / (other_vdd - setting.vdd)
+        temperature_slope = (found["temperature"] - found["nominal"]) / temperature_step
+    return Static(thresholds=found["nominal"], supply_slope=supply_slope,
+                  rail_slope=(found["rail"] - found["nominal"]) / rail_step, temperature_slope=temperature_slope,
                   vin=grid, current=data["bank"][rising], vrail=rails["nominal"], transfer=transfer)
 
 
@@ -258,7 +263,7 @@ def crossings_in(setting, data, thresholds, spans):
     return inputs, outputs
 
 
-def aperture(setting, thresholds, slope_lsb_ns=APERTURE_SLOPE, settle=60e-9):
+def aperture(setting, thresholds, slope_lsb_ns=APERTURE_SLOPE, settle=10e-9):
     """Ramps over the whole span up and down; every comparator is crossed once each way."""
     step = 10e-12 * min(np.sqrt(APERTURE_SLOPE / slope_lsb_ns), 3.0)
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
@@ -297,7 +302,7 @@ def triangle_points(thresholds, lsb, slope, below, above, move, settle):
     return points, spans
 
 
-def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=100e-12):
+def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=250e-12):
     """A triangle through each transition at the agreement ramp's slope, one comparator after another.
 
     At 0.025 LSB a clock the output changes up to 0.15 LSB after the input
@@ -307,7 +312,7 @@ def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=100e-12):
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
     slope = slope_lsb_clock * lsb / 4e-9
     order = np.argsort(thresholds)
-    points, spans = triangle_points(thresholds[order], lsb, slope, 0.1 * lsb, 0.25 * lsb, 0.25 * lsb / 1e-9, 60e-9)
+    points, spans = triangle_points(thresholds[order], lsb, slope, 0.1 * lsb, 0.25 * lsb, 0.25 * lsb / 1e-9, 10e-9)
     spans = [spans[int(np.nonzero(order == index)[0][0])] for index in range(len(NAMES))]
     data = edge_run(setting, "aperture_slow", f"triangles through each transition at {slope_lsb_clock:g} LSB a clock",
                     points + [(points[-1][0] + 8e-9, points[-1][1])], step)
@@ -319,7 +324,7 @@ CREST_OVERDRIVES = np.linspace(0.5, 1.5, 9)     # LSB past the end transitions
 CREST_FREQUENCY = 250e6 * 51 / 256
 
 
-def crest_points(first, last, lsb, overdrives, frequency=CREST_FREQUENCY, lead=60e-9, points_a_period=200):
+def crest_points(first, last, lsb, overdrives, frequency=CREST_FREQUENCY, lead=10e-9, points_a_period=200):
     """A sine about the end transitions' midpoint whose crest and trough pass them by each overdrive in turn.
 
     The amplitude changes only at upward zero crossings, so each period is a
@@ -347,7 +352,7 @@ class Crest:
     tripped: dict           # comparator index: bool for each period, from the transistors
 
 
-def crest(setting, thresholds, step=20e-12):
+def crest(setting, thresholds, step=40e-12):
     """Crest pulses on comparator 15 and trough pulses on comparator 01, as a full-scale sine gives them."""
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
     points, periods = crest_points(thresholds[0], thresholds[-1], lsb, CREST_OVERDRIVES)

@@ -64,8 +64,8 @@ def dynamics(setting, static):
 
 
 def characterised(setting, noise_runs=True):
-    """Every block run the model needs, at this corner and sample."""
-    static = characterise.static(setting)
+    """Every block run the model needs, at this corner and sample; without noise_runs, the transistors' twin."""
+    static = characterise.static(setting, extras=noise_runs)
     runs, fit, crest = dynamics(setting, static)
     rail = characterise.rail(setting, static.thresholds[len(static.thresholds) // 2])
     noise = None
@@ -181,7 +181,8 @@ def budget(converter):
 def write_parameters(setting, comparators, rail):
     parameters = {name: np.asarray(getattr(comparators, name)).tolist()
                   for name in ("thresholds", "rail_slope", *Comparators.NODE, "delay_rise", "delay_fall",
-                               "noise", "static_gain", "supply_slope", "temperature_slope")}
+                               "noise", "static_gain", "supply_slope", "temperature_slope")
+                  if getattr(comparators, name) is not None}
     parameters["rail"] = {"vin": rail.vin.tolist(), "current": rail.current.tolist(),
                           "frequency": rail.frequency.tolist(),
                           "impedance": [[value.real, value.imag] for value in rail.impedance],

@@ -92,6 +92,8 @@ def sampled_input(table, instants, cycles, start, tone, tone_cycles):
     time = np.asarray(table["time"])
     vin = np.asarray(table["vin"])
     inside = (time >= edges[0]) & (time < edges[0] + SAMPLES * PERIOD)
+    # ngspice writes a breakpoint's time twice
+    inside &= np.concatenate([[True], np.diff(time) > 0])
     tone_phase = 2 * np.pi * tone_cycles / (SAMPLES * PERIOD) * (edges[0] - start)
     recorded = Waveform(samples=SAMPLES, cycles=cycles, time=time[inside] - edges[0], vin=vin[inside],
                         tone=tone, tone_cycles=tone_cycles, tone_phase=tone_phase)
