@@ -320,22 +320,26 @@ def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=250e-12):
     return Edges("aperture_slow", slope, data["time"], data["vin"], spans, inputs, outputs)
 
 
-CREST_OVERDRIVES = np.linspace(0.5, 1.5, 9)     # LSB past the end transitions
+# LSB past the end transitions, closest about the full-scale sine's one LSB
+CREST_OVERDRIVES = np.array([0.8, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2, 1.35, 1.5])
 CREST_FREQUENCY = 250e6 * 51 / 256
+INPUT_CAPACITANCE = 12e-12     # F, the sine deck's first guess for the drop across 50 ohm
 
 
 def crest_points(first, last, lsb, overdrives, frequency=CREST_FREQUENCY, lead=10e-9, points_a_period=200):
     """A sine about the end transitions' midpoint whose crest and trough pass them by each overdrive in turn.
 
     The amplitude changes only at upward zero crossings, so each period is a
-    whole sine of its own amplitude.
+    whole sine of its own amplitude. It is raised for the drop across 50 ohm,
+    as the sine deck's first guess is, and vin's own overdrives are measured.
     """
     centre = (first + last) / 2
     period = 1 / frequency
     phase = np.arange(points_a_period) / points_a_period
+    makeup = np.sqrt(1 + (2 * np.pi * frequency * 50 * INPUT_CAPACITANCE) ** 2)
     points = [(0.0, centre)]
     for number, overdrive in enumerate(overdrives):
-        amplitude = (last - first) / 2 + overdrive * lsb
+        amplitude = ((last - first) / 2 + overdrive * lsb) * makeup
         times = lead + (number + phase) * period
         points += list(zip(times, centre + amplitude * np.sin(2 * np.pi * phase)))
     points.append((lead + len(overdrives) * period, centre))
@@ -348,7 +352,7 @@ class Crest:
     time: np.ndarray        # s
     vin: np.ndarray         # V
     periods: list           # start of each period, and the end of the last
-    overdrives: np.ndarray  # LSB
+    overdrives: dict        # comparator index: LSB that vin passes its transition by in each period
     tripped: dict           # comparator index: bool for each period, from the transistors
 
 
@@ -358,12 +362,24 @@ def crest(setting, thresholds, step=40e-12):
     points, periods = crest_points(thresholds[0], thresholds[-1], lsb, CREST_OVERDRIVES)
     data = edge_run(setting, "crest", "sine crests and troughs of 0.5 to 1.5 LSB past the end transitions",
                     points, step)
-    tripped = {}
+    tripped, overdrives = {}, {}
     for index, rising in ((0, False), (len(NAMES) - 1, True)):
         edges = edge_times(data["time"], data[f"d{NAMES[index]}"], setting.dvdd / 2, rising)
         tripped[index] = [bool(np.any((edges >= start) & (edges < stop)))
                           for start, stop in zip(periods[:-1], periods[1:])]
-    return Crest(data["time"], data["vin"], periods, CREST_OVERDRIVES, tripped)
+        overdrives[index] = crest_overdrives(data["time"], data["vin"], periods, thresholds[index], lsb, rising)
+    return Crest(data["time"], data["vin"], periods, overdrives, tripped)
+
+
+def crest_overdrives(time, vin, periods, level, lsb, crest):
+    """How far vin passes level in each period, at its crest or its trough, in LSB."""
+    found = []
+    for start, stop in zip(periods[:-1], periods[1:]):
+        inside = (time >= start) & (time < stop)
+        if not np.any(inside):
+            raise RecordError("a crest period holds no points of vin")
+        found.append((vin[inside].max() - level if crest else level - vin[inside].min()) / lsb)
+    return np.array(found)
 
 
 @dataclass

@@ -95,12 +95,13 @@ def crest_trips(comparators, crest):
     return tripped
 
 
-def least_tripping(overdrives, tripped):
-    """The smallest overdrive that trips, or one step past the largest when none does."""
-    found = [overdrive for overdrive, trip in zip(overdrives, tripped) if trip]
-    if found:
-        return min(found)
-    return overdrives[-1] + (overdrives[-1] - overdrives[-2])
+def trip_bounds(overdrives, tripped):
+    """The largest overdrive that does not trip and the smallest that does (nan where there is none)."""
+    overdrives = np.asarray(overdrives)
+    tripped = np.asarray(tripped, dtype=bool)
+    quiet = overdrives[~tripped]
+    loud = overdrives[tripped]
+    return (float(quiet.max()) if quiet.size else np.nan), (float(loud.min()) if loud.size else np.nan)
 
 
 def show_dynamics(characterised):
@@ -131,8 +132,13 @@ def show_dynamics(characterised):
     disagreements = 0
     for index in crest.tripped:
         name = f"{index + 1:02d}"
-        show(f"crest{name}_transistor_lsb", least_tripping(crest.overdrives, crest.tripped[index]))
-        show(f"crest{name}_model_lsb", least_tripping(crest.overdrives, modelled[index]))
+        for source, tripped in (("transistor", crest.tripped[index]), ("model", modelled[index])):
+            quiet, loud = trip_bounds(crest.overdrives[index], tripped)
+            # a comparator that trips on every period, or on none, has one bound only
+            if np.isfinite(quiet):
+                show(f"crest{name}_{source}_quiet_lsb", quiet)
+            if np.isfinite(loud):
+                show(f"crest{name}_{source}_trips_lsb", loud)
         disagreements += sum(a != b for a, b in zip(crest.tripped[index], modelled[index]))
     show("crest_disagreements", disagreements)
 

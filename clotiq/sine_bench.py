@@ -136,11 +136,14 @@ def work():
 
     # the transistors are silent in a transient, so the model runs without noise
     found = model_bench.characterised(setting, noise_runs=False)
+    model_bench.write_parameters(setting, found.comparators, found.rail)
     converter = Converter(found.comparators, found.rail).with_errors(noise=False)
     recorded, fitted = sampled_input(table, instants, cycles, start, model_bench.TONE,
                                      model_bench.tone_cycles(SAMPLES))
     modelled = converter.codes(recorded)
     model_sndr = sndr.sndr_db(modelled, cycles)
+    np.savetxt(setting.folder / "twin_codes.txt", np.column_stack([codes, modelled]), fmt="%d",
+               header="transistor model", comments="")
     show("model_sndr_db", model_sndr)
     show("sndr_gap_db", abs(model_sndr - figures["sndr_db"]))
     show("codes_differing", int(np.count_nonzero(modelled != codes)))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from clotiq import characterise, fitting, model
+from clotiq import characterise, fitting, model, model_bench
 from clotiq.records import RecordError
 
 LSB = 0.016
@@ -110,7 +110,30 @@ def test_crest_periods_pass_the_end_transitions_by_each_overdrive():
     points, periods = characterise.crest_points(LEVELS[0], LEVELS[-1], LSB, overdrives)
     time = np.array([point[0] for point in points])
     vin = np.array([point[1] for point in points])
-    for overdrive, start, stop in zip(overdrives, periods[:-1], periods[1:]):
-        inside = (time >= start) & (time < stop)
-        assert vin[inside].max() - LEVELS[-1] == pytest.approx(overdrive * LSB, rel=1e-3)
-        assert LEVELS[0] - vin[inside].min() == pytest.approx(overdrive * LSB, rel=1e-3)
+    # the source is raised for 50 ohm into 12 pF at 49.8 MHz, 3.5% at this frequency
+    makeup = np.sqrt(1 + (2 * np.pi * characterise.CREST_FREQUENCY * 50 * 12e-12) ** 2)
+    expected = ((7 + overdrives) * makeup - 7)
+    high = characterise.crest_overdrives(time, vin, periods, LEVELS[-1], LSB, True)
+    low = characterise.crest_overdrives(time, vin, periods, LEVELS[0], LSB, False)
+    assert high == pytest.approx(expected, rel=1e-3)
+    assert low == pytest.approx(expected, rel=1e-3)
+
+
+def test_crest_overdrives_read_crest_and_trough_apart():
+    time = np.linspace(0, 40e-9, 4001)
+    vin = 0.7 + 0.1 * np.sin(2 * np.pi * time / 20e-9) + np.where(time < 20e-9, 0.01, -0.02) * (
+        np.sin(2 * np.pi * time / 20e-9) < 0)
+    high = characterise.crest_overdrives(time, vin, [0, 20e-9, 40e-9], 0.78, 0.01, True)
+    low = characterise.crest_overdrives(time, vin, [0, 20e-9, 40e-9], 0.62, 0.01, False)
+    assert high == pytest.approx([2.0, 2.0], abs=1e-3)
+    assert low == pytest.approx([1.0, 4.0], abs=1e-3)
+    with pytest.raises(RecordError):
+        characterise.crest_overdrives(time, vin, [0, 20e-9, 30e-9, 30e-9], 0.78, 0.01, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trip_bounds_take_the_largest_quiet_and_the_smallest_tripping(order):
+    overdrives = np.array([0.8, 0.9, 1.0, 1.1, 1.2])[::order]
+    tripped = (overdrives >= 1.05)
+    assert model_bench.trip_bounds(overdrives, tripped) == pytest.approx((1.0, 1.1))
+    assert np.isnan(model_bench.trip_bounds(overdrives, np.zeros(5, bool))[1])

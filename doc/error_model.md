@@ -4,51 +4,74 @@ The converter's SNDR with mismatch, the supply tone and comparator noise is judg
 
 ## What the model computes
 
-Comparator k decides at sample n on
+Comparator k sees the input less its static transition and less the threshold's move with the rail,
 
-    vin(t_n - tau_k) + e_kn  >  T_k + g_k * dvrail(t_n - tau_k)
+    x_k(t) = vin(t) - T_k - g_k * dvrail(t) - e_k(t)
 
-with these parameters, all from block runs of bias, LDO, bank and level shifters:
+where e_k is its input-referred noise, one Gaussian draw a sample. Its first inverter's output v (net first) is a one-pole node clamped to the rails,
+
+    tau_k dv/dt = c_k - A_k * x_k - v,      floor_k <= v <= ceiling_k
+
+and the comparator's output changes a fixed delay d_k after v crosses c_k. A_k, tau_k and d_k each take one value while the input rises and another while it falls. The encoder samples the fifteen outputs, and the thermometer code goes through its majority vote, 1-of-n stage and OR tree as in the RTL.
+
+On a fast ramp the drive term dominates, so v integrates the overdrive and the delay goes as the square root of 1/slope, as the comparator dynamics note works out. On a slow ramp v follows its target with a lag of tau_k. Near a sine's crest the overdrive is small and brief, and v may turn back before it reaches c_k, which is how an end comparator misses a crest on the transistors.
 
 | Parameter | Meaning | Block run |
 |---|---|---|
 | T_k | static transition on the regulated rail | slow ramps through a window about each transition (480 V/s, 0.2 mV a point), taken where the first inverter's output meets the first gain stage's |
 | g_k | transition per volt of vrail | the same with vref raised by 2 mV, which lifts the rail by 4 mV |
-| supply and temperature slopes | transition per volt of avdd and per kelvin | the same at the other end of the avdd range, and 2 K warmer (2 K cooler at 85 C) |
-| tau_k | aperture offset, rising and falling, at 2.5 LSB/ns | ramps of 2.5 LSB/ns up and down, output at dvdd/2 against the input crossing T_k |
-| alpha_k | growth of tau_k at lower slopes, tau ~ s^-alpha | the same ramps at 0.25 LSB/ns |
-| e_kn | input-referred noise, Gaussian, seeded (an estimate) | .noise at each transition with the sparse solver, the first inverter's output noise over its gain |
+| supply and temperature slopes | transition per volt of avdd and per kelvin | the same at the other end of the avdd range, and 2 K warmer (2 K cooler at 85 C); model bench only |
+| c_k, floor_k, ceiling_k | net first at T_k, and at 0.12 V either side of it | net first recorded on the coarse ramp (4.8 mV/us) and the windows |
+| A_k, tau_k, d_k | drive gain, time constant and delay, rising and falling | fitted to ramps up and down at 2.5 and 0.25 LSB/ns and to triangles at 0.025 LSB a clock, with crest pulses on comparators 01 and 15 |
+| e_k | input-referred noise, Gaussian, seeded (an estimate) | .noise at each transition with the sparse solver, the first inverter's output noise over its gain |
 | I(vin) | the bank's static current | the coarse ramp, through a 0 V ammeter in the bank's supply |
 | Z(f), H(f) | rail impedance and avdd-to-vrail | AC with the bank at mid-scale |
 
-The offset used for each comparator is tau_k at the slope with which the input crosses its transition, so on a full-scale sine the end comparators, crossed at under half the peak slope, wait longer than the middle ones. The rail deviation is the bank's current through the rail impedance above DC (the DC part is already in T_k), plus the avdd tone through H(f). The thermometer code goes through the encoder's majority vote, 1-of-n stage and OR tree as in the RTL.
+The rail deviation is the bank's current through the rail impedance above DC (the DC part is already in T_k), plus the avdd tone through H(f):
 
-The supply and temperature slopes are printed and kept with the parameters but do not enter the records, since each record runs at one corner. A 20 mV tone on avdd reaches the thresholds through H(f) at 1 MHz, which is what the records carry.
+    dvrail = IFFT[-(Z(f) - Z(0)) * FFT[I(vin)]] + a * |H(f_tone)| sin(2 pi f_tone t + arg H)
+
+The supply and temperature slopes are printed and kept with the parameters but do not enter the records, since each record runs at one corner.
 
 The noise analysis also runs a res_high_po on a current source and compares its output noise with 4kTR. The bench stops unless the ratio lies between 0.8 and 1.25, which shows that the kit's poly resistors make noise in this analysis.
 
+### Why the drive gain is fitted
+
+The first plan took the target of the node from the recorded static transfer f_k, tau dv/dt = f_k(x) - v. The recorded transfer cannot do it. At ss_cold (model bench, extracted bank, no mismatch) the offsets of comparator 08 are 3.1 ns at 2.5 LSB/ns, 6.3 ns at 0.25 LSB/ns and 17.9 ns at 0.025 LSB a clock. The slow lag needs tau near 15 ns, and with f_k bounded by the rails such a node needs about 0.7 tau, 10 ns, to fall from the rail to c_k after a fast ramp, three times the measured offset. A device with a large overdrive pushes far more current into net first than the leak of the static curve near the rail, so we keep the static curve's trip point and rails and replace its shape by a straight target through c_k whose slope is fitted for each direction. With the recorded f_k the fit missed by up to 5 ns (several LSB at 2.5 LSB/ns); with the fitted drive gain it holds every comparator within 0.03 LSB at all three slopes. The fitted A_k comes out at 0.5 to 4 times the static gain at T_k, which is printed with it.
+
+### Fit
+
+Each ramp run records vin and the fifteen level-shifted outputs. The offset is the output's crossing of dvdd/2 less vin's crossing of T_k. The model is driven with the recorded vin from 10 ns before each comparator's stretch of the run, so it sees the same approach, kick-back and turn as the transistors. For each comparator and direction a grid of drive gains (0.3 to 40 times the static gain) and time constants (0.3 to 200 ns) is searched, then refined three times about the best. The delay is the weighted mean of the residuals, held at zero or more. Residuals are weighted by the square of their run's slope, so the fit holds the input-referred error, the time offset times the slope, and the slow triangles count for little in time but are still held within a few hundredths of an LSB. The rising and falling values are fitted in turn, twice.
+
+The crest run drives a sine at 51/256 of fs about the end transitions' midpoint, whose crest and trough pass comparators 15 and 01 by 0.5 to 1.5 LSB in steps of 0.125 LSB, one period each. Every period in which the model's comparator 01 or 15 trips unlike the transistors adds (1 ns)^2 to that candidate's cost, which outweighs any ramp residual, so the model keeps the transistors' smallest overdrive that trips. The model bench prints that overdrive for both, as crest01_transistor_lsb and crest01_model_lsb (1.625 means none up to 1.5 LSB trips), and the number of periods on which the two disagree.
+
+### Integration
+
+The node is integrated exactly for an input that is linear in time over each step (the one-pole's response to a ramp, v = u - r tau + (v0 - u0 + r tau) exp(-h/tau)), 64 steps a sample. A record is cut into chunks of 128 samples that are integrated side by side, each starting on its own settled node. A second pass starts each chunk where the one before it ended (the record is periodic, so the first chunk follows the last), and the node forgets its start within a few tau, far inside a chunk. A 32768-sample record takes about 7 s. The block runs' stretches are integrated the same way, one lane for each comparator and candidate.
+
 ## Records
 
-The model bench (`python3 -m clotiq.model_bench`, bench `model`) drives a coherent sine of 4096 samples with 819 periods (49.99 MHz), at the corner's own full scale (from one LSB below T_1 to one LSB above T_15, as the sine bench sets it), with a 20 mV tone of 16 periods (0.98 MHz) on avdd, and prints sndr_db. It also prints the SNDR without the tone, on the sine bench's own 256-sample grid, and, from a record of 32768 samples, DNL by code density and SNDR with each error term alone (mismatch, rail ripple, noise, skew) and all together. Those give the datasheet's DNL budget.
+The model bench (`python3 -m clotiq.model_bench`, bench `model`) drives a coherent sine of 4096 samples with 819 periods (49.99 MHz), at the corner's own full scale (from one LSB below T_1 to one LSB above T_15, as the sine bench sets it), with a 20 mV tone of 16 periods (0.98 MHz) on avdd, and prints sndr_db. It also prints:
 
-The model leaves out three things that the transistors have: the bank's switching current on the rail (only its static current is modelled), the comparators' overdrive history near the sine's crest, where a comparator may not trip at all (comparators 01 and 15 at ss_cold in the sine bench), and any change of the offsets' slope law outside the two slopes it is fitted at.
+| Figure | Meaning |
+|---|---|
+| sndr_no_tone_db, sndr_256_db | the same without the tone, and on the sine bench's own 256-sample grid |
+| sndr_half_db | the same sine at half the amplitude |
+| crossing_riseNN_ps, crossing_fallNN_ps | each comparator's output crossing less the input's crossing of T_k on the full-scale sine, without noise or ripple |
+| crossing_offset_mean_ns, crossing_offset_rms_ps | their mean (the sampling instant) and rms spread about it |
+| gain, tau and delay ranges | the fitted parameters, rising and falling |
+| fit_RUN_rise_worst_lsb and so on | each ramp run's largest fit error, as the input's move over it |
+| crest figures | the crest run against the model, as above |
+| dnl_TERM_lsb, sndr_TERM_db | from a record of 32768 samples, DNL by code density and SNDR with each error term alone (mismatch, rail ripple, noise, skew) and all together |
+
+The last give the datasheet's DNL budget. The model leaves out the bank's switching current on the rail (only its static current is modelled) and any change of the comparators' dynamics with the rail's ripple.
 
 ## Holding the model to the transistors
 
-The agreement bench (`python3 -m clotiq.agreement`, bench `agreement`) builds the model from its own block runs and predicts each transition on a rising ramp of 0.025 LSB a clock, T_k + s tau_k(s). It then runs the whole converter, encoder included through d_cosim, on a ramp that moves at that slope in a window of plus or minus 0.25 LSB about each predicted transition and at 0.25 LSB a clock between windows, about 360 clocks in all. A transition is taken halfway between the last sample below a code and the first at or above it, so it is resolved to 0.0125 LSB. At this slope the transitions sit 0.03 to 0.10 LSB above the static ones, and a model without the slope law would miss them by that much.
+The agreement bench (`python3 -m clotiq.agreement`, bench `agreement`) builds the model from its own block runs and predicts each transition on a rising ramp of 0.025 LSB a clock. It then runs the whole converter, encoder included through d_cosim, on a ramp that moves at that slope in a window of plus or minus 0.25 LSB about each predicted transition and at 0.25 LSB a clock between windows, about 360 clocks in all. A transition is taken halfway between the last sample below a code and the first at or above it, so it is resolved to 0.0125 LSB. At this slope the transitions sit 0.1 to 0.15 LSB above the static ones at ss_cold.
 
-The sine agreement bench (`python3 -m clotiq.sine_agreement`, bench `sine_agreement`, tt only) runs the sine bench's deck on the whole converter, reads vin at every sampling edge, and drives the model, without noise, with a sine of the same centre, amplitude and phase and the same tone. The difference of the two SNDRs is the project's sndr_model_gap row (1 dB).
+The sine bench (`python3 -m clotiq.sine_bench`, bench `sine`) runs the whole converter on its deck (benches/sine.sp) and, in the same run, the model's twin. The deck finds the corner's first and last transitions on a slow sweep and drives a sine from 50 ohm that reaches one LSB past each. Because the bank's input capacitance changes with vin, the two ends fall short by different amounts, so the deck measures vin's extremes over one input period, sets the source's amplitude and centre again, and repeats that once more before the record. The bench prints how far vin passes each end over the record (overdrive_low_lsb, overdrive_high_lsb). The twin is built from block runs at the same corner and drives the model, without noise, with vin as the transistors had it from the first sampling edge on, tone included. The difference of the two SNDRs is the sndr_model_gap rows (1 dB at tt, 0.5 dB at every corner), and the bench also prints how many of the 256 codes differ and the twin's SNDR on a clean sine fitted to vin.
 
 ## Results
 
-These figures are from the CI run of commit 92bd7f6, with the model's parameters from block runs of the extracted bank, bias, LDO and level shifters as schematics.
-
-| Corner | SNDR, worst of 4 samples | Transition error against the ramp | Aperture offsets, rms | Noise, largest (estimate) |
-|---|---|---|---|---|
-| tt | 24.06 dB | 0.026 LSB | 186 to 198 ps | 0.016 LSB |
-| ss_cold | 22.06 dB | 0.037 LSB | 299 to 335 ps | 0.028 LSB |
-| ff_hot | 23.48 dB | 0.027 LSB | 152 to 159 ps | 0.011 LSB |
-| sf_hot | 22.80 dB | 0.028 LSB | 200 to 211 ps | 0.013 LSB |
-| fs_cold | 23.99 dB | 0.025 LSB | 188 to 201 ps | 0.035 LSB |
-
-At tt the model gives 24.36 dB on the sine bench's own input against 24.23 dB from the transistors, and 215 of the 256 codes are the same. The ss_cold and sf_hot figures miss the 23 dB row. Run with one error term at a time, the model puts almost all of the loss in the aperture offsets, and at ss_cold the growth of each offset at the lower slopes with which a sine crosses the end transitions costs as much as their spread at 2.5 LSB/ns (design failures note, Model SNDR at ss_cold and sf_hot). The model also reproduces the transfer bench's DNL on the same mismatch samples within 0.005 LSB.
+RESULTS
