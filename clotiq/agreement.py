@@ -1,7 +1,8 @@
 """The agreement bench: the model's transitions against a slow ramp through the whole converter.
 
 The model is built from its block runs at this corner. Its transitions on a
-ramp of slope s sit at T_k + s * tau_k(s). The transistor ramp dwells at that
+ramp of slope s sit at T_k + s * o_k(s), where o_k is the offset of its
+comparator's output on that ramp. The transistor ramp dwells at that
 slope in a window about each predicted transition and moves quickly between
 windows, so that every transition is resolved to a fraction of an LSB in a
 few hundred clocks. A transition of the converter is the input at the

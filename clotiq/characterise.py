@@ -321,7 +321,7 @@ def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=250e-12):
 
 
 # LSB past the end transitions, closest about the full-scale sine's one LSB
-CREST_OVERDRIVES = np.array([0.8, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2, 1.35, 1.5])
+CREST_OVERDRIVES = np.array([0.9, 0.95, 0.98, 1.0, 1.02, 1.05, 1.1, 1.2, 1.4])
 CREST_FREQUENCY = 250e6 * 51 / 256
 INPUT_CAPACITANCE = 12e-12     # F, the sine deck's first guess for the drop across 50 ohm
 
@@ -360,7 +360,7 @@ def crest(setting, thresholds, step=40e-12):
     """Crest pulses on comparator 15 and trough pulses on comparator 01, as a full-scale sine gives them."""
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
     points, periods = crest_points(thresholds[0], thresholds[-1], lsb, CREST_OVERDRIVES)
-    data = edge_run(setting, "crest", "sine crests and troughs of 0.5 to 1.5 LSB past the end transitions",
+    data = edge_run(setting, "crest", "sine crests and troughs of 0.9 to 1.4 LSB past the end transitions",
                     points, step)
     tripped, overdrives = {}, {}
     for index, rising in ((0, False), (len(NAMES) - 1, True)):

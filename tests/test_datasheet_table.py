@@ -166,3 +166,12 @@ def test_budget_with_a_missing_term_fails(tmp_path):
 
 def test_budget_without_model_runs_fails(tmp_path):
     assert datasheet_table.main([str(copy_run(tmp_path)), "--config", str(CONFIG), "--budget"]) == 1
+
+
+def test_model_gap_on_the_sine_bench_names_the_model(tmp_path):
+    def row(figure):
+        return datasheet_table.Row(name="row", about="about", figure=figure, unit="dB", minimum=None, maximum=1.0,
+                                   corners=["tt"], stretch=False)
+    assert datasheet_table.source(row("sine.sndr_gap_db"), tmp_path, {}).startswith("model against")
+    # the sine bench's own figures are the converter's, from the cells its runs simulated
+    assert datasheet_table.source(row("sine.sndr_db"), tmp_path, {}) == "not run"
