@@ -354,6 +354,7 @@ class Crest:
     periods: list           # start of each period, and the end of the last
     overdrives: dict        # comparator index: LSB that vin passes its transition by in each period
     tripped: dict           # comparator index: bool for each period, from the transistors
+    edges: dict             # comparator index: time of the output's first change in each period (nan if none)
 
 
 def crest(setting, thresholds, step=40e-12):
@@ -362,13 +363,23 @@ def crest(setting, thresholds, step=40e-12):
     points, periods = crest_points(thresholds[0], thresholds[-1], lsb, CREST_OVERDRIVES)
     data = edge_run(setting, "crest", "sine crests and troughs of 0.9 to 1.4 LSB past the end transitions",
                     points, step)
-    tripped, overdrives = {}, {}
+    tripped, overdrives, first = {}, {}, {}
     for index, rising in ((0, False), (len(NAMES) - 1, True)):
         edges = edge_times(data["time"], data[f"d{NAMES[index]}"], setting.dvdd / 2, rising)
-        tripped[index] = [bool(np.any((edges >= start) & (edges < stop)))
-                          for start, stop in zip(periods[:-1], periods[1:])]
+        first[index] = first_in_periods(edges, periods)
+        tripped[index] = list(np.isfinite(first[index]))
         overdrives[index] = crest_overdrives(data["time"], data["vin"], periods, thresholds[index], lsb, rising)
-    return Crest(data["time"], data["vin"], periods, overdrives, tripped)
+    return Crest(data["time"], data["vin"], periods, overdrives, tripped, first)
+
+
+def first_in_periods(times, periods):
+    """The first of `times` in each period, nan where a period holds none."""
+    times = np.sort(np.asarray(times))
+    found = []
+    for start, stop in zip(periods[:-1], periods[1:]):
+        inside = times[(times >= start) & (times < stop)]
+        found.append(inside[0] if inside.size else np.nan)
+    return np.array(found)
 
 
 def crest_overdrives(time, vin, periods, level, lsb, crest):

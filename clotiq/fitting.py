@@ -74,13 +74,17 @@ def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall):
 
 
 CREST_MISS = 1e-9 ** 2        # s squared added to the cost for each crest period tripped unlike the transistors
+# A full-scale sine crosses the end transitions at about half its peak slope,
+# so an output's error at a crest weighs a quarter of one on the fastest ramp.
+CREST_WEIGHT = 0.25
 
 
 def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
-    """Periods of the crest run in which each lane of comparators 01 and 15 trips, [lane, period].
+    """When each lane of comparators 01 and 15 trips in each period of the crest run, [lane, period].
 
-    Lanes are laid out as in node_crossings; those of other comparators get
-    no answer (False).
+    The time is the node's first trip crossing in the period, nan where it
+    does not trip. Lanes are laid out as in node_crossings; those of other
+    comparators get nan throughout.
     """
     count = len(tau_rise)
     rows = np.arange(count) % model.COMPARATORS
@@ -95,12 +99,15 @@ def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
 
     begin = np.zeros(ends.size)
     _, (lane, time, falling) = model.integrate(lanes, begin, np.full(ends.size, crest.time[-1]), offsets)
-    tripped = np.zeros((count, periods.size - 1), bool)
+    tripped = np.full((count, periods.size - 1), np.nan)
     # comparator 15 trips as its node falls at a crest, comparator 01 as its node rises at a trough
     wanted = np.where(rows[ends[lane]] == 0, ~falling, falling)
-    period = np.searchsorted(periods, time[wanted], side="right") - 1
+    lane, time = lane[wanted], time[wanted]
+    order = np.argsort(-time)
+    lane, time = lane[order], time[order]
+    period = np.searchsorted(periods, time, side="right") - 1
     inside = (period >= 0) & (period < periods.size - 1)
-    tripped[ends[lane[wanted][inside]], period[inside]] = True
+    tripped[ends[lane[inside]], period[inside]] = time[inside]
     return tripped
 
 
@@ -108,14 +115,15 @@ def fit(node, runs, crest=None):
     """Drive gain, tau and delay for each comparator and direction, least squares over the runs' offsets.
 
     The delay is held at zero or more. With a crest run, each period in which
-    comparator 01 or 15 trips unlike the transistors adds CREST_MISS to its cost.
+    comparator 01 or 15 trips unlike the transistors adds CREST_MISS to its
+    cost, and each in which both trip adds the square of the output's error.
     """
     if len(runs) < 3:
         raise RecordError("the comparators' dynamics need three slopes")
     if crest is not None:
-        observed = np.zeros((model.COMPARATORS, len(crest.periods) - 1), bool)
-        for index, trips in crest.tripped.items():
-            observed[index] = trips
+        observed = np.full((model.COMPARATORS, len(crest.periods) - 1), np.nan)
+        for index, edges in crest.edges.items():
+            observed[index] = edges
     comparators = model.COMPARATORS
     measured = {(run.name, rising): run.offsets(rising) for run in runs for rising in (True, False)}
     # residuals count as the input's move over them, so each run weighs as its slope squared
@@ -146,8 +154,11 @@ def fit(node, runs, crest=None):
             else:
                 trips = crest_trips(node, crest, other_gain, trial_gain, other_tau, trial_tau)
             ends = [0, comparators - 1]
-            misses = np.sum(trips.reshape(number, comparators, -1)[:, ends] != observed[None, ends], axis=2)
-            cost[:, ends] += CREST_MISS * misses
+            modelled = trips.reshape(number, comparators, -1)[:, ends]
+            seen = observed[None, ends]
+            misses = np.sum(np.isfinite(modelled) != np.isfinite(seen), axis=2)
+            late = seen - modelled - delay[:, ends, None]
+            cost[:, ends] += CREST_MISS * misses + CREST_WEIGHT * np.nansum(late ** 2, axis=2)
         return np.where(np.isfinite(cost), cost, np.inf)
 
     def search(rising, gains, taus):

@@ -90,8 +90,7 @@ def crest_trips(comparators, crest):
     tripped = {}
     for index, rises in ((0, False), (COMPARATORS - 1, True)):
         times = events.time[(events.comparator == index) & (events.rises == rises)]
-        tripped[index] = [bool(np.any((times >= start) & (times < stop)))
-                          for start, stop in zip(periods[:-1], periods[1:])]
+        tripped[index] = characterise.first_in_periods(times, periods)
     return tripped
 
 
@@ -130,8 +129,11 @@ def show_dynamics(characterised):
     crest = characterised.crest
     modelled = crest_trips(comparators, crest)
     disagreements = 0
+    late = []
     for index in crest.tripped:
         name = f"{index + 1:02d}"
+        late.append(modelled[index] - crest.edges[index])
+        modelled[index] = np.isfinite(modelled[index])
         for source, tripped in (("transistor", crest.tripped[index]), ("model", modelled[index])):
             quiet, loud = trip_bounds(crest.overdrives[index], tripped)
             # a comparator that trips on every period, or on none, has one bound only
@@ -141,6 +143,9 @@ def show_dynamics(characterised):
                 show(f"crest{name}_{source}_trips_lsb", loud)
         disagreements += sum(a != b for a, b in zip(crest.tripped[index], modelled[index]))
     show("crest_disagreements", disagreements)
+    late = np.concatenate(late)
+    if np.any(np.isfinite(late)):
+        show("crest_edge_error_worst_ps", float(np.nanmax(np.abs(late))) * 1e12)
 
 
 def sine_sndr(converter, samples, fraction=1.0):
