@@ -355,6 +355,7 @@ class Crest:
     overdrives: dict        # comparator index: LSB that vin passes its transition by in each period
     tripped: dict           # comparator index: bool for each period, from the transistors
     edges: dict             # comparator index: time of the output's first change in each period (nan if none)
+    releases: dict          # comparator index: time the output changes back after it (nan if it does not trip)
 
 
 def crest(setting, thresholds, step=40e-12):
@@ -363,13 +364,26 @@ def crest(setting, thresholds, step=40e-12):
     points, periods = crest_points(thresholds[0], thresholds[-1], lsb, CREST_OVERDRIVES)
     data = edge_run(setting, "crest", "sine crests and troughs of 0.9 to 1.4 LSB past the end transitions",
                     points, step)
-    tripped, overdrives, first = {}, {}, {}
+    tripped, overdrives, first, back = {}, {}, {}, {}
     for index, rising in ((0, False), (len(NAMES) - 1, True)):
         edges = edge_times(data["time"], data[f"d{NAMES[index]}"], setting.dvdd / 2, rising)
         first[index] = first_in_periods(edges, periods)
+        back[index] = next_after(edge_times(data["time"], data[f"d{NAMES[index]}"], setting.dvdd / 2, not rising),
+                                 first[index])
         tripped[index] = list(np.isfinite(first[index]))
         overdrives[index] = crest_overdrives(data["time"], data["vin"], periods, thresholds[index], lsb, rising)
-    return Crest(data["time"], data["vin"], periods, overdrives, tripped, first)
+    return Crest(data["time"], data["vin"], periods, overdrives, tripped, first, back)
+
+
+def next_after(times, starts):
+    """The first of `times` after each start, nan after a nan start or where none follows."""
+    times = np.sort(np.asarray(times))
+    found = np.full(len(starts), np.nan)
+    for number, start in enumerate(starts):
+        later = times[times > start] if np.isfinite(start) else []
+        if len(later):
+            found[number] = later[0]
+    return found
 
 
 def first_in_periods(times, periods):

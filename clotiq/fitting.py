@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import model
+from . import characterise, model
 from .records import RecordError
 
 GAINS = np.geomspace(0.3, 40, 18)           # of the static gain, first search
@@ -80,11 +80,11 @@ CREST_WEIGHT = 0.25
 
 
 def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
-    """When each lane of comparators 01 and 15 trips in each period of the crest run, [lane, period].
+    """When each lane of comparators 01 and 15 trips in each period of the crest run, and when it turns back.
 
-    The time is the node's first trip crossing in the period, nan where it
-    does not trip. Lanes are laid out as in node_crossings; those of other
-    comparators get nan throughout.
+    Both are [lane, period]: the node's first trip crossing in the period
+    and its next crossing the other way, nan where it does not trip. Lanes
+    are laid out as in node_crossings; those of other comparators get nan.
     """
     count = len(tau_rise)
     rows = np.arange(count) % model.COMPARATORS
@@ -100,15 +100,16 @@ def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
     begin = np.zeros(ends.size)
     _, (lane, time, falling) = model.integrate(lanes, begin, np.full(ends.size, crest.time[-1]), offsets)
     tripped = np.full((count, periods.size - 1), np.nan)
+    released = np.full((count, periods.size - 1), np.nan)
     # comparator 15 trips as its node falls at a crest, comparator 01 as its node rises at a trough
     wanted = np.where(rows[ends[lane]] == 0, ~falling, falling)
-    lane, time = lane[wanted], time[wanted]
-    order = np.argsort(-time)
-    lane, time = lane[order], time[order]
-    period = np.searchsorted(periods, time, side="right") - 1
-    inside = (period >= 0) & (period < periods.size - 1)
-    tripped[ends[lane[inside]], period[inside]] = time[inside]
-    return tripped
+    for index in range(ends.size):
+        mine = lane == index
+        trips = np.sort(time[mine & wanted])
+        first = characterise.first_in_periods(trips, periods)
+        tripped[ends[index]] = first
+        released[ends[index]] = characterise.next_after(time[mine & ~wanted], first)
+    return tripped, released
 
 
 def fit(node, runs, crest=None):
@@ -121,9 +122,9 @@ def fit(node, runs, crest=None):
     if len(runs) < 3:
         raise RecordError("the comparators' dynamics need three slopes")
     if crest is not None:
-        observed = np.full((model.COMPARATORS, len(crest.periods) - 1), np.nan)
-        for index, edges in crest.edges.items():
-            observed[index] = edges
+        observed = np.full((2, model.COMPARATORS, len(crest.periods) - 1), np.nan)
+        for index in crest.edges:
+            observed[0, index], observed[1, index] = crest.edges[index], crest.releases[index]
     comparators = model.COMPARATORS
     measured = {(run.name, rising): run.offsets(rising) for run in runs for rising in (True, False)}
     # residuals count as the input's move over them, so each run weighs as its slope squared
@@ -131,6 +132,7 @@ def fit(node, runs, crest=None):
     weights = (slopes / slopes.max())[:, None, None] ** 2
     gain = {True: 2 * node.static_gain, False: 2 * node.static_gain}
     tau = {True: np.full(comparators, 5e-9), False: np.full(comparators, 5e-9)}
+    held = {True: np.full(comparators, 1e-9), False: np.full(comparators, 1e-9)}
 
     def costs(rising, gains, taus):
         """Squared residuals about their mean, [candidate, comparator], for candidates[candidate, comparator]."""
@@ -154,20 +156,28 @@ def fit(node, runs, crest=None):
             else:
                 trips = crest_trips(node, crest, other_gain, trial_gain, other_tau, trial_tau)
             ends = [0, comparators - 1]
-            modelled = trips.reshape(number, comparators, -1)[:, ends]
-            seen = observed[None, ends]
-            misses = np.sum(np.isfinite(modelled) != np.isfinite(seen), axis=2)
-            late = seen - modelled - delay[:, ends, None]
-            cost[:, ends] += CREST_MISS * misses + CREST_WEIGHT * np.nansum(late ** 2, axis=2)
-        return np.where(np.isfinite(cost), cost, np.inf)
+            modelled = [times.reshape(number, comparators, -1)[:, ends] for times in trips]
+            misses = np.sum(np.isfinite(modelled[0]) != np.isfinite(observed[0][None, ends]), axis=2)
+            cost[:, ends] += CREST_MISS * misses
+            # Comparator 15's output rises at a crest and falls back, comparator 01's the other way;
+            # each edge takes the delay of its own direction, this one's candidate or the other's held value.
+            trial = delay[:, ends]
+            other = np.broadcast_to(held[not rising][ends], trial.shape)
+            trip_delay = np.stack([other[:, 0], trial[:, 1]] if rising else [trial[:, 0], other[:, 1]], axis=1)
+            back_delay = np.stack([trial[:, 0], other[:, 1]] if rising else [other[:, 0], trial[:, 1]], axis=1)
+            for times, seen, lag in zip(modelled, observed, (trip_delay, back_delay)):
+                error = seen[None, ends] - times - lag[:, :, None]
+                cost[:, ends] += CREST_WEIGHT * np.nansum(error ** 2, axis=2)
+        return np.where(np.isfinite(cost), cost, np.inf), delay
 
     def search(rising, gains, taus):
-        cost = costs(rising, gains, taus)
+        cost, delay = costs(rising, gains, taus)
         if np.any(np.all(np.isinf(cost), axis=0)):
             raise RecordError("no drive gain and time constant make a comparator's node cross on every run")
         pick = np.argmin(cost, axis=0)
         columns = np.arange(comparators)
         gain[rising], tau[rising] = gains[pick, columns], taus[pick, columns]
+        held[rising] = delay[pick, columns]
 
     for _ in range(ROUNDS):
         for rising in (True, False):

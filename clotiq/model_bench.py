@@ -83,15 +83,16 @@ def characterised(setting, noise_runs=True):
 
 
 def crest_trips(comparators, crest):
-    """Periods of the crest run in which the model's comparators 01 and 15 trip."""
+    """When the model's comparators 01 and 15 trip in each period of the crest run, and when they turn back."""
     converter = Converter(comparators, None, Errors(ripple=False, noise=False))
     events = converter.events(Trace(crest.time, crest.vin))
     periods = np.asarray(crest.periods)
-    tripped = {}
+    tripped, released = {}, {}
     for index, rises in ((0, False), (COMPARATORS - 1, True)):
-        times = events.time[(events.comparator == index) & (events.rises == rises)]
-        tripped[index] = characterise.first_in_periods(times, periods)
-    return tripped
+        mine = events.comparator == index
+        tripped[index] = characterise.first_in_periods(events.time[mine & (events.rises == rises)], periods)
+        released[index] = characterise.next_after(events.time[mine & (events.rises != rises)], tripped[index])
+    return tripped, released
 
 
 def trip_bounds(overdrives, tripped):
@@ -127,12 +128,12 @@ def show_dynamics(characterised):
                  float(np.max(np.abs(error))) * run.slope / lsb)
 
     crest = characterised.crest
-    modelled = crest_trips(comparators, crest)
+    modelled, released = crest_trips(comparators, crest)
     disagreements = 0
     late = []
     for index in crest.tripped:
         name = f"{index + 1:02d}"
-        late.append(modelled[index] - crest.edges[index])
+        late += [modelled[index] - crest.edges[index], released[index] - crest.releases[index]]
         modelled[index] = np.isfinite(modelled[index])
         for source, tripped in (("transistor", crest.tripped[index]), ("model", modelled[index])):
             quiet, loud = trip_bounds(crest.overdrives[index], tripped)

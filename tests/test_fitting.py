@@ -137,3 +137,33 @@ def test_trip_bounds_take_the_largest_quiet_and_the_smallest_tripping(order):
     tripped = (overdrives >= 1.05)
     assert model_bench.trip_bounds(overdrives, tripped) == pytest.approx((1.0, 1.1))
     assert np.isnan(model_bench.trip_bounds(overdrives, np.zeros(5, bool))[1])
+
+
+def test_crest_trips_time_each_period_that_trips():
+    overdrives = np.array([0.2, 0.6, 1.5, 3.0])
+    points, periods = characterise.crest_points(LEVELS[0], LEVELS[-1], LSB, overdrives)
+    time = np.linspace(0, points[-1][0], 40001)
+    vin = np.interp(time, *zip(*points))
+    crest = characterise.Crest(time, vin, periods, {}, {}, {}, {})
+    every = lanes(TRUE)
+    found, back = fitting.crest_trips(node(), crest, every.gain_rise, every.gain_fall, every.tau_rise,
+                                      every.tau_fall)
+    # only comparators 01 and 15 are timed, and a bigger overdrive trips sooner after the period starts
+    assert np.all(np.isnan(found[1:-1]))
+    for row in (0, 14):
+        tripped = np.isfinite(found[row])
+        assert not tripped[0] and tripped[-1]
+        assert np.all(np.diff(tripped.astype(int)) >= 0)
+        within = found[row][tripped] - np.asarray(periods[:-1])[tripped]
+        assert np.all(np.diff(within) < 0)
+        # each trip turns back later, and a bigger overdrive holds the output longer
+        assert np.all(back[row][tripped] > found[row][tripped])
+        assert np.all(np.diff(back[row][tripped] - found[row][tripped]) > 0)
+        assert np.all(np.isnan(back[row][~tripped]))
+
+
+def test_next_after_pairs_each_start_with_the_edge_that_follows():
+    starts = np.array([1.0, np.nan, 5.0, 9.0])
+    assert characterise.next_after([6.0, 2.0, 4.0], starts) == pytest.approx([2.0, np.nan, 6.0, np.nan], nan_ok=True)
+    assert characterise.first_in_periods([3.5, 0.5, 2.5], [0, 1, 2, 3, 4]) == pytest.approx(
+        [0.5, np.nan, 2.5, 3.5], nan_ok=True)
