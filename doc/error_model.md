@@ -43,9 +43,9 @@ The first plan took the target of the node from the recorded static transfer f_k
 
 Each ramp run records vin and the fifteen level-shifted outputs. The offset is the output's crossing of dvdd/2 less vin's crossing of T_k. The model is driven with the recorded vin from 10 ns before each comparator's stretch of the run, so it sees the same approach, kick-back and turn as the transistors. For each comparator and direction a grid of drive gains (0.3 to 40 times the static gain) and time constants (0.3 to 200 ns) is searched, then refined three times about the best. The delay is the weighted mean of the residuals, held at zero or more. Residuals are weighted by the square of their run's slope, so the fit holds the input-referred error, the time offset times the slope, and the slow triangles count for little in time but are still held within a few hundredths of an LSB. The rising and falling values are fitted in turn, twice.
 
-The crest run drives a sine at 51/256 of fs about the end transitions' midpoint, whose crest and trough pass comparators 15 and 01 by 0.9 to 1.4 LSB, one period each, in steps of 0.02 LSB near one LSB, where the full-scale sine puts them. The source is raised for the drop across 50 ohm as the sine deck's first guess is, and the overdrive that vin itself reaches in each period is measured. Every period in which the model's comparator 01 or 15 trips unlike the transistors adds (1 ns)^2 to that candidate's cost, which outweighs any ramp residual, and every period in which both trip adds a quarter of the square of the output's time error, since a full-scale sine crosses the end transitions at about half its peak slope. The model bench prints, for the transistors and the model, the largest overdrive that does not trip and the smallest that does (crest01_transistor_quiet_lsb, crest01_transistor_trips_lsb and so on), the number of periods on which they disagree and the largest time error where both trip.
+The crest run drives a sine at 51/256 of fs about the end transitions' midpoint, whose crest and trough pass comparators 15 and 01 by 0.9 to 1.4 LSB, one period each, in steps of 0.02 LSB near one LSB, where the full-scale sine puts them. The source is raised for the drop across 50 ohm as the sine deck's first guess is, and the overdrive that vin itself reaches in each period is measured. Every period in which the model's comparator 01 or 15 trips unlike the transistors adds (1 ns)^2 to that candidate's cost, which outweighs any ramp residual. Every period in which both trip adds a quarter of the square of the output's time error, at the trip and again where the output turns back, since a full-scale sine crosses the end transitions at about half its peak slope and the number of samples that read code 0 or 15 depends on both edges. The model bench prints, for the transistors and the model, the largest overdrive that does not trip and the smallest that does (crest01_transistor_quiet_lsb, crest01_transistor_trips_lsb and so on), the number of periods on which they disagree and the largest time error where both trip.
 
-The crest pulses and the ramps pull the end comparators' values apart. At tt and ss_cold the fit gives up a few tenths of an LSB on the 0.25 LSB/ns ramp for comparators 01 and 15 to hold their crest times within 0.1 to 0.4 ns, and without the crest pulses the twin's SNDR at ss_cold was 1.3 dB low (against 0.7 dB with them) because comparator 15 tripped on a crest where the transistors do not.
+The crest pulses and the ramps pull the end comparators' values apart, and a one-pole node cannot meet both. The fit gives up a few tenths of an LSB on the 0.25 LSB/ns ramp for comparators 01 and 15 to hold their crest edges within about 0.1 ns. Without the crest pulses in the fit, the twin's comparator 15 tripped on the full-scale sine's crests at ss_cold, where the transistors' does not, and its SNDR came out 1.3 dB low.
 
 ### Integration
 
