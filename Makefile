@@ -8,7 +8,7 @@ CORNER ?= tt
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow rail_ripple clean
+.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow sine_frequencies rail_ripple clean
 
 all: build
 
@@ -65,6 +65,15 @@ bank_sine: build
 # the sine bench at 5/256 of fs, where the rail moves most
 sine_slow: build
 	$(SIGNOFF) sim signoff/clotiq.toml sine --corner $(CORNER) --at cycles=5
+
+# the transistor sine at tt at about 5, 50 and 99 MHz, each in its own folder
+SINE_CYCLES := 5 51 101
+
+sine_frequencies: build
+	for cycles in $(SINE_CYCLES); do \
+		$(SIGNOFF) sim signoff/clotiq.toml sine --corner tt --at cycles=$$cycles \
+			--out build/sim/sine_frequencies/cycles$$cycles || exit 1; \
+	done
 
 rail_ripple: build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) rail_ripple --corner $$corner || exit 1; done

@@ -5,6 +5,7 @@ Run by signoff as a command bench from the project's root. Prints figures as
 """
 
 import json
+import math
 import sys
 from dataclasses import dataclass
 
@@ -21,6 +22,8 @@ SECOND_SLOPE = 0.25     # LSB/ns
 GAIN_WIDTH = 0.1        # LSB either side of a transition over which its static gain is taken
 TONE = 20e-3            # V peak on avdd
 TONE_FREQUENCY = 1e6
+INPUT_FREQUENCIES = (1e6, 10e6, 25e6, 50e6, 75e6, 100e6, 125e6)
+RATE = 250e6
 
 
 @dataclass
@@ -170,6 +173,49 @@ def show_crossing_offsets(converter, samples):
     show("crossing_offset_rms_ps", float(np.std(both)) * 1e12)
 
 
+def cycles_near(frequency, samples):
+    """The odd cycle count nearest `frequency`, below Nyquist and coprime with the record."""
+    target = frequency * samples / RATE
+    candidates = [cycles for cycles in range(1, samples // 2, 2) if math.gcd(cycles, samples) == 1]
+    return min(candidates, key=lambda cycles: abs(cycles - target))
+
+
+def enob(sndr_db):
+    return (sndr_db - 1.76) / 6.02
+
+
+def resolution_bandwidth(frequencies, sndrs, drop=3.0):
+    """Where SNDR first falls `drop` dB below its value at the lowest frequency, interpolated; None if it never does."""
+    floor = sndrs[0] - drop
+    for index in range(1, len(frequencies)):
+        if sndrs[index] <= floor:
+            low, high = frequencies[index - 1], frequencies[index]
+            fraction = (sndrs[index - 1] - floor) / (sndrs[index - 1] - sndrs[index])
+            return low + fraction * (high - low)
+    return None
+
+
+def show_frequency_sweep(converter, samples):
+    """SNDR and ENOB of the full-scale sine, tone included, at each input frequency, and the ERB."""
+    comparators = converter.comparators
+    frequencies, sndrs = [], []
+    for nominal in INPUT_FREQUENCIES:
+        cycles = cycles_near(nominal, samples)
+        record = full_scale_sine(comparators, samples, cycles, TONE, tone_cycles(samples))
+        value = sndr.sndr_db(converter.codes(record), cycles)
+        name = f"f{round(nominal / 1e6):03d}mhz"
+        show(f"input_{name}_mhz", record.frequency / 1e6)
+        show(f"sndr_{name}_db", value)
+        show(f"enob_{name}_bits", enob(value))
+        frequencies.append(record.frequency)
+        sndrs.append(value)
+    bandwidth = resolution_bandwidth(frequencies, sndrs)
+    if bandwidth is None:
+        show("erb_above_mhz", frequencies[-1] / 1e6)
+    else:
+        show("erb_mhz", bandwidth / 1e6)
+
+
 def tone_cycles(samples):
     return max(1, int(round(TONE_FREQUENCY * samples / 250e6)))
 
@@ -234,6 +280,7 @@ def work():
         coherent_cycles(SAMPLES, 0.2)))
     show("sndr_256_db", sine_sndr(converter, 256))
     show("sndr_half_db", sine_sndr(converter, SAMPLES, fraction=0.5))
+    show_frequency_sweep(converter, SAMPLES)
     show_crossing_offsets(converter, SAMPLES)
     for name, value in budget(converter).items():
         show(name, value)

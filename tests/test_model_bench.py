@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from clotiq import model, model_bench
+from conftest import printed_figures
+from test_model import comparators, quiet_rail
+
+
+# input frequencies
+
+def test_cycle_counts_are_coherent_and_nearest_each_frequency():
+    cycles = [model_bench.cycles_near(frequency, 4096) for frequency in model_bench.INPUT_FREQUENCIES]
+    assert cycles == [17, 163, 409, 819, 1229, 1639, 2047]
+
+
+def test_ideal_four_bits_give_four_bits_of_enob():
+    assert model_bench.enob(6.02 * 4 + 1.76) == pytest.approx(4.0)
+
+
+def test_resolution_bandwidth_interpolates_the_3_db_drop():
+    frequencies = [1e6, 10e6, 25e6, 50e6]
+    assert model_bench.resolution_bandwidth(frequencies, [25.0, 24.5, 23.0, 20.0]) == pytest.approx(
+        25e6 + 25e6 / 3)
+    assert model_bench.resolution_bandwidth(frequencies, [25.0, 24.5, 22.0, 20.0]) == pytest.approx(25e6)
+    assert model_bench.resolution_bandwidth(frequencies, [25.0, 24.9, 24.8, 24.7]) is None
+
+
+def test_ideal_converter_holds_its_sndr_to_nyquist(capsys):
+    converter = model.Converter(comparators(), quiet_rail(), model.Errors(noise=False))
+    model_bench.show_frequency_sweep(converter, 4096)
+    figures = printed_figures(capsys.readouterr().out)
+    sndrs = [value for name, value in figures.items() if name.startswith("sndr_f")]
+    assert len(sndrs) == 7
+    assert min(sndrs) > 25.0 and max(sndrs) - min(sndrs) < 0.6
+    assert figures["erb_above_mhz"] == pytest.approx(124.94, abs=0.01)
+    assert figures["input_f001mhz_mhz"] == pytest.approx(1.04, abs=0.01)
+
+
+def test_falling_delay_narrows_the_resolution_bandwidth(capsys):
+    slow = comparators(delay_rise=0.0, delay_fall=1e-9)
+    converter = model.Converter(slow, quiet_rail(), model.Errors(noise=False))
+    model_bench.show_frequency_sweep(converter, 4096)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["sndr_f001mhz_db"] > 25.0
+    assert figures["sndr_f125mhz_db"] < figures["sndr_f001mhz_db"] - 3
+    assert 10 < figures["erb_mhz"] < 125
