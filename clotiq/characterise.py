@@ -358,14 +358,18 @@ class Crest:
     releases: dict          # comparator index: time the output changes back after it (nan if it does not trip)
 
 
+# comparator index: whether a crest (True) or a trough trips it
+CREST_COMPARATORS = {0: False, 1: False, 2: False, 12: True, 13: True, 14: True}
+
+
 def crest(setting, thresholds, step=40e-12):
-    """Crest pulses on comparator 15 and trough pulses on comparator 01, as a full-scale sine gives them."""
+    """Crests and troughs as a full-scale sine gives them, on the three comparators at each end."""
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
     points, periods = crest_points(thresholds[0], thresholds[-1], lsb, CREST_OVERDRIVES)
     data = edge_run(setting, "crest", "sine crests and troughs of 0.9 to 1.4 LSB past the end transitions",
                     points, step)
     tripped, overdrives, first, back = {}, {}, {}, {}
-    for index, rising in ((0, False), (len(NAMES) - 1, True)):
+    for index, rising in CREST_COMPARATORS.items():
         edges = edge_times(data["time"], data[f"d{NAMES[index]}"], setting.dvdd / 2, rising)
         first[index] = first_in_periods(edges, periods)
         back[index] = next_after(edge_times(data["time"], data[f"d{NAMES[index]}"], setting.dvdd / 2, not rising),

@@ -80,7 +80,7 @@ CREST_WEIGHT = 0.25
 
 
 def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
-    """When each lane of comparators 01 and 15 trips in each period of the crest run, and when it turns back.
+    """When each lane of the crest run's comparators trips in each period, and when it turns back.
 
     Both are [lane, period]: the node's first trip crossing in the period
     and its next crossing the other way, nan where it does not trip. Lanes
@@ -88,7 +88,7 @@ def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
     """
     count = len(tau_rise)
     rows = np.arange(count) % model.COMPARATORS
-    ends = np.nonzero((rows == 0) | (rows == model.COMPARATORS - 1))[0]
+    ends = np.nonzero(np.isin(rows, list(characterise.CREST_COMPARATORS)))[0]
     lanes = model.Lanes(node.trip[rows], gain_rise, gain_fall, tau_rise, tau_fall, node.floor[rows],
                         node.ceiling[rows]).pick(ends)
     levels = node.thresholds[rows[ends]]
@@ -101,8 +101,9 @@ def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
     _, (lane, time, falling) = model.integrate(lanes, begin, np.full(ends.size, crest.time[-1]), offsets)
     tripped = np.full((count, periods.size - 1), np.nan)
     released = np.full((count, periods.size - 1), np.nan)
-    # comparator 15 trips as its node falls at a crest, comparator 01 as its node rises at a trough
-    wanted = np.where(rows[ends[lane]] == 0, ~falling, falling)
+    # the upper comparators trip as their node falls at a crest, the lower ones as it rises at a trough
+    upper = np.array([characterise.CREST_COMPARATORS[row] for row in rows[ends]])
+    wanted = np.where(upper[lane], falling, ~falling)
     for index in range(ends.size):
         mine = lane == index
         trips = np.sort(time[mine & wanted])
@@ -155,19 +156,24 @@ def fit(node, runs, crest=None):
                 trips = crest_trips(node, crest, trial_gain, other_gain, trial_tau, other_tau)
             else:
                 trips = crest_trips(node, crest, other_gain, trial_gain, other_tau, trial_tau)
-            ends = [0, comparators - 1]
-            modelled = [times.reshape(number, comparators, -1)[:, ends] for times in trips]
-            misses = np.sum(np.isfinite(modelled[0]) != np.isfinite(observed[0][None, ends]), axis=2)
-            cost[:, ends] += CREST_MISS * misses
-            # Comparator 15's output rises at a crest and falls back, comparator 01's the other way;
+            ends = list(characterise.CREST_COMPARATORS)
+            # An upper comparator's output rises at a crest and falls back, a lower one's the other way;
             # each edge takes the delay of its own direction, this one's candidate or the other's held value.
             trial = delay[:, ends]
             other = np.broadcast_to(held[not rising][ends], trial.shape)
-            trip_delay = np.stack([other[:, 0], trial[:, 1]] if rising else [trial[:, 0], other[:, 1]], axis=1)
-            back_delay = np.stack([trial[:, 0], other[:, 1]] if rising else [other[:, 0], trial[:, 1]], axis=1)
-            for times, seen, lag in zip(modelled, observed, (trip_delay, back_delay)):
-                error = seen[None, ends] - times - lag[:, :, None]
-                cost[:, ends] += CREST_WEIGHT * np.nansum(error ** 2, axis=2)
+            upper = np.array(list(characterise.CREST_COMPARATORS.values()))
+            trip_delay = np.where(upper == rising, trial, other)
+            back_delay = np.where(upper == rising, other, trial)
+            trip, back = [times.reshape(number, comparators, -1)[:, ends] + lag[:, :, None]
+                          for times, lag in zip(trips, (trip_delay, back_delay))]
+            # a pulse shorter than the delays' difference never reaches the output
+            swallowed = back <= trip
+            trip[swallowed] = np.nan
+            back[swallowed] = np.nan
+            misses = np.sum(np.isfinite(trip) != np.isfinite(observed[0][None, ends]), axis=2)
+            cost[:, ends] += CREST_MISS * misses
+            for times, seen in zip((trip, back), observed):
+                cost[:, ends] += CREST_WEIGHT * np.nansum((seen[None, ends] - times) ** 2, axis=2)
         return np.where(np.isfinite(cost), cost, np.inf), delay
 
     def search(rising, gains, taus):

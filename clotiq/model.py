@@ -408,6 +408,29 @@ class Trace:
         return np.interp(time, self.time, self.vin)
 
 
+def swallow_short_pulses(comparator, node_time, output_time, rises):
+    """Drop each pair of output changes that the delays put out of order.
+
+    The two directions have their own delays, so a node pulse shorter than
+    their difference would come out with its edges swapped and leave the
+    output stuck until the next change. The chain cannot pass such a pulse,
+    so both edges are dropped.
+    """
+    order = np.lexsort((node_time, comparator))
+    comparator, output_time, rises = comparator[order], output_time[order], rises[order]
+    keep = np.ones(order.size, bool)
+    for k in np.unique(comparator):
+        mine = list(np.nonzero(comparator == k)[0])
+        kept = []
+        for index in mine:
+            if kept and output_time[index] <= output_time[kept[-1]]:
+                keep[kept.pop()] = False
+                keep[index] = False
+            else:
+                kept.append(index)
+    return comparator[keep], output_time[keep], rises[keep]
+
+
 def encode(thermometer):
     """The encoder's majority vote, 1-of-n stage and OR tree, on bits[comparator, sample]."""
     bits = np.asarray(thermometer, dtype=bool)
@@ -541,7 +564,8 @@ class Converter:
         window, time, falling = window[inside], time[inside], falling[inside]
         delay = np.where(falling, comparators.delay_rise[rows[window]], comparators.delay_fall[rows[window]])
         initial = start[:COMPARATORS] < comparators.trip
-        return Events(comparator=rows[window], time=time + delay, rises=falling, initial=initial)
+        comparator, time, rises = swallow_short_pulses(rows[window], time, time + delay, falling)
+        return Events(comparator=comparator, time=time, rises=rises, initial=initial)
 
     def decisions(self, record):
         """Thermometer bits[comparator, sample] for one record."""

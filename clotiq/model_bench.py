@@ -86,12 +86,12 @@ def characterised(setting, noise_runs=True):
 
 
 def crest_trips(comparators, crest):
-    """When the model's comparators 01 and 15 trip in each period of the crest run, and when they turn back."""
+    """When the model's comparators trip in each period of the crest run, and when they turn back."""
     converter = Converter(comparators, None, Errors(ripple=False, noise=False))
     events = converter.events(Trace(crest.time, crest.vin))
     periods = np.asarray(crest.periods)
     tripped, released = {}, {}
-    for index, rises in ((0, False), (COMPARATORS - 1, True)):
+    for index, rises in characterise.CREST_COMPARATORS.items():
         mine = events.comparator == index
         tripped[index] = characterise.first_in_periods(events.time[mine & (events.rises == rises)], periods)
         released[index] = characterise.next_after(events.time[mine & (events.rises != rises)], tripped[index])

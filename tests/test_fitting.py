@@ -148,8 +148,11 @@ def test_crest_trips_time_each_period_that_trips():
     every = lanes(TRUE)
     found, back = fitting.crest_trips(node(), crest, every.gain_rise, every.gain_fall, every.tau_rise,
                                       every.tau_fall)
-    # only comparators 01 and 15 are timed, and a bigger overdrive trips sooner after the period starts
-    assert np.all(np.isnan(found[1:-1]))
+    # only the three comparators at each end are timed, and a bigger overdrive trips sooner
+    timed = sorted(characterise.CREST_COMPARATORS)
+    assert timed == [0, 1, 2, 12, 13, 14]
+    assert np.all(np.isnan(found[3:12]))
+    assert np.all(np.isfinite(found[[1, 2, 12, 13]]))
     for row in (0, 14):
         tripped = np.isfinite(found[row])
         assert not tripped[0] and tripped[-1]

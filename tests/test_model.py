@@ -174,6 +174,33 @@ def test_brief_crest_does_not_trip_a_slow_comparator():
     assert trips(comparators(tau_rise=3e-9), crest(1.0, 4e-9)) == 1
 
 
+def trough(peak_lsb, width):
+    """The crest above turned over about comparator 01's transition."""
+    record = crest(peak_lsb, width)
+    return model.Trace(time=record.time, vin=LEVELS[0] - (record.vin - LEVELS[-1]))
+
+
+def pulses(parts, record, comparator):
+    """How many times one comparator's output changes, and when."""
+    events = model.Converter(parts, None, model.Errors(ripple=False, noise=False)).events(record)
+    mine = events.comparator == comparator
+    return np.count_nonzero(mine), events.time[mine]
+
+
+@pytest.mark.parametrize("comparator, record", [(14, crest(1.0, 2e-9)), (0, trough(1.0, 2e-9))])
+@pytest.mark.parametrize("tripping, releasing", [(0.5e-9, 3e-9), (3e-9, 0.5e-9)])
+def test_pulse_shorter_than_the_delays_difference_never_reaches_the_output(comparator, record, tripping, releasing):
+    # the node follows vin within 0.1 ns, so it is past the trip point for 2 ns
+    delays = dict(delay_rise=tripping, delay_fall=releasing) if comparator == 14 else dict(
+        delay_fall=tripping, delay_rise=releasing)
+    count, times = pulses(comparators(tau_rise=0.1e-9, **delays), record, comparator)
+    if tripping - releasing < 2e-9:
+        assert count == 2
+        assert times[1] - times[0] == pytest.approx(2e-9 - tripping + releasing, abs=0.1e-9)
+    else:
+        assert count == 0
+
+
 @pytest.mark.parametrize("tau_rise, tau_fall", [(1e-9, 2.5e-9), (2.5e-9, 1e-9)])
 def test_sine_offsets_follow_each_direction(tau_rise, tau_fall):
     parts = comparators(tau_rise=tau_rise, tau_fall=tau_fall, delay_rise=0.2e-9, delay_fall=0.6e-9)
