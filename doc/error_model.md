@@ -14,6 +14,8 @@ where e_k is its input-referred noise, one Gaussian draw a sample. Its first inv
 
 and the comparator's output changes a fixed delay d_k after v crosses c_k. A_k, tau_k and d_k each take one value while the input rises and another while it falls. The encoder samples the fifteen outputs, and the thermometer code goes through its majority vote, 1-of-n stage and OR tree as in the RTL.
 
+Because the two directions have their own delays, a pulse on v that is shorter than the difference of the delays would reach the output with its edges swapped, and the output would then stay wrong until the comparator's next change. The inverter chain cannot pass such a pulse, so the model drops both edges. This matters at the crests of a full-scale sine, where an end comparator's node crosses c_k for a few hundred picoseconds. Before the pulses were dropped, the twin at ss_cold read code 15 in 28 of 256 samples, where the transistors never reach it.
+
 On a fast ramp the drive term dominates, so v integrates the overdrive and the delay goes as the square root of 1/slope, as the comparator dynamics note works out. On a slow ramp v follows its target with a lag of tau_k. Near a sine's crest the overdrive is small and brief, and v may turn back before it reaches c_k, which is how an end comparator misses a crest on the transistors.
 
 | Parameter | Meaning | Block run |
@@ -22,7 +24,7 @@ On a fast ramp the drive term dominates, so v integrates the overdrive and the d
 | g_k | transition per volt of vrail | the same with vref raised by 2 mV, which lifts the rail by 4 mV |
 | supply and temperature slopes | transition per volt of avdd and per kelvin | the same at the other end of the avdd range, and 2 K warmer (2 K cooler at 85 C); model bench only |
 | c_k, floor_k, ceiling_k | net first at T_k, and at 0.12 V either side of it | net first recorded on the coarse ramp (4.8 mV/us) and the windows |
-| A_k, tau_k, d_k | drive gain, time constant and delay, rising and falling | fitted to ramps up and down at 2.5 and 0.25 LSB/ns and to triangles at 0.025 LSB a clock, with crest pulses on comparators 01 and 15 |
+| A_k, tau_k, d_k | drive gain, time constant and delay, rising and falling | fitted to ramps up and down at 2.5 and 0.25 LSB/ns and to triangles at 0.025 LSB a clock, with crest pulses on comparators 01 to 03 and 13 to 15 |
 | e_k | input-referred noise, Gaussian, seeded (an estimate) | .noise at each transition with the sparse solver, the first inverter's output noise over its gain |
 | I(vin) | the bank's static current | the coarse ramp, through a 0 V ammeter in the bank's supply |
 | Z(f), H(f) | rail impedance and avdd-to-vrail | AC with the bank at mid-scale |
@@ -43,9 +45,11 @@ The first plan took the target of the node from the recorded static transfer f_k
 
 Each ramp run records vin and the fifteen level-shifted outputs. The offset is the output's crossing of dvdd/2 less vin's crossing of T_k. The model is driven with the recorded vin from 10 ns before each comparator's stretch of the run, so it sees the same approach, kick-back and turn as the transistors. For each comparator and direction a grid of drive gains (0.3 to 40 times the static gain) and time constants (0.3 to 200 ns) is searched, then refined three times about the best. The delay is the weighted mean of the residuals, held at zero or more. Residuals are weighted by the square of their run's slope, so the fit holds the input-referred error, the time offset times the slope, and the slow triangles count for little in time but are still held within a few hundredths of an LSB. The rising and falling values are fitted in turn, twice.
 
-The crest run drives a sine at 51/256 of fs about the end transitions' midpoint, whose crest and trough pass comparators 15 and 01 by 0.9 to 1.4 LSB, one period each, in steps of 0.02 LSB near one LSB, where the full-scale sine puts them. The source is raised for the drop across 50 ohm as the sine deck's first guess is, and the overdrive that vin itself reaches in each period is measured. Every period in which the model's comparator 01 or 15 trips unlike the transistors adds (1 ns)^2 to that candidate's cost, which outweighs any ramp residual. Every period in which both trip adds a quarter of the square of the output's time error, at the trip and again where the output turns back, since a full-scale sine crosses the end transitions at about half its peak slope and the number of samples that read code 0 or 15 depends on both edges. The model bench prints, for the transistors and the model, the largest overdrive that does not trip and the smallest that does (crest01_transistor_quiet_lsb, crest01_transistor_trips_lsb and so on), the number of periods on which they disagree and the largest time error where both trip.
+The crest run drives a sine at 51/256 of fs about the end transitions' midpoint, whose crest and trough pass comparators 15 and 01 by 0.9 to 1.4 LSB, one period each, in steps of 0.02 LSB near one LSB, where the full-scale sine puts them. The same periods pass comparators 14 and 02 by about one LSB more and comparators 13 and 03 by about two, as the full-scale sine does. The source is raised for the drop across 50 ohm as the sine deck's first guess is, and the overdrive that vin itself reaches in each period is measured. It comes out 0.05 to 0.07 LSB below the nominal step, so the finest steps land between 0.92 and 0.99 LSB.
 
-The crest pulses and the ramps pull the end comparators' values apart, and a one-pole node cannot meet both. The fit gives up a few tenths of an LSB on the 0.25 LSB/ns ramp for comparators 01 and 15 to hold their crest edges within about 0.1 ns. Without the crest pulses in the fit, the twin's comparator 15 tripped on the full-scale sine's crests at ss_cold, where the transistors' does not, and its SNDR came out 1.3 dB low.
+The crest run enters the fit of the three comparators at each end. A pulse on v shorter than the two delays' difference counts as no trip, as in the records. Every period in which the model's comparator trips unlike the transistors adds (1 ns)^2 to that candidate's cost, which outweighs any ramp residual. Every period in which both trip adds a quarter of the square of the output's time error, at the trip and again where the output turns back, since a full-scale sine crosses the end transitions at about half its peak slope and the number of samples that read the codes near either end depends on both edges. The model bench prints, for the transistors and the model, the largest overdrive that does not trip and the smallest that does (crest15_transistor_quiet_lsb, crest15_transistor_trips_lsb and so on), the number of periods on which they disagree and the largest time error where both trip.
+
+The crest pulses and the ramps pull the end comparators' values apart, and a one-pole node cannot meet both. The fit gives up a few tenths of an LSB on the 0.25 LSB/ns ramp for comparators 01, 02, 14 and 15 to hold their crest edges within about 0.1 ns. With crest pulses in the fit of comparators 01 and 15 only, comparator 14 at ss_cold stays on for 3.7 ns at a crest of 2 LSB, where the transistors' stays on for 2.8 ns. The twin then reads code 14 or above in 49 samples of the full-scale sine against 39 from the transistors, and its SNDR is 0.71 dB low. With all six in the fit it reads 41 and is 0.31 dB low (both refitted on the block runs of one sine bench run at ss_cold, commit 37f299f, transistors, extracted bank, rest schematic).
 
 ### Integration
 
@@ -59,6 +63,8 @@ The model bench (`python3 -m clotiq.model_bench`, bench `model`) drives a cohere
 |---|---|
 | sndr_no_tone_db, sndr_256_db | the same without the tone, and on the sine bench's own 256-sample grid |
 | sndr_half_db | the same sine at half the amplitude |
+| sndr_fNNNmhz_db, enob_fNNNmhz_bits, input_fNNNmhz_mhz | SNDR, ENOB = (SNDR - 1.76)/6.02 and the exact input frequency of the full-scale sine, tone and mismatch included, at 17, 163, 409, 819, 1229, 1639 and 2047 periods in 4096 samples (1.04 to 124.94 MHz) |
+| erb_mhz | input frequency at which the SNDR has fallen 3 dB below its value at 1.04 MHz, interpolated linearly; erb_above_mhz = 124.94 when it never falls that far |
 | crossing_riseNN_ps, crossing_fallNN_ps | each comparator's output crossing less the input's crossing of T_k on the full-scale sine, without noise or ripple |
 | crossing_offset_mean_ns, crossing_offset_rms_ps | their mean (the sampling instant) and rms spread about it |
 | gain, tau and delay ranges | the fitted parameters, rising and falling |
