@@ -160,15 +160,21 @@ def sine_sndr(converter, samples, fraction=1.0):
 
 
 def show_crossing_offsets(converter, samples):
-    """Each code's rising and falling offset where the corner's full-scale sine crosses it, and their rms."""
+    """Each code's rising and falling offset where the corner's full-scale sine crosses it, and their rms.
+
+    An end comparator that misses the sine's crests has no offset; it is
+    counted in crossing_missed and left out of the mean and rms.
+    """
     record = full_scale_sine(converter.comparators, samples, coherent_cycles(samples, 0.2))
     rising, falling = converter.crossing_offsets(record)
-    if np.any(np.isnan(rising)) or np.any(np.isnan(falling)):
-        raise RecordError("a comparator does not follow the full-scale sine in the model")
-    for index, (up, down) in enumerate(zip(rising, falling), start=1):
-        show(f"crossing_rise{index:02d}_ps", up * 1e12)
-        show(f"crossing_fall{index:02d}_ps", down * 1e12)
-    both = np.concatenate([rising, falling])
+    missed = np.isnan(rising) | np.isnan(falling)
+    for index in np.nonzero(~missed)[0]:
+        show(f"crossing_rise{index + 1:02d}_ps", rising[index] * 1e12)
+        show(f"crossing_fall{index + 1:02d}_ps", falling[index] * 1e12)
+    show("crossing_missed", int(np.count_nonzero(missed)))
+    if np.count_nonzero(~missed) < 2:
+        raise RecordError("fewer than two comparators follow the full-scale sine in the model")
+    both = np.concatenate([rising[~missed], falling[~missed]])
     show("crossing_offset_mean_ns", float(np.mean(both)) * 1e9)
     show("crossing_offset_rms_ps", float(np.std(both)) * 1e12)
 

@@ -44,3 +44,15 @@ def test_falling_delay_narrows_the_resolution_bandwidth(capsys):
     assert figures["sndr_f001mhz_db"] > 25.0
     assert figures["sndr_f125mhz_db"] < figures["sndr_f001mhz_db"] - 3
     assert 10 < figures["erb_mhz"] < 125
+
+
+def test_comparator_that_misses_the_crests_is_counted_and_left_out(capsys):
+    slow_top = np.full(15, 1e-13)
+    slow_top[14] = 20e-9
+    parts = comparators(tau_rise=slow_top, delay_rise=0.3e-9)
+    converter = model.Converter(parts, quiet_rail(), model.Errors(noise=False))
+    model_bench.show_crossing_offsets(converter, 4096)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["crossing_missed"] == 1
+    assert "crossing_rise15_ps" not in figures and "crossing_rise14_ps" in figures
+    assert figures["crossing_offset_rms_ps"] < 5
