@@ -7,6 +7,7 @@ with vin as the transistors had it at the sampling edges, tone included.
 Both SNDRs are printed with their difference.
 """
 
+import math
 import os
 import re
 import sys
@@ -28,10 +29,14 @@ def input_periods(text):
     """The deck's input periods, or SIGNOFF_CYCLES when the run sets them."""
     given = os.environ.get("SIGNOFF_CYCLES")
     if given:
+        # signoff passes a parameter swept with --at as a float, 5.0 for 5
         try:
-            return int(given)
+            value = float(given)
         except ValueError:
-            raise RecordError(f"SIGNOFF_CYCLES is '{given}', not a whole number of periods") from None
+            value = math.nan
+        if not value.is_integer():
+            raise RecordError(f"SIGNOFF_CYCLES is '{given}', not a whole number of periods")
+        return int(value)
     match = re.search(r"^\.param\s+cycles\s*=\s*(\d+)\s*$", text, re.MULTILINE)
     if not match:
         raise RecordError(f"{DECK} has no .param cycles")

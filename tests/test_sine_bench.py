@@ -86,6 +86,8 @@ def test_deck_takes_this_run_s_periods(tmp_path, monkeypatch):
 
     monkeypatch.setenv("SIGNOFF_CYCLES", "5")
     assert sine_bench.input_periods(DECK) == 5
+    monkeypatch.setenv("SIGNOFF_CYCLES", "101.0")
+    assert sine_bench.input_periods(DECK) == 101
     monkeypatch.delenv("SIGNOFF_CYCLES")
     assert sine_bench.input_periods(DECK) == 51
 
@@ -99,8 +101,9 @@ def test_garbled_deck_fails(tmp_path, monkeypatch, change):
         sine_bench.deck_text(Setting(tmp_path), deck, sine_bench.input_periods(deck))
 
 
-def test_garbled_periods_fail(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CYCLES", "5.5")
+@pytest.mark.parametrize("given", ["5.5", "five", "inf"])
+def test_garbled_periods_fail(monkeypatch, given):
+    monkeypatch.setenv("SIGNOFF_CYCLES", given)
     with pytest.raises(RecordError):
         sine_bench.input_periods(DECK)
 
