@@ -226,6 +226,27 @@ def tone_cycles(samples):
     return max(1, int(round(TONE_FREQUENCY * samples / 250e6)))
 
 
+DENSITY_OVERDRIVES = (1, 2, 3, 4)     # LSB past the end transitions, in turn
+
+
+def density_dnl(model, codes, record):
+    """Worst DNL by code density, and the overdrive it needed.
+
+    The full-scale sine's codes serve when they hold both end codes. Where
+    an end comparator misses the crests, as at ss_cold, the same record is
+    driven further past the ends until both end codes appear.
+    """
+    comparators = model.comparators
+    for overdrive in DENSITY_OVERDRIVES:
+        if overdrive > DENSITY_OVERDRIVES[0]:
+            wider = full_scale_sine(comparators, record.samples, record.cycles, record.tone, record.tone_cycles,
+                                    fraction=(COMPARATORS // 2 + overdrive) / (COMPARATORS // 2 + 1))
+            codes = model.codes(wider)
+        if np.any(codes == 0) and np.any(codes == COMPARATORS):
+            return linearity.from_sine_histogram(codes).worst_dnl, overdrive
+    raise RecordError(f"the sine misses an end code even {DENSITY_OVERDRIVES[-1]} LSB past the ends")
+
+
 def budget(converter):
     """DNL by code density and SNDR with one error term at a time."""
     comparators = converter.comparators
@@ -233,12 +254,15 @@ def budget(converter):
                              TONE, tone_cycles(BUDGET_SAMPLES))
     terms = ("mismatch", "ripple", "noise", "skew")
     figures = {}
+    overdrives = []
     for term in terms + ("all",):
         settings = {name: (term == name or term == "all") for name in terms}
         model = converter.with_errors(**settings)
         codes = model.codes(record)
-        figures[f"dnl_{term}_lsb"] = linearity.from_sine_histogram(codes).worst_dnl
+        figures[f"dnl_{term}_lsb"], overdrive = density_dnl(model, codes, record)
+        overdrives.append(overdrive)
         figures[f"sndr_{term}_db"] = sndr.sndr_db(codes, record.cycles)
+    figures["dnl_overdrive_lsb"] = max(overdrives)
     return figures
 
 

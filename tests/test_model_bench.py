@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from clotiq import model, model_bench
+from clotiq.records import RecordError
 from conftest import printed_figures
 from test_model import comparators, quiet_rail
 
@@ -56,3 +57,22 @@ def test_comparator_that_misses_the_crests_is_counted_and_left_out(capsys):
     assert figures["crossing_missed"] == 1
     assert "crossing_rise15_ps" not in figures and "crossing_rise14_ps" in figures
     assert figures["crossing_offset_rms_ps"] < 5
+
+
+def test_code_density_drives_past_an_end_comparator_that_misses_the_crests():
+    slow_top = np.full(15, 1e-13)
+    slow_top[14] = 5e-9
+    parts = comparators(tau_rise=slow_top, delay_rise=0.3e-9)
+    converter = model.Converter(parts, quiet_rail(), model.Errors(noise=False))
+    record = model.full_scale_sine(parts, 4096, 819)
+    codes = converter.codes(record)
+    assert not np.any(codes == 15)
+    dnl, overdrive = model_bench.density_dnl(converter, codes, record)
+    assert overdrive > 1
+    assert dnl < 0.1
+
+    # a comparator that never trips leaves nothing to measure
+    parts = comparators(tau_rise=np.where(np.arange(15) == 14, 1e-6, 1e-13), delay_rise=0.3e-9)
+    converter = model.Converter(parts, quiet_rail(), model.Errors(noise=False))
+    with pytest.raises(RecordError):
+        model_bench.density_dnl(converter, converter.codes(record), record)

@@ -49,7 +49,7 @@ The crest run drives a sine at 51/256 of fs about the end transitions' midpoint,
 
 The crest run enters the fit of the three comparators at each end. A pulse on v shorter than the two delays' difference counts as no trip, as in the records. Every period in which the model's comparator trips unlike the transistors adds (1 ns)^2 to that candidate's cost, which outweighs any ramp residual. Every period in which both trip adds a quarter of the square of the output's time error, at the trip and again where the output turns back, since a full-scale sine crosses the end transitions at about half its peak slope and the number of samples that read the codes near either end depends on both edges. The model bench prints, for the transistors and the model, the largest overdrive that does not trip and the smallest that does (crest15_transistor_quiet_lsb, crest15_transistor_trips_lsb and so on), the number of periods on which they disagree and the largest time error where both trip.
 
-The crest pulses and the ramps pull the end comparators' values apart, and a one-pole node cannot meet both. The fit gives up a few tenths of an LSB on the 0.25 LSB/ns ramp for comparators 01, 02, 14 and 15 to hold their crest edges within about 0.1 ns. With crest pulses in the fit of comparators 01 and 15 only, comparator 14 at ss_cold stays on for 3.7 ns at a crest of 2 LSB, where the transistors' stays on for 2.8 ns. The twin then reads code 14 or above in 49 samples of the full-scale sine against 39 from the transistors, and its SNDR is 0.71 dB low. With all six in the fit it reads 41 and is 0.31 dB low (both refitted on the block runs of one sine bench run at ss_cold, commit 37f299f, transistors, extracted bank, rest schematic).
+The crest pulses and the ramps pull the end comparators' values apart, and a one-pole node cannot meet both. The fit gives up a few tenths of an LSB on the 0.25 LSB/ns ramp for comparators 01, 02, 14 and 15 to hold their crest edges within about 0.1 ns. With crest pulses in the fit of comparators 01 and 15 only, comparator 14 at ss_cold stays on for 3.7 ns at a crest of 2 LSB, where the transistors' stays on for 2.8 ns. The twin then reads code 14 or above in 49 samples of the full-scale sine against 39 from the transistors, and its SNDR is 0.71 dB low. With all six in the fit it reads 41 and is 0.31 dB low (both refitted on the block runs of one sine bench run at ss_cold, commit f812f8d, transistors, extracted bank, rest schematic).
 
 ### Integration
 
@@ -67,6 +67,7 @@ The model bench (`python3 -m clotiq.model_bench`, bench `model`) drives a cohere
 | erb_mhz | input frequency at which the SNDR has fallen 3 dB below its value at 1.04 MHz, interpolated linearly; erb_above_mhz = 124.94 when it never falls that far |
 | crossing_riseNN_ps, crossing_fallNN_ps | each comparator's output crossing less the input's crossing of T_k on the full-scale sine, without noise or ripple |
 | crossing_offset_mean_ns, crossing_offset_rms_ps | their mean (the sampling instant) and rms spread about it |
+| crossing_missed | comparators that miss the full-scale sine's crests in the model, left out of the two above |
 | gain, tau and delay ranges | the fitted parameters, rising and falling |
 | fit_RUN_rise_worst_lsb and so on | each ramp run's largest fit error, as the input's move over it |
 | crest figures | the crest run against the model, as above |
@@ -78,8 +79,42 @@ The last give the datasheet's DNL budget. The model leaves out the bank's switch
 
 The agreement bench (`python3 -m clotiq.agreement`, bench `agreement`) builds the model from its own block runs and predicts each transition on a rising ramp of 0.025 LSB a clock. It then runs the whole converter, encoder included through d_cosim, on a ramp that moves at that slope in a window of plus or minus 0.25 LSB about each predicted transition and at 0.25 LSB a clock between windows, about 360 clocks in all. A transition is taken halfway between the last sample below a code and the first at or above it, so it is resolved to 0.0125 LSB. At this slope the transitions sit 0.1 to 0.15 LSB above the static ones at ss_cold.
 
-The sine bench (`python3 -m clotiq.sine_bench`, bench `sine`) runs the whole converter on its deck (benches/sine.sp) and, in the same run, the model's twin. The deck finds the corner's first and last transitions on a slow sweep and drives a sine from 50 ohm that reaches one LSB past each. Because the bank's input capacitance changes with vin, the two ends fall short by different amounts, so the deck measures vin's extremes over one input period, sets the source's amplitude and centre again, and repeats that once more before the record. The bench prints how far vin passes each end over the record (overdrive_low_lsb, overdrive_high_lsb). The twin is built from block runs at the same corner and drives the model, without noise, with vin as the transistors had it from the first sampling edge on, tone included. The difference of the two SNDRs is the sndr_model_gap rows (1 dB at tt, 0.5 dB at every corner), and the bench also prints how many of the 256 codes differ and the twin's SNDR on a clean sine fitted to vin.
+The sine bench (`python3 -m clotiq.sine_bench`, bench `sine`) runs the whole converter on its deck (benches/sine.sp) and, in the same run, the model's twin. The deck finds the corner's first and last transitions on a slow sweep and drives a sine from 50 ohm that reaches one LSB past each. Because the bank's input capacitance changes with vin, the two ends fall short by different amounts, so the deck measures vin's extremes over one input period, sets the source's amplitude and centre again, and repeats that once more before the record. The bench prints how far vin passes each end over the record (overdrive_low_lsb, overdrive_high_lsb). The twin is built from block runs at the same corner and drives the model, without noise, with vin as the transistors had it from the first sampling edge on, tone included. The difference of the two SNDRs is the sndr_model_gap rows (1 dB at tt, 0.5 dB at every corner), and the bench also prints how many of the 256 codes differ and the twin's SNDR on a clean sine fitted to vin. `make sine_frequencies` runs the bench at tt with 5, 51 and 101 input periods in its 256 samples (4.9, 49.8 and 98.6 MHz), each in its own folder under build/sim/sine_frequencies.
 
 ## Results
 
-RESULTS
+### The twin against the transistors
+
+Each row is one run of the sine bench (transistors, extracted bank, rest schematic) at 51 periods in 256 samples, 49.8 MHz. The tt row is the 51-period run of `make sine_frequencies` at commit 67c2668, the others are `signoff sim signoff/clotiq.toml sine --corner CORNER` at commit 2802dae. The model's code is the same in both.
+
+| Corner | SNDR, transistors | Untoggled | vrail peak to peak | SNDR, twin | Gap | Codes that differ | Overdrive, low and high end |
+|---|---|---|---|---|---|---|---|
+| tt | 24.36 dB | 0 | 2.82 mV | 24.25 dB | 0.12 dB | 11 | 1.0007, 1.0004 LSB |
+| ss_cold | 23.21 dB | 2 | 2.11 mV | 22.90 dB | 0.31 dB | 13 | 1.0005, 0.9984 LSB |
+| ff_hot | 23.91 dB | 0 | 4.14 mV | 24.11 dB | 0.19 dB | 13 | 1.0008, 1.0002 LSB |
+| sf_hot | 22.70 dB | 0 | 2.85 mV | 23.38 dB | 0.67 dB | 16 | 1.0005, 1.0001 LSB |
+| fs_cold | 24.54 dB | 0 | 3.18 mV | 24.25 dB | 0.29 dB | 11 | 1.0007, 1.0040 LSB |
+
+At ss_cold comparators 01 and 15 miss the crests of the full-scale sine on the transistors, so codes 0 and 15 never appear, and the twin reproduces that. The crest run puts the transistors' comparator 15 between 0.99 LSB (quiet) and 1.04 LSB (trips), and comparator 01 stays quiet up to 1.33 LSB.
+
+The gap at sf_hot is over the 0.5 dB of sndr_model_gap_corners. The model reads one code higher than the transistors in 14 of the 16 samples that differ, on rising and falling stretches alike, and the same lean shows at every corner (10 to 13 samples higher against 0 to 2 lower). That looks like the transistors' transitions sitting 0.03 to 0.05 LSB higher during the sine than the static ones the model uses, and its cause has not been found. The model's rail moves 0.69 mV peak to peak at sf_hot against the transistors' 2.85 mV (twin rebuilt from the same run's block runs), because the bank's switching current is not modelled, and the model's rail alone moves the gap by 0.17 dB.
+
+### SNDR with mismatch
+
+Each row is `signoff sim -j 1 signoff/clotiq.toml model --corner CORNER` (model, block runs on the extracted bank and the rest as schematic), four mismatch samples, at commit 784e568 (tt), 2802dae (ff_hot), b519785 (sf_hot) and 67c2668 (fs_cold and ss_cold). The model's code is the same in all of them.
+
+MODEL_TABLE
+
+The sndr row (23 dB at every corner) is missed at sf_hot and ss_cold.
+
+### SNDR against input frequency
+
+The worst of the four samples at each frequency, with its ENOB in bits in parentheses, from the same runs. The SNDR at 1.04 MHz sits below that at 10 MHz at ff_hot and sf_hot because the signal's bin is next to the 0.98 MHz supply tone, whose products with it land in the neighbouring bins.
+
+FREQUENCY_TABLE
+
+On the transistors at tt (`make sine_frequencies`, commit 67c2668, transistors, extracted bank, rest schematic) the SNDR is 25.57 dB at 4.9 MHz (twin 25.71 dB), 24.36 dB at 49.8 MHz (twin 24.25 dB) and 22.73 dB at 98.6 MHz, where the twin gives 18.15 dB. At 98.6 MHz the transistors' comparators 01 and 15 miss every crest and 72 of the 256 codes differ. The twin's comparator 13 misses crests that the transistors' follows (42 samples at code 13 or above against 59) while its comparator 15 trips on some (17 samples at code 15 against none), so its codes carry bubbles. The end comparators' values are fitted on crests at 49.8 MHz and do not carry over to crests twice as brief. Refitted on the same block runs with the crest pulses on comparators 01 and 15 alone, the twin is 1.7 dB low there, and with 01, 02, 14 and 15 it is 2.4 dB low, but both are further off at 49.8 MHz. The model's SNDR above about 50 MHz is therefore pessimistic, by 4.6 dB at 98.6 MHz at tt, and its ERB is a low bound.
+
+### Run time
+
+On one core, the sine bench takes 4.7 to 6.4 minutes a corner and the model bench 8.2 to 9.1 minutes a corner for its four samples, of which the frequency sweep is about 7 s a sample.
