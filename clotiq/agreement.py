@@ -1,7 +1,8 @@
 """The agreement bench: the model's transitions against a slow ramp through the whole converter.
 
 The model is built from its block runs at this corner. Its transitions on a
-ramp of slope s sit at T_k + s * tau_k(s). The transistor ramp dwells at that
+ramp of slope s sit at T_k + s * o_k(s), where o_k is the offset of its
+comparator's output on that ramp. The transistor ramp dwells at that
 slope in a window about each predicted transition and moves quickly between
 windows, so that every transition is resolved to a fraction of an LSB in a
 few hundred clocks. A transition of the converter is the input at the
@@ -28,8 +29,7 @@ TAIL = 4                # clocks after the last window
 
 def predicted(comparators, slope):
     """Each transition on a rising ramp of `slope` V/s, as the model places it."""
-    delays = comparators.delays(np.full(len(comparators.thresholds), slope), True)
-    return comparators.thresholds + slope * delays
+    return comparators.thresholds + slope * comparators.ramp_offsets(slope, rising=True)
 
 
 def window_ramp(levels, lsb):
@@ -132,11 +132,10 @@ def worst_error(measured, model, lsb):
 
 def work():
     setting = blocks.Setting.from_environment()
-    static = characterise.static(setting)
-    fast = characterise.aperture(setting, static.thresholds)
-    slow = characterise.aperture(setting, static.thresholds, slope_lsb_ns=model_bench.SECOND_SLOPE)
+    static = characterise.static(setting, extras=False)
+    _, fit, _ = model_bench.dynamics(setting, static)
     # the transistors are silent in a transient, so the model runs without noise
-    comparators = model_bench.comparators_from(static, fast, slow, np.zeros(len(static.thresholds)))
+    comparators = model_bench.comparators_from(static, fit, np.zeros(len(static.thresholds)))
     lsb = comparators.lsb
     slope = STEP * lsb / PERIOD
     model = predicted(comparators, slope)

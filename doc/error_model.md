@@ -4,51 +4,117 @@ The converter's SNDR with mismatch, the supply tone and comparator noise is judg
 
 ## What the model computes
 
-Comparator k decides at sample n on
+Comparator k sees the input less its static transition and less the threshold's move with the rail,
 
-    vin(t_n - tau_k) + e_kn  >  T_k + g_k * dvrail(t_n - tau_k)
+    x_k(t) = vin(t) - T_k - g_k * dvrail(t) - e_k(t)
 
-with these parameters, all from block runs of bias, LDO, bank and level shifters:
+where e_k is its input-referred noise, one Gaussian draw a sample. Its first inverter's output v (net first) is a one-pole node clamped to the rails,
+
+    tau_k dv/dt = c_k - A_k * x_k - v,      floor_k <= v <= ceiling_k
+
+and the comparator's output changes a fixed delay d_k after v crosses c_k. A_k, tau_k and d_k each take one value while the input rises and another while it falls. The encoder samples the fifteen outputs, and the thermometer code goes through its majority vote, 1-of-n stage and OR tree as in the RTL.
+
+Because the two directions have their own delays, a pulse on v that is shorter than the difference of the delays would reach the output with its edges swapped, and the output would then stay wrong until the comparator's next change. The inverter chain cannot pass such a pulse, so the model drops both edges. This matters at the crests of a full-scale sine, where an end comparator's node crosses c_k for a few hundred picoseconds. Before the pulses were dropped, the twin at ss_cold read code 15 in 28 of 256 samples, where the transistors never reach it.
+
+On a fast ramp the drive term dominates, so v integrates the overdrive and the delay goes as the square root of 1/slope, as the comparator dynamics note works out. On a slow ramp v follows its target with a lag of tau_k. Near a sine's crest the overdrive is small and brief, and v may turn back before it reaches c_k, which is how an end comparator misses a crest on the transistors.
 
 | Parameter | Meaning | Block run |
 |---|---|---|
 | T_k | static transition on the regulated rail | slow ramps through a window about each transition (480 V/s, 0.2 mV a point), taken where the first inverter's output meets the first gain stage's |
 | g_k | transition per volt of vrail | the same with vref raised by 2 mV, which lifts the rail by 4 mV |
-| supply and temperature slopes | transition per volt of avdd and per kelvin | the same at the other end of the avdd range, and 2 K warmer (2 K cooler at 85 C) |
-| tau_k | aperture offset, rising and falling, at 2.5 LSB/ns | ramps of 2.5 LSB/ns up and down, output at dvdd/2 against the input crossing T_k |
-| alpha_k | growth of tau_k at lower slopes, tau ~ s^-alpha | the same ramps at 0.25 LSB/ns |
-| e_kn | input-referred noise, Gaussian, seeded (an estimate) | .noise at each transition with the sparse solver, the first inverter's output noise over its gain |
+| supply and temperature slopes | transition per volt of avdd and per kelvin | the same at the other end of the avdd range, and 2 K warmer (2 K cooler at 85 C); model bench only |
+| c_k, floor_k, ceiling_k | net first at T_k, and at 0.12 V either side of it | net first recorded on the coarse ramp (4.8 mV/us) and the windows |
+| A_k, tau_k, d_k | drive gain, time constant and delay, rising and falling | fitted to ramps up and down at 2.5 and 0.25 LSB/ns and to triangles at 0.025 LSB a clock, with crest pulses on comparators 01 to 03 and 13 to 15 |
+| e_k | input-referred noise, Gaussian, seeded (an estimate) | .noise at each transition with the sparse solver, the first inverter's output noise over its gain |
 | I(vin) | the bank's static current | the coarse ramp, through a 0 V ammeter in the bank's supply |
 | Z(f), H(f) | rail impedance and avdd-to-vrail | AC with the bank at mid-scale |
 
-The offset used for each comparator is tau_k at the slope with which the input crosses its transition, so on a full-scale sine the end comparators, crossed at under half the peak slope, wait longer than the middle ones. The rail deviation is the bank's current through the rail impedance above DC (the DC part is already in T_k), plus the avdd tone through H(f). The thermometer code goes through the encoder's majority vote, 1-of-n stage and OR tree as in the RTL.
+The rail deviation is the bank's current through the rail impedance above DC (the DC part is already in T_k), plus the avdd tone through H(f):
 
-The supply and temperature slopes are printed and kept with the parameters but do not enter the records, since each record runs at one corner. A 20 mV tone on avdd reaches the thresholds through H(f) at 1 MHz, which is what the records carry.
+    dvrail = IFFT[-(Z(f) - Z(0)) * FFT[I(vin)]] + a * |H(f_tone)| sin(2 pi f_tone t + arg H)
+
+The supply and temperature slopes are printed and kept with the parameters but do not enter the records, since each record runs at one corner.
 
 The noise analysis also runs a res_high_po on a current source and compares its output noise with 4kTR. The bench stops unless the ratio lies between 0.8 and 1.25, which shows that the kit's poly resistors make noise in this analysis.
 
+### Why the drive gain is fitted
+
+The first plan took the target of the node from the recorded static transfer f_k, tau dv/dt = f_k(x) - v. The recorded transfer cannot do it. At ss_cold (model bench, extracted bank, no mismatch) the offsets of comparator 08 are 3.1 ns at 2.5 LSB/ns, 6.3 ns at 0.25 LSB/ns and 17.9 ns at 0.025 LSB a clock. The slow lag needs tau near 15 ns, and with f_k bounded by the rails such a node needs about 0.7 tau, 10 ns, to fall from the rail to c_k after a fast ramp, three times the measured offset. A device with a large overdrive pushes far more current into net first than the leak of the static curve near the rail, so we keep the static curve's trip point and rails and replace its shape by a straight target through c_k whose slope is fitted for each direction. With the recorded f_k the fit missed by up to 5 ns (several LSB at 2.5 LSB/ns); with the fitted drive gain it holds every comparator within 0.03 LSB at all three slopes. The fitted A_k comes out at 0.5 to 4 times the static gain at T_k, which is printed with it.
+
+### Fit
+
+Each ramp run records vin and the fifteen level-shifted outputs. The offset is the output's crossing of dvdd/2 less vin's crossing of T_k. The model is driven with the recorded vin from 10 ns before each comparator's stretch of the run, so it sees the same approach, kick-back and turn as the transistors. For each comparator and direction a grid of drive gains (0.3 to 40 times the static gain) and time constants (0.3 to 200 ns) is searched, then refined three times about the best. The delay is the weighted mean of the residuals, held at zero or more. Residuals are weighted by the square of their run's slope, so the fit holds the input-referred error, the time offset times the slope, and the slow triangles count for little in time but are still held within a few hundredths of an LSB. The rising and falling values are fitted in turn, twice.
+
+The crest run drives a sine at 51/256 of fs about the end transitions' midpoint, whose crest and trough pass comparators 15 and 01 by 0.9 to 1.4 LSB, one period each, in steps of 0.02 LSB near one LSB, where the full-scale sine puts them. The same periods pass comparators 14 and 02 by about one LSB more and comparators 13 and 03 by about two, as the full-scale sine does. The source is raised for the drop across 50 ohm as the sine deck's first guess is, and the overdrive that vin itself reaches in each period is measured. It comes out 0.05 to 0.07 LSB below the nominal step, so the finest steps land between 0.92 and 0.99 LSB.
+
+The crest run enters the fit of the three comparators at each end. A pulse on v shorter than the two delays' difference counts as no trip, as in the records. Every period in which the model's comparator trips unlike the transistors adds (1 ns)^2 to that candidate's cost, which outweighs any ramp residual. Every period in which both trip adds a quarter of the square of the output's time error, at the trip and again where the output turns back, since a full-scale sine crosses the end transitions at about half its peak slope and the number of samples that read the codes near either end depends on both edges. The model bench prints, for the transistors and the model, the largest overdrive that does not trip and the smallest that does (crest15_transistor_quiet_lsb, crest15_transistor_trips_lsb and so on), the number of periods on which they disagree and the largest time error where both trip.
+
+The crest pulses and the ramps pull the end comparators' values apart, and a one-pole node cannot meet both. The fit gives up a few tenths of an LSB on the 0.25 LSB/ns ramp for comparators 01, 02, 14 and 15 to hold their crest edges within about 0.1 ns. With crest pulses in the fit of comparators 01 and 15 only, comparator 14 at ss_cold stays on for 3.7 ns at a crest of 2 LSB, where the transistors' stays on for 2.8 ns. The twin then reads code 14 or above in 49 samples of the full-scale sine against 39 from the transistors, and its SNDR is 0.71 dB low. With all six in the fit it reads 41 and is 0.31 dB low (both refitted on the block runs of one sine bench run at ss_cold, commit f812f8d, transistors, extracted bank, rest schematic).
+
+### Integration
+
+The node is integrated exactly for an input that is linear in time over each step (the one-pole's response to a ramp, v = u - r tau + (v0 - u0 + r tau) exp(-h/tau)), 64 steps a sample. A record is cut into chunks of 128 samples that are integrated side by side, each starting on its own settled node. A second pass starts each chunk where the one before it ended (the record is periodic, so the first chunk follows the last), and the node forgets its start within a few tau, far inside a chunk. A 32768-sample record takes about 7 s. The block runs' stretches are integrated the same way, one lane for each comparator and candidate.
+
 ## Records
 
-The model bench (`python3 -m clotiq.model_bench`, bench `model`) drives a coherent sine of 4096 samples with 819 periods (49.99 MHz), at the corner's own full scale (from one LSB below T_1 to one LSB above T_15, as the sine bench sets it), with a 20 mV tone of 16 periods (0.98 MHz) on avdd, and prints sndr_db. It also prints the SNDR without the tone, on the sine bench's own 256-sample grid, and, from a record of 32768 samples, DNL by code density and SNDR with each error term alone (mismatch, rail ripple, noise, skew) and all together. Those give the datasheet's DNL budget.
+The model bench (`python3 -m clotiq.model_bench`, bench `model`) drives a coherent sine of 4096 samples with 819 periods (49.99 MHz), at the corner's own full scale (from one LSB below T_1 to one LSB above T_15, as the sine bench sets it), with a 20 mV tone of 16 periods (0.98 MHz) on avdd, and prints sndr_db. It also prints:
 
-The model leaves out three things that the transistors have: the bank's switching current on the rail (only its static current is modelled), the comparators' overdrive history near the sine's crest, where a comparator may not trip at all (comparators 01 and 15 at ss_cold in the sine bench), and any change of the offsets' slope law outside the two slopes it is fitted at.
+| Figure | Meaning |
+|---|---|
+| sndr_no_tone_db, sndr_256_db | the same without the tone, and on the sine bench's own 256-sample grid |
+| sndr_half_db | the same sine at half the amplitude |
+| sndr_fNNNmhz_db, enob_fNNNmhz_bits, input_fNNNmhz_mhz | SNDR, ENOB = (SNDR - 1.76)/6.02 and the exact input frequency of the full-scale sine, tone and mismatch included, at 17, 163, 409, 819, 1229, 1639 and 2047 periods in 4096 samples (1.04 to 124.94 MHz) |
+| erb_mhz | input frequency at which the SNDR has fallen 3 dB below its value at 1.04 MHz, interpolated linearly; erb_above_mhz = 124.94 when it never falls that far |
+| crossing_riseNN_ps, crossing_fallNN_ps | each comparator's output crossing less the input's crossing of T_k on the full-scale sine, without noise or ripple |
+| crossing_offset_mean_ns, crossing_offset_rms_ps | their mean (the sampling instant) and rms spread about it |
+| crossing_missed | comparators that miss the full-scale sine's crests in the model, left out of the two above |
+| gain, tau and delay ranges | the fitted parameters, rising and falling |
+| fit_RUN_rise_worst_lsb and so on | each ramp run's largest fit error, as the input's move over it |
+| crest figures | the crest run against the model, as above |
+| dnl_TERM_lsb, sndr_TERM_db | from a record of 32768 samples, DNL by code density and SNDR with each error term alone (mismatch, rail ripple, noise, skew) and all together |
+
+The last give the datasheet's DNL budget. The model leaves out the bank's switching current on the rail (only its static current is modelled) and any change of the comparators' dynamics with the rail's ripple.
 
 ## Holding the model to the transistors
 
-The agreement bench (`python3 -m clotiq.agreement`, bench `agreement`) builds the model from its own block runs and predicts each transition on a rising ramp of 0.025 LSB a clock, T_k + s tau_k(s). It then runs the whole converter, encoder included through d_cosim, on a ramp that moves at that slope in a window of plus or minus 0.25 LSB about each predicted transition and at 0.25 LSB a clock between windows, about 360 clocks in all. A transition is taken halfway between the last sample below a code and the first at or above it, so it is resolved to 0.0125 LSB. At this slope the transitions sit 0.03 to 0.10 LSB above the static ones, and a model without the slope law would miss them by that much.
+The agreement bench (`python3 -m clotiq.agreement`, bench `agreement`) builds the model from its own block runs and predicts each transition on a rising ramp of 0.025 LSB a clock. It then runs the whole converter, encoder included through d_cosim, on a ramp that moves at that slope in a window of plus or minus 0.25 LSB about each predicted transition and at 0.25 LSB a clock between windows, about 360 clocks in all. A transition is taken halfway between the last sample below a code and the first at or above it, so it is resolved to 0.0125 LSB. At this slope the transitions sit 0.1 to 0.15 LSB above the static ones at ss_cold.
 
-The sine agreement bench (`python3 -m clotiq.sine_agreement`, bench `sine_agreement`, tt only) runs the sine bench's deck on the whole converter, reads vin at every sampling edge, and drives the model, without noise, with a sine of the same centre, amplitude and phase and the same tone. The difference of the two SNDRs is the project's sndr_model_gap row (1 dB).
+The sine bench (`python3 -m clotiq.sine_bench`, bench `sine`) runs the whole converter on its deck (benches/sine.sp) and, in the same run, the model's twin. The deck finds the corner's first and last transitions on a slow sweep and drives a sine from 50 ohm that reaches one LSB past each. Because the bank's input capacitance changes with vin, the two ends fall short by different amounts, so the deck measures vin's extremes over one input period, sets the source's amplitude and centre again, and repeats that once more before the record. The bench prints how far vin passes each end over the record (overdrive_low_lsb, overdrive_high_lsb). The twin is built from block runs at the same corner and drives the model, without noise, with vin as the transistors had it from the first sampling edge on, tone included. The difference of the two SNDRs is the sndr_model_gap rows (1 dB at tt, 0.5 dB at every corner), and the bench also prints how many of the 256 codes differ and the twin's SNDR on a clean sine fitted to vin. `make sine_frequencies` runs the bench at tt with 5, 51 and 101 input periods in its 256 samples (4.9, 49.8 and 98.6 MHz), each in its own folder under build/sim/sine_frequencies.
 
 ## Results
 
-These figures are from the CI run of commit 92bd7f6, with the model's parameters from block runs of the extracted bank, bias, LDO and level shifters as schematics.
+### The twin against the transistors
 
-| Corner | SNDR, worst of 4 samples | Transition error against the ramp | Aperture offsets, rms | Noise, largest (estimate) |
-|---|---|---|---|---|
-| tt | 24.06 dB | 0.026 LSB | 186 to 198 ps | 0.016 LSB |
-| ss_cold | 22.06 dB | 0.037 LSB | 299 to 335 ps | 0.028 LSB |
-| ff_hot | 23.48 dB | 0.027 LSB | 152 to 159 ps | 0.011 LSB |
-| sf_hot | 22.80 dB | 0.028 LSB | 200 to 211 ps | 0.013 LSB |
-| fs_cold | 23.99 dB | 0.025 LSB | 188 to 201 ps | 0.035 LSB |
+Each row is one run of the sine bench (transistors, extracted bank, rest schematic) at 51 periods in 256 samples, 49.8 MHz. The tt row is the 51-period run of `make sine_frequencies` at commit 67c2668, the others are `signoff sim signoff/clotiq.toml sine --corner CORNER` at commit 2802dae. The model's code is the same in both.
 
-At tt the model gives 24.36 dB on the sine bench's own input against 24.23 dB from the transistors, and 215 of the 256 codes are the same. The ss_cold and sf_hot figures miss the 23 dB row. Run with one error term at a time, the model puts almost all of the loss in the aperture offsets, and at ss_cold the growth of each offset at the lower slopes with which a sine crosses the end transitions costs as much as their spread at 2.5 LSB/ns (design failures note, Model SNDR at ss_cold and sf_hot). The model also reproduces the transfer bench's DNL on the same mismatch samples within 0.005 LSB.
+| Corner | SNDR, transistors | Untoggled | vrail peak to peak | SNDR, twin | Gap | Codes that differ | Overdrive, low and high end |
+|---|---|---|---|---|---|---|---|
+| tt | 24.36 dB | 0 | 2.82 mV | 24.25 dB | 0.12 dB | 11 | 1.0007, 1.0004 LSB |
+| ss_cold | 23.21 dB | 2 | 2.11 mV | 22.90 dB | 0.31 dB | 13 | 1.0005, 0.9984 LSB |
+| ff_hot | 23.91 dB | 0 | 4.14 mV | 24.11 dB | 0.19 dB | 13 | 1.0008, 1.0002 LSB |
+| sf_hot | 22.70 dB | 0 | 2.85 mV | 23.38 dB | 0.67 dB | 16 | 1.0005, 1.0001 LSB |
+| fs_cold | 24.54 dB | 0 | 3.18 mV | 24.25 dB | 0.29 dB | 11 | 1.0007, 1.0040 LSB |
+
+At ss_cold comparators 01 and 15 miss the crests of the full-scale sine on the transistors, so codes 0 and 15 never appear, and the twin reproduces that. The crest run puts the transistors' comparator 15 between 0.99 LSB (quiet) and 1.04 LSB (trips), and comparator 01 stays quiet up to 1.33 LSB.
+
+The gap at sf_hot is over the 0.5 dB of sndr_model_gap_corners. The model reads one code higher than the transistors in 14 of the 16 samples that differ, on rising and falling stretches alike, and the same lean shows at every corner (10 to 13 samples higher against 0 to 2 lower). That looks like the transistors' transitions sitting 0.03 to 0.05 LSB higher during the sine than the static ones the model uses, and its cause has not been found. The model's rail moves 0.69 mV peak to peak at sf_hot against the transistors' 2.85 mV (twin rebuilt from the same run's block runs), because the bank's switching current is not modelled, and the model's rail alone moves the gap by 0.17 dB.
+
+### SNDR with mismatch
+
+Each row is `signoff sim -j 1 signoff/clotiq.toml model --corner CORNER` (model, block runs on the extracted bank and the rest as schematic), four mismatch samples, at commit 784e568 (tt), 2802dae (ff_hot), b519785 (sf_hot) and 67c2668 (fs_cold and ss_cold). The model's code is the same in all of them.
+
+MODEL_TABLE
+
+The sndr row (23 dB at every corner) is missed at sf_hot and ss_cold.
+
+### SNDR against input frequency
+
+The worst of the four samples at each frequency, with its ENOB in bits in parentheses, from the same runs. The SNDR at 1.04 MHz sits below that at 10 MHz at ff_hot and sf_hot because the signal's bin is next to the 0.98 MHz supply tone, whose products with it land in the neighbouring bins.
+
+FREQUENCY_TABLE
+
+On the transistors at tt (`make sine_frequencies`, commit 67c2668, transistors, extracted bank, rest schematic) the SNDR is 25.57 dB at 4.9 MHz (twin 25.71 dB), 24.36 dB at 49.8 MHz (twin 24.25 dB) and 22.73 dB at 98.6 MHz, where the twin gives 18.15 dB. At 98.6 MHz the transistors' comparators 01 and 15 miss every crest and 72 of the 256 codes differ. The twin's comparator 13 misses crests that the transistors' follows (42 samples at code 13 or above against 59) while its comparator 15 trips on some (17 samples at code 15 against none), so its codes carry bubbles. The end comparators' values are fitted on crests at 49.8 MHz and do not carry over to crests twice as brief. Refitted on the same block runs with the crest pulses on comparators 01 and 15 alone, the twin is 1.7 dB low there, and with 01, 02, 14 and 15 it is 2.4 dB low, but both are further off at 49.8 MHz. The model's SNDR above about 50 MHz is therefore pessimistic, by 4.6 dB at 98.6 MHz at tt, and its ERB is a low bound.
+
+### Run time
+
+On one core, the sine bench takes 4.7 to 6.4 minutes a corner and the model bench 8.2 to 9.1 minutes a corner for its four samples, of which the frequency sweep is about 7 s a sample.
