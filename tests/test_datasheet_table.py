@@ -175,3 +175,55 @@ def test_model_gap_on_the_sine_bench_names_the_model(tmp_path):
     assert datasheet_table.source(row("sine.sndr_gap_db"), tmp_path, {}).startswith("model against")
     # the sine bench's own figures are the converter's, from the cells its runs simulated
     assert datasheet_table.source(row("sine.sndr_db"), tmp_path, {}) == "not run"
+
+
+def write_frequency_logs(run, corners=("tt", "ss_cold"), erb_second=None):
+    """Two model samples at each corner; the second loses 1 dB at the top point and may give an ERB."""
+    points = [("f001mhz", 0.98), ("f050mhz", 50.05), ("f125mhz", 124.5)]
+    for corner in corners:
+        for number in (1, 2):
+            folder = run / "spec" / "model" / f"{corner}_sample_{number}"
+            folder.mkdir(parents=True, exist_ok=True)
+            lines = ["note: a line that is not a figure"]
+            for index, (point, frequency) in enumerate(points):
+                value = 24.0 - index - (1.0 if number == 2 and index == 2 else 0.0)
+                lines += [f"input_{point}_mhz = {frequency}", f"sndr_{point}_db = {value}",
+                          f"enob_{point}_bits = {(value - 1.76) / 6.02}"]
+            if number == 2 and erb_second is not None:
+                lines.append(f"erb_mhz = {erb_second}")
+            else:
+                lines.append("erb_above_mhz = 124.5")
+            (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_frequency_takes_the_worst_sample(tmp_path, capsys):
+    run = copy_run(tmp_path)
+    write_frequency_logs(run, erb_second=110)
+    assert datasheet_table.main([str(run), "--config", str(CONFIG), "--frequency"]) == 0
+    rows = table_rows(capsys.readouterr().out)
+    assert rows["Corner"][2:5] == ["1.0 MHz", "50.0 MHz", "124.5 MHz"]
+    assert rows["tt"][1] == "2"
+    assert rows["tt"][2] == "24.00 dB, 3.69 b"
+    assert rows["tt"][4] == "21.00 dB, 3.20 b"
+    assert rows["ss_cold"][5] == "110 MHz"
+
+
+def test_frequency_without_a_drop_gives_a_bound(tmp_path, capsys):
+    run = copy_run(tmp_path)
+    write_frequency_logs(run)
+    assert datasheet_table.main([str(run), "--config", str(CONFIG), "--frequency"]) == 0
+    assert table_rows(capsys.readouterr().out)["tt"][5] == "above 124 MHz"
+
+
+@pytest.mark.parametrize("old, new", [("enob_f050mhz_bits", "enob_f05mhz_bits"), ("erb_above_mhz", "erb_abov_mhz"),
+                                      ("sndr_f125mhz_db = 21.0", "sndr_f125mhz_db = 2l.0")])
+def test_frequency_with_a_missing_figure_fails(tmp_path, old, new):
+    run = copy_run(tmp_path)
+    write_frequency_logs(run)
+    log = run / "spec" / "model" / "ss_cold_sample_2" / "command.log"
+    log.write_text(log.read_text().replace(old, new))
+    assert datasheet_table.main([str(run), "--config", str(CONFIG), "--frequency"]) == 1
+
+
+def test_frequency_without_model_runs_fails(tmp_path):
+    assert datasheet_table.main([str(copy_run(tmp_path)), "--config", str(CONFIG), "--frequency"]) == 1

@@ -17,7 +17,8 @@ from test_sndr import write_sine  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
-PLOTS = ["datasheet_transfer.png", "datasheet_spectrum.png", "datasheet_rail_impedance.png"]
+PLOTS = ["datasheet_transfer.png", "datasheet_spectrum.png", "datasheet_rail_impedance.png",
+         "datasheet_sndr_frequency.png"]
 
 
 def write_deck(folder):
@@ -68,6 +69,17 @@ def source_run(tmp_path_factory):
         impedance = (10 + number) * frequency / 1e6 / (1 + (frequency / 1e6) ** 2) ** 0.5 / (1 + frequency / 30e6)
         np.savetxt(folder / "rail_impedance.txt", np.column_stack([frequency, impedance]),
                    header="frequency impedance", comments="", fmt="%.10e")
+
+    # the model's sweep, 0.5 dB apart by corner, falling 2 dB a decade
+    for number, corner in enumerate(CORNERS):
+        folder = spec / "model" / f"{corner}_sample_1"
+        folder.mkdir(parents=True)
+        lines = []
+        for frequency in (1, 10, 125):
+            value = 25 - 0.5 * number - 2 * np.log10(frequency)
+            lines += [f"input_f{frequency:03d}mhz_mhz = {frequency}", f"sndr_f{frequency:03d}mhz_db = {value}",
+                      f"enob_f{frequency:03d}mhz_bits = {(value - 1.76) / 6.02}"]
+        (folder / "command.log").write_text("\n".join(lines + ["erb_mhz = 31.6"]) + "\n")
     return run
 
 
@@ -170,3 +182,17 @@ def test_sine_unlike_its_command_log_fails(run, tmp_path):
     log.write_text(text.replace(sndr, "sndr_db = 24.2"))
     assert draw(run, tmp_path / "doc") == 1
     assert no_plots(tmp_path / "doc")
+
+
+def test_frequency_reading(run):
+    curves = plot_datasheet.frequency_data(run, CORNERS)
+    frequency, sndr_db = curves["ss_cold"]
+    assert list(frequency) == [1, 10, 125]
+    assert sndr_db[1] == pytest.approx(22.5)
+
+
+def test_missing_model_sweep_fails(run, tmp_path):
+    shutil.rmtree(run / "spec" / "model" / "fs_cold_sample_1")
+    out = tmp_path / "doc"
+    assert draw(run, out) == 1
+    assert no_plots(out)

@@ -416,6 +416,66 @@ def budget_table(build, config):
     return "\n".join(lines) + "\n"
 
 
+# SNDR against input frequency from the model
+
+def frequency_runs(build, corners):
+    """Input frequency, SNDR and ENOB at each point of the model's sweep, and the ERB, for each model run."""
+    runs = {}
+    model = Path(build) / "spec" / "model"
+    for corner in corners:
+        folders = [folder for folder in sorted(model.glob(f"{corner}*"))
+                   if re.fullmatch(rf"{corner}(_sample_\d+)?", folder.name)]
+        if not folders:
+            raise RunError(f"{model}: no model run at {corner}")
+        runs[corner] = []
+        for folder in folders:
+            figures = post_figures(folder / "command.log", strict=False)
+            points = sorted(name[len("sndr_"):-len("_db")] for name in figures
+                            if re.fullmatch(r"sndr_f\d{3}mhz_db", name))
+            if not points:
+                raise RunError(f"{folder / 'command.log'}: no sndr_fNNNmhz_db figures")
+            sweep = {}
+            for point in points:
+                needed = [f"input_{point}_mhz", f"sndr_{point}_db", f"enob_{point}_bits"]
+                missing = [name for name in needed if name not in figures]
+                if missing:
+                    raise RunError(f"{folder / 'command.log'}: no {', '.join(missing)}")
+                sweep[point] = tuple(figures[name] for name in needed)
+            if ("erb_mhz" in figures) == ("erb_above_mhz" in figures):
+                raise RunError(f"{folder / 'command.log'}: not exactly one of erb_mhz and erb_above_mhz")
+            erb = (figures["erb_mhz"], False) if "erb_mhz" in figures else (figures["erb_above_mhz"], True)
+            runs[corner].append((sweep, erb))
+        if len({tuple(sweep) for sweep, _ in runs[corner]}) != 1:
+            raise RunError(f"{model}: the model runs at {corner} differ in their frequency points")
+    if len({tuple(runs[corner][0][0]) for corner in corners}) != 1:
+        raise RunError(f"{model}: the corners differ in their frequency points")
+    return runs
+
+
+def worst_sweep(runs):
+    """Each point's input frequency with the least SNDR and ENOB of the runs, and the least ERB."""
+    points = list(runs[0][0])
+    sweep = {point: (runs[0][0][point][0], min(run[0][point][1] for run in runs),
+                     min(run[0][point][2] for run in runs)) for point in points}
+    erb = min((run[1] for run in runs), key=lambda entry: (entry[1], entry[0]))
+    return sweep, erb
+
+
+def frequency_table(build, config):
+    corners, _ = read_config(config)
+    runs = frequency_runs(build, corners)
+    points = list(runs[corners[0]][0][0])
+    inputs = [runs[corners[0]][0][0][point][0] for point in points]
+    head = " | ".join(f"{value:.1f} MHz" for value in inputs)
+    lines = [f"| Corner | Runs | {head} | ERB |", "|---" * (3 + len(points)) + "|"]
+    for corner in corners:
+        sweep, (erb, above) = worst_sweep(runs[corner])
+        cells = [f"{sweep[point][1]:.2f} dB, {sweep[point][2]:.2f} b" for point in points]
+        erb_text = f"above {erb:.0f} MHz" if above else f"{erb:.0f} MHz"
+        lines.append(f"| {corner} | {len(runs[corner])} | " + " | ".join(cells) + f" | {erb_text} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", type=Path, default=ROOT / "build" / "signoff" / "clotiq",
@@ -427,9 +487,14 @@ def main(argv=None):
                         help="print the input range and offset by corner from the transfer runs, and write nothing")
     parser.add_argument("--budget", action="store_true",
                         help="print the model's DNL and SNDR with each error term alone, by corner, and write nothing")
+    parser.add_argument("--frequency", action="store_true",
+                        help="print the model's SNDR and ENOB against input frequency, by corner, and write nothing")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.frequency:
+            print(frequency_table(arguments.build, arguments.config), end="")
+            return 0
         if arguments.budget:
             print(budget_table(arguments.build, arguments.config), end="")
             return 0

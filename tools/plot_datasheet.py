@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from clotiq import linearity, post, sndr  # noqa: E402
 from clotiq.records import RecordError, read_table  # noqa: E402
-from datasheet_table import RunError, read_config  # noqa: E402
+from datasheet_table import RunError, frequency_runs, read_config, worst_sweep  # noqa: E402
 
 PERIOD = 4e-9
 SAMPLES = 256
@@ -116,6 +116,16 @@ def impedance_data(spec, corners):
     return curves
 
 
+def frequency_data(build, corners):
+    """Input frequency and the worst run's SNDR at each point of the model's sweep, by corner."""
+    curves = {}
+    for corner, runs in frequency_runs(build, corners).items():
+        sweep, _ = worst_sweep(runs)
+        curves[corner] = (np.array([entry[0] for entry in sweep.values()]),
+                          np.array([entry[1] for entry in sweep.values()]))
+    return curves
+
+
 def limit(rows, name, side):
     row = next((row for row in rows if row.name == name), None)
     value = getattr(row, side) if row else None
@@ -188,6 +198,22 @@ def plot_impedance(pyplot, curves, impedance_limit, path):
     pyplot.close(figure)
 
 
+def plot_frequency(pyplot, curves, sndr_limit, path):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner, (frequency, sndr_db) in curves.items():
+        axes.semilogx(frequency, sndr_db, marker="o", markersize=3, label=corner, linewidth=1.0)
+    axes.axhline(sndr_limit, color="black", linestyle="--", linewidth=0.8, label="limit")
+    axes.set_xlabel("input frequency (MHz)")
+    axes.set_ylabel("SNDR (dB)")
+    axes.set_title("SNDR of a full-scale sine, model, worst mismatch sample", fontsize=10)
+    right = axes.secondary_yaxis("right", functions=(lambda db: (db - 1.76) / 6.02, lambda bits: bits * 6.02 + 1.76))
+    right.set_ylabel("ENOB (bits)")
+    axes.grid(which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", type=Path, default=ROOT / "build" / "signoff" / "clotiq",
@@ -203,6 +229,8 @@ def main(argv=None):
         transfer = transfer_data(spec, "tt")
         sine = sine_data(spec, "tt")
         curves = impedance_data(spec, corners)
+        sweeps = frequency_data(arguments.build, corners)
+        sndr_limit = limit(rows, "sndr", "minimum")
         dnl_limit = limit(rows, "dnl", "maximum")
         impedance_limit = limit(rows, "rail_impedance", "maximum")
     except (RecordError, RunError, PlotError) as error:
@@ -217,6 +245,7 @@ def main(argv=None):
     plot_transfer(pyplot, transfer, dnl_limit, arguments.out / "datasheet_transfer.png")
     plot_spectrum(pyplot, *sine, arguments.out / "datasheet_spectrum.png")
     plot_impedance(pyplot, curves, impedance_limit, arguments.out / "datasheet_rail_impedance.png")
+    plot_frequency(pyplot, sweeps, sndr_limit, arguments.out / "datasheet_sndr_frequency.png")
     return 0
 
 
