@@ -4,11 +4,12 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 3
 
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow rail_ripple clean
+.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow rail_ripple transfer_24 clean
 
 all: build
 
@@ -55,6 +56,10 @@ sigma: build
 bank_dc: build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) bank_dc --corner $$corner || exit 1; done
 	$(SIGNOFF) sim $(RECORDS) bank_dc --corner tt --at temp=0,27,85
+
+# the mismatch draw behind the linearity rows, at the two corners where it is tightest
+transfer_24: build
+	$(SIGNOFF) sim signoff/clotiq.toml transfer --corner ss_cold,ff_hot --samples 24 --seed 7 -j $(JOBS) --out build/sim/transfer_24
 
 ldo_step: build
 	$(SIGNOFF) sim $(RECORDS) ldo_step --corner ss_cold
