@@ -6,11 +6,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from gen_comparators import finger_count, on_grid  # noqa: E402
+
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 GAIN = ROOT / "circuits" / "tiq_gain.spice"
 
@@ -31,13 +35,20 @@ def ideal_trip(index):
     return 0.700 + (index - 8) * 0.016
 
 
+def fingers(name, drain, gate, rail, model, width, length):
+    """The device as drawn: the bin follows the finger's width, not the total."""
+    count = finger_count(width)
+    return "".join(f"{name}f{k} {drain} {gate} {rail} {rail} {model} w={on_grid(width / count):.3f} l={length:.4f}\n"
+                   for k in range(count))
+
+
 def first_inverter(index, nmos, pmos, offset_n=0.0, offset_p=0.0):
     (wn, ln), (wp, lp) = nmos, pmos
     name = f"{index:02d}"
     return (f"vgn{name} gn{name} vin {offset_n}\nvgp{name} gp{name} vin {offset_p}\n"
-            f"xn{name} first{name} gn{name} 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn:.4f} l={ln:.4f}\n"
-            f"xp{name} first{name} gp{name} vrail vrail sky130_fd_pr__pfet_01v8_lvt w={wp:.4f} l={lp:.4f}\n"
-            f"xsecond{name} first{name} second{name} vrail 0 tiq_gain\n"
+            + fingers(f"xn{name}", f"first{name}", f"gn{name}", "0", "sky130_fd_pr__nfet_01v8_lvt", wn, ln)
+            + fingers(f"xp{name}", f"first{name}", f"gp{name}", "vrail", "sky130_fd_pr__pfet_01v8_lvt", wp, lp)
+            + f"xsecond{name} first{name} second{name} vrail 0 tiq_gain\n"
             f"xthird{name} second{name} tb{name} vrail 0 tiq_gain\n"
             f"xfourth{name} tb{name} t{name} vrail 0 tiq_gain\n")
 
@@ -127,10 +138,10 @@ def weak_lengths(nominal, growth):
     return tuple(length / math.sqrt(growth) for length in nominal)
 
 
-def size(targets, nominal, shortest, pmos_floor_low, keep_length):
+def size(targets, nominal, shortest, floor, keep_length):
     """Every comparator placed at its target, its matching devices grown until the hand sigma is met."""
     indices = range(1, len(targets) + 1)
-    floors = [(NMOS_FLOOR, pmos_floor_low if index <= 4 else PMOS_FLOOR) for index in indices]
+    floors = [floor(index) for index in indices]
     areas = list(floors)
     growth = [1.0] * len(targets)
     for _ in range(4):
@@ -194,6 +205,8 @@ def main():
     parser.add_argument("--pmos-length", type=float, default=1.6)
     parser.add_argument("--nmos-shortest", type=float, default=0.35)
     parser.add_argument("--pmos-shortest", type=float, default=0.35)
+    parser.add_argument("--nmos-floor", type=float, default=NMOS_FLOOR, help="NMOS area, um2")
+    parser.add_argument("--pmos-floor", type=float, default=PMOS_FLOOR, help="PMOS area, um2")
     parser.add_argument("--pmos-floor-low", type=float, default=PMOS_FLOOR_LOW,
                         help="PMOS area of comparators 01 to 04, at least their floor")
     parser.add_argument("--top-current", type=float, default=2.0,
@@ -209,13 +222,16 @@ def main():
         return ((arguments.nmos_length * scale, arguments.pmos_length * scale),
                 (arguments.nmos_shortest * scale, arguments.pmos_shortest * scale))
 
+    def floor(index):
+        return arguments.nmos_floor, arguments.pmos_floor_low if index <= 4 else arguments.pmos_floor
+
     indices = list(range(1, 16))
     nominal = [lengths(index)[0] for index in indices]
     shortest = [lengths(index)[1] for index in indices]
     targets = [ideal_trip(index) for index in indices]
     with ThreadPoolExecutor(arguments.jobs) as pool:
         for number in range(arguments.passes):
-            results = size(targets, nominal, shortest, arguments.pmos_floor_low, arguments.keep_length)
+            results = size(targets, nominal, shortest, floor, arguments.keep_length)
             found = corner_trips([result[:2] for result in results], pool)
             if number + 1 < arguments.passes:
                 targets = retarget(found)
