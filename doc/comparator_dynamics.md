@@ -53,3 +53,45 @@ The whole converter, from the CI run on the extracted bank:
 At tt the aperture bench gave 287 ps rms with the first LDO, whose rail moved 40 mV during the fast ramps, 190 ps with the shunt-held rail, and 164 ps with an ideal 1.40 V source in place of the LDO. What remains is the square-root law at work on fifteen different first inverters. The rising and falling offsets of one comparator differ by up to 0.5 ns at the ends of the range, because there one device of the pair runs at a much smaller overdrive than the other.
 
 The technique is unchanged, and the aperture row (50 ps rms) is out of reach by a factor of three to six within the power row. It stays in signoff/pending with these figures, and the per-code offsets that the aperture bench prints are what the error model will take as skew.
+
+## Tracking over the corners
+
+The sizing above places each trip point at tt. Over the corners the trip points of the nominal bank (no mismatch) bend away from a straight line, so a share of the 0.5 LSB linearity rows is spent before mismatch draws on it. The project holds that share, the worst DNL and INL of the nominal transfer, to 0.15 LSB at every corner. The sizing tool now places the trip points against all five corners. It simulates the first inverters finger by finger, as they are drawn, and after a first pass at tt it moves every inner comparator's target by the middle of its INL's range over the corners, while comparators 01 and 15 keep their places because they set the line.
+
+We tried three sizings that follow that procedure. The figures below come from single runs of the project's benches on the extracted bank (bias, regulator and level shifters as schematics), each named by its run folder under build/sim and made at the commit given. The sine bench is the one on the branch at the time, whose source makes up for 12 pF of input capacitance. Its comparison sizing, the table above, gives 23.31 dB with comparators 01 and 15 silent at ss_cold (base_sine_ss_cold, commit 8b8d092).
+
+| Attempt | NMOS length (um) | PMOS length (um) | Commit |
+|---|---|---|---|
+| Table above | 1.075 to 2.5 | 0.685 to 1.6 | 8b8d092 |
+| 1, one length a type | 2.5 | 1.35 | 60f63bf |
+| 2, stronger device shortened within its length bin | 2.05 to 2.5 | 1.02 to 1.45 | c7313d4 |
+| 3, weaker device at one length a type, stronger one shortened | 1.415 to 2.5 | 0.735 to 1.6 | cc84d32 |
+
+In attempts 1 to 3 the weaker NMOS is 14.4 um wide (36 um2 at 2.5 um), so that both of its fingers, like every other first-inverter finger, are between 7 and 14 um wide and sit in the kit's widest bin. The weaker PMOS keeps the floor areas of 60 um2 (37 um2 for comparators 01 to 04).
+
+Worst |DNL| and |INL| of the nominal transfer (`transfer` bench, no samples), in LSB:
+
+| Attempt | tt | ss_cold | ff_hot | sf_hot | fs_cold | Runs |
+|---|---|---|---|---|---|---|
+| Table above | 0.065 / 0.103 | 0.099 / 0.251 | 0.147 / 0.382 | 0.110 / 0.349 | 0.141 / 0.141 | base_transfer_* |
+| 1 | not run | 0.042 / 0.087 | 0.038 / 0.087 | 0.027 / 0.078 | not run | a1_transfer_* |
+| 2 | not run | 0.086 / 0.145 | 0.046 / 0.129 | 0.087 / 0.164 | not run | a2_transfer_* |
+| 3 | not run | 0.088 / 0.252 | 0.085 / 0.235 | 0.074 / 0.215 | not run | a3_transfer_* |
+
+The sizing tool's own estimate (comparators alone on an ideal 1.40 V rail) agreed with these runs within 0.02 LSB, and put attempt 1 at 0.010 (tt) and 0.076 LSB (fs_cold), attempt 2 at 0.016 and 0.172 LSB.
+
+The converter on a full-scale sine near fs/5 at ss_cold (`sine` bench), and the bank's current at tt (`power` bench):
+
+| Attempt | SNDR at ss_cold (dB) | Silent comparators | vin below the first / above the last transition (LSB) | Bank current at tt (uA) | Bank width (um) | Runs |
+|---|---|---|---|---|---|---|
+| Table above | 23.31 | 2 | 0.93 / 0.94 | 474 | 317 | base_sine_ss_cold |
+| 1 | 19.73 | 4 | 0.62 / 0.73 | 637 | 603 | a1_sine_ss_cold, a1_power_tt |
+| 1, source made up for 22.6 pF | 18.93 | 4 | 0.94 / 1.06 | | | a1c_sine_ss_cold |
+| 2 | 20.57 | 2 | 0.84 / 0.85 | not run | 428 | a2_sine_ss_cold |
+| 3 | 20.95 | 2 | 0.91 / 0.89 | 562 | 344 | a3_sine_ss_cold, a3_power_tt |
+
+The model bench at ss_cold on attempt 1 gave 15.26 and 15.39 dB on its first two mismatch samples, and was stopped there (a1_model_ss_cold). The 22.6 pF is the input capacitance that the delivered amplitude of attempt 1's first sine run implies, an estimate, against about 12 pF for the table above.
+
+One length a type tracks: attempt 1 meets the 0.15 LSB rows with room to spare, and shortening within a bin (attempt 2) or across bins (attempt 3) loses that in proportion to the spread of lengths. It is also the slowest. At the floor areas that the 1.09 mV sigma sets, the bank's current fixes the weaker devices' lengths (a weaker device's strength is its floor area over its length squared), so the power row gives about 2.5 um NMOS and 1.35 um PMOS. The stronger device then reaches its strength by width alone at that length. Comparator 15's PMOS grows to 275 um against 125 um at 0.685 um, and its drain loads first with twice the capacitance, while its transconductance at the trip point is set by the current that the weak NMOS passes. Scaling a comparator's current with its widths at fixed lengths leaves its delay where it was, since C1 and gm1 grow together. The ends are therefore slower, and the input capacitance doubles. The lengths of 1.5 and 1.0 um that the single-comparator runs above found faster give, at the same floor areas, about 2.5 times attempt 1's current (over 1.5 mA for the bank), which the power row does not allow.
+
+The end comparators need short stronger devices for speed, and a short stronger device moves its trip point against its neighbours over the corners. Within the power row and the 1.09 mV sigma we found no sizing that meets both the 0.15 LSB rows and the sine. The table above stays, since it gives the best SNDR, and the nominal INL rows stay open at ss_cold, ff_hot and sf_hot with its figures. Balancing the rising and falling offsets through each comparator's gain-stage trip point was not tried. It needs a gain cell for each comparator, and its gain-cell mismatch (about 14 mV over the first stage's gain) must be checked against sigma.
