@@ -68,8 +68,10 @@ def test_code_density_drives_past_an_end_comparator_that_misses_the_crests():
     codes = converter.codes(record)
     assert not np.any(codes == 15)
     dnl, overdrive = model_bench.density_dnl(converter, codes, record)
-    assert overdrive > 1
-    assert dnl < 0.1
+    assert overdrive == 2
+
+    # the slow comparator 15 widens code 14
+    assert dnl > 1
 
     # a comparator that never trips leaves nothing to measure
     parts = comparators(tau_rise=np.where(np.arange(15) == 14, 1e-6, 1e-13), delay_rise=0.3e-9)
