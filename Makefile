@@ -74,11 +74,12 @@ sine_slow: build
 # the transistor sine at tt at about 5, 50 and 99 MHz, each in its own folder
 SINE_CYCLES := 5 51 101
 
+# Every frequency runs even after a missed row, and the target fails at the end.
 sine_frequencies: build
-	for cycles in $(SINE_CYCLES); do \
+	status=0; for cycles in $(SINE_CYCLES); do \
 		$(SIGNOFF) sim signoff/clotiq.toml sine --corner tt --at cycles=$$cycles \
-			--out build/sim/sine_frequencies/cycles$$cycles || exit 1; \
-	done
+			--out build/sim/sine_frequencies/cycles$$cycles || status=1; \
+	done; exit $$status
 
 rail_ripple: build
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(RECORDS) rail_ripple --corner $$corner || exit 1; done
