@@ -94,4 +94,76 @@ The model bench at ss_cold on attempt 1 gave 15.26 and 15.39 dB on its first two
 
 One length a type tracks: attempt 1 meets the 0.15 LSB rows with room to spare, and shortening within a bin (attempt 2) or across bins (attempt 3) loses that in proportion to the spread of lengths. It is also the slowest. At the floor areas that the 1.09 mV sigma sets, the bank's current fixes the weaker devices' lengths (a weaker device's strength is its floor area over its length squared), so the power row gives about 2.5 um NMOS and 1.35 um PMOS. The stronger device then reaches its strength by width alone at that length. Comparator 15's PMOS grows to 275 um against 125 um at 0.685 um, and its drain loads first with twice the capacitance, while its transconductance at the trip point is set by the current that the weak NMOS passes. Scaling a comparator's current with its widths at fixed lengths leaves its delay where it was, since C1 and gm1 grow together. The ends are therefore slower, and the input capacitance doubles. The lengths of 1.5 and 1.0 um that the single-comparator runs above found faster give, at the same floor areas, about 2.5 times attempt 1's current (over 1.5 mA for the bank), which the power row does not allow.
 
-The end comparators need short stronger devices for speed, and a short stronger device moves its trip point against its neighbours over the corners. Within the power row and the 1.09 mV sigma we found no sizing that meets both the 0.15 LSB rows and the sine. The table above stays, since it gives the best SNDR, and the nominal INL rows stay open at ss_cold, ff_hot and sf_hot with its figures. Balancing the rising and falling offsets through each comparator's gain-stage trip point was not tried. It needs a gain cell for each comparator, and its gain-cell mismatch (about 14 mV over the first stage's gain) must be checked against sigma.
+The end comparators need short stronger devices for speed, and a short stronger device moves its trip point against its neighbours over the corners. Within the power row and the 1.09 mV sigma we found no sizing that meets both the 0.15 LSB rows and the sine. The table above stays, since it gives the best SNDR, and the nominal INL rows stay open at ss_cold, ff_hot and sf_hot with its figures. Balancing the rising and falling offsets through the gain stages' trip point is attempt 4, below.
+
+### Attempt 4, balanced gain stages
+
+The three gain stages of a comparator switch where net first crosses their own trip point (0.70 V on the shared cell tiq_gain at ss_cold). At the crest of the sine, comparator 15 waits for first to fall from near vrail to that point, and at the trough comparator 01 waits for first to rise from near vss. A gain cell with a stronger PMOS raises its trip point, which should shorten comparator 15's slow direction and lengthens its fast one, and a stronger NMOS does the same for comparator 01. Such a cell would be used by one end comparator only, its three stages still alike.
+
+We tried this on decks before building it, since each skewed cell needs its own schematic and layout. tools/balance_gain.py (commit db3e657) takes the committed comparator netlist, swaps its three gain stages for a candidate cell, and drives it with a sine at 51/256 of 250 MS/s whose amplitude is 8 LSB and whose crest (comparator 15) or trough (comparator 01) passes the comparator's own static trip point by a set overdrive. The smallest overdrive is the least, on a grid of 0.05 LSB from 0.60 to 1.20 LSB and at 1.30 LSB, at which t crosses tb in the last two of six periods. The delays come from a ramp through the trip point at the sine's steepest slope (29 mV/ns at ss_cold). The LSB is that of comparators 01 and 15 with the shared cell on the same deck (11.27 mV at ss_cold, 17.17 mV at sf_hot). These are exploration runs on schematics, not CI runs.
+
+The candidate cells, every device of which is one finger:
+
+| Cell | NMOS W / L (um) | PMOS W / L (um) | Trip point at ss_cold / sf_hot (V) |
+|---|---|---|---|
+| tiq_gain (shared) | 0.84 / 0.35 | 0.84 / 0.35 | 0.698 / 0.643 |
+| p2 | 0.84 / 0.35 | 1.68 / 0.35 | 0.733 / 0.695 |
+| p4 | 0.84 / 0.35 | 3.36 / 0.35 | 0.768 / 0.750 |
+| n_half | 0.42 / 0.35 | 0.84 / 0.35 | 0.729 / 0.682 |
+| n_half_p2 | 0.42 / 0.35 | 1.68 / 0.35 | 0.768 / 0.743 |
+| n_long1 | 0.42 / 1.0 | 0.84 / 0.35 | 0.762 / 0.756 |
+| n2 | 1.68 / 0.35 | 0.84 / 0.35 | 0.660 / 0.599 |
+| n4 | 3.36 / 0.35 | 0.84 / 0.35 | 0.625 / 0.557 |
+| p_half | 0.84 / 0.35 | 0.42 / 0.35 | 0.664 / 0.593 |
+| p_half_n2 | 1.68 / 0.35 | 0.42 / 0.35 | 0.628 / 0.555 |
+| p_long1 | 0.84 / 0.35 | 0.42 / 1.0 | 0.593 / 0.512 |
+| half | 0.42 / 0.35 | 0.42 / 0.35 | 0.689 / 0.621 |
+| double | 1.68 / 0.35 | 1.68 / 0.35 | 0.693 / 0.645 |
+
+Comparators alone on an ideal 1.40 V rail, vin from an ideal source (runs b4_deck_ideal, comparator_01.txt and comparator_15.txt, commit db3e657). The slow direction is falling for comparator 01 and rising for comparator 15. At sf_hot every cell trips at 0.60 LSB, the least overdrive run, except p4 on comparator 01 (0.70 LSB).
+
+| Comparator, cell | Smallest overdrive at ss_cold (LSB) | Delay rising / falling at ss_cold (ns) | Delay rising / falling at sf_hot (ns) |
+|---|---|---|---|
+| 01, shared | 1.15 | 1.74 / 2.11 | 1.21 / 1.37 |
+| 01, n2 | 1.15 | 1.89 / 2.15 | 1.33 / 1.41 |
+| 01, n4 | 1.20 | 2.12 / 2.27 | 1.52 / 1.51 |
+| 01, p_half_n2 | 1.10 | 2.03 / 2.18 | 1.44 / 1.44 |
+| 01, p_long1 | 1.15 | 2.52 / 2.60 | 1.91 / 1.80 |
+| 01, p_half | 1.05 | 1.84 / 2.10 | 1.28 / 1.36 |
+| 01, half | 1.05 | 1.73 / 2.07 | 1.19 / 1.33 |
+| 01, double | 1.30 | 1.82 / 2.21 | 1.28 / 1.45 |
+| 01, p4 (the wrong way) | over 1.30 | 1.74 / 2.37 | 1.22 / 1.58 |
+| 15, shared | 0.70 | 1.63 / 1.46 | 1.25 / 1.07 |
+| 15, p2 | 0.70 | 1.60 / 1.49 | 1.22 / 1.11 |
+| 15, p4 | 0.70 | 1.61 / 1.57 | 1.23 / 1.19 |
+| 15, n_half_p2 | 0.65 | 1.59 / 1.54 | 1.21 / 1.15 |
+| 15, n_long1 | 0.70 | 1.84 / 1.80 | 1.44 / 1.39 |
+| 15, n_half | 0.65 | 1.58 / 1.47 | 1.20 / 1.08 |
+| 15, half | 0.65 | 1.64 / 1.46 | 1.24 / 1.05 |
+| 15, double | 0.75 | 1.67 / 1.48 | 1.28 / 1.10 |
+| 15, n4 (the wrong way) | 0.85 | 1.92 / 1.56 | 1.49 / 1.17 |
+
+The balance does what it should to the fast direction and almost nothing to the slow one. Moving the trip point 70 mV toward vrail (p4) brings comparator 15's two delays within 0.04 ns of each other at ss_cold, but its rising delay falls by only 0.02 ns, and the smallest overdrive stays at 0.70 LSB. For comparator 01 every skew toward vss lengthens the falling delay as well (n4, 2.27 against 2.11 ns). The square-root law says why. A first swing shorter by 70 mV out of 700 mV shortens the first stage's part of the delay by 5%, while the wider device of the skewed cell adds gate capacitance on first and slows the gain stages' own edges in one direction. Where a cell is smaller (half, p_half, n_half) the load on first drops, and that gains 0.05 LSB for comparator 15 and 0.10 LSB for comparator 01 whether or not the trip point moves (half does not move it). Even so, no cell brings comparator 01 to 1 LSB.
+
+The whole schematic bank with its level shifters on the regulator and bias at ss_cold (1.71 V, no supply tone, no dummies), vin an ideal sine past both ends by the same overdrive, rail within 1.3988 to 1.3998 V (runs b4_deck_regulated, shared.txt, half.txt and p_half_n_half.txt, commit db3e657):
+
+| Cells at the ends (01 / 15) | Overdrives run (LSB) | Comparator 01 | Comparator 15 |
+|---|---|---|---|
+| shared / shared | 1.00, 1.10, 1.15, 1.20 | trips from 1.20 | trips at every overdrive |
+| half / half | 1.05, 1.10, 1.15, 1.20 | trips from 1.10 | trips at every overdrive |
+| p_half / n_half | 1.05, 1.10, 1.15, 1.20 | trips from 1.15 | trips at every overdrive |
+
+A smaller or skewed gain cell costs matching, because the first stage's gain at the gain stage's input is only about 100 (comparator 01) and 45 (comparator 15). With the hand slopes used for the sizing table (5.456 and 13.89 mV um), the first gain stage adds the following to a comparator's trip-point sigma at tt (run b4_deck_referred, referred.txt, commit db3e657):
+
+| Cell | Comparator 01 (mV) | Comparator 15 (mV) |
+|---|---|---|
+| shared | 0.10 | 0.23 |
+| half | 0.14 | 0.33 |
+| p_half | 0.11 | 0.26 |
+| n_half | 0.13 | 0.30 |
+| p4 | 0.08 | 0.18 |
+| n4 | 0.06 | 0.15 |
+
+Note that the sizing table's hand sigma of 1.07 mV covers the first inverter alone. With the shared cell's 0.23 mV, comparator 15 comes to 1.094 mV by the same hand slopes, at the edge of the 1.09 mV budget, and the sigma bench on the simulated slopes is what judges it.
+
+Attempt 4 loses before it is built. Balancing the gain stages' trip point moves neither end comparator's smallest overdrive toward 1 LSB at ss_cold, so no per-comparator gain cell was built and the converter benches were not run on it. The circuits stay as in the table above. Two more facts come out of the decks. Comparator 01 misses the trough already when alone on an ideal rail (1.15 LSB needed), so its miss is in the comparator itself. Comparator 15 follows a crest 0.70 LSB past its trip point alone, and 1.00 LSB (the least run) on the regulated schematic bank, yet misses 0.94 LSB on the converter's sine bench (base_sine_ss_cold, above), so most of its miss comes from what these decks leave out (the extracted wiring on first, the supply tone, the 50 ohm source and the bench's held transitions).

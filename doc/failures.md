@@ -73,6 +73,8 @@ With the floor-area sizing, a full-scale sine at ss_cold gives comparators 01 an
 
 A shorter first inverter moves its trip point differently from its neighbours over process and temperature, and at the end of the range that eats the DNL budget. The bank keeps comparator 15 at twice the current (all comparators follow at tt, systematic DNL at most 0.15 LSB at any corner) and comparator 01 at the nominal lengths. The comparators_toggle row stays open at ss_cold.
 
+Gain stages with their trip point moved toward the rail that first leaves in the slow direction were run on decks as well (Comparator dynamics, Attempt 4). They gain at most 0.10 LSB at comparator 01, which needs 1.15 LSB of trough overdrive even alone on an ideal rail, so they were not built.
+
 ## psrr over its run-time budget
 With the shunt and 1 nF on the rail, the psrr bench took 67 s of CPU at ss_cold against 20 s. Of that, 25 s went to its short DC sweep around the transition, since each point needs gmin stepping with the LDO in the loop. A second transient that ramps 1 mV over 100 us around the coarse transition finds the same bias point, and the bench now takes 14 to 18 s with the same rejection figures (45.26 dB at 100 kHz at ss_cold before and after).
 
