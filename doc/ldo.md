@@ -133,4 +133,4 @@ The bank's current passes through the pass device, so the LDO's line holds only 
 
 ## Limits
 
-The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked. The phase margin with the bank idle at ff_hot (48.6 deg) and the rail's movement on the ff_hot sine (4.66 mV) and ramp (4.73 mV) are the closest rows. At ff_hot a full-scale sine at 4.88 MHz and the rail_ripple bench's 1 us ramp still move the rail more than 5 mV. The whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moves it 5.31 mV at tt (`make sine_frequencies` at commit 2ff3618, run build/sim/sine_frequencies/cycles5, extracted bank, rest schematic), where the shunt regulator gave 4.24 mV. The vrail_pp row is held on the sine near fs/5 only, so these slow sines are listed in signoff/pending rather than failing a row. The comparators kept their sizing (comparator dynamics note, attempts 1 to 4), so the bank draws what it drew when these figures were taken.
+The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked. The phase margin with the bank idle at ff_hot (48.6 deg) and the rail's movement on the ff_hot sine (4.66 mV) and ramp (4.73 mV) are the closest rows. At ff_hot a full-scale sine at 4.88 MHz and the rail_ripple bench's 1 us ramp still move the rail more than 5 mV. The whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moves it 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, run build/sim/sine_frequencies/cycles5, extracted bank, rest schematic), where the shunt regulator gave 4.24 mV. The vrail_pp row is held on the sine near fs/5 only, so these slow sines are listed in signoff/pending rather than failing a row. The comparators kept their sizing (comparator dynamics note, attempts 1 to 4), so the bank draws what it drew when these figures were taken.
