@@ -37,6 +37,7 @@ class Static:
     current: np.ndarray             # A drawn from the rail by the bank
     vrail: float                    # V, at the first transition
     transfer: object                # model.Transfer, net first against vin less T_k
+    rails: np.ndarray = None        # V, vrail at each transition
 
 
 def rising_crossings(x, levels, threshold):
@@ -147,6 +148,7 @@ def fine(setting, transitions, extras=True):
     found = {}
     rails = {}
     nominal = None
+    settled = None
     for name, _ in runs:
         columns = [f"d{index}" for index in NAMES] + [f"gap{index}" for index in NAMES]
         data = blocks.table(setting, f"fine_{name}.txt", ["vin", "vrail"] + columns)
@@ -161,13 +163,15 @@ def fine(setting, transitions, extras=True):
         rails[name] = float(np.interp(found[name][0], data["vin"], data["vrail"]))
         if name == "nominal":
             nominal = blocks.table(setting, "fine_nominal.txt", ["vin"] + [f"first{index}" for index in NAMES])
-    return found, rails, other_vdd, other_temp - setting.temp, nominal
+            order = np.argsort(data["vin"], kind="stable")
+            settled = np.interp(found[name], data["vin"][order], data["vrail"][order])
+    return found, rails, other_vdd, other_temp - setting.temp, nominal, settled
 
 
 def static(setting, extras=True):
     """Transitions, rail slopes, current and transfer; the supply and temperature slopes only with extras."""
     data, rough = coarse(setting)
-    found, rails, other_vdd, temperature_step, nominal = fine(setting, rough, extras)
+    found, rails, other_vdd, temperature_step, nominal, settled = fine(setting, rough, extras)
     if np.any(np.abs(found["nominal"] - rough) > WINDOW):
         raise RecordError("a fine transition lies outside its window about the coarse one")
     rail_step = rails["rail"] - rails["nominal"]
@@ -185,7 +189,8 @@ def static(setting, extras=True):
         temperature_slope = (found["temperature"] - found["nominal"]) / temperature_step
     return Static(thresholds=found["nominal"], supply_slope=supply_slope,
                   rail_slope=(found["rail"] - found["nominal"]) / rail_step, temperature_slope=temperature_slope,
-                  vin=grid, current=data["bank"][rising], vrail=rails["nominal"], transfer=transfer)
+                  vin=grid, current=data["bank"][rising], vrail=rails["nominal"], transfer=transfer,
+                  rails=settled)
 
 
 def first_transfer(tables, thresholds):
@@ -215,6 +220,7 @@ class Edges:
     spans: list             # (start, stop) of the input's stretch about each comparator
     inputs: dict            # (comparator, rising): input's crossing of T_k in its span
     outputs: dict           # (comparator, rising): level-shifted output's crossing of dvdd/2 in its span
+    vrail: np.ndarray = None    # V, the rail as the bank had it
 
     def offsets(self, rising):
         """Output crossing less input crossing, one per comparator."""
@@ -280,7 +286,7 @@ def aperture(setting, thresholds, slope_lsb_ns=APERTURE_SLOPE, settle=10e-9):
                     points, step)
     spans = [(settle - 2e-9, stop)] * len(NAMES)
     inputs, outputs = crossings_in(setting, data, thresholds, spans)
-    return Edges(name, slope, data["time"], data["vin"], spans, inputs, outputs)
+    return Edges(name, slope, data["time"], data["vin"], spans, inputs, outputs, data["vrail"])
 
 
 def triangle_points(thresholds, lsb, slope, below, above, move, settle):
@@ -317,7 +323,7 @@ def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=250e-12):
     data = edge_run(setting, "aperture_slow", f"triangles through each transition at {slope_lsb_clock:g} LSB a clock",
                     points + [(points[-1][0] + 8e-9, points[-1][1])], step)
     inputs, outputs = crossings_in(setting, data, thresholds, spans)
-    return Edges("aperture_slow", slope, data["time"], data["vin"], spans, inputs, outputs)
+    return Edges("aperture_slow", slope, data["time"], data["vin"], spans, inputs, outputs, data["vrail"])
 
 
 # LSB past the end transitions, closest about the full-scale sine's one LSB
@@ -356,6 +362,7 @@ class Crest:
     tripped: dict           # comparator index: bool for each period, from the transistors
     edges: dict             # comparator index: time of the output's first change in each period (nan if none)
     releases: dict          # comparator index: time the output changes back after it (nan if it does not trip)
+    vrail: np.ndarray = None    # V, the rail as the bank had it
 
 
 # comparator index: whether a crest (True) or a trough trips it
@@ -376,7 +383,7 @@ def crest(setting, thresholds, step=40e-12):
                                  first[index])
         tripped[index] = list(np.isfinite(first[index]))
         overdrives[index] = crest_overdrives(data["time"], data["vin"], periods, thresholds[index], lsb, rising)
-    return Crest(data["time"], data["vin"], periods, overdrives, tripped, first, back)
+    return Crest(data["time"], data["vin"], periods, overdrives, tripped, first, back, data["vrail"])
 
 
 def next_after(times, starts):

@@ -34,6 +34,27 @@ class Node:
     floor: np.ndarray
     ceiling: np.ndarray
     static_gain: np.ndarray
+    rail_slope: np.ndarray = None   # V per V of vrail
+    rails: np.ndarray = None        # V, vrail at each static transition
+
+
+def input_offsets(node, record, rows):
+    """x of lanes `which` at `times` on a recorded run, less the threshold's move with the run's own rail.
+
+    The block runs' rail sags by a few millivolts as the bank's current
+    changes along a ramp, faster than the regulator follows. Without this
+    term the fit would take that sag for dynamics.
+    """
+    levels = node.thresholds[rows]
+    shifted = record.vrail is not None and node.rail_slope is not None
+
+    def offsets(times, which):
+        x = np.interp(times, record.time, record.vin) - levels[which]
+        if shifted:
+            deviation = np.interp(times, record.time, record.vrail) - node.rails[rows[which]]
+            x = x - node.rail_slope[rows[which]] * deviation
+        return x
+    return offsets
 
 
 def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall):
@@ -48,10 +69,7 @@ def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall):
                         node.ceiling[rows])
     begin = np.array([max(0.0, run.spans[row][0] - LEAD) for row in range(model.COMPARATORS)])[rows]
     stop = np.array([run.spans[row][1] for row in range(model.COMPARATORS)])[rows]
-    levels = node.thresholds[rows]
-
-    def offsets(times, which):
-        return np.interp(times, run.time, run.vin) - levels[which]
+    offsets = input_offsets(node, run, rows)
 
     _, (lane, time, falling) = model.integrate(lanes, begin, stop - begin, offsets)
     rising = np.full(count, np.nan)
@@ -91,11 +109,8 @@ def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
     ends = np.nonzero(np.isin(rows, list(characterise.CREST_COMPARATORS)))[0]
     lanes = model.Lanes(node.trip[rows], gain_rise, gain_fall, tau_rise, tau_fall, node.floor[rows],
                         node.ceiling[rows]).pick(ends)
-    levels = node.thresholds[rows[ends]]
     periods = np.asarray(crest.periods)
-
-    def offsets(times, which):
-        return np.interp(times, crest.time, crest.vin) - levels[which]
+    offsets = input_offsets(node, crest, rows[ends])
 
     begin = np.zeros(ends.size)
     _, (lane, time, falling) = model.integrate(lanes, begin, np.full(ends.size, crest.time[-1]), offsets)

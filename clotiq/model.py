@@ -121,6 +121,7 @@ class Comparators:
     static_gain: np.ndarray = None          # V/V, the recorded transfer's slope at T_k (kept, not used)
     supply_slope: np.ndarray = None         # V per V of avdd, DC (kept, not used in records)
     temperature_slope: np.ndarray = None    # V/K (kept, not used in records)
+    rails: np.ndarray = None                # V, vrail at each static transition, for recorded rails
 
     NODE = ("trip", "floor", "ceiling", "gain_rise", "gain_fall", "tau_rise", "tau_fall")
 
@@ -130,6 +131,10 @@ class Comparators:
             if value.shape != (COMPARATORS,) or not np.all(np.isfinite(value)):
                 raise RecordError(f"comparator parameter {name} must be {COMPARATORS} finite numbers")
             setattr(self, name, value)
+        if self.rails is not None:
+            self.rails = np.asarray(self.rails, dtype=float)
+            if self.rails.shape != (COMPARATORS,) or not np.all(np.isfinite(self.rails)):
+                raise RecordError(f"the rail at the transitions must be {COMPARATORS} finite numbers")
         if np.any(self.noise < 0):
             raise RecordError("negative noise")
         for name in ("gain_rise", "gain_fall", "tau_rise", "tau_fall"):
@@ -393,6 +398,7 @@ class Trace:
     rate: float = RATE
     oversampling: int = 16
     tone: float = 0.0
+    vrail: np.ndarray = None    # V, the rail as the transistors had it
     periodic = False
 
     def __post_init__(self):
@@ -402,6 +408,10 @@ class Trace:
             raise RecordError("a recorded input needs rising times and one value at each")
         if not np.all(np.isfinite(self.vin)):
             raise RecordError("the recorded input is not finite")
+        if self.vrail is not None:
+            self.vrail = np.asarray(self.vrail, dtype=float)
+            if self.vrail.shape != self.time.shape or not np.all(np.isfinite(self.vrail)):
+                raise RecordError("a recorded rail needs one finite value at each time")
         self.samples = int(math.ceil(self.time[-1] * self.rate))
 
     def value(self, time):
@@ -498,10 +508,14 @@ class Converter:
         grid, deviation = self.rail_deviation(record)
         spacing = grid[1] - grid[0]
 
+        recorded = getattr(record, "vrail", None) is not None and self.comparators.rails is not None
+
         def offsets(times, rows):
             shift = 0.0
             if self.errors.ripple and record.periodic:
                 shift = slopes[rows] * periodic_lookup(deviation, spacing, times)
+            elif self.errors.ripple and recorded:
+                shift = slopes[rows] * (np.interp(times, record.time, record.vrail) - self.comparators.rails[rows])
             return record.value(times) - levels[rows] - shift
         return offsets, grid
 

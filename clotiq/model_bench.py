@@ -42,7 +42,7 @@ def node_from(static):
     lsb = (static.thresholds[-1] - static.thresholds[0]) / (COMPARATORS - 1)
     floor, ceiling = transfer.rails
     return fitting.Node(thresholds=static.thresholds, trip=transfer.at_transition(), floor=floor, ceiling=ceiling,
-                        static_gain=transfer.gain(GAIN_WIDTH * lsb))
+                        static_gain=transfer.gain(GAIN_WIDTH * lsb), rail_slope=static.rail_slope, rails=static.rails)
 
 
 def comparators_from(static, fit, noise):
@@ -53,7 +53,7 @@ def comparators_from(static, fit, noise):
         ceiling=node.ceiling, gain_rise=fit.gain_rise, gain_fall=fit.gain_fall, tau_rise=fit.tau_rise,
         tau_fall=fit.tau_fall, delay_rise=fit.delay_rise, delay_fall=fit.delay_fall, noise=noise,
         static_gain=node.static_gain, supply_slope=static.supply_slope,
-        temperature_slope=static.temperature_slope)
+        temperature_slope=static.temperature_slope, rails=static.rails)
 
 
 def dynamics(setting, static):
@@ -87,8 +87,9 @@ def characterised(setting, noise_runs=True):
 
 def crest_trips(comparators, crest):
     """When the model's comparators trip in each period of the crest run, and when they turn back."""
-    converter = Converter(comparators, None, Errors(ripple=False, noise=False))
-    events = converter.events(Trace(crest.time, crest.vin))
+    # the crest run's own rail, as in the fit
+    converter = Converter(comparators, None, Errors(noise=False))
+    events = converter.events(Trace(crest.time, crest.vin, vrail=crest.vrail))
     periods = np.asarray(crest.periods)
     tripped, released = {}, {}
     for index, rises in characterise.CREST_COMPARATORS.items():
@@ -269,7 +270,7 @@ def budget(converter):
 def write_parameters(setting, comparators, rail):
     parameters = {name: np.asarray(getattr(comparators, name)).tolist()
                   for name in ("thresholds", "rail_slope", *Comparators.NODE, "delay_rise", "delay_fall",
-                               "noise", "static_gain", "supply_slope", "temperature_slope")
+                               "noise", "static_gain", "supply_slope", "temperature_slope", "rails")
                   if getattr(comparators, name) is not None}
     parameters["rail"] = {"vin": rail.vin.tolist(), "current": rail.current.tolist(),
                           "frequency": rail.frequency.tolist(),

@@ -170,3 +170,23 @@ def test_next_after_pairs_each_start_with_the_edge_that_follows():
     assert characterise.next_after([6.0, 2.0, 4.0], starts) == pytest.approx([2.0, np.nan, 6.0, np.nan], nan_ok=True)
     assert characterise.first_in_periods([3.5, 0.5, 2.5], [0, 1, 2, 3, 4]) == pytest.approx(
         [0.5, np.nan, 2.5, 3.5], nan_ok=True)
+
+
+def test_run_rail_moves_each_crossing_by_rail_slope_times_sag_over_slope():
+    # a sag held over the whole run lowers every transition by g * sag, so rising crossings come early
+    run = ramp_run("sagged", 2.5)
+    slope_rail, sag = 0.6, -3e-3
+    each = np.full(15, 1.0)
+    plain = node()
+    railed = fitting.Node(thresholds=plain.thresholds, trip=plain.trip, floor=plain.floor, ceiling=plain.ceiling,
+                          static_gain=plain.static_gain, rail_slope=slope_rail * each, rails=1.4 * each)
+    sagged = characterise.Edges(run.name, run.slope, run.time, run.vin, run.spans, run.inputs, run.outputs,
+                                np.full(run.time.size, 1.4 + sag))
+    every = lanes(TRUE)
+    arguments = (every.gain_rise, every.gain_fall, every.tau_rise, every.tau_fall)
+    up, down = fitting.node_crossings(plain, sagged, *arguments)
+    up_sagged, down_sagged = fitting.node_crossings(railed, sagged, *arguments)
+    shift = slope_rail * sag / run.slope
+    # the end comparators' nodes still move when the ramp turns 2 LSB past them
+    assert (up_sagged - up)[1:-1] == pytest.approx(np.full(13, shift), abs=2e-12)
+    assert (down_sagged - down)[1:-1] == pytest.approx(np.full(13, -shift), abs=2e-12)

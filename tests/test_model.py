@@ -360,3 +360,17 @@ def test_sine_histogram_refuses_a_record_that_misses_an_end_code():
     record = model.Sine(samples=4096, cycles=819, centre=0.7, amplitude=5 * LSB)
     with pytest.raises(RecordError):
         linearity.from_sine_histogram(model.Converter(parts, quiet_rail()).codes(record))
+
+
+def test_recorded_rail_of_a_trace_moves_its_crossings():
+    # comparator 08 on a rising ramp, with the rail 2 mV above its value at the transitions
+    parts = comparators(tau_rise=1e-9, tau_fall=1e-9)
+    parts.rails = np.full(15, 1.4)
+    slope = 0.02 / 1e-9
+    time = np.linspace(0, 60e-9, 6001)
+    vin = LEVELS[7] - 0.3 + slope * time
+    level = np.full(time.size, 1.4 + 2e-3)
+    plain = model.Converter(parts, None, model.Errors(noise=False)).events(model.Trace(time, vin))
+    railed = model.Converter(parts, None, model.Errors(noise=False)).events(model.Trace(time, vin, vrail=level))
+    mine = lambda events: events.time[(events.comparator == 7) & events.rises][0]
+    assert mine(railed) - mine(plain) == pytest.approx(parts.rail_slope[7] * 2e-3 / slope, abs=2e-12)
