@@ -22,6 +22,7 @@ On a fast ramp the drive term dominates, so v integrates the overdrive and the d
 |---|---|---|
 | T_k | static transition on the regulated rail | slow ramps through a window about each transition (480 V/s, 0.2 mV a point), taken where the first inverter's output meets the first gain stage's |
 | g_k | transition per volt of vrail | the same with vref raised by 2 mV, which lifts the rail by 4 mV |
+| V_k | vrail at T_k | the slow windows |
 | supply and temperature slopes | transition per volt of avdd and per kelvin | the same at the other end of the avdd range, and 2 K warmer (2 K cooler at 85 C); model bench only |
 | c_k, floor_k, ceiling_k | net first at T_k, and at 0.12 V either side of it | net first recorded on the coarse ramp (4.8 mV/us) and the windows |
 | A_k, tau_k, d_k | drive gain, time constant and delay, rising and falling | fitted to ramps up and down at 2.5 and 0.25 LSB/ns and to triangles at 0.025 LSB a clock, with crest pulses on comparators 01 to 03 and 13 to 15 |
@@ -43,7 +44,13 @@ The first plan took the target of the node from the recorded static transfer f_k
 
 ### Fit
 
-Each ramp run records vin and the fifteen level-shifted outputs. The offset is the output's crossing of dvdd/2 less vin's crossing of T_k. The model is driven with the recorded vin from 10 ns before each comparator's stretch of the run, so it sees the same approach, kick-back and turn as the transistors. For each comparator and direction a grid of drive gains (0.3 to 40 times the static gain) and time constants (0.3 to 200 ns) is searched, then refined three times about the best. The delay is the weighted mean of the residuals, held at zero or more. Residuals are weighted by the square of their run's slope, so the fit holds the input-referred error, the time offset times the slope, and the slow triangles count for little in time but are still held within a few hundredths of an LSB. The rising and falling values are fitted in turn, twice.
+Each ramp run records vin, vrail and the fifteen level-shifted outputs. The offset is the output's crossing of dvdd/2 less vin's crossing of T_k. The model is driven with the recorded vin and vrail from 10 ns before each comparator's stretch of the run, so it sees the same approach, kick-back, turn and rail as the transistors. In the fit the rail term of x_k is taken from the record,
+
+    x_k(t) = vin(t) - T_k - g_k * (vrail(t) - V_k)
+
+where V_k is the rail at T_k on the static windows. A ramp changes the bank's current faster than the regulator follows, so the rail sags by up to 3.5 mV on the 0.25 LSB/ns ramp at sf_hot, which moves T_12 by 0.13 LSB. Without this term the fit took the sag for dynamics. Where the full-scale sine crosses the transitions its rail lies within a millivolt of V_k on average, so a model fitted that way tripped early on the sine and read one code high. The crest run is treated the same way.
+
+For each comparator and direction a grid of drive gains (0.3 to 40 times the static gain) and time constants (0.3 to 200 ns) is searched, then refined three times about the best. The delay is the weighted mean of the residuals, held at zero or more. Residuals are weighted by the square of their run's slope, so the fit holds the input-referred error, the time offset times the slope, and the slow triangles count for little in time but are still held within a few hundredths of an LSB. The rising and falling values are fitted in turn, twice.
 
 The crest run drives a sine at 51/256 of fs about the end transitions' midpoint, whose crest and trough pass comparators 15 and 01 by 0.9 to 1.4 LSB, one period each, in steps of 0.02 LSB near one LSB, where the full-scale sine puts them. The same periods pass comparators 14 and 02 by about one LSB more and comparators 13 and 03 by about two, as the full-scale sine does. The source is raised for the drop across 50 ohm as the sine deck's first guess is, and the overdrive that vin itself reaches in each period is measured. It comes out 0.05 to 0.07 LSB below the nominal step, so the finest steps land between 0.92 and 0.99 LSB.
 
@@ -97,7 +104,33 @@ Each row is one run of the sine bench (transistors, extracted bank, rest schemat
 
 At ss_cold comparators 01 and 15 miss the crests of the full-scale sine on the transistors, so codes 0 and 15 never appear, and the twin reproduces that. The crest run puts the transistors' comparator 15 between 0.99 LSB (quiet) and 1.04 LSB (trips), and comparator 01 stays quiet up to 1.33 LSB.
 
-The gap at sf_hot is over the 0.5 dB of sndr_model_gap_corners. The model reads one code higher than the transistors in 14 of the 16 samples that differ, on rising and falling stretches alike, and the same lean shows at every corner (10 to 13 samples higher against 0 to 2 lower). That looks like the transistors' transitions sitting 0.03 to 0.05 LSB higher during the sine than the static ones the model uses, and its cause has not been found. The model's rail moves 0.69 mV peak to peak at sf_hot against the transistors' 2.85 mV (twin rebuilt from the same run's block runs), because the bank's switching current is not modelled, and the model's rail alone moves the gap by 0.17 dB.
+The table predates the rail term in the fit (see Fit), and the gap at sf_hot was over the 0.5 dB of sndr_model_gap_corners. The model read one code higher than the transistors in most of the samples that differ, at every corner (10 to 13 samples higher against 0 to 2 lower), as if the transistors' transitions sat 0.03 to 0.05 LSB higher during the sine than the static ones.
+
+### The one-code lean
+
+We traced the lean by comparing each comparator's output crossings on the sine, transistors against twin, on the records of one run at sf_hot (`signoff sim -j 1 signoff/clotiq.toml sine --corner sf_hot --out build/sim/m_sine_sf_hot` at commit 75c5153, transistors, extracted bank, rest schematic). The twin's outputs came early on rising stretches by 14 ps at comparator 04, growing to 152 ps (0.19 LSB at the sine's slope there) at comparator 12, and late by up to 22 ps on falling stretches at comparators 06 to 12. The same model matched the 2.5 LSB/ns ramp within 3 ps at every comparator but 15 (9 ps). The ramps had run with the rail up to 3.5 mV below V_k (0.25 LSB/ns), and the sine with the rail within a millivolt of it, so the fit had learnt the ramps' sag as speed. With the rail term in the fit, the worst fit error on the 0.25 LSB/ns ramp falls from 0.25 to 0.04 LSB rising and from 0.14 to 0.09 LSB falling, and the twin's rising outputs at comparator 12 come early by 72 ps. What is left is an early shift of 6 to 72 ps in both directions at most comparators, which moves fewer codes than a shift of one direction.
+
+| Attempt | Run | Twin SNDR | Gap | Codes that differ (twin higher, lower) |
+|---|---|---|---|---|
+| Model as before | sf_hot run above, as printed | 23.34 dB | 0.574 dB | 15 (12, 3) |
+| Twin on the transistors' recorded vrail | model, offline on the sf_hot run above | 23.27 dB | 0.502 dB | 13 (10, 3) |
+| Tone on the rail at the transient's gain, 0.0625 at 0.54 rad | model, offline on the sf_hot run above | 23.32 dB | 0.550 dB | 13 (9, 4) |
+| Rail term in the fit | model, offline on the sf_hot run above, commit 2d2be1e | 23.11 dB | 0.347 dB | 13 (8, 5) |
+| Rail term in the fit, twin on the recorded vrail | model, offline on the sf_hot run above, commit 2d2be1e | 23.13 dB | 0.366 dB | 12 (6, 6) |
+| Rail term in the fit | `--corner sf_hot --out build/sim/g_sine_sf_hot` at commit 2d2be1e, transistors 22.77 dB | 23.11 dB | 0.347 dB | 13 (8, 5) |
+| Model as before, ss_cold | `--corner ss_cold --out build/sim/b_sine_ss_cold` at commit 75c5153, as printed, transistors 22.90 dB | 22.83 dB | 0.064 dB | 16 (12, 4) |
+| Rail term in the fit, ss_cold | model, offline on the ss_cold run above, commit 2d2be1e | 22.69 dB | 0.205 dB | 12 (9, 3) |
+| Rail term in the fit, ss_cold | `--corner ss_cold --out build/sim/g_sine_ss_cold` at commit 2d2be1e, transistors 22.90 dB | 22.69 dB | 0.205 dB | 12 (9, 3) |
+
+The runs with commit 2d2be1e are transistors, extracted bank, rest schematic, and their transistor figures equal those of the earlier runs at the same corner. The offline rows rebuild the twin from the run's own block runs and agree with the later runs' printed figures. At ss_cold the twin now lies 0.2 dB below the transistors, where it lay 0.06 dB below, and on the crest run its comparator 15 trips at 0.96 LSB where the transistors' stays quiet (crest_disagreements 2, was 1). The fit errors at ss_cold fall from 0.27 to 0.02 LSB on the 2.5 LSB/ns ramp rising and from 0.49 to 0.26 LSB on the 0.25 LSB/ns ramp falling.
+
+The lean has not gone at ss_cold (9 samples higher against 3 lower). There the twin's rising outputs still come early by 10 ps at comparator 04, growing to 112 ps at comparator 12, and its falling outputs early by 79 ps at comparator 04, shrinking to none at comparator 12. In both directions the twin is early where the sine slows down over the 2 to 2.5 ns from input crossing to output, which suggests that the transistors answer a decelerating input more slowly than a one-pole node with a fixed delay does. We have not tested that further.
+
+The other candidates did not carry the lean. Driving the twin with the transistors' own recorded rail moves the gap by 0.07 dB, and the rail at the input's crossings of the transitions averages within 0.9 mV of V_k (0.02 LSB at most through g_k). The lean shows in the level-shifted outputs' own crossings, so the encoder's sampling instant does not carry it. The clock and the supply tone were ruled out with a run of the front end alone (no clock, no encoder, avdd steady), its source through 50 ohm set to the first 300 ns of the sine record's vin. Its offsets from input crossing to output crossing, each taken against its own vin, came within 34 ps of the sine deck's at comparators 02 to 13, rising and falling alike, where the twin was up to 152 ps off. The twin is driven with vin as recorded, so the bank's kickback on vin is in its input already.
+
+The model's rail is still smaller than the transistors' (0.87 mV against 3.99 mV peak to peak on the sf_hot run, twin rebuilt offline), for two reasons. The bank's switching current is not modelled, and the AC analysis of the rail block understates the regulator's response at 1 MHz. A transient of the same circuit (LDO schematic, bank extracted at sf_hot, vin held at mid-scale) gives 1.25 mV on vrail for the 20 mV tone on avdd, a gain of 0.0625 at 0.54 rad, where the AC analysis gives 0.0102 at -0.03 rad, and a rail impedance of 7.7 ohm at 1 MHz against the AC's 1.24 ohm. At 49.8 MHz the two agree (3.08 and 3.17 ohm). At these levels neither moves the gap by more than 0.07 dB.
+
+The rail term lowers the model bench's SNDR as well. Rebuilt offline from the block runs of `signoff sim -j 1 signoff/clotiq.toml model --corner sf_hot --out build/sim/m_model_sf_hot` at commit 75c5153 (model), samples 1 and 3 give 22.21 and 23.18 dB with the rail term against 22.60 and 23.47 dB printed by that run.
 
 ### SNDR with mismatch
 
