@@ -131,6 +131,7 @@ The other candidates did not carry the lean. Driving the twin with the transisto
 The model's rail is still smaller than the transistors' (0.87 mV against 3.99 mV peak to peak on the sf_hot run, twin rebuilt offline), for two reasons. The bank's switching current is not modelled, and the AC analysis of the rail block understates the regulator's response at 1 MHz. A transient of the same circuit (LDO schematic, bank extracted at sf_hot, vin held at mid-scale) gives 1.25 mV on vrail for the 20 mV tone on avdd, a gain of 0.0625 at 0.54 rad, where the AC analysis gives 0.0102 at -0.03 rad, and a rail impedance of 7.7 ohm at 1 MHz against the AC's 1.24 ohm. At 49.8 MHz the two agree (3.08 and 3.17 ohm). At these levels neither moves the gap by more than 0.07 dB.
 
 The rail term lowers the model bench's SNDR as well. Rebuilt offline from the block runs of `signoff sim -j 1 signoff/clotiq.toml model --corner sf_hot --out build/sim/m_model_sf_hot` at commit 75c5153 (model), samples 1 and 3 give 22.21 and 23.18 dB with the rail term against 22.60 and 23.47 dB printed by that run.
+At tt, `signoff sim -j 1 signoff/clotiq.toml model --corner tt --out build/sim/g_model_tt` at commit 1e42570 (model) gives 23.55, 23.91, 24.26 and 23.94 dB for samples 1 to 4, so sndr_typical is still met. The same block runs with the fit of commit 75c5153 give 23.73, 23.95, 24.12 and 24.07 dB (model, offline).
 
 ### SNDR with mismatch
 
