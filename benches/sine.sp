@@ -101,7 +101,9 @@ let record_start = @vrecord[pulse][2]
 let record_end = record_start + @vrecord[pulse][5]
 let sine_start = @vclock[pulse][2] - @vclock[pulse][6]/2
 
-tran 400n $&record_end
+* At most 100 ns a step: on the 0.48 mV/us sweep the hold switches open one
+* step after the crossing, so a step holds them within 0.05 mV of it.
+tran 400n $&record_end 0 100n
 
 * fifteen transitions on the sweep, each held to a first rise before the sine
 let transitions = vector(15)

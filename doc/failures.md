@@ -79,10 +79,13 @@ Gain stages with their trip point moved toward the rail that first leaves in the
 With the shunt and 1 nF on the rail, the psrr bench took 67 s of CPU at ss_cold against 20 s. Of that, 25 s went to its short DC sweep around the transition, since each point needs gmin stepping with the LDO in the loop. A second transient that ramps 1 mV over 100 us around the coarse transition finds the same bias point, and the bench now takes 14 to 18 s with the same rejection figures (45.26 dB at 100 kHz at ss_cold before and after).
 
 ## Rail at ff_hot on the slow sine after the shunt was cut to 200 uA
-With the resized bank and the shunt's standing current at 250 uA the converter drew 1.614 mW at tt, over the power row. Cutting the shunt to 200 uA brought it to 1.518 mW, and every whole-converter run still holds the rail within 4.1 mV. At ff_hot, though, the bank alone on a full-scale 4.88 MHz sine (`make rail_ripple`) moves the rail 5.95 mV, because the bank's current there peaks at 932 uA and its swing about its mean exceeds the shunt's standing current for part of each period. The flipped-voltage-follower regulator that replaced the shunt (below) brings it to 5.51 mV, still over 5 mV, and it stays listed in signoff/pending.
+With the resized bank and the shunt's standing current at 250 uA the converter drew 1.614 mW at tt, over the power row. Cutting the shunt to 200 uA brought it to 1.518 mW, and every whole-converter run still holds the rail within 4.1 mV. At ff_hot, though, the bank alone on a full-scale 4.88 MHz sine (`make rail_ripple`) moves the rail 5.95 mV, because the bank's current there peaks at 932 uA and its swing about its mean exceeds the shunt's standing current for part of each period. The flipped-voltage-follower regulator that replaced the shunt (below) brings it to 5.51 mV, still over 5 mV. With that regulator the whole converter's sine at 4.9 MHz with the supply tone moves the rail 5.31 mV at tt, where the shunt gave 4.24 mV (`make sine_frequencies`, commit 06ff40a). Both stay listed in signoff/pending.
 
 ## Sine bench short of full scale
-The sine bench scales its source for the drop across 50 ohm with a fixed 12 pF of input capacitance. On the extracted bank vin falls short of the full scale by 0.8 to 1.5 mV at the low end and by up to 0.7 mV at the top (CI run; 1.45 mV, 0.06 LSB, at ff_hot). The bank's input capacitance is 7.9 to 11.0 pF and depends on vin, and the fixed figure does not account for the shortfall at the low end, whose cause has not been found. The end comparators therefore get up to 0.06 LSB less overdrive than a true full-scale sine gives them. Not fixed. It is listed in signoff/pending.
+The sine bench scaled its source for the drop across 50 ohm with a fixed 12 pF of input capacitance. On the extracted bank vin fell short of the full scale by 0.8 to 1.5 mV at the low end and by up to 0.7 mV at the top (1.45 mV, 0.06 LSB, at ff_hot), because the bank's input capacitance is 7.9 to 11.0 pF and depends on vin. Near the trough the overdrive-time that trips comparator 01 falls faster than the overdrive, so the shortfall cost the end comparators more than its size. The bench now measures vin's extremes over one input period in each of two passes and sets the source's amplitude and centre again after each, so that vin itself spans the corner's full scale, and prints how far vin passes each end transition (sine_overdrive_low and sine_overdrive_high, one LSB within 0.02 at every corner).
+
+## Held full scale one time step off at ff_hot
+The sine bench holds vin where comparators 01 and 15 first trip on its 1 ms sweep and checks the held values against the transitions that it measures afterwards, to 0.1 mV. After the regulator changed, the run at ff_hot stopped with the held values 0.121 mV off (`signoff sim signoff/clotiq.toml sine --corner ff_hot`, commit 06ff40a). The hold switches open at the first time step after the crossing, and the transient allowed steps of 400 ns, 0.19 mV of the sweep. The transient now takes steps of at most 100 ns, which holds the switches within 0.05 mV of the crossing.
 
 ## Model slopes read from a switching output
 The model bench first took each transition from the level-shifted output crossing dvdd/2. That output switches within one step of the slow ramp, so the supply, rail and temperature slopes came out in multiples of the 0.2 mV step (0.00111 V/V of avdd, 0.04 V/V of rail, 40 uV/K at ss_cold). The transition is now taken where the first inverter's output meets the first gain stage's (first and second are equal at the gain stage's own trip point), which is smooth in vin and interpolates well inside a step. The output's switching point is still checked to lie within two steps of it.
@@ -117,3 +120,19 @@ The first cut of the follower stage gave 34.4 degrees at ff_hot with the bank id
 ## Rail on the ff_hot sine with 1.0 nF
 
 With 1.0 nF on the rail the whole-converter sine moved vrail 5.25 mV at ff_hot. About 3.2 mV of it is at the input frequency, coupled through the bank's gate capacitance, and about 2 mV is slow, mostly the 1 MHz supply tone, which the larger Miller capacitor rejects 2.3 dB less well. Twelve rows of decap cells (1.2 nF) bring it to 4.66 mV.
+
+## The model fitted on a sagging rail
+
+With the model and the transistors on the same sine, the model at sf_hot read one code higher than the transistors in 12 of the 15 samples that differed, and the gap was 0.574 dB against the 0.5 dB row. The ramps and crest pulses that the model is fitted to change the bank's current faster than the regulator follows, so the rail sagged by up to 3.5 mV during them, and the fit took the sag for speed. The sine's rail sits within a millivolt of its static value where vin crosses the transitions, so the fitted model tripped early there. The fit now drives the model with each block run's own recorded rail through each transition's rail slope, and the gap at sf_hot is 0.347 dB (error model, The one-code lean).
+
+## Sizings that track over the corners lose the sine
+
+Three sizings of the first inverters aimed at the nominal transfer's INL at every corner (comparator dynamics note, Tracking over the corners). One length a type met 0.15 LSB at every corner it was run at (0.087 LSB at worst), but the stronger devices grew to reach their strength by width at the long length, which doubled the end comparators' drain capacitance and the bank's input capacitance: the sine at ss_cold fell from 23.31 to 19.73 dB with four comparators silent. Shortening within or across the kit's length bins gave back the SNDR only in part (20.57 and 20.95 dB) and lost the tracking in proportion. The bank keeps the earlier sizing, and inl_systematic stays open.
+
+## INL at ss_cold on a new mismatch draw
+
+The flipped-voltage-follower regulator has other devices than the shunt regulator, and ngspice draws each mismatch sample in netlist order, so the bank's 8 samples changed with it. At ss_cold sample 3 now gives an INL of 0.554 LSB against the specification's 0.5 (`signoff sim signoff/clotiq.toml transfer --corner ss_cold --samples 8`, commit 06ff40a), where the earlier draw gave 0.456 LSB at worst over the corners. The nominal transfer has 0.251 LSB at ss_cold, the interior transitions about 0.2 LSB below the line through the end ones, and sample 3's mismatch adds 0.30 LSB at comparator 06. The comparators' sizing did not change. Only a sizing that tracks over the corners (above) would take the 0.25 LSB away, and it costs the sine; the inl row is listed in signoff/pending with these figures.
+
+## Ramp rail at the fast, high-resistance crossing
+
+At ff_rc_high (ff devices, 85 C, 1.71 V, high resistors and capacitors) the 256-clock ramp moves vrail 5.05 mV between its first and last transitions, against 4.07 mV at ff_low_supply, which differs in its passives alone (`make crossings`, commit 06ff40a). The high resistors cut the beta multiplier's current from 13.9 to 8.9 uA, and the follower stage's sense and sink currents follow it. Not fixed; it is listed in signoff/pending.
