@@ -6,6 +6,7 @@ Run by signoff as a command bench from the project's root. Prints figures as
 
 import json
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -66,14 +67,23 @@ def dynamic_runs(pool, setting, static):
 
 
 # Block runs after the static ones depend only on the static transitions, and
-# each is one ngspice run on one thread with files of its own, so they run side
-# by side. A bench then uses several cores for about a minute.
+# each is one ngspice run on one thread with files of its own, so they may run
+# side by side. They do so only on cores that are idle when the bench starts:
+# with every core busy, more runs at once take longer in all. The figures are
+# the same either way.
 RUNS_AT_ONCE = 6
+
+
+def runs_at_once():
+    """How many block runs to start at once: RUNS_AT_ONCE where that many cores are idle, else one."""
+    cores = os.cpu_count() or 1
+    busy = os.getloadavg()[0]
+    return RUNS_AT_ONCE if busy + RUNS_AT_ONCE <= cores else 1
 
 
 def dynamics(setting, static):
     """Ramps at the three slopes and the crest pulses, and the fit to both."""
-    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
         ramps, crest_run = dynamic_runs(pool, setting, static)
         runs = [run.result() for run in ramps]
         crest = crest_run.result()
@@ -84,7 +94,7 @@ def dynamics(setting, static):
 def characterised(setting, noise_runs=True):
     """Every block run the model needs, at this corner and sample; without noise_runs, the transistors' twin."""
     static = characterise.static(setting, extras=noise_runs)
-    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
         ramps, crest_run = dynamic_runs(pool, setting, static)
         rail_run = pool.submit(characterise.rail, setting, static.thresholds[len(static.thresholds) // 2])
         noise_run = pool.submit(characterise.noise, setting, static.thresholds) if noise_runs else None
