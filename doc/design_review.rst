@@ -356,3 +356,166 @@ their schematics.
        0.745 V at ss_cold and 0.578 to 0.954 V at ff_hot, which falls short
        of each corner's full scale by up to 1.45 mV (0.06 LSB, ff_hot);
        listed in signoff/pending.
+
+Findings of the third round
+---------------------------
+
+The third round measured the second and third landings on a clean clone and
+read the revised plan against them. Each row below gives its result from the
+CI run of commit a8c3e84 (``signoff run signoff/clotiq.toml`` at the five
+corners), with every whole-converter bench on the bank extracted from its
+layout (capacitance only) and the bias, LDO and level shifters as
+schematics, unless the row names another run. The figures of the first two
+rounds above are from the CI run of commit 92bd7f6, before these changes;
+R7's shunt, R6's SNDR and R8's linearity figures are superseded by R13, R12
+and R14 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R12
+     - The model departs from the transistors where its row fails: on the
+       same input the model gave 22.49 dB against 23.31 dB at ss_cold and
+       23.29 dB against 22.77 dB at sf_hot.
+     - serious
+     - Each comparator and direction is a one-pole node clamped to the
+       rails, relaxing toward a straight target through the first
+       inverter's trip point, with a fixed delay, fitted to ramps at 2.5
+       and 0.25 LSB/ns and to the agreement slope, and on crest pulses on
+       comparators 01 to 03 and 13 to 15. The fit drives the model with
+       each block run's own recorded rail, since the ramps sag it. The sine
+       bench runs the transistors and the model's twin in one run at every
+       corner (error model).
+     - sndr_model_gap (1 dB at tt) and sndr_model_gap_corners (0.5 dB at
+       every corner) on the sine bench; model_agreement; known-answer
+       tests in tests/test_model.py and tests/test_fitting.py.
+     - Met. The gap between the twin's SNDR and the transistors' is 0.12 dB
+       at tt, 0.34 at ss_cold, 0.17 at ff_hot, 0.25 at sf_hot and 0.49 at
+       fs_cold (error model, The twin against the transistors). At ss_cold
+       both miss codes 0 and 15. model_agreement 0.034 to 0.082 LSB. Before
+       the rail term was in the fit the gap at sf_hot was 0.574 dB
+       (``signoff sim`` of the sine bench at commit 75c5153).
+   * - R13
+     - The regulator's standing current is 40% of the power row: avdd
+       843 uA at tt, of which 340 uA is the LDO's own.
+     - serious
+     - A flipped-voltage-follower output stage replaces the shunt and its
+       servo: the pass device follows the bank's current in a fast local
+       loop through a common-gate sense device, and the error amplifier
+       sets the rail's DC level (LDO note). The freed current was not
+       spent on one length per type: that sizing lost 3.6 dB at ss_cold
+       (R14).
+     - power bench's block split at tt; rail_impedance, vrail_pp,
+       ramp_vrail_pp, psrr, ldo_phase_margin, ldo_gain_margin and startup
+       at every corner in CI; ``make dropout``, ``make rail_ripple``,
+       ``make crossings``.
+     - Met. The LDO's own current is 130.9 uA and avdd 1.140 mW at tt (bank
+       473.8 uA, bias 28.9 uA). Every rail row is met at every corner:
+       rail_impedance 9.6 to 14.5 ohm, vrail_pp 3.4 to 4.7 mV, ramp_vrail_pp
+       2.5 to 4.7 mV, psrr at least 29.2 dB at 1 MHz, phase margin 48.6 deg
+       and gain margin 20.6 dB at worst (ff_hot), startup 7.3 uA and 4.9 us.
+       Slow full-scale sines still move the rail more than 5 mV (5.51 mV at
+       ff_hot at 4.88 MHz on ``make rail_ripple``, 5.31 mV at tt at 4.9 MHz
+       on ``make sine_frequencies``), and the ramp at the ff_rc_high crossing
+       moves it 5.05 mV (``make crossings``); all three are listed in
+       signoff/pending.
+   * - R14
+     - The speed sizing took the static margin: INL 0.456 LSB at ff_hot
+       with 8 samples, 0.4994 LSB at ss_cold with 24.
+     - serious
+     - Project rows dnl_systematic and inl_systematic hold the nominal
+       transfer (no mismatch) to 0.15 LSB at every corner. Three sizings
+       that track over the corners were run (comparator dynamics note,
+       Tracking over the corners). One length a type met 0.087 LSB but
+       gave 19.73 dB on the sine at ss_cold against 23.31 dB; the two
+       shortened variants lost both. The earlier sizing stays.
+     - dnl_systematic and inl_systematic at every corner in CI; ``make
+       transfer_24`` (24 samples, seed 7, ss_cold and ff_hot).
+     - Partly met. dnl_systematic 0.059 to 0.142 LSB (ff_hot), met;
+       inl_systematic 0.251 LSB at ss_cold, 0.380 at ff_hot and 0.352 at
+       sf_hot, unmet. ``make transfer_24`` (on the same circuits, run before
+       the model's rail term was merged): DNL 0.372 LSB and INL 0.495 LSB
+       at worst (ss_cold). The regulator's new netlist changed ngspice's
+       mismatch draw, and CI's sample 3 at ss_cold now gives INL 0.554 LSB,
+       a miss of the specification's inl row (0.454 LSB at worst at the other
+       corners). Both are listed in signoff/pending.
+   * - R15
+     - The aperture figure is taken at one slope, the SNDR error at many:
+       the end transitions are crossed at about half the peak slope.
+     - serious
+     - The model bench prints each code's rising and falling offset at its
+       own crossing of the corner's full-scale sine, and their rms.
+       Balancing the end comparators' gain stages was run on decks
+       (comparator dynamics note, attempt 4) and gains at most 0.10 LSB of
+       crest overdrive at comparator 01, which needs 1.15 LSB, so it was
+       not built. Grading was not built, since no sizing at the power row
+       and the sigma makes the end comparators faster without moving their
+       trip points over the corners (R14). The aperture row stays unmet.
+     - crossing_offset_rms_ps on the model bench at every corner in CI;
+       ``make sigma CORNER=ss_cold`` (100 samples); the hand sigma with the
+       gain cell's mismatch.
+     - Unmet. The crossing offsets spread 215 to 240 ps rms at tt, 376 to
+       603 ps at ss_cold, 135 to 144 ps at ff_hot, 247 to 276 ps at sf_hot
+       and 185 to 206 ps at fs_cold over the 4 samples; aperture_rms 154 to
+       313 ps. ``make sigma CORNER=ss_cold`` gives 0.74 to 0.93 mV, and the
+       hand figure for comparator 15 with the gain cell's mismatch over the
+       first stage's gain is 1.094 mV. The sndr row stays open at 21.90 dB
+       (ss_cold) with the skew alone giving 22.17 dB there.
+   * - R16
+     - The sine bench under-drives the trough by 0.8 to 1.5 mV.
+     - serious
+     - The deck measures vin's extremes over one input period in each of
+       two passes and sets the source's amplitude and centre again after
+       each, and prints how far vin passes each end transition. The twin
+       takes vin as the transistors had it.
+     - sine_overdrive_low and sine_overdrive_high (1 LSB within 0.02) at
+       every corner in CI.
+     - Met. vin passes the first transition by 1.0005 to 1.0007 LSB and the
+       last by 0.9993 to 1.0038 LSB at every corner.
+   * - m13
+     - .ci/run pip-installs into the first python3 on PATH, which a
+       Debian-managed python3 refuses.
+     - minor
+     - .ci/run makes a virtual environment under build/ and installs the
+       project's Python packages into it.
+     - .ci/run on a clean clone with an empty HOME.
+     - Met. .ci/run passes on a clean clone with an empty HOME.
+   * - m14
+     - The LDO's 200-line decap list says a loop wrote it, and the loop is
+       not in the project.
+     - minor
+     - The decap is twelve instances of one row subcircuit, ldo_decap_row,
+       written by hand.
+     - LDO netlist; rail rows in CI.
+     - Done. The rail_impedance and vrail_pp rows are met at every corner
+       with it.
+   * - m15
+     - CI takes about 200 CPU minutes, and the tt transistor sine runs
+       twice.
+     - minor
+     - The sine bench carries the model's twin, so sine_agreement is gone
+       and every corner's transistor sine runs once.
+     - .ci/run timed on a clean clone.
+     - @M15@
+   * - m16
+     - signoff calls the runs "schematic" although each cells.spice holds
+       the extracted bank.
+     - minor
+     - The project's records read the netlist from cells.spice; the
+       'tool:' row stays in signoff/pending.
+     - tools/datasheet_table.py names each run's netlist.
+     - Open as a 'tool:' row.
+   * - m17
+     - With the bank at 670 uA and the regulator at 150 uA the power
+       margin would be 0.07 mW, not 0.14.
+     - minor
+     - The bank kept its 474 uA (R14), and the regulator draws 131 uA.
+     - power bench at tt in CI.
+     - Met. avdd 1.140 mW at tt, 0.46 mW inside the 1.6 mW row.

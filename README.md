@@ -6,7 +6,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
             avdd                                   dvdd
              |                                       |
  vref --> [ ldo ] <-- ibias -- [ bias ]              |
-             | vrail (1.40 V, 102 pF MIM)            |
+             | vrail (1.40 V, 1.2 nF inside)         |
              v                                       v
  vin ----> [ tiq_bank: 15 comparators + 2 dummies ] --t,tb--> [ level_shifter x15 ] --> [ clotiq_encoder ] --> code[3:0]
                                                                                           ^
@@ -29,41 +29,45 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit 92bd7f6, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block and the DNL budget.
+Every figure below is from the CI run of commit a8c3e84, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
 | Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted bank, rest schematic |
 | Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted bank, rest schematic |
-| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.418 LSB | ss_cold | extracted bank, rest schematic |
-| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.456 LSB | ff_hot | extracted bank, rest schematic |
-| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.203 LSB | tt | extracted bank, rest schematic |
+| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.311 LSB | fs_cold sample 1 | extracted bank, rest schematic |
+| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.554 LSB (unmet) | ss_cold sample 3 | extracted bank, rest schematic |
+| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.246 LSB | tt sample 1 | extracted bank, rest schematic |
 | Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted bank, rest schematic |
-| Supply rejection at 100 kHz | at least 30 dB | 45.3 dB | ss_cold | extracted bank, rest schematic |
-| Supply rejection at 1 MHz | at least 20 dB | 36.4 dB | sf_hot | extracted bank, rest schematic |
-| Supply rejection at 250 MHz | at least 20 dB | 78.1 dB | fs_cold | extracted bank, rest schematic |
-| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.518 mW | tt | extracted bank, rest schematic |
-| LDO phase margin, worst of four load points | at least 45 deg | 49.0 deg | fs_cold | extracted bank, rest schematic |
-| LDO gain margin, worst of four load points | at least 10 dB | 20.2 dB | fs_cold | extracted bank, rest schematic |
+| Supply rejection at 100 kHz | at least 30 dB | 41.4 dB | ss_cold | extracted bank, rest schematic |
+| Supply rejection at 1 MHz | at least 20 dB | 29.2 dB | sf_hot | extracted bank, rest schematic |
+| Supply rejection at 250 MHz | at least 20 dB | 65.3 dB | ff_hot | extracted bank, rest schematic |
+| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.140 mW | tt | extracted bank, rest schematic |
+| LDO phase margin, worst load point | at least 45 deg | 48.6 deg | ff_hot | extracted bank, rest schematic |
+| LDO gain margin, worst load point | at least 10 dB | 20.6 dB | ff_hot | extracted bank, rest schematic |
 | Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted bank, rest schematic |
-| Rail settling to 1% | at most 20 us | 3.5 us | ss_cold | extracted bank, rest schematic |
-| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 14.3 ohm | sf_hot | extracted bank, rest schematic |
-| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 22.77 dB (unmet) | sf_hot | extracted bank, rest schematic |
+| Rail settling to 1% | at most 20 us | 4.9 us | ss_cold | extracted bank, rest schematic |
+| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 14.5 ohm | ss_cold | extracted bank, rest schematic |
+| Nominal transfer, no mismatch: DNL | at most 0.15 LSB | 0.142 LSB | ff_hot | extracted bank, rest schematic |
+| Nominal transfer, no mismatch: INL | at most 0.15 LSB | 0.380 LSB (unmet) | ff_hot | extracted bank, rest schematic |
+| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 22.87 dB (unmet) | sf_hot | extracted bank, rest schematic |
 | Comparators that miss that sine | 0 | 2 (unmet) | ss_cold | extracted bank, rest schematic |
-| vrail peak to peak over that sine | at most 5 mV | 4.12 mV | ff_hot | extracted bank, rest schematic |
-| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 1.86 mV | sf_hot | extracted bank, rest schematic |
+| vrail peak to peak over that sine | at most 5 mV | 4.67 mV | ff_hot | extracted bank, rest schematic |
+| How far that sine's vin passes each end transition | 0.98 to 1.02 LSB | 0.999 to 1.004 LSB | ff_hot | extracted bank, rest schematic |
+| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 4.73 mV | ff_hot | extracted bank, rest schematic |
 | Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 313 ps (unmet) | ss_cold | extracted bank, rest schematic |
-| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 22.06 dB (unmet) | ss_cold | model, block runs of the extracted bank, rest schematic |
-| SNDR as above at typical | at least 23 dB | 24.06 dB | tt | model, as above |
-| SNDR as above (stretch) | at least 24.5 dB | 24.06 dB at tt, 22.06 dB at worst (unmet) | ss_cold | model, as above |
-| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.037 LSB | ss_cold | model against extracted bank, rest schematic |
-| Model SNDR against the transistor sine bench, same input | within 1 dB | 0.13 dB | tt | model against extracted bank, rest schematic |
+| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 21.90 dB (unmet) | ss_cold sample 1 | model, block runs of the extracted bank, rest schematic |
+| SNDR as above at typical | at least 23 dB | 23.55 dB | tt sample 1 | model, as above |
+| SNDR as above (stretch) | at least 24.5 dB | 24.49 dB at best, 21.90 dB at worst (unmet) | ss_cold | model, as above |
+| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.082 LSB | ss_cold | model against extracted bank, rest schematic |
+| Model SNDR against the transistor sine on the same input, tt | within 1 dB | 0.12 dB | tt | model against extracted bank, rest schematic |
+| The same at every corner | within 0.5 dB | 0.49 dB | fs_cold | model against extracted bank, rest schematic |
 | Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |
 | Encoder outputs unknown after reset | 0 | 0 | | RTL, Icarus |
 | Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.268 and 0.091 ns | slow and fast Liberty | routed design, OpenROAD |
 | Encoder routing violations | 0 | 0 | | routed design, OpenROAD |
 
-The comparators' dynamics, and why the aperture row is out of reach within the power row, are in doc/comparator_dynamics.md.
+The comparators' dynamics, and why the aperture row is out of reach within the power row, are in doc/comparator_dynamics.md. The model's SNDR against the transistors' and its SNDR against input frequency are in doc/error_model.md.
 
 ## Blocks
 
@@ -101,6 +105,9 @@ and every test, as CI runs it, is
 | make bank_sine | the bank alone on a full-scale sine near fs/5, with each comparator's delays (CORNER=tt by default) |
 | make sigma | each threshold's sigma over 100 mismatch samples (CORNER=tt by default) |
 | make sine_slow | the sine bench at 5/256 of fs (4.9 MHz), where the rail moves most (CORNER=tt by default) |
+| make sine_frequencies | the sine bench with its model twin at tt at 4.9, 49.8 and 98.6 MHz |
+| make transfer_24 | the transfer bench with 24 further mismatch samples (seed 7) at ss_cold and ff_hot |
+| make ldo_load | the regulator with the bank idle and with 1.5 mA more, every corner |
 | make rail_ripple | bias, LDO and bank on full-scale sines at 49.8 and 4.88 MHz and a 1 us ramp, and the rail's recovery from over-range, every corner |
 | make layout | the bank's GDS under build/layout, from tools/draw_bank.py |
 | make crossings | each block's shortest bench at the four corner crossings (doc/crossings.md) |
@@ -112,19 +119,21 @@ Code widths, DNL and INL come from ramp records by the histogram method, with an
 
 ## Error model
 
-clotiq/model.py is the error model: fifteen thresholds on a rail that moves with the bank's current and the avdd tone, each sampled with its aperture offset and input-referred noise, and encoded as the RTL does. Its parameters come from block runs in clotiq/characterise.py, made afresh by each command bench at its own corner and mismatch sample through the netlists that signoff supplies. Three command benches use it: `model` prints the SNDR row and the DNL budget, `agreement` holds its transitions to a slow windowed ramp through the whole converter, and `sine_agreement` holds its SNDR to the transistor sine bench at tt. doc/error_model.md gives the equations, the block runs and what the model leaves out, and tests/test_model.py checks it against answers worked by hand.
+clotiq/model.py is the error model: fifteen comparators, each a one-pole node clamped to the rails with a fixed delay, fitted rising and falling to the transistors' ramps at three slopes and to crest pulses at the ends of the range, on a rail that moves with the bank's current and the avdd tone, with input-referred noise, and encoded as the RTL does. Its parameters come from block runs in clotiq/characterise.py, made afresh by each command bench at its own corner and mismatch sample through the netlists that signoff supplies. `model` prints the SNDR row, the SNDR against input frequency, each code's offset at its crossing of the full-scale sine and the DNL budget; `agreement` holds its transitions to a slow windowed ramp through the whole converter; and the sine bench runs its twin on the transistors' own vin and prints the gap between the two SNDRs at every corner. doc/error_model.md gives the equations, the block runs and what the model leaves out, and tests/test_model.py and tests/test_fitting.py check it against closed forms and answers worked by hand.
 
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet. doc/design_review.rst keeps the review findings with the run that covers each, and doc/failures.md the design failures met so far.
 
-`signoff run signoff/clotiq.toml --release`, run once at commit 92bd7f6, ends in SIGNOFF FAIL, because four rows of the specification are not met and none of them is yet marked out of reach in the locked limits. Every other check passes there, the three planted faults included.
+`signoff run signoff/clotiq.toml --release` applies the release bars, under which an open item fails. It was last run at commit 92bd7f6 and ended in SIGNOFF FAIL, and it was not run again: two rows of the specification, sndr and inl, are open, and neither is marked out of reach in the locked limits. Four of the project's own rows are open as well.
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| sndr (model) | 22.06 dB at ss_cold, 22.80 dB at sf_hot, against 23 dB | the comparators' aperture offsets, both their spread and their growth at lower input slopes |
-| sndr_transistor | 22.77 dB at sf_hot, against 23 dB | the same offsets on the transistors |
-| comparators_toggle | 2 at ss_cold, against 0 | comparators 01 and 15 get about 11 mV of overdrive at the sine's trough and crest and never trip |
-| aperture_rms | 313 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note) |
+| sndr (model) | 21.90 dB at ss_cold, 22.21 dB at sf_hot, against 23 dB | each code's offset at its own crossing of the sine: their spread and their growth at lower input slopes (error model; comparator dynamics note) |
+| sndr_transistor (project) | 22.87 dB at sf_hot, against 23 dB | the same offsets on the transistors |
+| comparators_toggle (project) | 2 at ss_cold, against 0 | comparators 01 and 15 get one LSB (11.3 mV) of overdrive at the sine's trough and crest and never trip |
+| aperture_rms (project) | 313 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note) |
+| inl | 0.554 LSB at ss_cold sample 3, against 0.5 LSB | the nominal transfer's 0.251 LSB at ss_cold and that sample's mismatch; the regulator's new netlist changed ngspice's mismatch draw (design failures, INL at ss_cold on a new mismatch draw) |
+| inl_systematic (project) | 0.380 LSB at ff_hot, 0.352 at sf_hot, 0.251 at ss_cold, against 0.15 LSB | the end comparators' short stronger devices move their trip points against the interior's over temperature; the one sizing that tracks costs 3.6 dB of SNDR at ss_cold |
 
-The project's own open items (the stretch SNDR, the rail on the slow sine at ff_hot, the LDO's decap stack, which is not drawn, and the sine bench's shortfall from full scale) are not release bars of signoff and are listed in signoff/pending with their reasons.
+The project's own open items (the stretch SNDR, the rail on slow full-scale sines, the ramp's rail at the ff_rc_high crossing, the LDO's decap stack, which is not drawn, and signoff's schematic label) are listed in signoff/pending with their reasons.

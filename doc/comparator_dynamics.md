@@ -40,7 +40,7 @@ The three gain stages are one cell, tiq_gain, used three times, sized small (0.8
 
 On single comparators (exploration runs as above, before comparator 15 was changed) the floor-area sizing gives ramp delays of 1.28 to 1.96 ns at tt (40 mV/ns) and 1.87 to 2.70 ns at ss_cold (29 mV/ns), against 1.62 to 2.48 ns for the first cut's sizes at tt. The bank drew 493 uA at its DC peak at tt in that sizing, and draws 525 uA with comparator 15 at twice the current (`make bank_dc`, extracted bank).
 
-The whole converter, from the CI run on the extracted bank:
+The whole converter, from the CI run of commit 92bd7f6 on the extracted bank, with the shunt-held rail (the rows with the present regulator are under Where the rows stand):
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -167,3 +167,7 @@ A smaller or skewed gain cell costs matching, because the first stage's gain at 
 Note that the sizing table's hand sigma of 1.07 mV covers the first inverter alone. With the shared cell's 0.23 mV, comparator 15 comes to 1.094 mV by the same hand slopes, at the edge of the 1.09 mV budget, and the sigma bench on the simulated slopes is what judges it.
 
 Attempt 4 loses before it is built. Balancing the gain stages' trip point moves neither end comparator's smallest overdrive toward 1 LSB at ss_cold, so no per-comparator gain cell was built and the converter benches were not run on it. The circuits stay as in the table above. Two more facts come out of the decks. Comparator 01 misses the trough already when alone on an ideal rail (1.15 LSB needed), so its miss is in the comparator itself. Comparator 15 follows a crest 0.70 LSB past its trip point alone, and 1.00 LSB (the least run) on the regulated schematic bank, yet misses 0.94 LSB on the converter's sine bench (base_sine_ss_cold, above), so most of its miss comes from what these decks leave out (the extracted wiring on first, the supply tone, the 50 ohm source and the bench's held transitions).
+
+## Where the rows stand
+
+After the four attempts the bank keeps the sizing of the table above, and the regulator is the flipped-voltage follower (LDO note). In the CI run of commit a8c3e84 (extracted bank, rest schematic) the transistor sine gives 22.87 dB at sf_hot and 23.01 dB at ss_cold, where comparators 01 and 15 stay silent, and 24.06 to 24.68 dB at the other corners. The model gives 21.90 dB at ss_cold and 22.21 dB at sf_hot at worst over its 4 mismatch samples, with each code's offset at its own crossing of the sine spreading 376 to 603 ps rms at ss_cold and 247 to 276 ps at sf_hot. The nominal transfer's INL is 0.251 LSB at ss_cold, 0.380 at ff_hot and 0.352 at sf_hot. These rows stay in signoff/pending with these figures: the sizing that tracks over the corners (attempt 1) loses the sine, and the sizings that keep the sine lose the tracking.

@@ -92,19 +92,19 @@ The sine bench (`python3 -m clotiq.sine_bench`, bench `sine`) runs the whole con
 
 ### The twin against the transistors
 
-Each row is one run of the sine bench (transistors, extracted bank, rest schematic) at 51 periods in 256 samples, 49.8 MHz. The tt row is the 51-period run of `make sine_frequencies` at commit 67c2668, the others are `signoff sim signoff/clotiq.toml sine --corner CORNER` at commit 2802dae. The model's code is the same in both.
+Each row is the sine bench of the CI run of commit a8c3e84 (transistors, extracted bank, rest schematic, and the twin from block runs of the same netlists), at 51 periods in 256 samples, 49.8 MHz. Codes that differ are counted with the twin higher and lower than the transistors.
 
-| Corner | SNDR, transistors | Untoggled | vrail peak to peak | SNDR, twin | Gap | Codes that differ | Overdrive, low and high end |
+| Corner | SNDR, transistors | Untoggled | vrail peak to peak | SNDR, twin | Gap | Codes that differ (twin higher, lower) | Overdrive, low and high end |
 |---|---|---|---|---|---|---|---|
-| tt | 24.36 dB | 0 | 2.82 mV | 24.25 dB | 0.12 dB | 11 | 1.0007, 1.0004 LSB |
-| ss_cold | 23.21 dB | 2 | 2.11 mV | 22.90 dB | 0.31 dB | 13 | 1.0005, 0.9984 LSB |
-| ff_hot | 23.91 dB | 0 | 4.14 mV | 24.11 dB | 0.19 dB | 13 | 1.0008, 1.0002 LSB |
-| sf_hot | 22.70 dB | 0 | 2.85 mV | 23.38 dB | 0.67 dB | 16 | 1.0005, 1.0001 LSB |
-| fs_cold | 24.54 dB | 0 | 3.18 mV | 24.25 dB | 0.29 dB | 11 | 1.0007, 1.0040 LSB |
+| tt | 24.22 dB | 0 | 3.66 mV | 24.34 dB | 0.12 dB | 12 (9, 3) | 1.0006, 0.9993 LSB |
+| ss_cold | 23.01 dB | 2 | 3.43 mV | 22.67 dB | 0.34 dB | 15 (11, 4) | 1.0007, 0.9999 LSB |
+| ff_hot | 24.06 dB | 0 | 4.67 mV | 23.89 dB | 0.17 dB | 9 (7, 2) | 1.0005, 1.0038 LSB |
+| sf_hot | 22.87 dB | 0 | 3.99 mV | 23.11 dB | 0.25 dB | 12 (7, 5) | 1.0005, 1.0004 LSB |
+| fs_cold | 24.68 dB | 0 | 3.97 mV | 24.19 dB | 0.49 dB | 13 (10, 3) | 1.0007, 1.0001 LSB |
 
-At ss_cold comparators 01 and 15 miss the crests of the full-scale sine on the transistors, so codes 0 and 15 never appear, and the twin reproduces that. The crest run puts the transistors' comparator 15 between 0.99 LSB (quiet) and 1.04 LSB (trips), and comparator 01 stays quiet up to 1.33 LSB.
+Every corner meets sndr_model_gap_corners (0.5 dB), fs_cold by 0.01 dB. At ss_cold comparators 01 and 15 miss the crests of the full-scale sine on the transistors, so codes 0 and 15 never appear, and the twin reproduces that. Its crest run puts the transistors' comparator 15 between 0.96 LSB (quiet) and 0.99 LSB (trips), and the twin's between 0.94 and 0.96 LSB; comparator 01 stays quiet up to 1.33 LSB on the transistors, where the twin's trips (crest_disagreements 2).
 
-The table predates the rail term in the fit (see Fit), and the gap at sf_hot was over the 0.5 dB of sndr_model_gap_corners. The model read one code higher than the transistors in most of the samples that differ, at every corner (10 to 13 samples higher against 0 to 2 lower), as if the transistors' transitions sat 0.03 to 0.05 LSB higher during the sine than the static ones.
+Before the rail term was in the fit, with the shunt-held regulator (tt at commit 67c2668, the other corners at 2802dae), the gap was 0.12 to 0.67 dB, over 0.5 dB at sf_hot, and the model read one code higher than the transistors in most of the samples that differ, at every corner (10 to 13 samples higher against 0 to 2 lower), as if the transistors' transitions sat 0.03 to 0.05 LSB higher during the sine than the static ones.
 
 ### The one-code lean
 
@@ -135,20 +135,32 @@ At tt, `signoff sim -j 1 signoff/clotiq.toml model --corner tt --out build/sim/g
 
 ### SNDR with mismatch
 
-Each row is `signoff sim -j 1 signoff/clotiq.toml model --corner CORNER` (model, block runs on the extracted bank and the rest as schematic), four mismatch samples, at commit 784e568 (tt), 2802dae (ff_hot), b519785 (sf_hot) and 67c2668 (fs_cold and ss_cold). The model's code is the same in all of them.
+Each row is the model bench of the CI run of commit a8c3e84 (model, block runs on the extracted bank and the rest as schematic), four mismatch samples at each corner. The crossing offsets are each code's rising and falling output time less the input's crossing of its transition on the corner's full-scale sine (crossing_offset_rms_ps and crossing_offset_mean_ns); a comparator that misses the crests is left out of them. The last two columns are the SNDR of the 32768-sample records with the aperture offsets alone and with mismatch alone (the DNL budget's records).
 
-MODEL_TABLE
+| Corner | SNDR, samples 1 to 4 | Worst | Half-amplitude sine, samples 1 to 4 | Crossing offsets, rms | Their mean | Comparators that miss the crests, most | Skew alone, worst | Mismatch alone, worst |
+|---|---|---|---|---|---|---|---|---|
+| tt | 23.55, 23.91, 24.26, 23.94 dB | 23.55 dB | 18.66, 19.28, 19.35, 18.82 dB | 215 to 240 ps | 2.16 to 2.23 ns | 0 | 24.08 dB | 25.41 dB |
+| ss_cold | 21.90, 22.24, 22.24, 22.41 dB | 21.90 dB | 16.01, 16.36, 16.92, 15.12 dB | 376 to 603 ps | 3.04 to 3.22 ns | 2 | 22.17 dB | 24.12 dB |
+| ff_hot | 23.73, 23.70, 24.33, 24.01 dB | 23.70 dB | 18.40, 18.19, 18.89, 18.32 dB | 135 to 144 ps | 1.61 to 1.65 ns | 0 | 24.78 dB | 24.49 dB |
+| sf_hot | 22.21, 22.29, 23.18, 22.44 dB | 22.21 dB | 17.31, 17.36, 18.46, 17.00 dB | 247 to 276 ps | 2.25 to 2.32 ns | 0 | 23.34 dB | 24.51 dB |
+| fs_cold | 24.15, 24.49, 24.08, 24.48 dB | 24.08 dB | 19.48, 19.37, 18.80, 19.26 dB | 185 to 206 ps | 1.96 to 2.02 ns | 0 | 24.55 dB | 25.46 dB |
 
-The sndr row (23 dB at every corner) is missed at sf_hot and ss_cold.
+The sndr row (23 dB at every corner) is missed at ss_cold and sf_hot in every sample. With the rail term in the fit the model reads up to 0.4 dB lower than before it (The one-code lean).
 
 ### SNDR against input frequency
 
-The worst of the four samples at each frequency, with its ENOB in bits in parentheses, from the same runs. The SNDR at 1.04 MHz sits below that at 10 MHz at ff_hot and sf_hot because the signal's bin is next to the 0.98 MHz supply tone, whose products with it land in the neighbouring bins.
+The worst of the four samples at each frequency, with its ENOB in bits after it, and the least ERB of the four, from the same runs (`python3 tools/datasheet_table.py BUILD_DIR --frequency`). The SNDR at 1.0 MHz sits below that at 9.9 MHz at ss_cold, ff_hot and sf_hot because the signal's bin is next to the 0.98 MHz supply tone, whose products with it land in the neighbouring bins.
 
-FREQUENCY_TABLE
+| Corner | Runs | 1.0 MHz | 9.9 MHz | 25.0 MHz | 50.0 MHz | 75.0 MHz | 100.0 MHz | 124.9 MHz | ERB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 25.35 dB, 3.92 b | 25.32 dB, 3.91 b | 24.87 dB, 3.84 b | 23.55 dB, 3.62 b | 21.17 dB, 3.22 b | 18.78 dB, 2.83 b | 17.18 dB, 2.56 b | 60 MHz |
+| ss_cold | 4 | 23.90 dB, 3.68 b | 24.01 dB, 3.70 b | 23.64 dB, 3.63 b | 21.90 dB, 3.35 b | 19.49 dB, 2.94 b | 17.71 dB, 2.65 b | 16.44 dB, 2.44 b | 46 MHz |
+| ff_hot | 4 | 24.03 dB, 3.70 b | 24.54 dB, 3.78 b | 24.34 dB, 3.75 b | 23.70 dB, 3.65 b | 22.74 dB, 3.49 b | 22.13 dB, 3.38 b | 21.32 dB, 3.25 b | 117 MHz |
+| sf_hot | 4 | 23.80 dB, 3.66 b | 24.17 dB, 3.72 b | 23.56 dB, 3.62 b | 22.21 dB, 3.40 b | 20.27 dB, 3.07 b | 18.28 dB, 2.74 b | 16.77 dB, 2.49 b | 56 MHz |
+| fs_cold | 4 | 25.39 dB, 3.92 b | 25.02 dB, 3.86 b | 24.75 dB, 3.82 b | 24.08 dB, 3.71 b | 22.56 dB, 3.45 b | 21.31 dB, 3.25 b | 19.48 dB, 2.94 b | 76 MHz |
 
-On the transistors at tt (`make sine_frequencies`, commit 67c2668, transistors, extracted bank, rest schematic) the SNDR is 25.57 dB at 4.9 MHz (twin 25.71 dB), 24.36 dB at 49.8 MHz (twin 24.25 dB) and 22.73 dB at 98.6 MHz, where the twin gives 18.15 dB. At 98.6 MHz the transistors' comparators 01 and 15 miss every crest and 72 of the 256 codes differ. The twin's comparator 13 misses crests that the transistors' follows (42 samples at code 13 or above against 59) while its comparator 15 trips on some (17 samples at code 15 against none), so its codes carry bubbles. The end comparators' values are fitted on crests at 49.8 MHz and do not carry over to crests twice as brief. Refitted on the same block runs with the crest pulses on comparators 01 and 15 alone, the twin is 1.7 dB low there, and with 01, 02, 14 and 15 it is 2.4 dB low, but both are further off at 49.8 MHz. The model's SNDR above about 50 MHz is therefore pessimistic, by 4.6 dB at 98.6 MHz at tt, and its ERB is a low bound.
+On the transistors at tt (`make sine_frequencies` at commit 06ff40a, transistors, extracted bank, rest schematic) the SNDR is 25.57 dB at 4.9 MHz (twin 25.64 dB), 24.31 dB at 49.8 MHz (twin 24.34 dB) and 22.65 dB at 98.6 MHz, where the twin gives 20.27 dB. At 98.6 MHz the transistors' comparators 01 and 15 miss every crest and 49 of the 256 codes differ. The twin's comparators 13 and 14 miss crests that the transistors' follow (41 samples at codes 13 and 14 against 59) while its comparator 15 trips on some (16 samples at code 15 against none), so its codes carry bubbles. The end comparators' values are fitted on crests at 49.8 MHz and do not carry over to crests twice as brief. The model's SNDR above about 50 MHz is therefore pessimistic, by 2.4 dB at 98.6 MHz at tt, and its ERB is a low bound: on the transistors at tt the SNDR at 98.6 MHz lies 2.9 dB below that at 4.9 MHz, so their ERB is above 98.6 MHz. With the fit of an earlier commit (67c2668), refitting on the same block runs with the crest pulses on comparators 01 and 15 alone left the twin 1.7 dB low at 98.6 MHz, and with 01, 02, 14 and 15 2.4 dB low, but both were further off at 49.8 MHz.
 
 ### Run time
 
-On one core, the sine bench takes 4.7 to 6.4 minutes a corner and the model bench 8.2 to 9.1 minutes a corner for its four samples, of which the frequency sweep is about 7 s a sample.
+@RUNTIME@

@@ -104,7 +104,7 @@ The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_h
 | halved | halved | 24.17 dB |
 | none | none | 24.60 dB |
 
-The comparators near the ends of the range are crossed at less than half the sine's peak slope, and a first inverter's delay grows as the slope falls (about slope^-0.3 between 0.25 and 2.5 LSB/ns). Since the mean offset is 3.1 ns at ss_cold, that growth alone moves the end transitions by more than the spread does. Both would have to roughly halve, which is the same bound that the comparator dynamics note works out for the aperture row. The sndr row stays open with that note's three recorded attempts on the comparators.
+The comparators near the ends of the range are crossed at less than half the sine's peak slope, and a first inverter's delay grows as the slope falls (about slope^-0.3 between 0.25 and 2.5 LSB/ns). Since the mean offset is 3.1 ns at ss_cold, that growth alone moves the end transitions by more than the spread does. Both would have to roughly halve, which is the same bound that the comparator dynamics note works out for the aperture row. The sndr row stays open with that note's three recorded attempts on the comparators. With the model fitted on each block run's own rail (The model fitted on a sagging rail, below), the CI run of commit a8c3e84 gives 21.90 to 22.41 dB at ss_cold and 22.21 to 23.18 dB at sf_hot, and the aperture offsets alone 22.17 dB at ss_cold.
 
 ## Planted sizing slip aimed at an open row
 The comparator 08 sizing slip (its first PMOS 14.455 um for 41.455 um) was first aimed at the sndr row. In the CI run of commit efefd6b it took the model's SNDR down to 19.68 to 22.68 dB at every corner and sample, but signoff counts no catch on a row that already fails without the fault, and sndr is open at ss_cold and sf_hot. The fault now aims at sndr_typical, the same figure held at tt alone, where the model meets 23 dB (24.06 dB at worst) and the slip gives 21.90 to 22.27 dB (`signoff sim` of the model bench at tt on a patched copy).
@@ -136,3 +136,7 @@ The flipped-voltage-follower regulator has other devices than the shunt regulato
 ## Ramp rail at the fast, high-resistance crossing
 
 At ff_rc_high (ff devices, 85 C, 1.71 V, high resistors and capacitors) the 256-clock ramp moves vrail 5.05 mV between its first and last transitions, against 4.07 mV at ff_low_supply, which differs in its passives alone (`make crossings`, commit 06ff40a). The high resistors cut the beta multiplier's current from 13.9 to 8.9 uA, and the follower stage's sense and sink currents follow it. Not fixed; it is listed in signoff/pending.
+
+## Block runs side by side on a busy machine
+
+CI took 35 minutes on 8 cores (200 CPU minutes), over the 30 minutes aimed at. The longest jobs at its end are the five sine benches, each a transistor sine of about 7 minutes followed by its twin's block runs, and the comparator 08 sizing fault, whose model bench runs its 4 samples two at a time. We first started every bench's block runs side by side, up to six at once, and the twin's beside the sine. On a quiet machine that took the model bench at tt with 2 jobs from 8 to 5.2 minutes and the sine bench at sf_hot from 8.5 to 6.4 minutes, with the same figures. In CI, where signoff already keeps 8 benches going, the extra runs slowed every bench (the power bench from 3.6 to 8.4 minutes, the agreement bench from 4.5 to between 7.2 and 8.9), and the spec group ran longer than before; that run was stopped. Block runs now go side by side only when the load average leaves six cores idle as the bench starts, which holds in the fault's copy but not in the main run; the twin still runs beside its sine.
