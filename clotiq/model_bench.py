@@ -75,10 +75,9 @@ RUNS_AT_ONCE = 6
 
 
 def runs_at_once():
-    """How many block runs to start at once: RUNS_AT_ONCE where that many cores are idle, else one."""
-    cores = os.cpu_count() or 1
-    busy = os.getloadavg()[0]
-    return RUNS_AT_ONCE if busy + RUNS_AT_ONCE <= cores else 1
+    """How many block runs to start at once: the cores idle by the load average, from one to RUNS_AT_ONCE."""
+    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
+    return int(min(max(idle, 1), RUNS_AT_ONCE))
 
 
 def dynamics(setting, static):
