@@ -6,9 +6,7 @@ Run by signoff as a command bench from the project's root. Prints figures as
 
 import json
 import math
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -58,34 +56,12 @@ def comparators_from(static, fit, noise):
         temperature_slope=static.temperature_slope, rails=static.rails)
 
 
-def dynamic_runs(pool, setting, static):
-    """The ramps at the three slopes and the crest pulses, started in the pool."""
-    return ([pool.submit(characterise.aperture, setting, static.thresholds),
-             pool.submit(characterise.aperture, setting, static.thresholds, slope_lsb_ns=SECOND_SLOPE),
-             pool.submit(characterise.slow_aperture, setting, static.thresholds)],
-            pool.submit(characterise.crest, setting, static.thresholds))
-
-
-# Block runs after the static ones depend only on the static transitions, and
-# each is one ngspice run on one thread with files of its own, so they may run
-# side by side. They do so only on cores that are idle when the bench starts:
-# with every core busy, more runs at once take longer in all. The figures are
-# the same either way.
-RUNS_AT_ONCE = 6
-
-
-def runs_at_once():
-    """How many block runs to start at once: the cores idle by the load average, from one to RUNS_AT_ONCE."""
-    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
-    return int(min(max(idle, 1), RUNS_AT_ONCE))
-
-
 def dynamics(setting, static):
     """Ramps at the three slopes and the crest pulses, and the fit to both."""
-    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
-        ramps, crest_run = dynamic_runs(pool, setting, static)
-        runs = [run.result() for run in ramps]
-        crest = crest_run.result()
+    runs = [characterise.aperture(setting, static.thresholds),
+            characterise.aperture(setting, static.thresholds, slope_lsb_ns=SECOND_SLOPE),
+            characterise.slow_aperture(setting, static.thresholds)]
+    crest = characterise.crest(setting, static.thresholds)
     fit = fitting.fit(node_from(static), runs, crest)
     return runs, fit, crest
 
@@ -93,17 +69,12 @@ def dynamics(setting, static):
 def characterised(setting, noise_runs=True):
     """Every block run the model needs, at this corner and sample; without noise_runs, the transistors' twin."""
     static = characterise.static(setting, extras=noise_runs)
-    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
-        ramps, crest_run = dynamic_runs(pool, setting, static)
-        rail_run = pool.submit(characterise.rail, setting, static.thresholds[len(static.thresholds) // 2])
-        noise_run = pool.submit(characterise.noise, setting, static.thresholds) if noise_runs else None
-        runs = [run.result() for run in ramps]
-        crest = crest_run.result()
-        rail = rail_run.result()
-        noise = noise_run.result() if noise_runs else None
-    fit = fitting.fit(node_from(static), runs, crest)
+    runs, fit, crest = dynamics(setting, static)
+    rail = characterise.rail(setting, static.thresholds[len(static.thresholds) // 2])
+    noise = None
     input_noise = np.zeros(len(static.thresholds))
     if noise_runs:
+        noise = characterise.noise(setting, static.thresholds)
         if not 0.8 < noise.resistor_ratio < 1.25:
             raise RecordError(f"a res_high_po gives {noise.resistor_ratio:.3f} of its thermal noise in .noise")
         input_noise = noise.input_rms

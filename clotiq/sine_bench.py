@@ -11,7 +11,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -128,12 +127,7 @@ def end_overdrives(time, vin, instants, first, last):
 
 def work():
     setting = blocks.Setting.from_environment()
-    # The twin's block runs do not depend on the sine, so they run beside it.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        sine_run = pool.submit(transistor_sine, setting)
-        # the transistors are silent in a transient, so the model runs without noise
-        found = model_bench.characterised(setting, noise_runs=False)
-        printed, start = sine_run.result()
+    printed, start = transistor_sine(setting)
     for name in DECK_FIGURES:
         show(name, printed[name])
     figures, (table, instants, codes, cycles) = post.sine_results(setting.folder, setting.dvdd / 2, SAMPLES,
@@ -145,6 +139,8 @@ def work():
     show("overdrive_low_lsb", low)
     show("overdrive_high_lsb", high)
 
+    # the transistors are silent in a transient, so the model runs without noise
+    found = model_bench.characterised(setting, noise_runs=False)
     model_bench.write_parameters(setting, found.comparators, found.rail)
     converter = Converter(found.comparators, found.rail).with_errors(noise=False)
     recorded, fitted = sampled_input(table, instants, cycles, start, model_bench.TONE,
