@@ -139,4 +139,4 @@ At ff_rc_high (ff devices, 85 C, 1.71 V, high resistors and capacitors) the 256-
 
 ## Block runs side by side on a busy machine
 
-CI took 35 minutes on 8 cores (200 CPU minutes), over the 30 minutes aimed at. The longest jobs at its end are the five sine benches, each a transistor sine of about 7 minutes followed by its twin's block runs, and the comparator 08 sizing fault, whose model bench runs its 4 samples two at a time. We first started every bench's block runs side by side, up to six at once, and the twin's beside the sine. On a quiet machine that took the model bench at tt with 2 jobs from 8 to 5.2 minutes and the sine bench at sf_hot from 8.5 to 6.4 minutes, with the same figures. In CI, where signoff already keeps 8 benches going, the extra runs slowed every bench (the power bench from 3.6 to 8.4 minutes, the agreement bench from 4.5 to between 7.2 and 8.9), and the spec group ran longer than before; that run was stopped. Block runs now go side by side only on the cores that the load average leaves idle as the bench starts, at most six and at least one, and the twin still runs beside its sine.
+CI took 35 minutes on 8 cores (200 CPU minutes, CI run of commit 7c4cd33), over the 30 minutes aimed at. The longest jobs at its end are the five sine benches, each a transistor sine of about 7 minutes followed by its twin's block runs, and the comparator 08 sizing fault, whose model bench ran its 4 samples two at a time for 8 minutes while six cores stood idle. We first started every bench's block runs side by side, up to six at once, and the twin's beside the sine. On a quiet machine that took the model bench at tt with 2 jobs from 8 to 5.2 minutes and the sine bench at sf_hot from 8.5 to 6.4 minutes, with the same figures. In CI, where signoff already keeps 8 benches going, the extra runs slowed every bench (the power bench from 3.6 to 8.4 minutes, the agreement bench from 4.5 to between 7.2 and 8.9), and that run was stopped. With the block runs side by side only on the cores that the load average left idle (commit 1456455), the faults took 5 minutes instead of 8, but the main run still lost more than that, since the load average lags the benches that signoff starts: CI took 35 minutes and 240 CPU minutes. On these 8 virtual cores more runs than cores cost CPU time. The benches keep their block runs one at a time, and the sizing fault aims at a short bench (above).
