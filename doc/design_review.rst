@@ -362,7 +362,7 @@ Findings of the third round
 
 The third round measured the second and third landings on a clean clone and
 read the revised plan against them. Each row below gives its result from the
-CI run of commit a8c3e84 (``signoff run signoff/clotiq.toml`` at the five
+CI run of commit 551b1af (``signoff run signoff/clotiq.toml`` at the five
 corners), with every whole-converter bench on the bank extracted from its
 layout (capacitance only) and the bias, LDO and level shifters as
 schematics, unless the row names another run. The figures of the first two
@@ -467,7 +467,9 @@ and R14 below.
        313 ps. ``make sigma CORNER=ss_cold`` gives 0.74 to 0.93 mV, and the
        hand figure for comparator 15 with the gain cell's mismatch over the
        first stage's gain is 1.094 mV. The sndr row stays open at 21.90 dB
-       (ss_cold) with the skew alone giving 22.17 dB there.
+       (ss_cold) with the skew alone giving 22.17 dB there. aperture_rms
+       carries out_of_reach in signoff/clotiq.toml with the note's records
+       and stays listed in signoff/pending.
    * - R16
      - The sine bench under-drives the trough by 0.8 to 1.5 mV.
      - serious
@@ -503,7 +505,13 @@ and R14 below.
      - The sine bench carries the model's twin, so sine_agreement is gone
        and every corner's transistor sine runs once.
      - .ci/run timed on a clean clone.
-     - @M15@
+     - Partly met. sine_agreement is gone. CI on a clean clone took
+       32.4 minutes wall and 224 CPU minutes on 8 cores (CI run of commit
+       551b1af), against the 30 minutes and about 180 CPU minutes aimed at.
+       Every bench ran 15 to 30% slower there than in the run of commit
+       7c4cd33 with the same benches (spec group 1786 s against 1518 s);
+       the sizing fault now reruns a short bench, which took the faults
+       from 484 to 52 s. Listed in signoff/pending.
    * - m16
      - signoff calls the runs "schematic" although each cells.spice holds
        the extracted bank.

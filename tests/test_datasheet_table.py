@@ -227,3 +227,19 @@ def test_frequency_with_a_missing_figure_fails(tmp_path, old, new):
 
 def test_frequency_without_model_runs_fails(tmp_path):
     assert datasheet_table.main([str(copy_run(tmp_path)), "--config", str(CONFIG), "--frequency"]) == 1
+
+
+@pytest.mark.parametrize("text, bounds", [
+    ("at least 23", (23.0, None)),
+    ("at most 0.5", (None, 0.5)),
+    ("at least 0.98, at most 1.02", (0.98, 1.02)),
+    ("at least 0.98 and at most 1.02", (0.98, 1.02)),
+])
+def test_limits_with_one_or_two_bounds(text, bounds):
+    assert datasheet_table.parse_limit(text) == bounds
+
+
+@pytest.mark.parametrize("text", ["below 3", "at least", "at least 0.98; at most 1.02"])
+def test_unread_limit_fails(text):
+    with pytest.raises(datasheet_table.RunError):
+        datasheet_table.parse_limit(text)

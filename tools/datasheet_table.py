@@ -181,8 +181,9 @@ def read_summary(path):
 
 
 def parse_limit(text):
+    """The row's bounds from signoff's Limit cell: 'at least A', 'at most B', or both joined by ', ' or ' and '."""
     limits = {}
-    for part in text.split(" and "):
+    for part in re.split(r",\s*|\s+and\s+", text):
         match = re.fullmatch(r"at (least|most) (\S+)", part.strip())
         if not match:
             raise RunError(f"limit '{text}' is not read")

@@ -29,7 +29,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit a8c3e84, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
+Every figure below is from the CI run of commit 551b1af, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ clotiq/model.py is the error model: fifteen comparators, each a one-pole node cl
 
 signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet. doc/design_review.rst keeps the review findings with the run that covers each, and doc/failures.md the design failures met so far.
 
-`signoff run signoff/clotiq.toml --release` applies the release bars, under which an open item fails. It was last run at commit 92bd7f6 and ended in SIGNOFF FAIL, and it was not run again: two rows of the specification, sndr and inl, are open, and neither is marked out of reach in the locked limits. Four of the project's own rows are open as well.
+`signoff run signoff/clotiq.toml --release` applies the release bars, under which an open item fails. It was last run at commit 92bd7f6 and ended in SIGNOFF FAIL, and it was not run again: two rows of the specification, sndr and inl, are open, and neither is marked out of reach in the locked limits. Four of the project's own rows are open as well; of them, aperture_rms carries out_of_reach in signoff/clotiq.toml with the comparator dynamics note's records, so it may stand at a release, and the other three may not.
 
 | Row | Worst figure | Reason |
 |---|---|---|

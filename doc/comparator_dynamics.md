@@ -170,4 +170,4 @@ Attempt 4 loses before it is built. Balancing the gain stages' trip point moves 
 
 ## Where the rows stand
 
-After the four attempts the bank keeps the sizing of the table above, and the regulator is the flipped-voltage follower (LDO note). In the CI run of commit a8c3e84 (extracted bank, rest schematic) the transistor sine gives 22.87 dB at sf_hot and 23.01 dB at ss_cold, where comparators 01 and 15 stay silent, and 24.06 to 24.68 dB at the other corners. The model gives 21.90 dB at ss_cold and 22.21 dB at sf_hot at worst over its 4 mismatch samples, with each code's offset at its own crossing of the sine spreading 376 to 603 ps rms at ss_cold and 247 to 276 ps at sf_hot. The nominal transfer's INL is 0.251 LSB at ss_cold, 0.380 at ff_hot and 0.352 at sf_hot. These rows stay in signoff/pending with these figures: the sizing that tracks over the corners (attempt 1) loses the sine, and the sizings that keep the sine lose the tracking.
+After the four attempts the bank keeps the sizing of the table above, and the regulator is the flipped-voltage follower (LDO note). In the CI run of commit 551b1af (extracted bank, rest schematic) the transistor sine gives 22.87 dB at sf_hot and 23.01 dB at ss_cold, where comparators 01 and 15 stay silent, and 24.06 to 24.68 dB at the other corners. The model gives 21.90 dB at ss_cold and 22.21 dB at sf_hot at worst over its 4 mismatch samples, with each code's offset at its own crossing of the sine spreading 376 to 603 ps rms at ss_cold and 247 to 276 ps at sf_hot. The nominal transfer's INL is 0.251 LSB at ss_cold, 0.380 at ff_hot and 0.352 at sf_hot. These rows stay in signoff/pending with these figures: the sizing that tracks over the corners (attempt 1) loses the sine, and the sizings that keep the sine lose the tracking.

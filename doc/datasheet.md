@@ -25,7 +25,7 @@ The thermometer register in the encoder samples the comparators directly. The co
 | level_shifter | SPICE schematic | schematic |
 | clotiq_encoder | SystemVerilog, routed on sky130_fd_sc_hd by the OpenROAD flow | RTL in Icarus, inside ngspice through d_cosim |
 
-Unless a figure says otherwise it comes from the CI run of commit a8c3e84 (`signoff run` on every configuration in signoff/). Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
+Unless a figure says otherwise it comes from the CI run of commit 551b1af (`signoff run` on every configuration in signoff/). Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
 
 ## Pins
 
@@ -166,7 +166,7 @@ Every row of the specification and of the project, at every corner, with its lim
 - the INL at ss_cold, 0.554 LSB against 0.5 LSB, in one of the 8 mismatch samples (0.454 LSB at worst at the other corners);
 - the transistor SNDR at sf_hot, 22.87 dB against 23 dB;
 - two comparators that miss a full-scale sine at ss_cold;
-- the aperture offsets, 154 to 313 ps rms against 50 ps, at every corner;
+- the aperture offsets, 154 to 313 ps rms against 50 ps, at every corner, marked out of reach within the power row by the comparator dynamics note;
 - the nominal transfer's INL, with no mismatch, 0.251 to 0.380 LSB at ss_cold, sf_hot and ff_hot against the project's 0.15 LSB.
 
 The model's transitions agree with a slow ramp through the whole converter within 0.034 to 0.082 LSB at every corner (limit 0.15 LSB), and its SNDR differs from the transistor sine bench's on the same input by 0.12 dB at tt (24.34 against 24.22 dB, limit 1 dB) and by at most 0.49 dB at any corner (fs_cold, limit 0.5 dB). signoff/pending also lists what lies outside the rows, such as the LDO and its decap, which are not drawn.

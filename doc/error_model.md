@@ -92,7 +92,7 @@ The sine bench (`python3 -m clotiq.sine_bench`, bench `sine`) runs the whole con
 
 ### The twin against the transistors
 
-Each row is the sine bench of the CI run of commit a8c3e84 (transistors, extracted bank, rest schematic, and the twin from block runs of the same netlists), at 51 periods in 256 samples, 49.8 MHz. Codes that differ are counted with the twin higher and lower than the transistors.
+Each row is the sine bench of the CI run of commit 551b1af (transistors, extracted bank, rest schematic, and the twin from block runs of the same netlists), at 51 periods in 256 samples, 49.8 MHz. Codes that differ are counted with the twin higher and lower than the transistors.
 
 | Corner | SNDR, transistors | Untoggled | vrail peak to peak | SNDR, twin | Gap | Codes that differ (twin higher, lower) | Overdrive, low and high end |
 |---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ At tt, `signoff sim -j 1 signoff/clotiq.toml model --corner tt --out build/sim/g
 
 ### SNDR with mismatch
 
-Each row is the model bench of the CI run of commit a8c3e84 (model, block runs on the extracted bank and the rest as schematic), four mismatch samples at each corner. The crossing offsets are each code's rising and falling output time less the input's crossing of its transition on the corner's full-scale sine (crossing_offset_rms_ps and crossing_offset_mean_ns); a comparator that misses the crests is left out of them. The last two columns are the SNDR of the 32768-sample records with the aperture offsets alone and with mismatch alone (the DNL budget's records).
+Each row is the model bench of the CI run of commit 551b1af (model, block runs on the extracted bank and the rest as schematic), four mismatch samples at each corner. The crossing offsets are each code's rising and falling output time less the input's crossing of its transition on the corner's full-scale sine (crossing_offset_rms_ps and crossing_offset_mean_ns); a comparator that misses the crests is left out of them. The last two columns are the SNDR of the 32768-sample records with the aperture offsets alone and with mismatch alone (the DNL budget's records).
 
 | Corner | SNDR, samples 1 to 4 | Worst | Half-amplitude sine, samples 1 to 4 | Crossing offsets, rms | Their mean | Comparators that miss the crests, most | Skew alone, worst | Mismatch alone, worst |
 |---|---|---|---|---|---|---|---|---|
@@ -163,4 +163,4 @@ On the transistors at tt (`make sine_frequencies` at commit 06ff40a, transistors
 
 ### Run time
 
-@RUNTIME@
+In the CI run of commit 551b1af, with signoff keeping 8 benches going on 8 cores, the sine bench took 9.6 to 10.7 minutes a corner (6.7 to 7.7 for the transistor sine, 2.8 to 3.0 for the twin's block runs and fit), the model bench 4.4 to 5.0 minutes a sample, of which the Python model (fit, records and the frequency sweep) is about one minute, and the agreement bench 4.9 to 5.8 minutes a corner.

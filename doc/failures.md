@@ -104,7 +104,7 @@ The model bench gives 22.06 to 22.58 dB at ss_cold and 22.80 to 23.27 dB at sf_h
 | halved | halved | 24.17 dB |
 | none | none | 24.60 dB |
 
-The comparators near the ends of the range are crossed at less than half the sine's peak slope, and a first inverter's delay grows as the slope falls (about slope^-0.3 between 0.25 and 2.5 LSB/ns). Since the mean offset is 3.1 ns at ss_cold, that growth alone moves the end transitions by more than the spread does. Both would have to roughly halve, which is the same bound that the comparator dynamics note works out for the aperture row. The sndr row stays open with that note's three recorded attempts on the comparators. With the model fitted on each block run's own rail (The model fitted on a sagging rail, below), the CI run of commit a8c3e84 gives 21.90 to 22.41 dB at ss_cold and 22.21 to 23.18 dB at sf_hot, and the aperture offsets alone 22.17 dB at ss_cold.
+The comparators near the ends of the range are crossed at less than half the sine's peak slope, and a first inverter's delay grows as the slope falls (about slope^-0.3 between 0.25 and 2.5 LSB/ns). Since the mean offset is 3.1 ns at ss_cold, that growth alone moves the end transitions by more than the spread does. Both would have to roughly halve, which is the same bound that the comparator dynamics note works out for the aperture row. The sndr row stays open with that note's three recorded attempts on the comparators. With the model fitted on each block run's own rail (The model fitted on a sagging rail, below), the CI run of commit 551b1af gives 21.90 to 22.41 dB at ss_cold and 22.21 to 23.18 dB at sf_hot, and the aperture offsets alone 22.17 dB at ss_cold.
 
 ## Planted sizing slip aimed at an open row
 The comparator 08 sizing slip (its first PMOS 14.455 um for 41.455 um) was first aimed at the sndr row. In the CI run of commit efefd6b it took the model's SNDR down to 19.68 to 22.68 dB at every corner and sample, but signoff counts no catch on a row that already fails without the fault, and sndr is open at ss_cold and sf_hot. The fault then aimed at sndr_typical, the same figure held at tt alone, where the model meets 23 dB (24.06 dB at worst) and the slip gives 21.90 to 22.27 dB (`signoff sim` of the model bench at tt on a patched copy). It was caught there in CI up to commit 7c4cd33. A fault reruns its row on two cores in a copy after the main run, and the model bench's four samples made it the last 8 minutes of CI, with six cores idle, so the fault now aims at a short bench: dnl_systematic, the nominal transfer with no mismatch, which the slip takes to 1.01 to 1.03 LSB at tt and ss_cold against 0.15 LSB (`signoff sim signoff/clotiq.toml transfer` on a patched copy, commit 1456455, extracted bank, rest schematic).
