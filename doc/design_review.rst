@@ -367,8 +367,8 @@ corners), with every whole-converter bench on the bank extracted from its
 layout (capacitance only) and the bias, LDO and level shifters as
 schematics, unless the row names another run. The figures of the first two
 rounds above are from the CI run of commit 92bd7f6, before these changes;
-R7's shunt, R6's SNDR and R8's linearity figures are superseded by R13, R12
-and R14 below.
+R7's shunt, R6's SNDR, R8's linearity and m12's shortfall from full scale
+are superseded by R13, R12, R14 and R16 below.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +507,8 @@ and R14 below.
      - .ci/run timed on a clean clone.
      - Partly met. sine_agreement is gone. CI on a clean clone took
        32.4 minutes wall and 224 CPU minutes on 8 cores (CI run of commit
-       551b1af), against the 30 minutes and about 180 CPU minutes aimed at.
+       551b1af), and 31.9 minutes at commit 21e734a, against the 30 minutes
+       and about 180 CPU minutes aimed at.
        Every bench ran 15 to 30% slower there than in the run of commit
        7c4cd33 with the same benches (spec group 1786 s against 1518 s);
        the sizing fault now reruns a short bench, which took the faults
