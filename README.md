@@ -136,4 +136,4 @@ signoff/pending lists every row that is not met yet, with its figure and reason,
 | inl | 0.554 LSB at ss_cold sample 3, against 0.5 LSB | the nominal transfer's 0.251 LSB at ss_cold and that sample's mismatch; the regulator's new netlist changed ngspice's mismatch draw (design failures, INL at ss_cold on a new mismatch draw) |
 | inl_systematic (project) | 0.380 LSB at ff_hot, 0.352 at sf_hot, 0.251 at ss_cold, against 0.15 LSB | the end comparators' short stronger devices move their trip points against the interior's over temperature; the one sizing that tracks costs 3.6 dB of SNDR at ss_cold |
 
-The project's own open items (the stretch SNDR, the rail on slow full-scale sines, the ramp's rail at the ff_rc_high crossing, the LDO's decap stack, which is not drawn, and signoff's schematic label) are listed in signoff/pending with their reasons.
+The project's own open items (the stretch SNDR, the rail on slow full-scale sines, the ramp's rail at the ff_rc_high crossing, the LDO's decap stack, which is not drawn, comparator 15's hand sigma, what the error model leaves out, the CI time and signoff's schematic label) are listed in signoff/pending with their reasons.

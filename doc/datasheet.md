@@ -102,7 +102,7 @@ The power bench runs the whole converter at 250 MS/s on a full-scale sine at 49.
 | Block | Supply | Current | Power |
 |---|---|---|---|
 | bias | avdd | 28.9 uA | 0.052 mW |
-| ldo, its own current (amplifier, follower stage's sense and sink, divider) | avdd | 130.9 uA | 0.236 mW |
+| ldo, its own current (bias mirrors, error amplifier, follower stage and divider) | avdd | 130.9 uA | 0.236 mW |
 | tiq_bank, through the LDO | avdd | 473.8 uA | 0.853 mW (0.664 mW at the 1.40 V rail) |
 | avdd in all | avdd | 633.6 uA | 1.140 mW, against 1.6 mW in the specification |
 | level shifters | dvdd | 19.4 uA | 0.035 mW |
@@ -156,7 +156,7 @@ On the transistors at tt, the whole converter without mismatch gives (`make sine
 | 49.8 MHz | 24.31 dB | 3.75 b | 24.34 dB | 0 | 3.66 mV |
 | 98.6 MHz | 22.65 dB | 3.47 b | 20.27 dB | 2 (01 and 15) | 3.46 mV |
 
-On the transistors the SNDR at 98.6 MHz is 2.9 dB below that at 4.9 MHz, so at tt without mismatch the ERB lies above 98.6 MHz. The model's ERB is lower at every corner because its end comparators, fitted on crests at 49.8 MHz, miss more of the briefer crests at higher frequencies than the transistors do (2.4 dB low at 98.6 MHz at tt; error model, SNDR against input frequency). The model's ERB is therefore a low bound. At 4.9 MHz the rail moves 5.31 mV, over the 5 mV that the rail is held to near fs/5, which is listed in signoff/pending.
+On the transistors the SNDR at 98.6 MHz is 2.9 dB below that at 4.9 MHz, the lowest frequency run on them, so at tt without mismatch the ERB taken from 4.9 MHz lies above 98.6 MHz. The model's ERB is lower at every corner because its end comparators, fitted on crests at 49.8 MHz, miss more of the briefer crests at higher frequencies than the transistors do (2.4 dB low at 98.6 MHz at tt; error model, SNDR against input frequency). The model's ERB is therefore a low bound. At 4.9 MHz the rail moves 5.31 mV, over the 5 mV that the rail is held to near fs/5, which is listed in signoff/pending.
 
 ## Specification rows
 

@@ -131,11 +131,11 @@ Three sizings of the first inverters aimed at the nominal transfer's INL at ever
 
 ## INL at ss_cold on a new mismatch draw
 
-The flipped-voltage-follower regulator has other devices than the shunt regulator, and ngspice draws each mismatch sample in netlist order, so the bank's 8 samples changed with it. At ss_cold sample 3 now gives an INL of 0.554 LSB against the specification's 0.5 (`signoff sim signoff/clotiq.toml transfer --corner ss_cold --samples 8`, commit 06ff40a), where the earlier draw gave 0.456 LSB at worst over the corners. The nominal transfer has 0.251 LSB at ss_cold, the interior transitions about 0.2 LSB below the line through the end ones, and sample 3's mismatch adds 0.30 LSB at comparator 06. The comparators' sizing did not change. Only a sizing that tracks over the corners (above) would take the 0.25 LSB away, and it costs the sine; the inl row is listed in signoff/pending with these figures.
+The flipped-voltage-follower regulator has other devices than the shunt regulator, and ngspice draws every device's mismatch from one seeded stream for the whole netlist, so the bank's 8 samples changed with it. A copy of the present commit with the shunt regulator's netlist (circuits/ldo.spice of commit 0f7539d) gives the same nominal transfer at ss_cold (DNL 0.099, INL 0.251 LSB) and 0.431 LSB of INL at worst over its 8 samples, with DNL 0.418 LSB in sample 8 as the CI run of commit 92bd7f6 gave (`signoff sim signoff/clotiq.toml transfer --corner ss_cold` on that copy, extracted bank, rest schematic), so the comparators and the nominal transfer are unchanged and the samples are not. At ss_cold sample 3 now gives an INL of 0.554 LSB against the specification's 0.5 (`signoff sim signoff/clotiq.toml transfer --corner ss_cold --samples 8`, commit 06ff40a), where the earlier draw gave 0.456 LSB at worst over the corners. The nominal transfer has 0.251 LSB at ss_cold, the interior transitions about 0.2 LSB below the line through the end ones, and sample 3's mismatch adds 0.30 LSB at comparator 06. The comparators' sizing did not change. Only a sizing that tracks over the corners (above) would take the 0.25 LSB away, and it costs the sine; the inl row is listed in signoff/pending with these figures.
 
 ## Ramp rail at the fast, high-resistance crossing
 
-At ff_rc_high (ff devices, 85 C, 1.71 V, high resistors and capacitors) the 256-clock ramp moves vrail 5.05 mV between its first and last transitions, against 4.07 mV at ff_low_supply, which differs in its passives alone (`make crossings`, commit 06ff40a). The high resistors cut the beta multiplier's current from 13.9 to 8.9 uA, and the follower stage's sense and sink currents follow it. Not fixed; it is listed in signoff/pending.
+At ff_rc_high (ff devices, 85 C, 1.71 V, high resistors and capacitors) the 256-clock ramp moves vrail 5.05 mV between its first and last transitions, against 4.07 mV at ff_low_supply, which differs in its passives alone (`make crossings`, commit 06ff40a). The high resistors cut the beta multiplier's current from 13.9 to 8.9 uA, and the follower stage's sink, which sets the sense device's current, is a mirror of it. That is the likely cause, but the loop was not measured at this crossing. Not fixed; it is listed in signoff/pending.
 
 ## Block runs side by side on a busy machine
 
