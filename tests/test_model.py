@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -374,3 +376,19 @@ def test_recorded_rail_of_a_trace_moves_its_crossings():
     railed = model.Converter(parts, None, model.Errors(noise=False)).events(model.Trace(time, vin, vrail=level))
     mine = lambda events: events.time[(events.comparator == 7) & events.rises][0]
     assert mine(railed) - mine(plain) == pytest.approx(parts.rail_slope[7] * 2e-3 / slope, abs=2e-12)
+
+
+def test_garbled_recorded_rail_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(RecordError):
+        model.Trace(time, np.full(11, 0.7), vrail=np.full(10, 1.4))
+    with pytest.raises(RecordError):
+        model.Trace(time, np.full(11, 0.7), vrail=np.where(time > 5e-9, np.nan, 1.4))
+
+
+def test_rail_at_the_transitions_must_be_fifteen_finite_numbers():
+    parts = comparators()
+    with pytest.raises(RecordError):
+        dataclasses.replace(parts, rails=np.full(14, 1.4))
+    with pytest.raises(RecordError):
+        dataclasses.replace(parts, rails=np.where(np.arange(15) == 3, np.inf, 1.4))
