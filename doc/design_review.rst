@@ -416,8 +416,9 @@ are superseded by R13, R12, R14 and R16 below.
        ramp_vrail_pp, psrr, ldo_phase_margin, ldo_gain_margin and startup
        at every corner in CI; ``make dropout``, ``make rail_ripple``,
        ``make crossings``.
-     - Met. The LDO's own current is 130.9 uA and avdd 1.140 mW at tt (bank
-       473.8 uA, bias 28.9 uA). Every rail row is met at every corner:
+     - Met at the CI corners. The LDO's own current is 130.9 uA and avdd
+       1.140 mW at tt (bank 473.8 uA, bias 28.9 uA). Every rail row is met
+       at every CI corner:
        rail_impedance 9.6 to 14.5 ohm, vrail_pp 3.4 to 4.7 mV, ramp_vrail_pp
        2.5 to 4.7 mV, psrr at least 29.2 dB at 1 MHz, phase margin 48.6 deg
        and gain margin 20.6 dB at worst (ff_hot), startup 7.3 uA and 4.9 us.

@@ -145,11 +145,11 @@ Each row is the model bench of the CI run of commit 551b1af (model, block runs o
 | sf_hot | 22.21, 22.29, 23.18, 22.44 dB | 22.21 dB | 17.31, 17.36, 18.46, 17.00 dB | 247 to 276 ps | 2.25 to 2.32 ns | 0 | 23.34 dB | 24.51 dB |
 | fs_cold | 24.15, 24.49, 24.08, 24.48 dB | 24.08 dB | 19.48, 19.37, 18.80, 19.26 dB | 185 to 206 ps | 1.96 to 2.02 ns | 0 | 24.55 dB | 25.46 dB |
 
-The sndr row (23 dB at every corner) is missed at ss_cold and sf_hot in every sample. With the rail term in the fit the model reads up to 0.4 dB lower than before it (The one-code lean).
+The sndr row (23 dB at every corner) is missed at ss_cold in all four samples and at sf_hot in three of them. With the rail term in the fit the model reads up to 0.4 dB lower than before it (The one-code lean).
 
 ### SNDR against input frequency
 
-The worst of the four samples at each frequency, with its ENOB in bits after it, and the least ERB of the four, from the same runs (`python3 tools/datasheet_table.py BUILD_DIR --frequency`). The SNDR at 1.0 MHz sits below that at 9.9 MHz at ss_cold, ff_hot and sf_hot because the signal's bin is next to the 0.98 MHz supply tone, whose products with it land in the neighbouring bins.
+The worst of the four samples at each frequency, with its ENOB in bits after it, and the least ERB of the four, from the same runs (`python3 tools/datasheet_table.py BUILD_DIR --frequency`). The SNDR at 1.0 MHz sits below that at 9.9 MHz at ss_cold, ff_hot and sf_hot. At ff_hot and sf_hot an earlier run traced that to the signal's bin lying next to the 0.98 MHz supply tone, whose products with it land in the neighbouring bins; the 0.1 dB at ss_cold was not looked into.
 
 | Corner | Runs | 1.0 MHz | 9.9 MHz | 25.0 MHz | 50.0 MHz | 75.0 MHz | 100.0 MHz | 124.9 MHz | ERB |
 |---|---|---|---|---|---|---|---|---|---|
