@@ -509,7 +509,8 @@ are superseded by R13, R12, R14 and R16 below.
      - Partly met. sine_agreement is gone. CI on a clean clone took
        32.4 minutes wall and 224 CPU minutes on 8 cores (CI run of commit
        551b1af), and 31.9 minutes at commit 21e734a, against the 30 minutes
-       and about 180 CPU minutes aimed at.
+       and about 180 CPU minutes aimed at. At commit eee8489, with the same
+       benches, it took 28.9 minutes and 199 CPU minutes.
        Every bench ran 15 to 30% slower there than in the run of commit
        7c4cd33 with the same benches (spec group 1786 s against 1518 s);
        the sizing fault now reruns a short bench, which took the faults
