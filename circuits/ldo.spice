@@ -65,7 +65,7 @@ xfollow vss gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad
 * and the cascode, which holds the rail against the slow part of a ramp.
 xrgain gain lag vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 52k
 xlag lag vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xlagtop lag vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xlagtop vss lag sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ reversed on the shared met4, as in the decap cell
 
 * level shift
 * The follower's current through xshift lifts drive 0.23 to 0.46 V above its
@@ -75,8 +75,8 @@ xlagtop lag vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 xshift drive shifted vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ about 3.6k
 xshiftc1 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftc2 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xshiftctop1 drive shifted sky130_fd_pr__cap_mim_m3_2 w=30 l=30
-xshiftctop2 drive shifted sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xshiftctop1 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ reversed on the shared met4
+xshiftctop2 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=4 ad=23.2 as=34.8 pd=165.8 ps=248.7 $ 80 uA
 
 * pass device
@@ -109,10 +109,12 @@ xdecap11 vrail vss ldo_decap_row
 .ends ldo_open
 
 * One decap cell, about 10 pF: both MIM layers, 30 um a side, over an nfet
-* of six 30 x 4.5 um fingers.
+* of six 30 x 4.5 um fingers. The two MIM layers share met4, which is the
+* second terminal of cap_mim_m3_2 but the first of cap_mim_m3_1, so xmimtop
+* is listed the other way round to put top on met4 and bottom on met3 and met5.
 .subckt ldo_decap_cell top bottom
 xmim top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmimtop top bottom sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xmimtop bottom top sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 xmos bottom top bottom bottom sky130_fd_pr__nfet_01v8 w=180 l=4.5 nf=6 ad=26.1 as=26.97 pd=181.74 ps=187.8
 .ends ldo_decap_cell
 
