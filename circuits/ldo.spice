@@ -38,9 +38,11 @@ xpl2 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 * stage's up to about 0.5 MHz. It must stay below the output stage's lowest
 * crossing, 0.6 MHz with the bank idle at ff_hot, and a faster one rings with
 * the decap near 5 MHz. xcf holds follow still against xsense's gate
-* capacitance.
-xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two
+* capacitance. xcc3 slows the amplifier by a quarter, which buys back the idle
+* phase margin at ff_hot that the larger decap takes.
+xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4.5 pF in three
 xcc2 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc3 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=15
 xrz zero follow vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30k
 xcf1 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two
 xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -49,23 +51,25 @@ xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * A flipped voltage follower. xsense, a common-gate stage from the rail, feeds
 * its current through xcascode into gain, xfollow buffers gain onto the pass
 * gate, and the pass device follows the bank. Above 1 MHz the loop's
-* transconductance is A gm(xpass), with A = gm(xsense) R(xrgain) near 30,
-* and the decap holds the rail above its crossing (9 to 15 MHz at the bank's
-* peak, up to 23 MHz at 1.5 mA).
+* transconductance is A gm(xpass), with A set by gm(xsense) and R(xrgain) but
+* cut by the output resistance of the short xsense and xcascode, and the decap
+* holds the rail above its crossing.
 xsense sensed follow rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ own well at the rail, moderate inversion at about 50 uA at tt
 xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=51.48 ps=77.22 $ keeps xsense's output resistance off gain
-xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode gate 0.45 to 0.7 V below the rail
+xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak diode: about 0.1 V more vds for xsense, whose output resistance sets A
 xcbsink cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink gain ibias vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=31.2 ps=45.8 $ sets xsense's current, small drain on gain
 xfollow vss gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=42.9 ps=63.6 $ own well, pole near 80 MHz on the pass gate
 
 * gain node load
-* xrgain sets A above 1 MHz, as high as the pass gate and gain poles allow at
-* 1.5 mA. xlag takes it off below 0.85 MHz, so there gain sees only the sink
-* and the cascode, which holds the rail against the slow part of a ramp.
-xrgain gain lag vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 52k
-xlag lag vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xlagtop vss lag sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ reversed on the shared met4, as in the decap cell
+* xrgain sets A above 1 MHz. At 125k it lowers the rail impedance from 1 to
+* 10 MHz by a third, where the bank's current on a slow full-scale sine and
+* the supply tone land. xlag takes it off below about 1 MHz, so there gain sees
+* only the sink and the cascode, which holds the rail against the slow part of
+* a ramp. A smaller xlag keeps A high at the tone's 1 MHz.
+xrgain gain lag vss sky130_fd_pr__res_high_po w=0.35 l=120 $ about 125k
+xlag lag vss sky130_fd_pr__cap_mim_m3_1 w=30 l=10
+xlagtop vss lag sky130_fd_pr__cap_mim_m3_2 w=30 l=10 $ reversed on the shared met4, as in the decap cell
 
 * level shift
 * The follower's current through xshift lifts drive 0.23 to 0.46 V above its
@@ -89,10 +93,11 @@ xrb1 fb bottom_mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bottom_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * decap
-* Twelve rows of ten 30 x 30 um cells, about 1.2 nF in all. vin reaches the
-* rail through about 8 pF of the bank's pmos gates, so above the loop's
-* crossing only this capacitance holds the rail. With 1.0 nF a full-scale sine
-* at ff_hot moved the rail 5.2 mV.
+* Twenty-one rows of ten 30 x 30 um cells, about 2.1 nF in all. vin reaches
+* the rail through about 8 pF of the bank's pmos gates, so above the loop's
+* crossing only this capacitance holds the rail. The nine rows over the first
+* cut's twelve keep the loop's crossing at the bank's peak where it was with
+* the higher A, and so its gain margin.
 xdecap0 vrail vss ldo_decap_row
 xdecap1 vrail vss ldo_decap_row
 xdecap2 vrail vss ldo_decap_row
@@ -105,6 +110,15 @@ xdecap8 vrail vss ldo_decap_row
 xdecap9 vrail vss ldo_decap_row
 xdecap10 vrail vss ldo_decap_row
 xdecap11 vrail vss ldo_decap_row
+xdecap12 vrail vss ldo_decap_row
+xdecap13 vrail vss ldo_decap_row
+xdecap14 vrail vss ldo_decap_row
+xdecap15 vrail vss ldo_decap_row
+xdecap16 vrail vss ldo_decap_row
+xdecap17 vrail vss ldo_decap_row
+xdecap18 vrail vss ldo_decap_row
+xdecap19 vrail vss ldo_decap_row
+xdecap20 vrail vss ldo_decap_row
 
 .ends ldo_open
 
