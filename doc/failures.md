@@ -140,3 +140,11 @@ At ff_rc_high (ff devices, 85 C, 1.71 V, high resistors and capacitors) the 256-
 ## Block runs side by side on a busy machine
 
 CI took 35 minutes on 8 cores (200 CPU minutes, CI run of commit 7c4cd33), over the 30 minutes aimed at. The longest jobs at its end are the five sine benches, each a transistor sine of about 7 minutes followed by its twin's block runs, and the comparator 08 sizing fault, whose model bench ran its 4 samples two at a time for 8 minutes while six cores stood idle. We first started every bench's block runs side by side, up to six at once, and the twin's beside the sine. On a quiet machine that took the model bench at tt with 2 jobs from 8 to 5.2 minutes and the sine bench at sf_hot from 8.5 to 6.4 minutes, with the same figures. In CI, where signoff already keeps 8 benches going, the extra runs slowed every bench (the power bench from 3.6 to 8.4 minutes, the agreement bench from 4.5 to between 7.2 and 8.9), and that run was stopped. With the block runs side by side only on the cores that the load average left idle (commit 1456455), the faults took 5 minutes instead of 8, but the main run still lost more than that, since the load average lags the benches that signoff starts: CI took 35 minutes and 240 CPU minutes. On these 8 virtual cores more runs than cores cost CPU time. The benches keep their block runs one at a time, and the sizing fault aims at a short bench (above).
+
+## Rail on slow sines with the supply tone
+
+The rail_ripple bench's 4.88 MHz sine has no supply tone, and there the follower regulator moved the rail 5.51 mV at ff_hot. With the sine bench's 20 mV, 1 MHz tone on avdd, the same regulator with the bank moves it 7.49 mV at ff_hot and 4.63 to 6.21 mV elsewhere (5.37 mV at tt, where the whole converter gives 5.31 mV). Each part of the ripple goes as the rail impedance at its own frequency: the tone gives 1.03 mV of amplitude at 1 MHz, the bank's current 1.03 mV at the input frequency and 2.21 mV at twice it. The impedance at 10 MHz was 9.7 ohm at ff_hot, about three times 1/(A gm(xpass)) with A = gm(xsense) R(xrgain), because the gain node moved only 17 times the rail there. xsense (96/0.5) and xcascode (48/0.35) have output resistances of 11k and 14k, so xcascode's source presents about 6k to xsense, xsense loses half its current into its own output resistance, and the gain node sees about 30k rather than 52k. We raised xrgain to 125k with the lag capacitor cut to keep its corner near 1 MHz, gave xsense about 0.1 V more drain voltage with a weaker cascode-bias diode, and set the decap and the Miller capacitor to hold the margins (LDO note, Slow sines). The rail on the slow sine with the tone is now 4.82 mV at ff_hot (rail_slow_sine row).
+
+## Loop gain against the margins
+
+Each way of raising the output stage's gain first cost a margin. xrgain alone at 65k, 78k and 104k took the ff_hot slow-sine rail from 7.49 mV to 6.99, 6.60 and 6.07 mV, and raised the crossing at the bank's peak. Decap alone (1.5 nF) left the impedance below 5 MHz as it was and took the idle phase margin at ff_hot to 44.5 degrees, since it slows the output stage's loop toward the error amplifier's. More current in xsense (xsink from 28 to 36 um, 18 uA more) raised the impedance by 8%, because xsense then sat closer to triode. A 96/0.7 cascode left saturation at mid-scale and the impedance at 5 MHz rose to 24 ohm. A 192/1.0 xsense cut the impedance at 1 MHz by 17% but loaded follow with its gate at 10 MHz, where it did nothing. xrgain at 104k with a 192/1.0 xsense, 7.2 pF on follow and 1.5 nF gave 5.29 mV, with 44.2 degrees idle and a gain margin of 14.5 dB at ff_hot. The circuit as built gets the loop gain from xrgain and the cascode-bias diode, takes back the gain margin with 2.1 nF, and takes back the idle phase margin with a Miller capacitor of 4.5 pF in place of 3.6 pF. These are probe runs of the slow-sine deck and the ldo_loop deck outside signoff, on netlists changed from commit 8ce59e1 (build/explore/runs).
