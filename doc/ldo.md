@@ -99,6 +99,14 @@ The pass device is 720/0.5 so that it stays saturated with avdd at 1.69 V and 1.
 
 Each figure is from `signoff sim signoff/clotiq.toml BENCH --corner CORNER`. The sine bench runs the whole converter and is long, so it was run at ff_hot, where the bank's swing and full scale are widest, and at ss_cold. With 1.0 nF of decap the sine at ff_hot moved the rail 5.25 mV (commit 11b38e1). Most of that is at the input frequency, through the bank's gate capacitance, which only decap reduces. With 1.2 nF it is 4.66 mV.
 
+### Slow sines
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| rail_slow_sine (mV) | at most 5 | 3.408 | 3.004 | 4.82 | 3.914 | 3.863 | rail_slow_sine |
+
+Each is `signoff sim signoff/clotiq.toml rail_slow_sine --corner CORNER -j 1` at commit daded56 (bank extracted by Magic, bias, regulator and level shifters from their schematics, no encoder). The bench drives a full-scale sine at 5/256 of fs (4.88 MHz) from 50 ohm with the 20 mV, 1 MHz tone on avdd, the case that moved the rail 5.51 mV at ff_hot and 5.31 mV at tt before. The larger gain resistor, the smaller lag capacitor and 21 rows of decap lower the rail impedance between 1 and 10 MHz, where the bank's current swing at these rates lands.
+
 ### Recorded runs
 
 | Run | Corner | Figures |
