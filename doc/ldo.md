@@ -1,8 +1,8 @@
 # LDO
 
-The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak. Above the output stage's crossing, 1.2 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
+The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak. Above the output stage's crossing, 2.1 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
 
-Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim` at commit 4e2bcee unless it names another commit. Each names its bench and corner. Later commits change only comments and the ldo_load testbench.
+Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim`, and each names its bench, corner and commit. The circuit changed at commit daded56: xrgain 125k, a smaller lag capacitor, a 5/3 cascode-bias diode, 4.5 pF of Miller capacitance and twenty-one rows of decap (Failures, the rail on slow sines). The Circuit table, Rail rows, Slow sines and Power give that circuit. The tables under Operating range and Loops and the Recorded runs come from commit 4e2bcee's circuit (52k, 3.6 pF of Miller capacitance, 1.2 nF), and were not run again on the new one.
 
 ## Circuit
 
@@ -11,17 +11,17 @@ Every figure in this note is from the schematic of the bias, LDO and level shift
 | xpass | pfet_01v8_lvt 720/0.5, 72 fingers | bank plus 43 to 86 uA | pass device, saturated at 1.69 V and 1.875 mA |
 | xsense | pfet_01v8_lvt 96/0.5, own well at the rail | 35 to 65 uA | common-gate sense device, source on the rail, gate on follow |
 | xcascode | pfet_01v8_lvt 48/0.35 | as xsense | holds xsense's drain, so its output resistance does not load gain |
-| xcbdiode, xcbsink | 8/2 diode on 2 uA | 2 uA | cascode gate 0.45 to 0.7 V below the rail |
+| xcbdiode, xcbsink | 5/3 diode on 2 uA | 2 uA | cascode gate about 0.1 V further below the rail than an 8/2 diode puts it, for xsense's drain voltage |
 | xsink | nfet_01v8 28/1 | as xsense | sets xsense's current |
-| xrgain, xlag | res_high_po 52k, 3.6 pF MIM | | gain node load above 0.85 MHz |
+| xrgain, xlag | res_high_po 125k, 1.2 pF MIM over MIM | | gain node load above about 1 MHz |
 | xfollow | pfet_01v8_lvt 40/0.35, own well | 50 to 115 uA | source follower onto the pass gate |
 | xshift, xshiftc | res_high_po 3.6k, 7.2 pF MIM | as xfollow | 0.23 to 0.46 V level shift, bypassed above a few MHz |
 | xfsource | pfet_01v8_lvt 160/2 | 80 uA at tt | follower's current |
-| error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 3.6 pF with 30k, 3.6 pF on follow |
+| error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 4.5 pF with 30k, 3.6 pF on follow |
 | divider | four res_high_po 0.35/50 | 7 uA | ratio 2 |
-| decap | 120 cells in twelve rows of ten | | 1.2 nF |
+| decap | 210 cells in twenty-one rows of ten | | 2.1 nF |
 
-A decap cell stacks cap_mim_m3_1 and cap_mim_m3_2, each 30 x 30 um, over an nfet_01v8 of six 30 x 4.5 um fingers, and holds about 10 pF. The netlist lists one cell, a row of ten cells and twelve rows, so no instance carries m. The list that it replaces gave m=100 to the kit's devices. ngspice honoured that m: the rail impedance at 100 MHz, where only the decap holds the rail, was the same to five digits with m=100 (commit e42fcb0) and with the ten rows written out (commit 11b38e1) at every corner, for example 1.6971 ohm at tt (rail_impedance). With twelve rows it is 1.3998 ohm, 1/1.21 of that.
+A decap cell stacks cap_mim_m3_1 and cap_mim_m3_2, each 30 x 30 um, over an nfet_01v8 of six 30 x 4.5 um fingers, and holds about 10 pF. The netlist lists one cell, a row of ten cells and twenty-one rows, so no instance carries m. The list that it replaces gave m=100 to the kit's devices. ngspice honoured that m: the rail impedance at 100 MHz, where only the decap holds the rail, was the same to five digits with m=100 (commit e42fcb0) and with the ten rows written out (commit 11b38e1) at every corner, for example 1.6971 ohm at tt (rail_impedance). With twelve rows it was 1.3998 ohm, 1/1.21 of that.
 
 ## Loops
 
@@ -85,19 +85,18 @@ The pass device is 720/0.5 so that it stays saturated with avdd at 1.69 V and 1.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| rail_impedance (ohm) | at most 16 | 10.15 | 14.54 | 9.67 | 12.27 | 9.56 | rail_impedance |
-| vrail_pp (mV) | at most 5 | not run | 3.43 | 4.66 | not run | not run | sine |
-| ramp_vrail_pp (mV) | at most 5 | 3.17 | 2.48 | 4.73 | 2.66 | 4.31 | ramp |
-| psrr_100k (dB) | at least 30 | 44.91 | 41.40 | 47.32 | 43.08 | 45.16 | psrr |
-| psrr_1meg (dB) | at least 20 | 30.74 | 29.39 | 31.29 | 29.19 | 30.92 | psrr |
-| psrr_250meg (dB) | at least 20 | 68.91 | 74.56 | 65.33 | 69.68 | 67.43 | psrr |
-| supply_shift (LSB) | at most 0.25 | 0.0035 | 0.0087 | 0.0042 | 0.0032 | 0.0048 | supply |
-| ldo_phase_margin (deg) | at least 45 | 61.77 | 64.10 | 48.55 | 61.25 | 62.25 | ldo_loop |
-| ldo_gain_margin (dB) | at least 10 | 21.24 | 25.27 | 20.63 | 23.20 | 20.92 | ldo_loop |
+| rail_impedance (ohm) | at most 16 | 6.23 | 8.56 | 6.11 | 7.58 | 6.13 | rail_impedance |
+| ramp_vrail_pp (mV) | at most 5 | not run | 1.155 | 2.771 | not run | not run | ramp |
+| psrr_100k (dB) | at least 30 | 43.66 | 40.15 | 46.40 | 41.71 | 44.24 | psrr |
+| psrr_1meg (dB) | at least 20 | 33.98 | 32.56 | 34.32 | 31.99 | 34.37 | psrr |
+| psrr_250meg (dB) | at least 20 | 74.81 | 80.17 | 71.15 | 75.38 | 73.21 | psrr |
+| supply_shift (LSB) | at most 0.25 | not run | 0.0085 | 0.0000002 | not run | not run | supply |
+| ldo_phase_margin (deg) | at least 45 | 55.48 | 63.47 | 49.86 | 60.36 | 52.83 | ldo_loop |
+| ldo_gain_margin (dB) | at least 10 | 19.79 | 24.45 | 19.26 | 22.75 | 19.47 | ldo_loop |
 | bias_startup (uA) | at least 5 | 9.60 | 7.30 | 14.26 | 10.73 | 9.20 | startup |
-| rail_settle (us) | at most 20 | 2.78 | 4.92 | 1.85 | 3.52 | 3.19 | startup |
+| rail_settle (us) | at most 20 | 4.12 | 6.65 | 2.04 | 4.78 | 4.83 | startup |
 
-Each figure is from `signoff sim signoff/clotiq.toml BENCH --corner CORNER`. The sine bench runs the whole converter and is long, so it was run at ff_hot, where the bank's swing and full scale are widest, and at ss_cold. With 1.0 nF of decap the sine at ff_hot moved the rail 5.25 mV (commit 11b38e1). Most of that is at the input frequency, through the bank's gate capacitance, which only decap reduces. With 1.2 nF it is 4.66 mV.
+Each figure is from `signoff sim signoff/clotiq.toml BENCH --corner CORNER -j 1` on the circuit of commit daded56 (the runs were made at commit a0a3ba8, whose circuit is the same). A bench marked not run was not run on this circuit outside CI; CI's run gives every row at every corner, and the datasheet's table is made from it. vrail_pp comes from the whole converter's sine and is in the datasheet's table from CI's run. The larger decap holds the rail against the higher output-stage gain, so the rail settles later after power-up (4.1 us at tt, 2.8 us before) and at ff_hot the supply bench's trip points moved by 1.8e-7 LSB or less between its supply points.
 
 ### Slow sines
 
@@ -141,4 +140,4 @@ The bank's current passes through the pass device, so the LDO's line holds only 
 
 ## Limits
 
-The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked. The phase margin with the bank idle at ff_hot (48.6 deg) and the rail's movement on the ff_hot sine (4.66 mV) and ramp (4.73 mV) are the closest rows. At ff_hot a full-scale sine at 4.88 MHz and the rail_ripple bench's 1 us ramp still move the rail more than 5 mV. The whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moves it 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, run build/sim/sine_frequencies/cycles5, extracted bank, rest schematic), where the shunt regulator gave 4.24 mV. The vrail_pp row is held on the sine near fs/5 only, so these slow sines are listed in signoff/pending rather than failing a row. The comparators kept their sizing (comparator dynamics note, attempts 1 to 4), so the bank draws what it drew when these figures were taken.
+The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked; 210 cells of 30 x 30 um take about 0.19 mm2. The closest rows are the phase margin with the bank idle at ff_hot (49.86 deg, ldo_loop) and the slow-sine rail at ff_hot (4.82 mV, rail_slow_sine). Before commit daded56 the whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moved the rail 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, extracted bank, rest schematic), and the rail_ripple bench's 4.88 MHz sine 5.51 mV at ff_hot. The rail_slow_sine row now holds that case at every corner, on the regulator with the bank. In these runs the bank has the comparator sizing of commit adafcd9 (comparator dynamics note, attempts 1 to 4).
