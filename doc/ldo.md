@@ -126,17 +126,17 @@ Each is `signoff sim mk/records.toml BENCH --corner CORNER` at commit 4e2bcee, a
 
 ### Power
 
-The power bench at tt reads each block's supply current over ten input periods of a full-scale sine at 49.8 MHz.
+The power bench at tt reads each block's supply current over ten input periods of a full-scale sine at 49.8 MHz (`signoff sim signoff/clotiq.toml power --corner tt -j 1` on the circuit of commit daded56, run at commit a0a3ba8).
 
 | Block | Supply | Current | Power |
 |---|---|---|---|
-| tiq_bank, through the LDO | avdd | 473.8 uA | 0.853 mW |
-| ldo, its own current | avdd | 130.9 uA | 0.236 mW |
+| tiq_bank, through the LDO | avdd | 473.6 uA | 0.852 mW |
+| ldo, its own current | avdd | 130.8 uA | 0.235 mW |
 | bias | avdd | 28.9 uA | 0.052 mW |
-| avdd total | avdd | 633.6 uA | 1.140 mW (at most 1.6) |
-| level shifters | dvdd | 19.4 uA | 0.035 mW |
+| avdd total | avdd | 633.3 uA | 1.140 mW (at most 1.6) |
+| level shifters | dvdd | 19.3 uA | 0.035 mW |
 
-The bank's current passes through the pass device, so the LDO's line holds only what it draws beyond the bank. The follower's current source and the sense branch take most of it. With the bank at 670 uA and the rest unchanged, the avdd total would be about 830 uA, or 1.49 mW.
+The regulator's own current is what it was before commit daded56 (130.9 uA): the changes there are resistors, capacitors and a diode on 2 uA. The bank's current passes through the pass device, so the LDO's line holds only what it draws beyond the bank. The follower's current source and the sense branch take most of it. With the bank at 670 uA and the rest unchanged, the avdd total would be about 830 uA, or 1.49 mW.
 
 ## Limits
 
