@@ -71,7 +71,7 @@ def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall):
     stop = np.array([run.spans[row][1] for row in range(model.COMPARATORS)])[rows]
     offsets = input_offsets(node, run, rows)
 
-    _, (lane, time, falling) = model.integrate(lanes, begin, stop - begin, offsets)
+    _, (lane, time, falling) = model.integrate(lanes, begin, stop - begin, offsets, keys=rows)
     rising = np.full(count, np.nan)
     after = np.full(count, np.nan)
     order = np.lexsort((time, lane))
@@ -113,7 +113,8 @@ def crest_trips(node, crest, gain_rise, gain_fall, tau_rise, tau_fall):
     offsets = input_offsets(node, crest, rows[ends])
 
     begin = np.zeros(ends.size)
-    _, (lane, time, falling) = model.integrate(lanes, begin, np.full(ends.size, crest.time[-1]), offsets)
+    _, (lane, time, falling) = model.integrate(lanes, begin, np.full(ends.size, crest.time[-1]), offsets,
+                                               keys=rows[ends])
     tripped = np.full((count, periods.size - 1), np.nan)
     released = np.full((count, periods.size - 1), np.nan)
     # the upper comparators trip as their node falls at a crest, the lower ones as it rises at a trough

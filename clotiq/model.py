@@ -160,12 +160,14 @@ class Comparators:
         return crossing + (self.delay_rise if rising else self.delay_fall)
 
 
-def integrate(lanes, begin, length, offset_at, start=None, steps=None):
+def integrate(lanes, begin, length, offset_at, start=None, steps=None, keys=None):
     """The node of each lane from begin to begin + length.
 
     offset_at(times, which) gives x of lanes `which` at `times`. The node
-    starts at `start`, or settled where that is None. Returns the node at
-    each lane's end and its trip crossings as (lane, time, node falling).
+    starts at `start`, or settled where that is None. Lanes with equal keys
+    see the same x wherever they share begin and step, so x is taken once
+    for each. Returns the node at each lane's end and its trip crossings as
+    (lane, time, node falling), in the order of their steps.
     """
     count = len(lanes.trip)
     # lanes of like length share a loop; above 256 steps the groups double
@@ -179,35 +181,88 @@ def integrate(lanes, begin, length, offset_at, start=None, steps=None):
         which = np.nonzero(steps == group)[0]
         lane = lanes.pick(which)
         step = length[which] / group
-        rise_decay = np.exp(-step / lane.tau_rise)
-        fall_decay = np.exp(-step / lane.tau_fall)
-
-        time = begin[which].copy()
-        x = offset_at(time, which)
-        rising = offset_at(time + step, which) >= x
-        node = lane.settled(x, rising) if start is None else np.asarray(start, dtype=float)[which].copy()
-        above = node > lane.trip
-        for index in range(1, group + 1):
-            later = begin[which] + index * step
-            next_x = offset_at(later, which)
-            rising = np.where(next_x > x, True, np.where(next_x < x, False, rising))
-            target = lane.target(x, rising)
-            next_target = lane.target(next_x, rising)
-            decay = np.where(rising, rise_decay, fall_decay)
-            lag = np.where(rising, lane.tau_rise, lane.tau_fall) * (next_target - target) / step
-            next_node = np.clip(next_target - lag + (node - target + lag) * decay, lane.floor, lane.ceiling)
-            now_above = next_node > lane.trip
-            changed = np.nonzero(now_above != above)[0]
-            if changed.size:
-                fraction = (node[changed] - lane.trip[changed]) / (node[changed] - next_node[changed])
-                found[0].append(which[changed])
-                found[1].append(time[changed] + fraction * step[changed])
-                found[2].append(above[changed])
-            node, time, above, x = next_node, later, now_above, next_x
-        end[which] = node
+        first = begin[which]
+        shared, inverse = _shared_lanes(keys, which, first, step)
+        given = None if start is None else np.asarray(start, dtype=float)[which].copy()
+        end[which] = _integrate_group(lane, which, first, step, group, offset_at, given, shared, inverse, found)
     crossings = tuple(np.concatenate(part) if part else np.zeros(0, dtype=kind)
                       for part, kind in zip(found, (int, float, bool)))
     return end, crossings
+
+
+def _shared_lanes(keys, which, first, step):
+    """One lane for each key in a group, and where each lane finds its own; None where none share."""
+    if keys is None:
+        return None, None
+    _, shared, inverse = np.unique(np.asarray(keys)[which], return_index=True, return_inverse=True)
+    if shared.size == which.size or np.any(first != first[shared][inverse]) or np.any(step != step[shared][inverse]):
+        return None, None
+    return shared, inverse
+
+
+BLOCK = 2 ** 18     # lane steps prepared at once
+
+
+def _integrate_group(lane, which, first, step, group, offset_at, start, shared, inverse, found):
+    """integrate() for lanes with one step count; appends crossings to found and returns the end nodes.
+
+    x, the direction and the node's targets are prepared for a block of
+    steps at once, so that only the clamped update runs step by step.
+    """
+    own = np.arange(which.size) if shared is None else shared
+    spread = (lambda values: values) if shared is None else (lambda values: values[..., inverse])
+    rise_decay = np.exp(-step / lane.tau_rise)
+    fall_decay = np.exp(-step / lane.tau_fall)
+
+    x = offset_at(first[own], which[own])
+    rising = offset_at(first[own] + step[own], which[own]) >= x
+    node = lane.settled(spread(x), spread(rising)) if start is None else start
+    above = node > lane.trip
+    block = int(np.clip(BLOCK // which.size, 16, 1024))
+    for low in range(1, group + 1, block):
+        index = np.arange(low, min(low + block, group + 1))
+        times = first[own][None, :] + index[:, None] * step[own][None, :]
+        next_x = offset_at(times.ravel(), np.tile(which[own], index.size)).reshape(times.shape)
+        last_x = np.vstack([x[None, :], next_x[:-1]])
+
+        # a step that leaves x unchanged keeps the direction of the one before
+        moved = (next_x > last_x) | (next_x < last_x)
+        latest = np.maximum.accumulate(np.where(moved, np.arange(index.size)[:, None], -1), axis=0)
+        turned = np.take_along_axis(next_x > last_x, np.maximum(latest, 0), axis=0)
+        ahead = np.where(latest >= 0, turned, rising[None, :])
+
+        up = spread(ahead)
+        gain = np.where(up, lane.gain_rise, lane.gain_fall)
+        target = lane.trip - spread(last_x) * gain
+        next_target = lane.trip - spread(next_x) * gain
+        lag = np.where(up, lane.tau_rise, lane.tau_fall) * (next_target - target) / step
+        settle = next_target - lag
+        decay = np.where(up, rise_decay, fall_decay)
+
+        carried = node
+        nodes = np.empty_like(target)
+        for row in range(index.size):
+            value = node - target[row]
+            value += lag[row]
+            value *= decay[row]
+            value += settle[row]
+            np.clip(value, lane.floor, lane.ceiling, out=value)
+            nodes[row] = value
+            node = value
+
+        now_above = nodes > lane.trip
+        was_above = np.vstack([above[None, :], now_above[:-1]])
+        rows, columns = np.nonzero(now_above != was_above)
+        if rows.size:
+            before = np.where(rows > 0, nodes[np.maximum(rows - 1, 0), columns], carried[columns])
+            after = nodes[rows, columns]
+            fraction = (before - lane.trip[columns]) / (before - after)
+            time = first[columns] + (index[rows] - 1) * step[columns]
+            found[0].append(which[columns])
+            found[1].append(time + fraction * step[columns])
+            found[2].append(was_above[rows, columns])
+        x, rising, above = next_x[-1], ahead[-1], now_above[-1]
+    return node
 
 
 def ramp_crossings(lanes, slope, rising):
