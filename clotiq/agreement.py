@@ -85,9 +85,11 @@ vreset reset_in 0 pwl(0 0 20n 0 20.03n {setting.dvdd})
 xreset reset_in rst_n dvdd 0 clock_buffer
 xdut avdd dvdd 0 vin vref clk rst_n code0 code1 code2 code3 vrail clotiq
 """
+    # A step of at most 0.4 ns, against 0.1 ns, gave the same 347 codes and
+    # transitions within 0.0001 LSB at ss_cold, in three quarters of the time.
     control = f"""
 save vin clk vrail code0 code1 code2 code3
-tran 4n {stop:.6g} 0 0.1n
+tran 4n {stop:.6g} 0 0.4n
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt vin clk vrail code0 code1 code2 code3

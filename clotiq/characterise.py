@@ -270,8 +270,13 @@ def crossings_in(setting, data, thresholds, spans):
 
 
 def aperture(setting, thresholds, slope_lsb_ns=APERTURE_SLOPE, settle=10e-9):
-    """Ramps over the whole span up and down; every comparator is crossed once each way."""
-    step = 10e-12 * min(np.sqrt(APERTURE_SLOPE / slope_lsb_ns), 3.0)
+    """Ramps over the whole span up and down; every comparator is crossed once each way.
+
+    The longest step is 20 ps at 2.5 LSB/ns and 60 ps at 0.25 LSB/ns. Half
+    of each moves the offsets by at most 2 ps and 28 ps (0.005 and 0.007 LSB
+    at the ramp's slope), and costs twice the time.
+    """
+    step = 20e-12 * min(np.sqrt(APERTURE_SLOPE / slope_lsb_ns), 3.0)
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
     slope = slope_lsb_ns * lsb / 1e-9
     low, high = thresholds[0] - 2 * lsb, thresholds[-1] + 2 * lsb
@@ -308,12 +313,13 @@ def triangle_points(thresholds, lsb, slope, below, above, move, settle):
     return points, spans
 
 
-def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=250e-12):
+def slow_aperture(setting, thresholds, slope_lsb_clock=0.025, step=500e-12):
     """A triangle through each transition at the agreement ramp's slope, one comparator after another.
 
     At 0.025 LSB a clock the output changes up to 0.15 LSB after the input
     crosses (20 ns at ss_cold), so each triangle reaches 0.25 LSB past the
-    transition, and starts only 0.1 LSB below it to save time.
+    transition, and starts only 0.1 LSB below it to save time. A 250 ps
+    step moves the offsets by at most 0.002 LSB.
     """
     lsb = (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
     slope = slope_lsb_clock * lsb / 4e-9
@@ -486,18 +492,22 @@ def noise(setting, thresholds):
     """Input-referred noise of each comparator at its transition, an estimate from .noise.
 
     The first inverter's output noise, integrated over the band, is referred
-    to vin by its low-frequency gain there.
+    to vin by its low-frequency gain there. The gain is read from the noise
+    analysis's own spectra at 1 kHz, output over input-referred, because an
+    AC run of its own needs an operating point of its own, and those take
+    most of this run. Each analysis writes a spectrum plot and then a totals
+    plot, so comparator k's spectra are in plot noise(2k - 1).
     """
     control = []
     for index, level in enumerate(thresholds, start=1):
         node = setting.first_node(index)
+        spectra = f"noise{2 * index - 1}"
         control += [f"alter vsource dc = {level:.9g}",
-                    "ac lin 1 1k 1k",
-                    f"let gain = abs(v({node}))",
-                    f'echo "gain{index:02d} = $&gain"',
                     f"noise v({node}) vsource dec 20 1k 100g",
                     "let total = onoise_total",
-                    f'echo "output{index:02d} = $&total"']
+                    f'echo "output{index:02d} = $&total"',
+                    f"let gain = {spectra}.onoise_spectrum[0] / {spectra}.inoise_spectrum[0]",
+                    f'echo "gain{index:02d} = $&gain"']
     printed = blocks.run(setting, "noise", "comparator noise at each transition",
                          blocks.front_end(setting, "vsource source 0 dc 0.7 ac 1"),
                          "\n".join(control), options=".option sparse")

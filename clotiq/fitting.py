@@ -57,11 +57,12 @@ def input_offsets(node, record, rows):
     return offsets
 
 
-def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall):
+def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall, until=None):
     """The node's first downward and next upward trip crossing on a recorded run, less the input's.
 
     The parameters hold one value a lane: comparator k's lanes are k, k + 15,
     k + 30 and so on. Returns (rising, falling), nan where the node does not cross.
+    With until "falling" only rising is sure to be found (integrate() says why).
     """
     count = len(tau_rise)
     rows = np.arange(count) % model.COMPARATORS
@@ -71,7 +72,7 @@ def node_crossings(node, run, gain_rise, gain_fall, tau_rise, tau_fall):
     stop = np.array([run.spans[row][1] for row in range(model.COMPARATORS)])[rows]
     offsets = input_offsets(node, run, rows)
 
-    _, (lane, time, falling) = model.integrate(lanes, begin, stop - begin, offsets, keys=rows)
+    _, (lane, time, falling) = model.integrate(lanes, begin, stop - begin, offsets, keys=rows, until=until)
     rising = np.full(count, np.nan)
     after = np.full(count, np.nan)
     order = np.lexsort((time, lane))
@@ -157,11 +158,13 @@ def fit(node, runs, crest=None):
         trial_gain, trial_tau = gains.reshape(-1), taus.reshape(-1)
         other_gain, other_tau = np.tile(gain[not rising], number), np.tile(tau[not rising], number)
         residuals = []
+        # each lane stops once it has the crossing that this direction's residual needs
         for run in runs:
             if rising:
-                up, down = node_crossings(node, run, trial_gain, other_gain, trial_tau, other_tau)
+                up, down = node_crossings(node, run, trial_gain, other_gain, trial_tau, other_tau, "falling")
             else:
-                up, down = node_crossings(node, run, other_gain, trial_gain, other_tau, trial_tau)
+                up, down = node_crossings(node, run, other_gain, trial_gain, other_tau, trial_tau,
+                                          "falling then rising")
             found = (up if rising else down).reshape(number, comparators)
             residuals.append(measured[run.name, rising][None, :] - found)
         residuals = np.array(residuals)

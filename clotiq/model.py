@@ -44,6 +44,7 @@ FEWEST_STEPS = 16
 MOST_STEPS = 4096
 SUBSTEPS = 64           # integration steps a sample in a record
 CHUNK = 128             # samples integrated as one lane
+BLOCK = 2 ** 18         # lane steps prepared at once
 
 
 @dataclass
@@ -160,15 +161,21 @@ class Comparators:
         return crossing + (self.delay_rise if rising else self.delay_fall)
 
 
-def integrate(lanes, begin, length, offset_at, start=None, steps=None, keys=None):
+def integrate(lanes, begin, length, offset_at, start=None, steps=None, keys=None, until=None):
     """The node of each lane from begin to begin + length.
 
     offset_at(times, which) gives x of lanes `which` at `times`. The node
     starts at `start`, or settled where that is None. Lanes with equal keys
     see the same x wherever they share begin and step, so x is taken once
-    for each. Returns the node at each lane's end and its trip crossings as
-    (lane, time, node falling), in the order of their steps.
+    for each. With until "falling" a lane stops after its first falling
+    crossing, and with "falling then rising" after the first rising one that
+    follows it; its end is then the node where it stopped, and it may still
+    give a crossing or two from the same block of steps. Returns the node
+    at each lane's end and its trip crossings as (lane, time, node falling),
+    in the order of their steps.
     """
+    if until not in (None, "falling", "falling then rising"):
+        raise ValueError(f"integrate: until is {until!r}")
     count = len(lanes.trip)
     # lanes of like length share a loop; above 256 steps the groups double
     if steps is None:
@@ -179,50 +186,73 @@ def integrate(lanes, begin, length, offset_at, start=None, steps=None, keys=None
     found = ([], [], [])
     for group in np.unique(steps):
         which = np.nonzero(steps == group)[0]
-        lane = lanes.pick(which)
-        step = length[which] / group
-        first = begin[which]
-        shared, inverse = _shared_lanes(keys, which, first, step)
-        given = None if start is None else np.asarray(start, dtype=float)[which].copy()
-        end[which] = _integrate_group(lane, which, first, step, group, offset_at, given, shared, inverse, found)
+        state = _Group(lanes.pick(which), which, begin[which], length[which] / group, keys)
+        if start is not None:
+            state.node = np.asarray(start, dtype=float)[which].copy()
+        _integrate_group(state, group, offset_at, found, end, until)
     crossings = tuple(np.concatenate(part) if part else np.zeros(0, dtype=kind)
                       for part, kind in zip(found, (int, float, bool)))
     return end, crossings
 
 
-def _shared_lanes(keys, which, first, step):
-    """One lane for each key in a group, and where each lane finds its own; None where none share."""
-    if keys is None:
-        return None, None
-    _, shared, inverse = np.unique(np.asarray(keys)[which], return_index=True, return_inverse=True)
-    if shared.size == which.size or np.any(first != first[shared][inverse]) or np.any(step != step[shared][inverse]):
-        return None, None
-    return shared, inverse
+class _Group:
+    """The lanes of one step count that are still integrated, and the lanes whose x stands for theirs."""
+
+    def __init__(self, lane, which, first, step, keys):
+        self.lane, self.which, self.first, self.step = lane, which, first, step
+        self.rise_decay = np.exp(-step / lane.tau_rise)
+        self.fall_decay = np.exp(-step / lane.tau_fall)
+        self.node = None
+        self.seen_fall = np.zeros(which.size, bool)
+        self.source = np.arange(which.size)
+        if keys is not None:
+            _, shared, inverse = np.unique(np.asarray(keys)[which], return_index=True, return_inverse=True)
+            if (shared.size < which.size and np.all(first == first[shared][inverse])
+                    and np.all(step == step[shared][inverse])):
+                self.source = shared[inverse]
+        self._sources()
+
+    def _sources(self):
+        """Number the lanes that x is taken on; the state that lives on them keeps to the same numbering."""
+        self.own, self.map = np.unique(self.source, return_inverse=True)
+        self.alone = self.own.size == self.source.size
+
+    def spread(self, values):
+        return values if self.alone else values[..., self.map]
+
+    def keep(self, kept):
+        """Drop every lane but `kept`; returns the rows of x and direction that the lanes left take x from."""
+        before = self.own
+        sources = self.source[kept]
+        for name in ("which", "first", "step", "rise_decay", "fall_decay", "node", "above", "seen_fall"):
+            setattr(self, name, getattr(self, name)[kept])
+        self.lane = self.lane.pick(kept)
+        # the first lane left of each group now stands for it
+        _, leader, group = np.unique(sources, return_index=True, return_inverse=True)
+        self.source = leader[group]
+        self._sources()
+        return np.searchsorted(before, sources[self.own])
 
 
-BLOCK = 2 ** 18     # lane steps prepared at once
-
-
-def _integrate_group(lane, which, first, step, group, offset_at, start, shared, inverse, found):
-    """integrate() for lanes with one step count; appends crossings to found and returns the end nodes.
+def _integrate_group(state, group, offset_at, found, end, until):
+    """integrate() for lanes with one step count; appends crossings to found and writes the end nodes.
 
     x, the direction and the node's targets are prepared for a block of
     steps at once, so that only the clamped update runs step by step.
     """
-    own = np.arange(which.size) if shared is None else shared
-    spread = (lambda values: values) if shared is None else (lambda values: values[..., inverse])
-    rise_decay = np.exp(-step / lane.tau_rise)
-    fall_decay = np.exp(-step / lane.tau_fall)
-
-    x = offset_at(first[own], which[own])
-    rising = offset_at(first[own] + step[own], which[own]) >= x
-    node = lane.settled(spread(x), spread(rising)) if start is None else start
-    above = node > lane.trip
-    block = int(np.clip(BLOCK // which.size, 16, 1024))
-    for low in range(1, group + 1, block):
+    lane = state.lane
+    x = offset_at(state.first[state.own], state.which[state.own])
+    rising = offset_at(state.first[state.own] + state.step[state.own], state.which[state.own]) >= x
+    if state.node is None:
+        state.node = lane.settled(state.spread(x), state.spread(rising))
+    state.above = state.node > lane.trip
+    low = 1
+    while low <= group and state.which.size:
+        lane, which, first, step = state.lane, state.which, state.first, state.step
+        block = int(np.clip(BLOCK // which.size, 16, 1024))
         index = np.arange(low, min(low + block, group + 1))
-        times = first[own][None, :] + index[:, None] * step[own][None, :]
-        next_x = offset_at(times.ravel(), np.tile(which[own], index.size)).reshape(times.shape)
+        times = first[state.own][None, :] + index[:, None] * step[state.own][None, :]
+        next_x = offset_at(times.ravel(), np.tile(which[state.own], index.size)).reshape(times.shape)
         last_x = np.vstack([x[None, :], next_x[:-1]])
 
         # a step that leaves x unchanged keeps the direction of the one before
@@ -231,28 +261,31 @@ def _integrate_group(lane, which, first, step, group, offset_at, start, shared, 
         turned = np.take_along_axis(next_x > last_x, np.maximum(latest, 0), axis=0)
         ahead = np.where(latest >= 0, turned, rising[None, :])
 
-        up = spread(ahead)
+        up = state.spread(ahead)
         gain = np.where(up, lane.gain_rise, lane.gain_fall)
-        target = lane.trip - spread(last_x) * gain
-        next_target = lane.trip - spread(next_x) * gain
+        target = lane.trip - state.spread(last_x) * gain
+        next_target = lane.trip - state.spread(next_x) * gain
         lag = np.where(up, lane.tau_rise, lane.tau_fall) * (next_target - target) / step
         settle = next_target - lag
-        decay = np.where(up, rise_decay, fall_decay)
+        decay = np.where(up, state.rise_decay, state.fall_decay)
 
+        node = state.node
         carried = node
         nodes = np.empty_like(target)
         for row in range(index.size):
-            value = node - target[row]
+            value = nodes[row]
+            np.subtract(node, target[row], out=value)
             value += lag[row]
             value *= decay[row]
             value += settle[row]
-            np.clip(value, lane.floor, lane.ceiling, out=value)
-            nodes[row] = value
+            np.maximum(value, lane.floor, out=value)
+            np.minimum(value, lane.ceiling, out=value)
             node = value
 
         now_above = nodes > lane.trip
-        was_above = np.vstack([above[None, :], now_above[:-1]])
+        was_above = np.vstack([state.above[None, :], now_above[:-1]])
         rows, columns = np.nonzero(now_above != was_above)
+        falling = was_above[rows, columns]
         if rows.size:
             before = np.where(rows > 0, nodes[np.maximum(rows - 1, 0), columns], carried[columns])
             after = nodes[rows, columns]
@@ -260,9 +293,32 @@ def _integrate_group(lane, which, first, step, group, offset_at, start, shared, 
             time = first[columns] + (index[rows] - 1) * step[columns]
             found[0].append(which[columns])
             found[1].append(time + fraction * step[columns])
-            found[2].append(was_above[rows, columns])
-        x, rising, above = next_x[-1], ahead[-1], now_above[-1]
-    return node
+            found[2].append(falling)
+        state.node, state.above = node.copy(), now_above[-1]
+        x, rising = next_x[-1], ahead[-1]
+        low = index[-1] + 1
+
+        if until is not None and rows.size:
+            done = _finished(state, rows, columns, falling, until)
+            if np.any(done):
+                end[state.which[done]] = state.node[done]
+                kept = state.keep(~done)
+                x, rising = x[kept], rising[kept]
+    end[state.which] = state.node
+
+
+def _finished(state, rows, columns, falling, until):
+    """Which lanes have given the crossings that `until` asks for; notes each lane's first falling crossing."""
+    count = state.which.size
+    first_fall = np.full(count, np.iinfo(int).max)
+    np.minimum.at(first_fall, columns[falling], rows[falling])
+    first_fall[state.seen_fall] = -1
+    state.seen_fall |= first_fall < np.iinfo(int).max
+    if until == "falling":
+        return state.seen_fall.copy()
+    last_rise = np.full(count, -2)
+    np.maximum.at(last_rise, columns[~falling], rows[~falling])
+    return state.seen_fall & (last_rise > first_fall)
 
 
 def ramp_crossings(lanes, slope, rising):

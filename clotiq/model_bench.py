@@ -202,14 +202,19 @@ def resolution_bandwidth(frequencies, sndrs, drop=3.0):
     return None
 
 
-def show_frequency_sweep(converter, samples):
-    """SNDR and ENOB of the full-scale sine, tone included, at each input frequency, and the ERB."""
+def show_frequency_sweep(converter, samples, known=None):
+    """SNDR and ENOB of the full-scale sine, tone included, at each input frequency, and the ERB.
+
+    known maps a cycle count to the SNDR of that very record where it has
+    been taken already (sndr_db's record is the sweep's 49.99 MHz point).
+    """
     comparators = converter.comparators
+    known = known or {}
     frequencies, sndrs = [], []
     for nominal in INPUT_FREQUENCIES:
         cycles = cycles_near(nominal, samples)
         record = full_scale_sine(comparators, samples, cycles, TONE, tone_cycles(samples))
-        value = sndr.sndr_db(converter.codes(record), cycles)
+        value = known[cycles] if cycles in known else sndr.sndr_db(converter.codes(record), cycles)
         name = f"f{round(nominal / 1e6):03d}mhz"
         show(f"input_{name}_mhz", record.frequency / 1e6)
         show(f"sndr_{name}_db", value)
@@ -305,13 +310,14 @@ def work():
     show("tone_threshold_lsb", float(np.max(comparators.rail_slope)) * tone_gain * TONE / lsb)
     show_dynamics(found)
 
-    show("sndr_db", sine_sndr(converter, SAMPLES))
+    main_sndr = sine_sndr(converter, SAMPLES)
+    show("sndr_db", main_sndr)
     show("sndr_no_tone_db", sndr.sndr_db(
         converter.codes(full_scale_sine(comparators, SAMPLES, coherent_cycles(SAMPLES, 0.2))),
         coherent_cycles(SAMPLES, 0.2)))
     show("sndr_256_db", sine_sndr(converter, 256))
     show("sndr_half_db", sine_sndr(converter, SAMPLES, fraction=0.5))
-    show_frequency_sweep(converter, SAMPLES)
+    show_frequency_sweep(converter, SAMPLES, known={coherent_cycles(SAMPLES, 0.2): main_sndr})
     show_crossing_offsets(converter, SAMPLES)
     for name, value in budget(converter).items():
         show(name, value)

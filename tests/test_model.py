@@ -110,6 +110,103 @@ def test_step_up_crosses_at_the_closed_form(tau_rise, tau_fall):
     assert time == pytest.approx(np.full(15, tau_fall * np.log(target / (target - TRIP))), rel=1e-3)
 
 
+def candidate_lanes(taus):
+    """Lanes for each comparator and falling time constant, laid out as the fit lays out its candidates."""
+    count = len(taus) * 15
+    rows = np.arange(count) % 15
+    return model.Lanes(np.full(count, TRIP), np.full(count, GAIN), np.full(count, GAIN),
+                       np.repeat(np.asarray(taus, dtype=float), 15), np.full(count, 1e-9), np.full(count, LOW),
+                       np.full(count, HIGH)), rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lanes_that_share_their_input_keep_their_own_time_constants(order):
+    taus = np.array([1e-9, 2e-9, 4e-9])[::order]
+    lanes, rows = candidate_lanes(taus)
+    offsets = 0.02 + 0.001 * np.arange(15)
+    asked = []
+
+    def offset_at(times, which):
+        asked.append(np.unique(which).size)
+        return offsets[rows[which]] * (1 + times)
+    count = rows.size
+    _, (lane, time, falling) = model.integrate(lanes, np.zeros(count), np.full(count, 20e-9), offset_at,
+                                               np.full(count, HIGH), keys=rows)
+    assert np.all(falling) and np.array_equal(np.sort(lane), np.arange(count))
+    order_found = np.argsort(lane)
+    target = TRIP - GAIN * offsets[rows]
+    expected = np.repeat(taus, 15) * np.log((HIGH - target) / (TRIP - target))
+    assert time[order_found] == pytest.approx(expected, rel=1e-3)
+    # the input was asked for once a comparator, not once a lane
+    assert max(asked) == 15
+
+    _, (alone_lane, alone_time, _) = model.integrate(lanes, np.zeros(count), np.full(count, 20e-9), offset_at,
+                                                     np.full(count, HIGH))
+    assert np.array_equal(alone_time[np.argsort(alone_lane)], time[order_found])
+
+
+def test_lanes_of_one_key_that_start_apart_are_integrated_apart():
+    lanes, rows = candidate_lanes([1e-9, 2e-9])
+    count = rows.size
+    begin = np.where(np.arange(count) < 15, 0.0, 1e-9)
+    _, (lane, time, _) = model.integrate(lanes, begin, np.full(count, 20e-9),
+                                         lambda times, which: np.full(np.size(which), 0.02), np.full(count, HIGH),
+                                         keys=rows)
+    target = TRIP - GAIN * 0.02
+    expected = np.repeat([1e-9, 2e-9], 15) * np.log((HIGH - target) / (TRIP - target)) + begin
+    assert time[np.argsort(lane)] == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_crossing_past_the_first_block_of_steps_keeps_its_time():
+    # 4096 steps of 25 ps for one lane run in blocks of 1024; tau puts the crossing near step 1700
+    parts = comparators(tau_rise=60e-9)
+    lanes = parts.lanes(np.arange(1))
+    target = TRIP - GAIN * 0.02
+    expected = 60e-9 * np.log((HIGH - target) / (TRIP - target))
+    _, (_, time, falling) = model.integrate(lanes, np.zeros(1), np.full(1, 102.4e-9),
+                                            lambda times, which: np.full(np.size(which), 0.02) * (1 + times),
+                                            np.full(1, HIGH))
+    assert falling.tolist() == [True]
+    assert 1024 * 25e-12 < expected < 4096 * 25e-12
+    assert time == pytest.approx([expected], rel=1e-3)
+
+
+@pytest.mark.parametrize("until", [None, "falling", "falling then rising"])
+def test_a_lane_stops_once_it_has_the_crossings_asked_for(until):
+    # x steps from 20 mV above the transition to 20 mV below it at 10 ns
+    tau_rise, tau_fall, turn, length = 2e-9, 3e-9, 10e-9, 40.96e-9
+    lanes = comparators(tau_rise=tau_rise, tau_fall=tau_fall).lanes(np.arange(15))
+    asked = []
+
+    def offset_at(times, which):
+        asked.append(np.max(times))
+        return np.where(times < turn, 0.02 * (1 + times), -0.02 * (1 + times))
+    _, (lane, time, falling) = model.integrate(lanes, np.zeros(15), np.full(15, length), offset_at,
+                                               np.full(15, HIGH), until=until)
+    down = TRIP - GAIN * 0.02
+    fall_time = tau_rise * np.log((HIGH - down) / (TRIP - down))
+    up = TRIP + GAIN * 0.02
+    at_turn = max(LOW, down + (HIGH - down) * np.exp(-turn / tau_rise))
+    rise_time = turn + tau_fall * np.log((up - at_turn) / (up - TRIP))
+    for k in range(15):
+        mine = time[lane == k]
+        assert falling[lane == k][0] and mine[0] == pytest.approx(fall_time, abs=30e-12)
+        if until != "falling":
+            assert not falling[lane == k][1] and mine[1] == pytest.approx(rise_time, abs=30e-12)
+    # 2048 steps of 20 ps run in blocks of 1024, and a lane that is done asks for no more input
+    if until is None:
+        assert max(asked) == pytest.approx(length)
+    else:
+        assert max(asked) < 25e-9
+
+
+def test_an_unknown_stopping_rule_is_refused():
+    lanes = comparators().lanes(np.arange(15))
+    with pytest.raises(ValueError):
+        model.integrate(lanes, np.zeros(15), np.full(15, 1e-9), lambda times, which: np.zeros(np.size(times)),
+                        until="rising")
+
+
 def ramp_closed_form(slope, gain_in, tau_in, gain_out, tau_out, rail):
     """Node's trip less the input's crossing on a ramp, from the closed form of a one-pole.
 

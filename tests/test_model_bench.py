@@ -47,6 +47,22 @@ def test_falling_delay_narrows_the_resolution_bandwidth(capsys):
     assert 10 < figures["erb_mhz"] < 125
 
 
+def test_a_known_point_of_the_sweep_is_taken_as_given(capsys):
+    slow = comparators(delay_rise=0.0, delay_fall=1e-9)
+    converter = model.Converter(slow, quiet_rail(), model.Errors(noise=False))
+    model_bench.show_frequency_sweep(converter, 4096)
+    taken = printed_figures(capsys.readouterr().out)
+    # sndr_db's record is the sweep's 819-period point, so its value stands in for it
+    model_bench.show_frequency_sweep(converter, 4096, known={819: model_bench.sine_sndr(converter, 4096)})
+    reused = printed_figures(capsys.readouterr().out)
+    assert reused == taken
+    # a given value is printed as given, and the other points are still computed
+    model_bench.show_frequency_sweep(converter, 4096, known={819: 12.5})
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["sndr_f050mhz_db"] == 12.5
+    assert figures["sndr_f075mhz_db"] == taken["sndr_f075mhz_db"]
+
+
 def test_comparator_that_misses_the_crests_is_counted_and_left_out(capsys):
     slow_top = np.full(15, 1e-13)
     slow_top[14] = 20e-9
