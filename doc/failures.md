@@ -140,3 +140,7 @@ At ff_rc_high (ff devices, 85 C, 1.71 V, high resistors and capacitors) the 256-
 ## Block runs side by side on a busy machine
 
 CI took 35 minutes on 8 cores (200 CPU minutes, CI run of commit 7c4cd33), over the 30 minutes aimed at. The longest jobs at its end are the five sine benches, each a transistor sine of about 7 minutes followed by its twin's block runs, and the comparator 08 sizing fault, whose model bench ran its 4 samples two at a time for 8 minutes while six cores stood idle. We first started every bench's block runs side by side, up to six at once, and the twin's beside the sine. On a quiet machine that took the model bench at tt with 2 jobs from 8 to 5.2 minutes and the sine bench at sf_hot from 8.5 to 6.4 minutes, with the same figures. In CI, where signoff already keeps 8 benches going, the extra runs slowed every bench (the power bench from 3.6 to 8.4 minutes, the agreement bench from 4.5 to between 7.2 and 8.9), and that run was stopped. With the block runs side by side only on the cores that the load average left idle (commit 1456455), the faults took 5 minutes instead of 8, but the main run still lost more than that, since the load average lags the benches that signoff starts: CI took 35 minutes and 240 CPU minutes. On these 8 virtual cores more runs than cores cost CPU time. The benches keep their block runs one at a time, and the sizing fault aims at a short bench (above).
+
+## Crest pulses from a behavioural source
+
+The crest run is the longest of the model's block runs (about 55 s of a model sample's 3 minutes), because its input is a PWL of 200 points a period and ngspice shortens its step after every point. We drove it instead from a behavioural source, the sine times an amplitude that steps at each upward zero crossing, with the same 40 ps longest step. On the netlists of the tt sample 1 of build/sim/base_model_tt (commit adafcd9) it took 23 s in place of 59 s, vin's overdrives rose by 0.0005 to 0.0007 LSB and the end comparators' crest edges moved by up to 14 ps either way, with every period tripping as before. The model bench at tt and ss_cold with two samples each (build/sim/new1_model_tt and build/sim/new1_model_ss_cold, commit 85ba3c9 with the source and the longer ramp steps, model) then gave an SNDR 0.07 dB lower at tt sample 2 (23.85 against 23.91 dB), over the 0.05 dB that a change of a block run's step may cost. With the PWL crest run and the longer ramp steps alone the same sample gives 23.91 dB. The fit of comparator 15 had moved to another minimum, with a rising drive gain of 44 in place of 1.0 times its static gain and a time constant of 25 in place of 2.3 ns. Its cost has nearly equal minima, and crest edges a few picoseconds apart choose between them. The crest run keeps its PWL.
