@@ -100,7 +100,7 @@ The end comparators need short stronger devices for speed, and a short stronger 
 
 The three gain stages of a comparator switch where net first crosses their own trip point (0.70 V on the shared cell tiq_gain at ss_cold). At the crest of the sine, comparator 15 waits for first to fall from near vrail to that point, and at the trough comparator 01 waits for first to rise from near vss. A gain cell with a stronger PMOS raises its trip point, which should shorten comparator 15's slow direction and lengthens its fast one, and a stronger NMOS does the same for comparator 01. Such a cell would be used by one end comparator only, its three stages still alike.
 
-We tried this on decks before building it, since each skewed cell needs its own schematic and layout. tools/balance_gain.py (commit db3e657) takes the committed comparator netlist, swaps its three gain stages for a candidate cell, and drives it with a sine at 51/256 of 250 MS/s whose amplitude is 8 LSB and whose crest (comparator 15) or trough (comparator 01) passes the comparator's own static trip point by a set overdrive. The smallest overdrive is the least, on a grid of 0.05 LSB from 0.60 to 1.20 LSB and at 1.30 LSB, at which t crosses tb in the last two of six periods. The delays come from a ramp through the trip point at the sine's steepest slope (29 mV/ns at ss_cold). The LSB is that of comparators 01 and 15 with the shared cell on the same deck (11.27 mV at ss_cold, 17.17 mV at sf_hot). These are exploration runs on schematics, not CI runs.
+We tried this on decks before building it, since each skewed cell needs its own schematic and layout. tools/balance_gain.py (commit db3e657; removed at commit 85ba3c9, since nothing else used it; that commit's parent holds its last version) took the committed comparator netlist, swapped its three gain stages for a candidate cell, and drove it with a sine at 51/256 of 250 MS/s whose amplitude is 8 LSB and whose crest (comparator 15) or trough (comparator 01) passes the comparator's own static trip point by a set overdrive. The smallest overdrive is the least, on a grid of 0.05 LSB from 0.60 to 1.20 LSB and at 1.30 LSB, at which t crosses tb in the last two of six periods. The delays come from a ramp through the trip point at the sine's steepest slope (29 mV/ns at ss_cold). The LSB is that of comparators 01 and 15 with the shared cell on the same deck (11.27 mV at ss_cold, 17.17 mV at sf_hot). These are exploration runs on schematics, not CI runs.
 
 The candidate cells, every device of which is one finger:
 
