@@ -148,3 +148,7 @@ The rail_ripple bench's 4.88 MHz sine has no supply tone, and there the follower
 ## Loop gain against the margins
 
 Each way of raising the output stage's gain first cost a margin. xrgain alone at 65k, 78k and 104k took the ff_hot slow-sine rail from 7.49 mV to 6.99, 6.60 and 6.07 mV, and raised the crossing at the bank's peak. Decap alone (1.5 nF) left the impedance below 5 MHz as it was and took the idle phase margin at ff_hot to 44.5 degrees, since it slows the output stage's loop toward the error amplifier's. More current in xsense (xsink from 28 to 36 um, 18 uA more) raised the impedance by 8%, because xsense then sat closer to triode. A 96/0.7 cascode left saturation at mid-scale and the impedance at 5 MHz rose to 24 ohm. A 192/1.0 xsense cut the impedance at 1 MHz by 17% but loaded follow with its gate at 10 MHz, where it did nothing. xrgain at 104k with a 192/1.0 xsense, 7.2 pF on follow and 1.5 nF gave 5.29 mV, with 44.2 degrees idle and a gain margin of 14.5 dB at ff_hot. The circuit as built gets the loop gain from xrgain and the cascode-bias diode, takes back the gain margin with 2.1 nF, and takes back the idle phase margin with a Miller capacitor of 4.5 pF in place of 3.6 pF. These are probe runs of the slow-sine deck and the ldo_loop deck outside signoff, on netlists changed from commit 8ce59e1 (build/explore/runs).
+
+## Crest pulses from a behavioural source
+
+The crest run is the longest of the model's block runs (about 55 s of a model sample's 3 minutes), because its input is a PWL of 200 points a period and ngspice shortens its step after every point. We drove it instead from a behavioural source, the sine times an amplitude that steps at each upward zero crossing, with the same 40 ps longest step. On the netlists of the tt sample 1 of build/sim/base_model_tt (commit adafcd9) it took 23 s in place of 59 s, vin's overdrives rose by 0.0005 to 0.0007 LSB and the end comparators' crest edges moved by up to 14 ps either way, with every period tripping as before. The model bench at tt and ss_cold with two samples each (build/sim/new1_model_tt and build/sim/new1_model_ss_cold, commit 85ba3c9 with the source and the longer ramp steps, model) then gave an SNDR 0.07 dB lower at tt sample 2 (23.85 against 23.91 dB), over the 0.05 dB that a change of a block run's step may cost. With the PWL crest run and the longer ramp steps alone the same sample gives 23.91 dB. The fit of comparator 15 had moved to another minimum, with a rising drive gain of 44 in place of 1.0 times its static gain and a time constant of 25 in place of 2.3 ns. Its cost has nearly equal minima, and crest edges a few picoseconds apart choose between them. The crest run keeps its PWL.
