@@ -164,3 +164,13 @@ On the transistors at tt (`make sine_frequencies` at commit 06ff40a, transistors
 ### Run time
 
 In the CI run of commit 551b1af, with signoff keeping 8 benches going on 8 cores, the sine bench took 9.6 to 10.7 minutes a corner (6.7 to 7.7 for the transistor sine, 2.8 to 3.0 for the twin's block runs and fit), the model bench 4.4 to 5.0 minutes a sample, of which the Python model (fit, records and the frequency sweep) is about one minute, and the agreement bench 4.9 to 5.8 minutes a corner.
+
+Commit da2ccbb lengthened the aperture ramps' longest step to 20 and 60 ps and the slow triangles' to 500 ps, reads the noise gain from the noise analysis itself, runs the agreement ramp at 0.4 ns steps and stops each fit lane once it has its crossing; commit 7945d6f integrates a block of steps at once. Each shorter step moves the offsets by at most 0.007 LSB at its ramp's slope. On the same circuits (commit adafcd9 against commit 55654f2, `signoff sim signoff/clotiq.toml BENCH --corner CORNER -j 2`, one run each, 4 mismatch samples), the model bench's SNDR moved by -0.024 to +0.029 dB a sample:
+
+| Bench, corner | SNDR by sample, before (dB) | after (dB) | CPU, before / after (s) |
+|---|---|---|---|
+| model, ss_cold | 21.904, 22.244, 22.245, 22.410 | 21.929, 22.255, 22.274, 22.420 | 811 / 603 |
+| model, sf_hot | 22.213, 22.293, 23.177, 22.437 | 22.189, 22.287, 23.174, 22.422 | 877 / 649 |
+| agreement, ss_cold (`-j 1`) | model_agreement 0.08250 LSB | 0.08247 LSB | 259 / 188 |
+
+The CPU time is user and system time of the whole `signoff sim` command; the before and after runs of each row ran at the same time on the same machine.
