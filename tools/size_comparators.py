@@ -109,16 +109,17 @@ def trips(pairs, setting=("tt", 27), offset_n=0.0, offset_p=0.0, current=False):
     tt (uA) comes with its trip point.
     """
     process, temperature = setting
-    span = "0.54 0.86" if setting == ("tt", 27) else "0.45 1.05"
+    low, high = (0.54, 0.86) if setting == ("tt", 27) else (0.45, 1.05)
     body = "".join(first_inverter(index, nmos, pmos, offset_n, offset_p)
                    for index, (nmos, pmos) in enumerate(pairs))
     measures = "".join(f"let d{index:03d} = v(second{index:03d}) - v(first{index:03d})\n"
                        f"meas dc trip{index:03d} when d{index:03d}=0 rise=1\n"
+                       f"meas dc start{index:03d} find d{index:03d} at={low}\n"
                        f"meas dc supply{index:03d} avg i(vsup{index:03d}) from={ideal_trip(1)} to={ideal_trip(COUNT)}\n"
                        for index in range(len(pairs)))
     deck = (f"trip points\n.lib {LIBRARY} {process}\n.include {GAIN}\n.temp {temperature}\n"
             f"vrail vrail 0 {RAIL}\nvin vin 0 0.7\n" + body +
-            f".control\nset num_threads=1\ndc vin {span} 0.0005\n" + measures + ".endc\n.end\n")
+            f".control\nset num_threads=1\ndc vin {low} {high} 0.0005\n" + measures + ".endc\n.end\n")
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "trip.sp"
         path.write_text(deck)
@@ -126,9 +127,14 @@ def trips(pairs, setting=("tt", 27), offset_n=0.0, offset_p=0.0, current=False):
     found = []
     for index, (nmos, pmos) in enumerate(pairs):
         match = re.search(rf"^trip{index:03d}\s+=\s+([-+\d.eE]+)", log, re.M)
-        if not match:
+        start = re.search(rf"^start{index:03d}\s+=\s+([-+\d.eE]+)", log, re.M)
+        if match:
+            found.append(float(match[1]))
+        elif start:
+            # no crossing in the sweep: the trip point lies beyond the end that the sign shows
+            found.append(low if float(start[1]) > 0 else high)
+        else:
             raise RuntimeError(f"no trip point for {nmos} {pmos} at {process}, {temperature} C")
-        found.append(float(match[1]))
         if current:
             match = re.search(rf"^supply{index:03d}\s+=\s+([-+\d.eE]+)", log, re.M)
             if not match:
