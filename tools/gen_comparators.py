@@ -13,30 +13,33 @@ BANK = ROOT / "circuits" / "tiq_bank.spice"
 NMOS_SLOPE = 5.456
 PMOS_SLOPE = 13.89
 
-# Sizing table from tools/size_comparators.py at tt on a 1.40 V rail: comparator,
-# NMOS total width and length, PMOS total width and length (um), and the
-# trip-point weights dVtrip/dVtn and dVtrip/d|Vtp|. The weaker device of each
-# pair keeps its type's nominal length (2.5 um NMOS, 1.6 um PMOS); the stronger
-# one is shortened at its floor area until the trip point is placed.
-# Comparator 15 is sized from nominal lengths of 1.77 and 1.13 um, twice the
-# current, because the crest of a full-scale sine gives it 1 LSB of overdrive
-# in its slow direction (vin rising against a weak NMOS).
+# Sizing table printed by `python3 tools/size_comparators.py --aim 0.9
+# --ends 1.4,0.9` and pasted here: comparator, NMOS total width and length,
+# PMOS total width and length (um), and the trip-point weights dVtrip/dVtn and
+# dVtrip/d|Vtp|. Comparators 01 and 15 have stronger devices of 1.4 um (NMOS)
+# and 0.9 um (PMOS), and every inner comparator's stronger device has the
+# length that makes its trip point move with temperature and process as the
+# line through those two does (comparator dynamics note, attempt 5). The weaker
+# device keeps its floor area and, where the stronger one would fall below
+# its own, both grow. Comparator 15 runs at twice the current (weaker NMOS
+# sized from 1.77 um), because the crest of a full-scale sine gives it about
+# 1 LSB of overdrive in its slow direction (vin rising against a weak NMOS).
 SIZES = [
-    (1, 22.300, 1.075, 23.125, 1.600, 0.659, 0.341),
-    (2, 19.520, 1.230, 25.810, 1.600, 0.629, 0.371),
-    (3, 16.870, 1.425, 27.295, 1.600, 0.611, 0.389),
-    (4, 14.565, 1.650, 28.025, 1.600, 0.595, 0.405),
-    (5, 14.790, 1.625, 37.500, 1.600, 0.585, 0.415),
-    (6, 12.780, 1.880, 37.500, 1.600, 0.554, 0.446),
-    (7, 11.025, 2.175, 37.500, 1.600, 0.512, 0.488),
-    (8, 10.145, 2.365, 41.455, 1.600, 0.450, 0.550),
-    (9, 9.600, 2.500, 46.365, 1.560, 0.416, 0.584),
-    (10, 9.600, 2.500, 53.115, 1.420, 0.390, 0.610),
-    (11, 9.600, 2.500, 60.970, 1.290, 0.380, 0.620),
-    (12, 9.600, 2.500, 69.015, 1.160, 0.362, 0.638),
-    (13, 9.600, 2.500, 78.255, 1.045, 0.353, 0.647),
-    (14, 9.600, 2.500, 88.880, 0.950, 0.338, 0.662),
-    (15, 13.560, 1.770, 125.220, 0.685, 0.331, 0.669),
+    (1, 25.730, 1.400, 23.125, 1.600, 0.668, 0.332),
+    (2, 19.425, 1.490, 23.685, 1.640, 0.656, 0.344),
+    (3, 15.565, 1.680, 25.890, 1.790, 0.572, 0.428),
+    (4, 15.315, 1.565, 31.150, 1.625, 0.556, 0.444),
+    (5, 17.455, 1.375, 42.630, 1.405, 0.619, 0.381),
+    (6, 16.350, 1.470, 45.710, 1.315, 0.562, 0.438),
+    (7, 15.515, 1.545, 49.455, 1.215, 0.516, 0.484),
+    (8, 15.315, 1.565, 55.635, 1.105, 0.493, 0.507),
+    (9, 27.050, 1.690, 81.990, 0.835, 0.464, 0.536),
+    (10, 15.600, 1.540, 79.580, 0.960, 0.411, 0.589),
+    (11, 17.495, 1.590, 86.405, 0.805, 0.424, 0.576),
+    (12, 15.285, 1.625, 99.210, 0.825, 0.374, 0.626),
+    (13, 9.600, 2.500, 83.705, 1.110, 0.354, 0.646),
+    (14, 9.600, 2.500, 96.560, 1.015, 0.313, 0.687),
+    (15, 13.575, 1.770, 199.760, 0.900, 0.325, 0.675),
 ]
 
 # Widest finger of a first-inverter device (um); fingers come in pairs that share a drain
