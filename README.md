@@ -81,7 +81,7 @@ The comparators' dynamics, and why the aperture row is out of reach within the p
 | clotiq_encoder | rtl/clotiq_encoder.sv | SystemVerilog, run in ngspice through d_cosim and Icarus (circuits/encoder_cosim.spice) |
 | clotiq | circuits/clotiq.spice | top netlist |
 
-Every first inverter sets its trip point with the weaker device at its type's nominal length (2.5 um NMOS, 1.6 um PMOS) and the stronger one shortened at its floor area, so that the strength ratio costs the least drain capacitance. tools/size_comparators.py places each trip point at tt and prints the sizing table. The gate areas follow the kit's Pelgrom slopes, and the threshold sigma arithmetic sits beside the devices in each schematic. The other three inverters of every comparator are one gain stage, tiq_gain, used three times.
+Every first inverter sets its trip point with its stronger device's length chosen so that the trip point moves with temperature and process as the line through comparators 01 and 15 does, and the weaker device at its floor area. tools/size_comparators.py judges a sizing on the comparators alone at tt at 0, 27 and 85 C and at the four other corners, places each trip point at tt and prints the sizing table (comparator dynamics note, attempt 5). The gate areas follow the kit's Pelgrom slopes, and the threshold sigma arithmetic sits beside the devices in each schematic. The other three inverters of every comparator are one gain stage, tiq_gain, used three times.
 
 ## Getting started
 

@@ -20,7 +20,7 @@ The first inverter's fingers stand upright, with the sources on the outer strips
 
 The gain devices, three identical stages of one inverter each, are single fingers placed left to right in netlist order. Every terminal goes straight across the channel on met1 to one met2 track per net. The vrail track is at the top and the vss track at the bottom. A PMOS and the NMOS next to it share a column when none of their wires would cross. The tap columns at the right end of each cell tie the vrail and vss tracks to the bars.
 
-The row height is set by the tallest finger. The generator splits every first-inverter device into pairs of fingers no wider than 12 um, so comparator 15's PMOS (125 um) is twelve fingers of 10.4 um and the row is 37 um tall.
+The row height is set by the tallest finger. The generator splits every first-inverter device into pairs of fingers no wider than 12 um, so comparator 15's PMOS (199.8 um) is eighteen fingers of 11.1 um. The widest finger is comparator 02's PMOS, 11.8 um, and the row is 35.85 um tall (tools/draw_bank.py at commit 5f8548a).
 
 ## Ports
 

@@ -21,7 +21,7 @@ The thermometer register in the encoder samples the comparators directly. The co
 |---|---|---|
 | bias | SPICE schematic | schematic |
 | ldo, with its decap of stacked MIM over MOS capacitance | SPICE schematic, not drawn | schematic |
-| tiq_bank | drawn, 317.02 x 37.04 um as tools/draw_bank.py reports it. DRC and LVS pass in the bank's own configuration, signoff/tiq_bank.toml, in the CI run | extracted from its layout, capacitance only |
+| tiq_bank | drawn, 356.58 x 35.85 um as tools/draw_bank.py reports it. DRC and LVS pass in the bank's own configuration, signoff/tiq_bank.toml, in the CI run | extracted from its layout, capacitance only |
 | level_shifter | SPICE schematic | schematic |
 | clotiq_encoder | SystemVerilog, routed on sky130_fd_sc_hd by the OpenROAD flow | RTL in Icarus, inside ngspice through d_cosim |
 
