@@ -93,11 +93,12 @@ xrb1 fb bottom_mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bottom_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * decap
-* Twenty-one rows of ten 30 x 30 um cells, about 2.1 nF in all. vin reaches
-* the rail through about 8 pF of the bank's pmos gates, so above the loop's
-* crossing only this capacitance holds the rail. The nine rows over the first
-* cut's twelve keep the loop's crossing at the bank's peak where it was with
-* the higher A, and so its gain margin.
+* Twenty-six rows of ten 30 x 30 um cells, about 2.6 nF in all. vin reaches
+* the rail through the bank's 11 pF of input capacitance, so above the loop's
+* crossing only this capacitance holds the rail. Twenty-one rows held the
+* margins with the bank at 0.5 mA; the bank that tracks over temperature
+* peaks at 1.8 mA at ff_hot, where the loop crosses higher: 21 rows gave
+* 44.9 deg there, 26 rows 48.8 deg, and 46.1 deg at worst over ldo_loop's points.
 xdecap0 vrail vss ldo_decap_row
 xdecap1 vrail vss ldo_decap_row
 xdecap2 vrail vss ldo_decap_row
@@ -119,6 +120,11 @@ xdecap17 vrail vss ldo_decap_row
 xdecap18 vrail vss ldo_decap_row
 xdecap19 vrail vss ldo_decap_row
 xdecap20 vrail vss ldo_decap_row
+xdecap21 vrail vss ldo_decap_row
+xdecap22 vrail vss ldo_decap_row
+xdecap23 vrail vss ldo_decap_row
+xdecap24 vrail vss ldo_decap_row
+xdecap25 vrail vss ldo_decap_row
 
 .ends ldo_open
 
