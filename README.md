@@ -6,7 +6,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
             avdd                                   dvdd
              |                                       |
  vref --> [ ldo ] <-- ibias -- [ bias ]              |
-             | vrail (1.40 V, 2.1 nF inside)         |
+             | vrail (1.40 V, 2.6 nF inside)         |
              v                                       v
  vin ----> [ tiq_bank: 15 comparators + 2 dummies ] --t,tb--> [ level_shifter x15 ] --> [ clotiq_encoder ] --> code[3:0]
                                                                                           ^
@@ -74,7 +74,7 @@ The comparators' dynamics, and why the aperture row is out of reach within the p
 | Block | File | Form |
 |---|---|---|
 | bias | circuits/bias.spice | hand-written SPICE, beta multiplier on res_high_po with start-up |
-| ldo | circuits/ldo.spice | hand-written SPICE, pfet_01v8_lvt pass device in a flipped-voltage-follower output stage, two-stage Miller amplifier, res_high_po divider, 2.1 nF of stacked MIM over MOS capacitance (LDO note) |
+| ldo | circuits/ldo.spice | hand-written SPICE, pfet_01v8_lvt pass device in a flipped-voltage-follower output stage, two-stage Miller amplifier, res_high_po divider, 2.6 nF of stacked MIM over MOS capacitance (LDO note) |
 | tiq_comp_01 to tiq_comp_15, tiq_gain | circuits/xschem/*.sch | xschem schematics, typed out by tools/gen_comparators.py from its sizing table; the netlists in circuits/ are written by xschem (mk/netlists.mk) |
 | tiq_bank | circuits/tiq_bank.spice, tools/draw_bank.py | SPICE netlist of the fifteen cells and two dummies, typed out by tools/gen_comparators.py; its layout is drawn by tools/draw_bank.py from the sizing table and the cell netlists (doc/bank_layout.md), and every converter bench simulates the extracted bank |
 | level_shifter | circuits/level_shifter.spice | hand-written SPICE, cross-coupled PMOS to dvdd and an inverter |

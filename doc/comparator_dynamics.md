@@ -168,6 +168,44 @@ Note that the sizing table's hand sigma of 1.07 mV covers the first inverter alo
 
 Attempt 4 loses before it is built. Balancing the gain stages' trip point moves neither end comparator's smallest overdrive toward 1 LSB at ss_cold, so no per-comparator gain cell was built and the converter benches were not run on it. The circuits stay as in the table above. Two more facts come out of the decks. Comparator 01 misses the trough already when alone on an ideal rail (1.15 LSB needed), so its miss is in the comparator itself. Comparator 15 follows a crest 0.70 LSB past its trip point alone, and 1.00 LSB (the least run) on the regulated schematic bank, yet misses 0.94 LSB on the converter's sine bench (base_sine_ss_cold, above), so most of its miss comes from what these decks leave out (the extracted wiring on first, the supply tone, the 50 ohm source and the bench's held transitions).
 
+### Attempt 5, trip points that move together with temperature
+
+The bow of the nominal transfer comes from temperature, not process. The transfer bench with no mismatch gives INL 0.106 LSB at tt and 27 C, 0.129 LSB at 0 C and 0.373 LSB at 85 C, and 0.119 and 0.155 LSB at ss and ff process at 27 C. Heat widens codes 1 to 7 and narrows codes 9 to 14, and cold does the reverse, so no choice of targets at one temperature removes it. The table above shortens the stronger device from 2.5 to 1.075 um (NMOS) and from 1.6 to 0.685 um (PMOS) toward the ends, and each length gives its trip point its own temperature coefficient. From 27 to 85 C at tt, comparators 02 to 14 move 0.8 to 6.0 mV more than the line through comparators 01 and 15 (comparators alone, below).
+
+tools/size_comparators.py now sizes for that. It judges a sizing on the comparators alone: the first inverters finger by finger as drawn, each with its three tiq_gain stages, on an ideal 1.40 V rail, with each trip point where net second crosses net first on a DC sweep of vin. It runs them at tt at 0, 27 and 85 C and at ss_cold, ff_hot, sf_hot and fs_cold. On the table above this gives INL 0.119, 0.107 and 0.372 LSB at tt and 0, 27 and 85 C, and 0.249, 0.376, 0.351 and 0.144 LSB at the four corners, within 0.01 LSB of the transfer bench (`--judge`, 12 s on 8 cores). To size, it first places every comparator at its tt target at seven lengths of its stronger device (0.35 to 2.8 um) and runs each at every corner. Comparators 01 and 15 keep their targets at the lengths given, and set each corner's endpoint line. Each inner comparator then takes the length and the shift of its tt target that minimise its worst INL over the five corners, each against its goal (0.10 LSB at ss_cold, 0.15 LSB elsewhere). Of the lengths whose worst comes within a set fraction (the aim) of the goals, it takes the longest that still lowers the current. A second choice is made on exact runs of five lengths about the first. The weaker device keeps its type's nominal length and its floor area (24 um2 NMOS, 60 um2 PMOS, 37 um2 for comparators 01 to 04). A stronger device shorter than its floor area allows at that strength is grown with the weaker one, which raises the current. Where the hand sigma, with 5.456 and 13.89 mV um, exceeds 1.06 mV, the weaker device grows in area.
+
+The knob is therefore the ends' lengths. Comparators that track the ends need stronger devices about as short as the ends' own. Below the length at which the stronger device meets its floor area at the weaker one's nominal strength, both devices must grow, and the current grows as the inverse square of the length. Short ends keep the end comparators fast but cost the interior's current. Long ends save current but slow the end comparators, which already miss the sine's crests at ss_cold.
+
+The candidates come from `python3 tools/size_comparators.py --aim AIM --ends N,P` (the tool of commit 061fb88; `--nmos-length 3.2 --pmos-length 2.0` and `--top-current 3` where the table says so). Where a candidate was built, its figures come from `signoff sim` of its bank drawn and extracted by Magic, with the bias, regulator and level shifters of commit adafcd9 as schematics (1.2 nF regulator). The built candidate's model figures were taken again on the regulator of commit daded56 (2.1 nF), as marked, and the transfer bench of ends 1.6, 1.0 ran on that regulator. The first row's model figures are those of commit 55654f2's model on commit adafcd9's circuits (error model note, Run time). The INL and DNL are the worst |INL| and |DNL| of the nominal transfer in LSB; the comparators-alone figures come first, and the transfer bench's (no mismatch) follow where it was run. The sigma is the largest hand sigma of the table (5.456 and 13.89 mV um). The current is the first inverters' mean over the full scale at tt from the tool, with the power bench's bank current where it was run. vin's capacitance is `bank_dc`'s, at mid-scale at tt. The model's SNDR is the worst of its 4 mismatch samples.
+
+| Candidate | ss_cold INL / DNL | ff_hot | sf_hot | fs_cold | tt, 27 C | Sigma (mV) | Current at tt (uA) | vin (pF) | Model SNDR, ss_cold / sf_hot (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| Table of commit adafcd9 (`--judge`) | 0.249 / 0.100 | 0.376 / 0.145 | 0.351 / 0.104 | 0.144 / 0.144 | 0.107 / 0.059 | 1.070 | 459; bank 473.6 | 9.45 | 21.93 / 22.19 |
+| ends 1.075, 0.685, aim 0.6 | 0.060 / 0.115 | 0.089 / 0.144 | 0.087 / 0.101 | 0.069 / 0.059 | 0.025 / 0.025 | 1.059 | 1122 | 9.62 | 19.01 / 21.59 |
+| the same, transfer bench | 0.059 / 0.114 | 0.095 / 0.149 | 0.087 / 0.079 | 0.071 / 0.092 | 0.033 / 0.050 | | | | |
+| ends 1.4, 0.9, aim 0.6 | 0.060 / 0.071 | 0.057 / 0.049 | 0.090 / 0.065 | 0.102 / 0.076 | 0.049 / 0.049 | 1.057 | 808 | | not run |
+| ends 0.8, 0.5, aim 0.6 | 0.081 / 0.081 | 0.117 / 0.117 | 0.069 / 0.112 | 0.078 / 0.053 | 0.044 / 0.049 | 1.056 | 2044 | | not run |
+| ends 1.25, 0.8, aim 0.9 | 0.128 / 0.075 | 0.186 / 0.112 | 0.121 / 0.122 | 0.119 / 0.103 | 0.063 / 0.056 | 1.058 | 801 | | not run |
+| **ends 1.4, 0.9, aim 0.9 (built)** | 0.090 / 0.126 | 0.118 / 0.085 | 0.124 / 0.093 | 0.121 / 0.065 | 0.062 / 0.049 | 1.065 | 739; bank 706.1 | 10.72 | 16.92 / 18.95; 16.77 / 18.63 on commit daded56's regulator |
+| the same, transfer bench | 0.088 / 0.124 | 0.122 / 0.079 | 0.122 / 0.104 | 0.123 / 0.064 | 0.064 / 0.038 | | | | |
+| ends 1.6, 1.0, aim 0.9 | 0.159 / 0.187 | 0.172 / 0.143 | 0.123 / 0.091 | 0.134 / 0.067 | 0.043 / 0.037 | 1.061 | 571 | | not run |
+| the same, transfer bench | 0.162 / 0.187 | | | | | | | | |
+| ends 1.4, 0.9, aim 1.0 | 0.232 / 0.157 | 0.249 / 0.132 | 0.132 / 0.093 | 0.134 / 0.065 | 0.067 / 0.049 | 1.071 | 657 | | not run |
+| ends 1.5, 0.95, aim 1.0 | 0.160 / 0.150 | 0.194 / 0.194 | 0.152 / 0.148 | 0.142 / 0.095 | 0.050 / 0.038 | 1.065 | 585 | | not run |
+| ends 1.25, 0.8, aim 1.0 | 0.153 / 0.079 | 0.186 / 0.117 | 0.126 / 0.114 | 0.135 / 0.103 | 0.069 / 0.056 | 1.057 | 766 | | not run |
+| ends 1.075, 0.685, aim 1.0 | 0.110 / 0.110 | 0.150 / 0.150 | 0.135 / 0.132 | 0.076 / 0.076 | 0.038 / 0.033 | 1.058 | 995 | | not run |
+| ends 1.075, 0.685, aim 1.2 | 0.187 / 0.128 | 0.203 / 0.181 | 0.145 / 0.116 | 0.164 / 0.164 | 0.074 / 0.074 | 1.056 | 939 | | not run |
+| ends 1.075, 0.685, aim 1.5 | 0.170 / 0.128 | 0.248 / 0.215 | 0.199 / 0.155 | 0.164 / 0.164 | 0.080 / 0.074 | 1.059 | 831 | | not run |
+| weaker devices 3.2 and 2.0 um, ends 1.075, 0.685, aim 0.6 | 0.062 / 0.098 | 0.085 / 0.120 | 0.068 / 0.081 | 0.072 / 0.060 | 0.020 / 0.019 | 1.079 | 1043 | | not run |
+| weaker devices 3.2 and 2.0 um, ends 1.25, 0.8, aim 0.6 | 0.087 / 0.084 | 0.092 / 0.063 | 0.092 / 0.088 | 0.099 / 0.082 | 0.031 / 0.031 | 1.065 | 813 | | not run |
+| comparator 15 at three times, ends 1.4, 0.9, aim 0.9 | 0.144 / 0.116 | 0.150 / 0.109 | 0.127 / 0.074 | 0.117 / 0.098 | 0.076 / 0.075 | 1.063 | 805 | | not run |
+| comparator 15 at three times, ends 1.5, 0.9, aim 0.9 | 0.133 / 0.107 | 0.146 / 0.106 | 0.126 / 0.081 | 0.122 / 0.095 | 0.075 / 0.075 | 1.057 | 738 | | 16.86 / 19.25 |
+| comparator 15 at three times, ends 1.4, 0.8, aim 0.9 | 0.125 / 0.085 | 0.175 / 0.113 | 0.125 / 0.118 | 0.119 / 0.089 | 0.061 / 0.061 | 1.057 | 865 | | not run |
+
+Two trades run through the table. With the ends at the lengths of commit adafcd9's table (1.075 and 0.685 um), the interior must be as short to track them, and the bank takes 831 to 1122 uA against about 730 uA that the power row leaves (1.6 mW at tt less the regulator's 131 uA and the bias's 29 uA). Its model SNDR falls as well, 19.01 dB at ss_cold, because comparator 15's PMOS grew in area for the 1.06 mV sigma budget (140 um wide against 125 um) and its NMOS in strength with it. Its transistors then trip on a crest 1.09 LSB past their transition and stay silent below, against 1.03 LSB before (the model bench's crest run, sample 1 at ss_cold), and the full-scale sine gives it about one. With longer ends the interior needs less current, and the end comparators miss more crests. At ends of 1.4 and 0.9 um the model's comparator 15 stays silent on crests 1.41 LSB past it at ss_cold, comparator 01 on troughs 1.34 LSB past it, and the model gives 16.92 dB at ss_cold and 18.95 dB at sf_hot. A raised aim saves current only by giving up the static goals.
+
+No candidate meets the static goals within 0.3 dB of the model's 21.90 and 22.21 dB. The one built is the candidate that meets them within the power row: ends of 1.4 and 0.9 um at an aim of 0.9. It is the only one whose bank stays within the power row and whose nominal INL at ss_cold is 0.10 LSB or less. The sndr row keeps its out_of_reach with the new best figure, and sndr_transistor and comparators_toggle are listed with theirs.
+
 ## Where the rows stand
 
 After the four attempts the bank keeps the sizing of the table above, and the regulator is the flipped-voltage follower (LDO note). In the CI run of commit 551b1af (extracted bank, rest schematic) the transistor sine gives 22.87 dB at sf_hot and 23.01 dB at ss_cold, where comparators 01 and 15 stay silent, and 24.06 to 24.68 dB at the other corners. The model gives 21.90 dB at ss_cold and 22.21 dB at sf_hot at worst over its 4 mismatch samples, with each code's offset at its own crossing of the sine spreading 376 to 603 ps rms at ss_cold and 247 to 276 ps at sf_hot. The nominal transfer's INL is 0.251 LSB at ss_cold, 0.380 at ff_hot and 0.352 at sf_hot. These rows stay in signoff/pending with these figures: the sizing that tracks over the corners (attempt 1) loses the sine, and the sizings that keep the sine lose the tracking.

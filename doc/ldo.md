@@ -1,8 +1,8 @@
 # LDO
 
-The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak. Above the output stage's crossing, 2.1 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
+The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak. Above the output stage's crossing, 2.6 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
 
-Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim`, and each names its bench, corner and commit. The circuit changed at commit daded56: xrgain 125k, a smaller lag capacitor, a 5/3 cascode-bias diode, 4.5 pF of Miller capacitance and twenty-one rows of decap (Failures, the rail on slow sines). The Circuit table, Rail rows, Slow sines and Power give that circuit. The tables under Operating range and Loops and the Recorded runs come from commit 4e2bcee's circuit (52k, 3.6 pF of Miller capacitance, 1.2 nF), and were not run again on the new one.
+Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim`, and each names its bench, corner and commit. The circuit changed at commit daded56: xrgain 125k, a smaller lag capacitor, a 5/3 cascode-bias diode, 4.5 pF of Miller capacitance and twenty-one rows of decap (Failures, the rail on slow sines). The Rail rows, Slow sines and Power give that circuit with the bank of commit adafcd9. Commit e118334 adds five rows of decap (2.6 nF) for the bank that tracks over temperature (comparator dynamics note, attempt 5), and the section With the bank that tracks gives that pair; the Circuit table gives the circuit of commit e118334. The tables under Operating range and Loops and the Recorded runs come from commit 4e2bcee's circuit (52k, 3.6 pF of Miller capacitance, 1.2 nF), and were not run again on the new one.
 
 ## Circuit
 
@@ -19,9 +19,9 @@ Every figure in this note is from the schematic of the bias, LDO and level shift
 | xfsource | pfet_01v8_lvt 160/2 | 80 uA at tt | follower's current |
 | error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 4.5 pF with 30k, 3.6 pF on follow |
 | divider | four res_high_po 0.35/50 | 7 uA | ratio 2 |
-| decap | 210 cells in twenty-one rows of ten | | 2.1 nF |
+| decap | 260 cells in twenty-six rows of ten | | 2.6 nF |
 
-A decap cell stacks cap_mim_m3_1 and cap_mim_m3_2, each 30 x 30 um, over an nfet_01v8 of six 30 x 4.5 um fingers, and holds about 10 pF. The netlist lists one cell, a row of ten cells and twenty-one rows, so no instance carries m. The list that it replaces gave m=100 to the kit's devices. ngspice honoured that m: the rail impedance at 100 MHz, where only the decap holds the rail, was the same to five digits with m=100 (commit e42fcb0) and with the ten rows written out (commit 11b38e1) at every corner, for example 1.6971 ohm at tt (rail_impedance). With twelve rows it was 1.3998 ohm, 1/1.21 of that.
+A decap cell stacks cap_mim_m3_1 and cap_mim_m3_2, each 30 x 30 um, over an nfet_01v8 of six 30 x 4.5 um fingers, and holds about 10 pF. The netlist lists one cell, a row of ten cells and twenty-six rows, so no instance carries m. The list that it replaces gave m=100 to the kit's devices. ngspice honoured that m: the rail impedance at 100 MHz, where only the decap holds the rail, was the same to five digits with m=100 (commit e42fcb0) and with the ten rows written out (commit 11b38e1) at every corner, for example 1.6971 ohm at tt (rail_impedance). With twelve rows it was 1.3998 ohm, 1/1.21 of that.
 
 ## Loops
 
@@ -138,6 +138,25 @@ The power bench at tt reads each block's supply current over ten input periods o
 
 The regulator's own current is what it was before commit daded56 (130.9 uA): the changes there are resistors, capacitors and a diode on 2 uA. The bank's current passes through the pass device, so the LDO's line holds only what it draws beyond the bank. The follower's current source and the sense branch take most of it. With the bank at 670 uA and the rest unchanged, the avdd total would be about 830 uA, or 1.49 mW.
 
+### With the bank that tracks
+
+The bank sized in attempt 5 of the comparator dynamics note draws 706.1 uA at tt on the power bench against 473.6 uA, and its peak in ldo_loop's sweep is 1.81 mA at ff_hot, over the 1.5 mA for which the stage was checked under Operating range. At its peak the output stage crosses higher, and with twenty-one rows the phase margin there is 44.94 deg at ff_hot, under the row's 45. Twenty-six rows (commit e118334) bring it back:
+
+| Run | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| ldo_loop, 21 rows: worst phase margin (deg) / gain margin (dB) | not run | not run | 44.94 / 14.86 | not run | not run |
+| ldo_loop, 26 rows | 52.59 / 17.84 | 62.00 / 23.12 | 46.06 / 16.68 | 60.46 / 23.67 | 49.04 / 16.89 |
+| rail_slow_sine, 21 rows (mV) | 4.404 | 3.838 | 6.196 | 5.479 | 5.125 |
+| rail_slow_sine, 26 rows (mV) | not run | not run | 6.184 | 5.202 | 5.075 |
+| rail_impedance, 21 rows (ohm) | not run | 6.73 | not run | not run | not run |
+| ramp_vrail_pp, 21 rows (mV) | not run | not run | 2.86 | not run | not run |
+| startup, 26 rows: bias (uA) / rail settling (us) | not run | 7.30 / 7.81 | not run | not run | not run |
+| psrr, 26 rows: 100 kHz / 1 MHz / 250 MHz (dB) | not run | not run | not run | 40.79 / 31.08 / 73.95 | not run |
+
+Each is `signoff sim signoff/clotiq.toml BENCH --corner CORNER -j 1`, the 21-row runs at commit 5f8548a and the 26-row runs on a copy of it with the five rows added, as commit e118334 has them. At ff_hot with twenty-six rows the phase margin with the bank idle is 47.47 deg and at the bank's peak 48.77 deg; the worst, 46.06 deg, is at the point where the loop is broken with the rail at its regulated value. The power bench at commit 5f8548a (21 rows) gives an avdd total of 865.8 uA, 1.558 mW at tt, of which the regulator's own current is still 130.8 uA; the added decap draws no dc current, and CI's run gives the figure with 26 rows.
+
+The rail on the slow sine grows with the bank's current swing, and rail_slow_sine misses at ff_hot, sf_hot and fs_cold. Three changes were tried at ff_hot on the 21-row circuit with the new bank (Failures, tracking costs the end comparators and the rail): xrgain at 150k with the lag corner kept, 5.86 mV and 41.6 deg; 26 rows, 6.18 mV and 46.06 deg; both, 5.85 mV and 45.71 deg. None reaches 5 mV, so the row is listed in signoff/pending with these figures; the regulator keeps 26 rows, which the phase margin needs.
+
 ## Limits
 
-The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked; 210 cells of 30 x 30 um take about 0.19 mm2. The closest rows are the phase margin with the bank idle at ff_hot (49.86 deg, ldo_loop) and the slow-sine rail at ff_hot (4.82 mV, rail_slow_sine). Before commit daded56 the whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moved the rail 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, extracted bank, rest schematic), and the rail_ripple bench's 4.88 MHz sine 5.51 mV at ff_hot. The rail_slow_sine row now holds that case at every corner, on the regulator with the bank. In these runs the bank has the comparator sizing of commit adafcd9 (comparator dynamics note, attempts 1 to 4).
+The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked; 260 cells of 30 x 30 um take about 0.23 mm2. The closest rows are the phase margin at ff_hot (46.06 deg, ldo_loop, 26 rows) and the slow-sine rail, which misses at ff_hot, sf_hot and fs_cold with the bank that tracks (above). Before commit daded56 the whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moved the rail 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, extracted bank, rest schematic), and the rail_ripple bench's 4.88 MHz sine 5.51 mV at ff_hot. The rail_slow_sine row holds that case at every corner, on the regulator with the bank. The Rail rows and Slow sines above have the bank of commit adafcd9 (comparator dynamics note, attempts 1 to 4).
