@@ -152,3 +152,11 @@ Each way of raising the output stage's gain first cost a margin. xrgain alone at
 ## Crest pulses from a behavioural source
 
 The crest run is the longest of the model's block runs (about 55 s of a model sample's 3 minutes), because its input is a PWL of 200 points a period and ngspice shortens its step after every point. We drove it instead from a behavioural source, the sine times an amplitude that steps at each upward zero crossing, with the same 40 ps longest step. On the netlists of the tt sample 1 of build/sim/base_model_tt (commit adafcd9) it took 23 s in place of 59 s, vin's overdrives rose by 0.0005 to 0.0007 LSB and the end comparators' crest edges moved by up to 14 ps either way, with every period tripping as before. The model bench at tt and ss_cold with two samples each (build/sim/new1_model_tt and build/sim/new1_model_ss_cold, commit 85ba3c9 with the source and the longer ramp steps, model) then gave an SNDR 0.07 dB lower at tt sample 2 (23.85 against 23.91 dB), over the 0.05 dB that a change of a block run's step may cost. With the PWL crest run and the longer ramp steps alone the same sample gives 23.91 dB. The fit of comparator 15 had moved to another minimum, with a rising drive gain of 44 in place of 1.0 times its static gain and a time constant of 25 in place of 2.3 ns. Its cost has nearly equal minima, and crest edges a few picoseconds apart choose between them. The crest run keeps its PWL.
+
+## Trip points that bowed with temperature
+
+The inl row failed at ss_cold, 0.554 LSB in sample 3 of CI's 8 (CI run of commit 551b1af), on a nominal transfer that bowed by 0.251 LSB there, 0.380 LSB at ff_hot and 0.352 LSB at sf_hot. The bow came from temperature: the stronger devices' lengths ran from 1.075 to 2.5 um (NMOS) and 0.685 to 1.6 um (PMOS), and each length gave its trip point its own temperature coefficient, so heat widened codes 1 to 7 and narrowed 9 to 14, and cold the reverse. No target at one temperature removes a bow that changes sign. Every comparator's stronger device now has the length at which its trip point moves as the line through comparators 01 and 15 does, chosen over the five corners at once on the comparators alone (comparator dynamics note, attempt 5).
+
+## Tracking costs the end comparators and the rail
+
+An inner comparator tracks the ends only with a stronger device about as short as theirs, and below the length at which that device meets its floor area both devices must grow, so the bank's current grows as the inverse square of the length. With the ends of the earlier table the bank would take 831 to 1122 uA, over the power row. Ends of 1.4 and 0.9 um bring it to 706.1 uA (power bench at tt, commit 5f8548a). Comparator 15, slower at that length and with 60% more drain width on first, then stays silent at ss_cold on crests that the earlier one followed, and the transistor sine falls to 17.04 dB at ss_cold and 19.00 dB at sf_hot (comparator dynamics note, attempt 5). The bank's larger current swing also moves the rail more: the rail on the slow full-scale sine at ff_hot went from 4.82 to 6.20 mV (rail_slow_sine). xrgain at 150k with the lag corner kept gave 5.86 mV and 41.6 degrees of phase margin at the bank's peak at ff_hot; 26 rows of decap (2.6 nF) gave 6.18 mV and 46.06 degrees at worst, against 44.94 degrees with 21 rows, under the ldo_phase_margin row's 45; both together gave 5.85 mV and 45.7 degrees (`signoff sim signoff/clotiq.toml rail_slow_sine --corner ff_hot` and ldo_loop, each on a copy of commit 5f8548a's tree with the change). None reaches 5 mV. The regulator takes the 26 rows, which the phase margin at the bank's 1.81 mA peak needs (commit e118334), and rail_slow_sine is listed in signoff/pending with its figures at ff_hot, sf_hot and fs_cold (LDO note, With the bank that tracks).
