@@ -208,4 +208,15 @@ No candidate meets the static goals within 0.3 dB of the model's 21.90 and 22.21
 
 ## Where the rows stand
 
-After the four attempts the bank keeps the sizing of the table above, and the regulator is the flipped-voltage follower (LDO note). In the CI run of commit 551b1af (extracted bank, rest schematic) the transistor sine gives 22.87 dB at sf_hot and 23.01 dB at ss_cold, where comparators 01 and 15 stay silent, and 24.06 to 24.68 dB at the other corners. The model gives 21.90 dB at ss_cold and 22.21 dB at sf_hot at worst over its 4 mismatch samples, with each code's offset at its own crossing of the sine spreading 376 to 603 ps rms at ss_cold and 247 to 276 ps at sf_hot. The nominal transfer's INL is 0.251 LSB at ss_cold, 0.380 at ff_hot and 0.352 at sf_hot. These rows stay in signoff/pending with these figures: the sizing that tracks over the corners (attempt 1) loses the sine, and the sizings that keep the sine lose the tracking.
+After attempt 5 the bank has the tracking sizing (commit 5f8548a) and the regulator 2.6 nF of decap (commit e118334). On commit 5f8548a (2.1 nF; extracted bank, rest schematic, `signoff sim signoff/clotiq.toml BENCH --corner CORNER`):
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Nominal transfer, INL / DNL (LSB) | 0.064 / 0.038 | 0.088 / 0.124 | 0.122 / 0.080 | 0.122 / 0.104 | 0.123 / 0.058 |
+| inl row, worst of 8 samples (LSB) | 0.185 | 0.325 | 0.197 | 0.245 | 0.250 |
+| dnl row, worst of 8 samples (LSB) | 0.188 | 0.383 | 0.163 | 0.226 | 0.215 |
+| Transistor sine (dB) | not run | 17.04 | 21.52 | 19.00 | not run |
+| Comparators that miss the sine | not run | 2 | 0 | 1 | not run |
+| Model SNDR, worst of 4 samples (dB) | not run | 16.77 | not run | 18.63 | not run |
+
+`make sigma CORNER=ss_cold` (100 samples, commit 5f8548a) gives 0.59 to 0.88 mV of trip-point sigma, against the 1.06 mV budget. The static rows are met at every corner with margin, and the sndr, sndr_transistor and comparators_toggle rows stay in signoff/pending with these figures, the price of tracking within the power row. CI's run gives every corner (datasheet, Specification rows).
