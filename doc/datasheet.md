@@ -9,7 +9,7 @@ The thermometer register in the encoder samples the comparators directly. The co
                  |                                           |
   vref ----> [ ldo ] <-- ibias -- [ bias ]                   |
                  |                                           |
-                 +--> vrail (1.40 V, about 1 nF inside)      |
+                 +--> vrail (1.40 V, 2.6 nF inside)          |
                  |                                           v
   vin -------> [ tiq_bank ] --- t, tb (15 pairs) ---> [ level_shifter x15 ]
                15 comparators, 2 dummies                     |
