@@ -188,6 +188,8 @@ The candidates come from `python3 tools/size_comparators.py --aim AIM --ends N,P
 | ends 1.25, 0.8, aim 0.9 | 0.128 / 0.075 | 0.186 / 0.112 | 0.121 / 0.122 | 0.119 / 0.103 | 0.063 / 0.056 | 1.058 | 801 | | not run |
 | **ends 1.4, 0.9, aim 0.9 (built)** | 0.090 / 0.126 | 0.118 / 0.085 | 0.124 / 0.093 | 0.121 / 0.065 | 0.062 / 0.049 | 1.065 | 739; bank 706.1 | 10.72 | 16.92 / 18.95; 16.77 / 18.63 on commit daded56's regulator |
 | the same, transfer bench | 0.088 / 0.124 | 0.122 / 0.079 | 0.122 / 0.104 | 0.123 / 0.064 | 0.064 / 0.038 | | | | |
+| the built interior with comparators 01 and 15 of commit adafcd9's table (`--judge`) | 0.225 / 0.199 | 0.230 / 0.183 | 0.154 / 0.111 | 0.107 / 0.097 | 0.036 / 0.032 | 1.070 | 739 | | 16.50 / not run, on commit daded56's regulator |
+| the same, transfer bench | 0.227 / 0.202 | | | | | | | | |
 | ends 1.6, 1.0, aim 0.9 | 0.159 / 0.187 | 0.172 / 0.143 | 0.123 / 0.091 | 0.134 / 0.067 | 0.043 / 0.037 | 1.061 | 571 | | not run |
 | the same, transfer bench | 0.162 / 0.187 | | | | | | | | |
 | ends 1.4, 0.9, aim 1.0 | 0.232 / 0.157 | 0.249 / 0.132 | 0.132 / 0.093 | 0.134 / 0.065 | 0.067 / 0.049 | 1.071 | 657 | | not run |
@@ -202,7 +204,7 @@ The candidates come from `python3 tools/size_comparators.py --aim AIM --ends N,P
 | comparator 15 at three times, ends 1.5, 0.9, aim 0.9 | 0.133 / 0.107 | 0.146 / 0.106 | 0.126 / 0.081 | 0.122 / 0.095 | 0.075 / 0.075 | 1.057 | 738 | | 16.86 / 19.25 |
 | comparator 15 at three times, ends 1.4, 0.8, aim 0.9 | 0.125 / 0.085 | 0.175 / 0.113 | 0.125 / 0.118 | 0.119 / 0.089 | 0.061 / 0.061 | 1.057 | 865 | | not run |
 
-Two trades run through the table. With the ends at the lengths of commit adafcd9's table (1.075 and 0.685 um), the interior must be as short to track them, and the bank takes 831 to 1122 uA against about 730 uA that the power row leaves (1.6 mW at tt less the regulator's 131 uA and the bias's 29 uA). Its model SNDR falls as well, 19.01 dB at ss_cold, because comparator 15's PMOS grew in area for the 1.06 mV sigma budget (140 um wide against 125 um) and its NMOS in strength with it. Its transistors then trip on a crest 1.09 LSB past their transition and stay silent below, against 1.03 LSB before (the model bench's crest run, sample 1 at ss_cold), and the full-scale sine gives it about one. With longer ends the interior needs less current, and the end comparators miss more crests. At ends of 1.4 and 0.9 um the model's comparator 15 stays silent on crests 1.41 LSB past it at ss_cold, comparator 01 on troughs 1.34 LSB past it, and the model gives 16.92 dB at ss_cold and 18.95 dB at sf_hot. A raised aim saves current only by giving up the static goals.
+Two trades run through the table. With the ends at the lengths of commit adafcd9's table (1.075 and 0.685 um), the interior must be as short to track them, and the bank takes 831 to 1122 uA against about 730 uA that the power row leaves (1.6 mW at tt less the regulator's 131 uA and the bias's 29 uA). Its model SNDR falls as well, 19.01 dB at ss_cold, because comparator 15's PMOS grew in area for the 1.06 mV sigma budget (140 um wide against 125 um) and its NMOS in strength with it. Its transistors then trip on a crest 1.09 LSB past their transition and stay silent below, against 1.03 LSB before (the model bench's crest run, sample 1 at ss_cold), and the full-scale sine gives it about one. With longer ends the interior needs less current, and the end comparators miss more crests. At ends of 1.4 and 0.9 um the model's comparator 15 stays silent on crests 1.41 LSB past it at ss_cold, comparator 01 on troughs 1.34 LSB past it, and the model gives 16.92 dB at ss_cold and 18.95 dB at sf_hot. A raised aim saves current only by giving up the static goals. The current costs the crests as well: with comparators 01 and 15 of the earlier table put back beside the built interior, comparator 15 needs 1.11 LSB of crest at ss_cold against 1.03 LSB before, with the same devices, and the model gives 16.50 dB there. So shorter ends alone would not buy the SNDR back within the power row.
 
 No candidate meets the static goals within 0.3 dB of the model's 21.90 and 22.21 dB. The one built is the candidate that meets them within the power row: ends of 1.4 and 0.9 um at an aim of 0.9. It is the only one whose bank stays within the power row and whose nominal INL at ss_cold is 0.10 LSB or less. The sndr row keeps its out_of_reach with the new best figure, and sndr_transistor and comparators_toggle are listed with theirs.
 
