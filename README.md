@@ -20,7 +20,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | avdd | supply | 1.71 to 1.89 V | bias and LDO only |
 | dvdd | supply | 1.71 to 1.89 V | level shifters and encoder |
 | vss | ground | 0 V | shared by both domains |
-| vin | input | 0.572 to 0.829 V full scale at tt (from the transitions in the CI sine run); moves with corner | bank gates only, 9.5 pF at tt (`make bank_dc`, extracted bank) |
+| vin | input | 0.572 to 0.829 V full scale at tt (from the transitions in the CI sine run); moves with corner | bank gates only, 10.7 pF at tt (`signoff sim mk/records.toml bank_dc --corner tt` at commit 5f8548a, extracted bank) |
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
@@ -29,39 +29,40 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit 551b1af, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so that run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
+Every figure below is from the CI run of commit a0ce1b3, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. Every bench of that run ran and printed its figures; the spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records, so the run has no verdict (signoff/pending, lock_out_of_reach). The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
 | Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted bank, rest schematic |
 | Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted bank, rest schematic |
-| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.311 LSB | fs_cold sample 1 | extracted bank, rest schematic |
-| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.554 LSB (unmet) | ss_cold sample 3 | extracted bank, rest schematic |
-| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.246 LSB | tt sample 1 | extracted bank, rest schematic |
+| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.305 LSB | ss_cold sample 6 | extracted bank, rest schematic |
+| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.303 LSB | ss_cold sample 3 | extracted bank, rest schematic |
+| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.205 LSB | tt sample 6 | extracted bank, rest schematic |
 | Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted bank, rest schematic |
-| Supply rejection at 100 kHz | at least 30 dB | 41.4 dB | ss_cold | extracted bank, rest schematic |
-| Supply rejection at 1 MHz | at least 20 dB | 29.2 dB | sf_hot | extracted bank, rest schematic |
-| Supply rejection at 250 MHz | at least 20 dB | 65.3 dB | ff_hot | extracted bank, rest schematic |
-| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.140 mW | tt | extracted bank, rest schematic |
-| LDO phase margin, worst load point | at least 45 deg | 48.6 deg | ff_hot | extracted bank, rest schematic |
-| LDO gain margin, worst load point | at least 10 dB | 20.6 dB | ff_hot | extracted bank, rest schematic |
+| Supply rejection at 100 kHz | at least 30 dB | 40.1 dB | ss_cold | extracted bank, rest schematic |
+| Supply rejection at 1 MHz | at least 20 dB | 31.1 dB | sf_hot | extracted bank, rest schematic |
+| Supply rejection at 250 MHz | at least 20 dB | 71.7 dB | ff_hot | extracted bank, rest schematic |
+| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.558 mW | tt | extracted bank, rest schematic |
+| LDO phase margin, worst load point | at least 45 deg | 46.1 deg | ff_hot | extracted bank, rest schematic |
+| LDO gain margin, worst load point | at least 10 dB | 16.7 dB | ff_hot | extracted bank, rest schematic |
 | Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted bank, rest schematic |
-| Rail settling to 1% | at most 20 us | 4.9 us | ss_cold | extracted bank, rest schematic |
-| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 14.5 ohm | ss_cold | extracted bank, rest schematic |
-| Nominal transfer, no mismatch: DNL | at most 0.15 LSB | 0.142 LSB | ff_hot | extracted bank, rest schematic |
-| Nominal transfer, no mismatch: INL | at most 0.15 LSB | 0.380 LSB (unmet) | ff_hot | extracted bank, rest schematic |
-| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 22.87 dB (unmet) | sf_hot | extracted bank, rest schematic |
-| Comparators that miss that sine | 0 | 2 (unmet) | ss_cold | extracted bank, rest schematic |
-| vrail peak to peak over that sine | at most 5 mV | 4.67 mV | ff_hot | extracted bank, rest schematic |
-| How far that sine's vin passes each end transition | 0.98 to 1.02 LSB | 0.999 to 1.004 LSB | ff_hot | extracted bank, rest schematic |
-| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 4.73 mV | ff_hot | extracted bank, rest schematic |
-| Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 313 ps (unmet) | ss_cold | extracted bank, rest schematic |
-| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 21.90 dB (unmet) | ss_cold sample 1 | model, block runs of the extracted bank, rest schematic |
-| SNDR as above at typical | at least 23 dB | 23.55 dB | tt sample 1 | model, as above |
-| SNDR as above (stretch) | at least 24.5 dB | 24.49 dB at best, 21.90 dB at worst (unmet) | ss_cold | model, as above |
-| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.082 LSB | ss_cold | model against extracted bank, rest schematic |
-| Model SNDR against the transistor sine on the same input, tt | within 1 dB | 0.12 dB | tt | model against extracted bank, rest schematic |
-| The same at every corner | within 0.5 dB | 0.49 dB | fs_cold | model against extracted bank, rest schematic |
+| Rail settling to 1% | at most 20 us | 7.8 us | ss_cold | extracted bank, rest schematic |
+| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 6.4 ohm | sf_hot | extracted bank, rest schematic |
+| Nominal transfer, no mismatch: DNL | at most 0.15 LSB | 0.124 LSB | ss_cold | extracted bank, rest schematic |
+| Nominal transfer, no mismatch: INL | at most 0.15 LSB | 0.123 LSB | fs_cold | extracted bank, rest schematic |
+| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 16.92 dB (unmet, out of reach) | ss_cold | extracted bank, rest schematic |
+| Comparators that miss that sine | 0 | 2 (unmet, out of reach) | ss_cold | extracted bank, rest schematic |
+| vrail peak to peak over that sine | at most 5 mV | 2.92 mV | ff_hot | extracted bank, rest schematic |
+| How far that sine's vin passes each end transition | 0.98 to 1.02 LSB | 0.997 to 1.001 LSB | ss_cold | extracted bank, rest schematic |
+| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 2.88 mV | ff_hot | extracted bank, rest schematic |
+| vrail peak to peak on a full-scale sine at 5/256 of fs, 20 mV 1 MHz tone, regulator with the bank | at most 5 mV | 6.18 mV (unmet) | ff_hot | extracted bank, rest schematic |
+| Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 526 ps (unmet, out of reach) | ss_cold | extracted bank, rest schematic |
+| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 16.73 dB (unmet, out of reach) | ss_cold sample 3 | model, block runs of the extracted bank, rest schematic |
+| SNDR as above at typical | at least 23 dB | 18.99 dB (unmet) | tt sample 3 | model, as above |
+| SNDR as above (stretch) | at least 24.5 dB | 21.63 dB at best, 16.73 dB at worst (unmet) | ss_cold | model, as above |
+| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.088 LSB | sf_hot | model against extracted bank, rest schematic |
+| Model SNDR against the transistor sine on the same input, tt | within 1 dB | 0.03 dB | tt | model against extracted bank, rest schematic |
+| The same at every corner | within 0.5 dB | 0.34 dB | ss_cold | model against extracted bank, rest schematic |
 | Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |
 | Encoder outputs unknown after reset | 0 | 0 | | RTL, Icarus |
 | Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.268 and 0.091 ns | slow and fast Liberty | routed design, OpenROAD |
