@@ -130,11 +130,11 @@ signoff/pending lists every row that is not met yet, with its figure and reason,
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| sndr (model) | 21.90 dB at ss_cold, 22.21 dB at sf_hot, against 23 dB | each code's offset at its own crossing of the sine: their spread and their growth at lower input slopes (error model; comparator dynamics note) |
-| sndr_transistor (project) | 22.87 dB at sf_hot, against 23 dB | the same offsets on the transistors |
-| comparators_toggle (project) | 2 at ss_cold, against 0 | comparators 01 and 15 get one LSB (11.3 mV) of overdrive at the sine's trough and crest and never trip |
-| aperture_rms (project) | 313 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note) |
-| inl | 0.554 LSB at ss_cold sample 3, against 0.5 LSB | the nominal transfer's 0.251 LSB at ss_cold and that sample's mismatch; the regulator's new netlist changed ngspice's mismatch draw (design failures, INL at ss_cold on a new mismatch draw) |
-| inl_systematic (project) | 0.380 LSB at ff_hot, 0.352 at sf_hot, 0.251 at ss_cold, against 0.15 LSB | the end comparators' short stronger devices move their trip points against the interior's over temperature; the one sizing that tracks costs 3.6 dB of SNDR at ss_cold |
+| sndr (model) | 16.73 dB at ss_cold, 18.72 dB at sf_hot, 18.99 dB at tt, against 23 dB | each code's offset at its own crossing of the sine; the sizing that meets the static rows within the power row spreads them further (comparator dynamics note, attempt 5); out of reach in the locked limits |
+| sndr_transistor (project) | 16.92 dB at ss_cold, against 23 dB | the same offsets on the transistors; out of reach, with five recorded attempts |
+| sndr_typical (project) | 18.99 dB at tt, against 23 dB | the model at tt, as sndr |
+| comparators_toggle (project) | 2 at ss_cold and 1 at sf_hot, against 0 | comparators 01 and 15 get about one LSB of overdrive at the sine's trough and crest and stay silent; out of reach |
+| aperture_rms (project) | 526 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note); out of reach |
+| rail_slow_sine (project) | 6.18 mV at ff_hot, 5.20 at sf_hot, 5.08 at fs_cold, against 5 mV | the tracking bank draws 706 uA against 474 uA, and its current swing moves the rail; three changes to the regulator recorded (LDO note, With the bank that tracks) |
 
-The project's own open items (the stretch SNDR, the rail on slow full-scale sines, the ramp's rail at the ff_rc_high crossing, the LDO's decap stack, which is not drawn, comparator 15's hand sigma, what the error model leaves out, the CI time and signoff's schematic label) are listed in signoff/pending with their reasons.
+The project's other open items (the stretch SNDR, the ramp's rail at the ff_rc_high crossing, the LDO's decap stack, which is not drawn, the sizing table's hand sigma, what the error model leaves out, the CI time, the power-down mode, signoff's schematic label, and the locked sndr row's out_of_reach, which signoff cannot read) are listed in signoff/pending with their reasons.
