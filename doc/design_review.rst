@@ -530,3 +530,129 @@ are superseded by R13, R12, R14 and R16 below.
      - The bank kept its 474 uA (R14), and the regulator draws 131 uA.
      - power bench at tt in CI.
      - Met. avdd 1.140 mW at tt, 0.46 mW inside the 1.6 mW row.
+
+Findings of the fourth round
+----------------------------
+
+The fourth round measured the fourth landing (commit e91a212) on a clean
+clone, with the transfer bench at single temperatures and a further
+mismatch draw kept outside the project, and read the plan for the next
+sizing and for power-down against it. Each row below gives its result and
+the run that made it. R18 and R19 belong to the power-down mode, which is
+not built yet, and stay open for it in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R17
+     - Temperature bent the trip-point line: the inl row failed at ss_cold
+       (0.554 LSB, sample 3 of 8), on a nominal transfer with 0.251 LSB
+       at ss_cold, 0.380 at ff_hot and 0.352 at sf_hot.
+     - serious
+     - Every comparator's stronger device takes the length at which its
+       trip point moves with temperature and process as the line through
+       comparators 01 and 15 does, chosen on the comparators alone over
+       tt at 0, 27 and 85 C and the four other corners
+       (tools/size_comparators.py; comparator dynamics note, attempt 5).
+     - dnl_systematic, inl_systematic, dnl and inl at every corner in CI;
+       ``make transfer_24``; the tool's ``--judge`` at 0, 27 and 85 C.
+     - Met. Nominal INL 0.064 to 0.123 LSB and DNL 0.038 to 0.124 LSB
+       over the corners; the inl row 0.303 LSB at worst (ss_cold sample 3)
+       and the dnl row 0.305 LSB (CI run of commit a0ce1b3); tt at 0, 27
+       and 85 C 0.064, 0.062 and 0.132 LSB (comparators alone);
+       ``make transfer_24`` 0.283 LSB of INL at ss_cold and 0.248 at
+       ff_hot. The cost is the end comparators' speed: the transistor
+       sine falls to 16.92 dB at ss_cold and 19.20 dB at tt, and comparators
+       01 and 15 stay silent at ss_cold (CI run of commit a0ce1b3; sndr_transistor
+       and comparators_toggle carry out_of_reach).
+   * - R18
+     - In power-down the output stage's follower conducts from avdd.
+     - serious
+     - Belongs to the power-down mode.
+     - The power-down current at every corner, once the mode is built.
+     - Open: power-down is not built; listed in signoff/pending.
+   * - R19
+     - pd acts only on edges that the clock sees.
+     - serious
+     - Belongs to the power-down mode.
+     - The Icarus bench with the clock stopped through a pd pulse, once
+       the mode is built.
+     - Open: power-down is not built; listed in signoff/pending.
+   * - R20
+     - Slow full-scale sines moved the rail 5.31 mV at tt (whole
+       converter, 4.9 MHz) and 5.51 mV at ff_hot (regulator with the bank,
+       4.88 MHz), against 5 mV.
+     - serious
+     - xrgain 125k with a smaller lag capacitor, a weaker cascode-bias
+       diode that gives xsense more drain voltage, 4.5 pF of Miller
+       capacitance and twenty-one rows of decap (2.1 nF) (LDO note, Slow
+       sines; Failures).
+     - rail_slow_sine at every corner in CI: the regulator with the bank
+       and the 20 mV, 1 MHz avdd tone, on a full-scale sine at 5/256 of
+       fs.
+     - Met with the bank of commit adafcd9, open with the bank of R17.
+       rail_slow_sine gave 3.41 mV at tt, 3.00 at ss_cold, 4.82 at ff_hot,
+       3.91 at sf_hot and 3.86 at fs_cold (``signoff sim`` at commit
+       daded56), with rail_impedance 6.1 to 8.6 ohm, idle phase margin at
+       ff_hot 49.86 deg and the regulator at 130.8 uA at tt. The bank that
+       tracks draws 706 uA, and the row gives 6.18 mV at ff_hot, 5.20 at
+       sf_hot and 5.08 at fs_cold (CI run of commit a0ce1b3, 26 rows of
+       decap, which the phase margin needs at the bank's 1.81 mA peak);
+       three changes recorded in the LDO note, listed in signoff/pending.
+   * - R21
+     - The static budget at ss_cold had no margin, and a two-knob solve at
+       tt missed it.
+     - serious
+     - The tool minimises the worst nominal INL over the corners, each
+       against its goal (0.10 LSB at ss_cold, 0.15 elsewhere), with the
+       floor areas as hard limits and the sigma budget at 1.06 mV; the
+       candidates' table records the trade.
+     - The candidates' table (comparator dynamics note, attempt 5);
+       ``make sigma CORNER=ss_cold``.
+     - Met. Nominal INL 0.088 LSB at ss_cold; sigma 0.59 to 0.88 mV over
+       100 samples at ss_cold (``make sigma CORNER=ss_cold``, commit
+       5f8548a), against 1.06 mV. No candidate met the static goals
+       within 0.3 dB of the model's SNDR; the one built costs 5.1 dB at
+       ss_cold (16.73 against 21.90 dB, CI run of commit a0ce1b3), and
+       sndr keeps its out_of_reach.
+   * - m18
+     - CI took 34 minutes wall and 220 CPU minutes on 8 cores.
+     - minor
+     - The model's block runs at longer steps where the offsets move by
+       at most 0.007 LSB, the noise gain read from the noise analysis,
+       the fit lanes stopped at their crossing and the integration in
+       blocks (commits 7945d6f and da2ccbb); the model bench's SNDR
+       moved by -0.024 to +0.029 dB a sample at ss_cold and sf_hot.
+     - .ci/run timed on a clean clone.
+     - Open. CI on a clean clone with an empty HOME took 219 CPU minutes
+       and 31.2 minutes wall on 8 cores (CI run of commit a0ce1b3);
+       listed in signoff/pending (ci_time). The model bench used 603 and
+       649 CPU seconds at ss_cold and sf_hot against 811 and 877 before
+       (error model, Run time).
+   * - m19
+     - The decap stacked cap_mim_m3_2 on cap_mim_m3_1 in the same
+       terminal order; met4 is the first's top plate and the second's
+       bottom plate, so a parallel stack needs the second reversed.
+     - minor
+     - cap_mim_m3_2's terminals reversed wherever it sits on
+       cap_mim_m3_1: the decap cell and the lag and level-shift
+       capacitors (commit 8ce59e1).
+     - psrr at tt and the slow-sine rail before and after.
+     - Done. Both unchanged to the last digit, as the schematic
+       simulates the same either way; the drawn stack waits for the
+       regulator's layout (ldo_decap_stack in signoff/pending).
+   * - m20
+     - tools/balance_gain.py made attempt 4's tables and nothing else
+       uses it.
+     - minor
+     - Removed (commit 85ba3c9); the comparator dynamics note names the
+       commit that held it (db3e657) and the one that removed it.
+     - none.
+     - Done.
