@@ -210,15 +210,16 @@ No candidate meets the static goals within 0.3 dB of the model's 21.90 and 22.21
 
 ## Where the rows stand
 
-After attempt 5 the bank has the tracking sizing (commit 5f8548a) and the regulator 2.6 nF of decap (commit e118334). On commit 5f8548a (2.1 nF; extracted bank, rest schematic, `signoff sim signoff/clotiq.toml BENCH --corner CORNER`):
+After attempt 5 the bank has the tracking sizing (commit 5f8548a) and the regulator 2.6 nF of decap (commit e118334). From the CI run of commit a0ce1b3 (extracted bank, rest schematic):
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | Nominal transfer, INL / DNL (LSB) | 0.064 / 0.038 | 0.088 / 0.124 | 0.122 / 0.080 | 0.122 / 0.104 | 0.123 / 0.058 |
-| inl row, worst of 8 samples (LSB) | 0.185 | 0.325 | 0.197 | 0.245 | 0.250 |
-| dnl row, worst of 8 samples (LSB) | 0.188 | 0.383 | 0.163 | 0.226 | 0.215 |
-| Transistor sine (dB) | not run | 17.04 | 21.52 | 19.00 | not run |
-| Comparators that miss the sine | not run | 2 | 0 | 1 | not run |
-| Model SNDR, worst of 4 samples (dB) | not run | 16.77 | not run | 18.63 | not run |
+| inl row, worst of 8 samples (LSB) | 0.198 | 0.303 | 0.215 | 0.248 | 0.212 |
+| dnl row, worst of 8 samples (LSB) | 0.205 | 0.305 | 0.151 | 0.219 | 0.185 |
+| Transistor sine (dB) | 19.20 | 16.92 | 21.63 | 19.19 | 19.91 |
+| Comparators that miss the sine | 0 | 2 | 0 | 1 | 0 |
+| Aperture offsets, rms about the mean (ps) | 258 | 526 | 164 | 274 | 235 |
+| Model SNDR, worst of 4 samples (dB) | 18.99 | 16.73 | 21.45 | 18.72 | 20.02 |
 
-`make sigma CORNER=ss_cold` (100 samples, commit 5f8548a) gives 0.59 to 0.88 mV of trip-point sigma, against the 1.06 mV budget. The static rows are met at every corner with margin, and the sndr, sndr_transistor and comparators_toggle rows stay in signoff/pending with these figures, the price of tracking within the power row. CI's run gives every corner (datasheet, Specification rows).
+`make transfer_24` (24 samples, seed 7, commit 5f8548a) gives INL 0.283 LSB and DNL 0.381 LSB at worst at ss_cold, and 0.248 and 0.199 LSB at ff_hot. `make sigma CORNER=ss_cold` (100 samples, commit 5f8548a) gives 0.59 to 0.88 mV of trip-point sigma, against the 1.06 mV budget. The static rows are met at every corner with margin. The sndr, sndr_transistor, sndr_typical and comparators_toggle rows stay in signoff/pending with these figures, the price of tracking within the power row, and the transistor sine and comparators_toggle carry out_of_reach with the records in doc/attempts.
