@@ -147,13 +147,15 @@ The bank sized in attempt 5 of the comparator dynamics note draws 706.1 uA at tt
 | ldo_loop, 21 rows: worst phase margin (deg) / gain margin (dB) | not run | not run | 44.94 / 14.86 | not run | not run |
 | ldo_loop, 26 rows | 52.59 / 17.84 | 62.00 / 23.12 | 46.06 / 16.68 | 60.46 / 23.67 | 49.04 / 16.89 |
 | rail_slow_sine, 21 rows (mV) | 4.404 | 3.838 | 6.196 | 5.479 | 5.125 |
-| rail_slow_sine, 26 rows (mV) | not run | not run | 6.184 | 5.202 | 5.075 |
-| rail_impedance, 21 rows (ohm) | not run | 6.73 | not run | not run | not run |
-| ramp_vrail_pp, 21 rows (mV) | not run | not run | 2.86 | not run | not run |
-| startup, 26 rows: bias (uA) / rail settling (us) | not run | 7.30 / 7.81 | not run | not run | not run |
-| psrr, 26 rows: 100 kHz / 1 MHz / 250 MHz (dB) | not run | not run | not run | 40.79 / 31.08 / 73.95 | not run |
+| rail_slow_sine, 26 rows (mV) | 4.338 | 3.672 | 6.184 | 5.202 | 5.075 |
+| vrail_pp, whole converter's sine near fs/5, 26 rows (mV) | 2.37 | 2.32 | 2.92 | 2.76 | 2.51 |
+| rail_impedance, 26 rows (ohm) | 4.81 | 6.39 | 4.77 | 6.42 | 4.79 |
+| ramp_vrail_pp, 26 rows (mV) | 1.81 | 1.46 | 2.88 | 2.07 | 2.52 |
+| startup, 26 rows: bias (uA) / rail settling (us) | 9.60 / 3.74 | 7.30 / 7.81 | 14.26 / 1.98 | 10.73 / 6.67 | 9.20 / 4.44 |
+| psrr, 26 rows: 100 kHz / 1 MHz / 250 MHz (dB) | 43.80 / 34.14 / 74.68 | 40.11 / 32.57 / 78.67 | 46.78 / 34.72 / 71.73 | 40.79 / 31.08 / 73.95 | 44.59 / 34.73 / 73.77 |
+| supply_shift, 26 rows (LSB) | 0.0002 | 0.0089 | below 0.0001 | 0.0056 | 0.0050 |
 
-Each is `signoff sim signoff/clotiq.toml BENCH --corner CORNER -j 1`, the 21-row runs at commit 5f8548a and the 26-row runs on a copy of it with the five rows added, as commit e118334 has them. At ff_hot with twenty-six rows the phase margin with the bank idle is 47.47 deg and at the bank's peak 48.77 deg; the worst, 46.06 deg, is at the point where the loop is broken with the rail at its regulated value. The power bench at commit 5f8548a (21 rows) gives an avdd total of 865.8 uA, 1.558 mW at tt, of which the regulator's own current is still 130.8 uA; the added decap draws no dc current, and CI's run gives the figure with 26 rows.
+The 21-row runs are `signoff sim signoff/clotiq.toml BENCH --corner CORNER -j 1` at commit 5f8548a, and the 26-row runs are the CI run of commit a0ce1b3 (the same figures as `signoff sim` gave on a copy of commit 5f8548a with the five rows added, where that was run). At ff_hot with twenty-six rows the phase margin with the bank idle is 47.47 deg and at the bank's peak 48.77 deg; the worst, 46.06 deg, is at the point where the loop is broken with the rail at its regulated value. The power bench at commit 5f8548a (21 rows) gives an avdd total of 865.8 uA, 1.558 mW at tt, of which the regulator's own current is still 130.8 uA; the added decap draws no dc current, and CI's run gives the figure with 26 rows.
 
 The rail on the slow sine grows with the bank's current swing, and rail_slow_sine misses at ff_hot, sf_hot and fs_cold. Three changes were tried at ff_hot on the 21-row circuit with the new bank (Failures, tracking costs the end comparators and the rail): xrgain at 150k with the lag corner kept, 5.86 mV and 41.6 deg; 26 rows, 6.18 mV and 46.06 deg; both, 5.85 mV and 45.71 deg. None reaches 5 mV, so the row is listed in signoff/pending with these figures; the regulator keeps 26 rows, which the phase margin needs.
 
