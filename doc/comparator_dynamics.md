@@ -30,6 +30,8 @@ A dash is a falling edge that the measurement did not find (the strong feedback 
 
 ## The chosen sizing
 
+This section and the three after it describe the sizing of the commits up to adafcd9. Attempt 5, below, replaced it at commit 5f8548a.
+
 Within the power row the delay is set by gm1/C1 of the first inverter, and the first cut wasted C1 in its stronger device. With one length per type, the device that has to be strong (the NMOS of comparator 01, the PMOS of comparator 15) reaches its strength by width alone, several times its floor area, and its drain carries all of that width. We now keep the weaker device of each pair at its type's nominal length (2.5 um NMOS, 1.6 um PMOS) and at its floor area, and place the trip point by shortening the stronger device at its own floor area. The strength ratio then costs the least width, so the least drain capacitance on first, at the same current. Where the hand sigma with 13.89 mV um for pfet_01v8_lvt would exceed 1.09 mV, the device that contributes more is grown, by area, to meet it. tools/size_comparators.py does this at tt and prints the table that tools/gen_comparators.py holds.
 
 Comparator 15 is sized from nominal lengths of 1.77 and 1.13 um, at twice the current, because the crest of a full-scale sine gives it only 1 LSB of overdrive, in its slow direction. Doing the same for comparator 01, or going to three times for comparator 15, moves their trip points against their neighbours between corners by up to 0.33 LSB (design failures, End comparators at ss_cold).
@@ -170,7 +172,7 @@ Attempt 4 loses before it is built. Balancing the gain stages' trip point moves 
 
 ### Attempt 5, trip points that move together with temperature
 
-The bow of the nominal transfer comes from temperature, not process. The transfer bench with no mismatch gives INL 0.106 LSB at tt and 27 C, 0.129 LSB at 0 C and 0.373 LSB at 85 C, and 0.119 and 0.155 LSB at ss and ff process at 27 C. Heat widens codes 1 to 7 and narrows codes 9 to 14, and cold does the reverse, so no choice of targets at one temperature removes it. The table above shortens the stronger device from 2.5 to 1.075 um (NMOS) and from 1.6 to 0.685 um (PMOS) toward the ends, and each length gives its trip point its own temperature coefficient. From 27 to 85 C at tt, comparators 02 to 14 move 0.8 to 6.0 mV more than the line through comparators 01 and 15 (comparators alone, below).
+The bow of the nominal transfer comes from temperature, not process. The transfer bench with no mismatch on commit e91a212 gave INL 0.106 LSB at tt and 27 C, 0.129 LSB at 0 C and 0.373 LSB at 85 C, and 0.119 and 0.155 LSB at ss and ff process at 27 C (design review, fourth round, R17; runs made in that review, not in the project). Heat widens codes 1 to 7 and narrows codes 9 to 14, and cold does the reverse, so no choice of targets at one temperature removes it. The table above shortens the stronger device from 2.5 to 1.075 um (NMOS) and from 1.6 to 0.685 um (PMOS) toward the ends, and each length gives its trip point its own temperature coefficient. From 27 to 85 C at tt, comparators 02 to 14 move 0.8 to 6.0 mV more than the line through comparators 01 and 15 (comparators alone, below).
 
 tools/size_comparators.py now sizes for that. It judges a sizing on the comparators alone: the first inverters finger by finger as drawn, each with its three tiq_gain stages, on an ideal 1.40 V rail, with each trip point where net second crosses net first on a DC sweep of vin. It runs them at tt at 0, 27 and 85 C and at ss_cold, ff_hot, sf_hot and fs_cold. On the table above this gives INL 0.119, 0.107 and 0.372 LSB at tt and 0, 27 and 85 C, and 0.249, 0.376, 0.351 and 0.144 LSB at the four corners, within 0.01 LSB of the transfer bench (`--judge`, 12 s on 8 cores). To size, it first places every comparator at its tt target at seven lengths of its stronger device (0.35 to 2.8 um) and runs each at every corner. Comparators 01 and 15 keep their targets at the lengths given, and set each corner's endpoint line. Each inner comparator then takes the length and the shift of its tt target that minimise its worst INL over the five corners, each against its goal (0.10 LSB at ss_cold, 0.15 LSB elsewhere). Of the lengths whose worst comes within a set fraction (the aim) of the goals, it takes the longest that still lowers the current. A second choice is made on exact runs of five lengths about the first. The weaker device keeps its type's nominal length and its floor area (24 um2 NMOS, 60 um2 PMOS, 37 um2 for comparators 01 to 04). A stronger device shorter than its floor area allows at that strength is grown with the weaker one, which raises the current. Where the hand sigma, with 5.456 and 13.89 mV um, exceeds 1.06 mV, the weaker device grows in area.
 
