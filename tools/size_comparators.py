@@ -522,10 +522,10 @@ def ends_pair(text):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ends", type=ends_pair, nargs="+", default=[(1.075, 0.685)],
+    parser.add_argument("--ends", type=ends_pair, nargs="+", default=[(1.4, 0.9)],
                         help="stronger-device lengths of comparators 01 (NMOS) and 15 (PMOS), um, as N,P; "
                              "one candidate each")
-    parser.add_argument("--aim", type=float, default=0.6,
+    parser.add_argument("--aim", type=float, default=0.9,
                         help="worst INL against its goal below which longer stronger devices are preferred")
     parser.add_argument("--judge", action="store_true",
                         help="simulate the table in tools/gen_comparators.py and size nothing")
