@@ -632,8 +632,9 @@ not built yet, and stay open for it in signoff/pending.
        moved by -0.024 to +0.029 dB a sample at ss_cold and sf_hot.
      - .ci/run timed on a clean clone.
      - Open. CI on a clean clone with an empty HOME took 219 CPU minutes
-       and 31.2 minutes wall on 8 cores (CI run of commit a0ce1b3);
-       listed in signoff/pending (ci_time). The model bench used 603 and
+       and 31.2 minutes wall on 8 cores (CI run of commit a0ce1b3), and
+       218 CPU minutes and 32.7 minutes wall on a scratch clone of commit
+       50326be; listed in signoff/pending (ci_time). The model bench used 603 and
        649 CPU seconds at ss_cold and sf_hot against 811 and 877 before
        (error model, Run time).
    * - m19
