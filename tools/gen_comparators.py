@@ -128,12 +128,12 @@ def comparator(index, nmos_width, nmos_length, pmos_width, pmos_length, weight_n
         f"tiq_comp_{index:02d}: trip point {threshold:.3f} V at tt on a 1.40 V rail",
         f"PMOS {pmos_width:.2f} / {pmos_length:.3f} in {count_p} fingers, Ap = {area_p:.1f} um2 (floor {floor_p})",
         f"NMOS {nmos_width:.2f} / {nmos_length:.3f} in {count_n} fingers, An = {area_n:.1f} um2 (floor 24)",
-        "The weaker device keeps its type's nominal length. The stronger one sits near its floor area with a shorter",
-        "length, which places the trip point with the least drain capacitance on net first, since that sets the delay.",
+        "The stronger device's length makes the trip point move with temperature as the line through comparators",
+        "01 and 15 does. Where that length is short, both devices grow from their floor areas to keep the ratio.",
         f"sigma Vtn = {NMOS_SLOPE} / sqrt({area_n:.1f}) = {sigma_n:.2f} mV, "
         f"sigma Vtp = {PMOS_SLOPE} / sqrt({area_p:.1f}) = {sigma_p:.2f} mV",
         f"sigma trip = sqrt(({weight_n:.3f} x {sigma_n:.2f})^2 + ({weight_p:.3f} x {sigma_p:.2f})^2)"
-        f" = {total:.2f} mV (budget 1.09)",
+        f" = {total:.2f} mV (budget 1.06 at ss_cold's 11.28 mV LSB)",
     ]
     for row, note in enumerate(notes):
         text += f"T {{{note}}} -300 {200 + 25 * row} 0 0 0.3 0.3 {{}}\n"

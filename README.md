@@ -20,7 +20,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | avdd | supply | 1.71 to 1.89 V | bias and LDO only |
 | dvdd | supply | 1.71 to 1.89 V | level shifters and encoder |
 | vss | ground | 0 V | shared by both domains |
-| vin | input | 0.572 to 0.829 V full scale at tt (from the transitions in the CI sine run); moves with corner | bank gates only, 10.7 pF at tt (`signoff sim mk/records.toml bank_dc --corner tt` at commit 5f8548a, extracted bank) |
+| vin | input | 0.572 to 0.829 V full scale at tt (vin's extremes on the sine bench, CI run of commit a0ce1b3, extracted bank, rest schematic); moves with corner | bank gates only, 10.7 pF at tt (`signoff sim mk/records.toml bank_dc --corner tt` at commit 5f8548a, extracted bank) |
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
@@ -127,6 +127,8 @@ clotiq/model.py is the error model: fifteen comparators, each a one-pole node cl
 signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet. doc/design_review.rst keeps the review findings with the run that covers each, and doc/failures.md the design failures met so far.
 
 `signoff run signoff/clotiq.toml --release` applies the release bars, under which an open item fails unless it carries out_of_reach. It was last run at commit 92bd7f6 and ended in SIGNOFF FAIL, and it was not run again. Out of reach means here that the row's analysis and at least three recorded attempts show it cannot be met within the specification's other rows, chiefly the power row and the matching floors: the row is still measured at every corner, printed as unmet with its best figure and kept in signoff/pending, and only such a row may stand at a release. The specification's sndr row carries out_of_reach in the locked limits, with the comparator dynamics note's bound and attempts. Of the project's own rows, aperture_rms, sndr_transistor and comparators_toggle carry it in signoff/clotiq.toml, with the same note's records and the design failures on the end comparators. rail_slow_sine is open without it, so the project is not ready for a release.
+
+The open rows, from the CI run of commit a0ce1b3 (sndr and sndr_typical on the error model, the others on the extracted bank with the rest as schematics):
 
 | Row | Worst figure | Reason |
 |---|---|---|

@@ -69,7 +69,7 @@ The LDO holds vrail at twice vref through a divider of four equal res_high_po un
 
 ### Start-up and reset
 
-The bias starts by itself on a supply ramp of 1 us or 100 us. The rail settles to within 1% of 1.40 V at most 7.81 us after avdd reaches 90% (startup bench, ss_cold, extracted bank, rest schematic). Codes taken before then are not valid.
+The bias starts by itself on a supply ramp of 1 us or 100 us. The rail settles to within 1% of 1.40 V at most 7.81 us after avdd reaches 90% (startup bench, ss_cold, CI run, extracted bank, rest schematic). Codes taken before then are not valid.
 
 rst_n clears the encoder asynchronously and is released through a two-flop synchroniser on clk. code[3:0] reads 0 while rst_n is low. After rst_n rises, the third rising edge of clk takes the first sample and the fourth puts it on code[3:0] (a short Icarus run of rtl/clotiq_encoder.sv). The encoder_reset bench in CI checks that no output bit is unknown after reset.
 
@@ -160,7 +160,7 @@ With that bank the SNDR at 98.6 MHz was 2.9 dB below that at 4.9 MHz on the tran
 
 ## Specification rows
 
-Every row of the specification and of the project, at every corner, with its limit, figure and source, is in the [table of specification rows](datasheet_table.md). `make datasheet_table` writes it from a signoff run. The rows that are not met, and why, are listed in signoff/pending:
+Every row of the specification and of the project, at every corner, with its limit, figure and source, is in the [table of specification rows](datasheet_table.md). `make datasheet_table` writes it from a signoff run. The rows that are not met, and why, are listed in signoff/pending. In the CI run of commit a0ce1b3 they are as follows, the SNDR rows on the error model and the others on the extracted bank with the rest as schematics:
 
 - the SNDR on the error model, 16.73 dB at ss_cold and 18.72 dB at sf_hot against 23 dB (worst of 4 mismatch samples), and 18.99 dB at tt, marked out of reach in the locked limits;
 - the transistor SNDR, 16.92 dB at ss_cold and 19.19 to 21.63 dB at the other corners, against 23 dB, marked out of reach by the project (comparator dynamics note, attempts 1 to 5);

@@ -159,4 +159,4 @@ The inl row failed at ss_cold, 0.554 LSB in sample 3 of CI's 8 (CI run of commit
 
 ## Tracking costs the end comparators and the rail
 
-An inner comparator tracks the ends only with a stronger device about as short as theirs, and below the length at which that device meets its floor area both devices must grow, so the bank's current grows as the inverse square of the length. With the ends of the earlier table the bank would take 831 to 1122 uA, over the power row. Ends of 1.4 and 0.9 um bring it to 706.1 uA (power bench at tt, commit 5f8548a). Comparator 15, slower at that length and with 60% more drain width on first, then stays silent at ss_cold on crests that the earlier one followed; the earlier comparator 15 beside the new interior needs 1.11 LSB of crest against 1.03 LSB, so the bank's larger current slows it too, and the transistor sine falls to 17.04 dB at ss_cold and 19.00 dB at sf_hot (comparator dynamics note, attempt 5). The bank's larger current swing also moves the rail more: the rail on the slow full-scale sine at ff_hot went from 4.82 to 6.20 mV (rail_slow_sine). xrgain at 150k with the lag corner kept gave 5.86 mV and 41.6 degrees of phase margin at the bank's peak at ff_hot; 26 rows of decap (2.6 nF) gave 6.18 mV and 46.06 degrees at worst, against 44.94 degrees with 21 rows, under the ldo_phase_margin row's 45; both together gave 5.85 mV and 45.7 degrees (`signoff sim signoff/clotiq.toml rail_slow_sine --corner ff_hot` and ldo_loop, each on a copy of commit 5f8548a's tree with the change). None reaches 5 mV. The regulator takes the 26 rows, which the phase margin at the bank's 1.81 mA peak needs (commit e118334), and rail_slow_sine is listed in signoff/pending with its figures at ff_hot, sf_hot and fs_cold (LDO note, With the bank that tracks).
+An inner comparator tracks the ends only with a stronger device about as short as theirs, and below the length at which that device meets its floor area both devices must grow, so the bank's current grows as the inverse square of the length. With the ends of the earlier table the bank would take 831 to 1122 uA, over the power row. Ends of 1.4 and 0.9 um bring it to 706.1 uA (power bench at tt, commit 5f8548a). Comparator 15, slower at that length and with 60% more drain width on first, then stays silent at ss_cold on crests that the earlier one followed; the earlier comparator 15 beside the new interior needs 1.11 LSB of crest against 1.03 LSB, so the bank's larger current slows it too, and the transistor sine falls to 17.04 dB at ss_cold and 19.00 dB at sf_hot (`signoff sim` at commit 5f8548a; 16.92 and 19.19 dB in the CI run of commit a0ce1b3; comparator dynamics note, attempt 5). The bank's larger current swing also moves the rail more: the rail on the slow full-scale sine at ff_hot went from 4.82 to 6.20 mV (rail_slow_sine). xrgain at 150k with the lag corner kept gave 5.86 mV and 41.6 degrees of phase margin at the bank's peak at ff_hot; 26 rows of decap (2.6 nF) gave 6.18 mV and 46.06 degrees at worst, against 44.94 degrees with 21 rows, under the ldo_phase_margin row's 45; both together gave 5.85 mV and 45.7 degrees (`signoff sim signoff/clotiq.toml rail_slow_sine --corner ff_hot` and ldo_loop, each on a copy of commit 5f8548a's tree with the change). None reaches 5 mV. The regulator takes the 26 rows, which the phase margin at the bank's 1.81 mA peak needs (commit e118334), and rail_slow_sine is listed in signoff/pending with its figures at ff_hot, sf_hot and fs_cold (LDO note, With the bank that tracks).
