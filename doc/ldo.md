@@ -1,6 +1,6 @@
 # LDO
 
-The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak. Above the output stage's crossing, 2.6 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
+The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak on commit 4e2bcee's circuit (Loops). Above the output stage's crossing, 2.6 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
 
 Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim`, and each names its bench, corner and commit. The circuit changed at commit daded56: xrgain 125k, a smaller lag capacitor, a 5/3 cascode-bias diode, 4.5 pF of Miller capacitance and twenty-one rows of decap (Failures, the rail on slow sines). The Rail rows, Slow sines and Power give that circuit with the bank of commit adafcd9. Commit e118334 adds five rows of decap (2.6 nF) for the bank that tracks over temperature (comparator dynamics note, attempt 5), and the section With the bank that tracks gives that pair; the Circuit table gives the circuit of commit e118334. The tables under Operating range and Loops and the Recorded runs come from commit 4e2bcee's circuit (52k, 3.6 pF of Miller capacitance, 1.2 nF), and were not run again on the new one.
 
