@@ -93,60 +93,20 @@ xrb1 fb bottom_mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bottom_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * decap
-* Twenty-six rows of ten 30 x 30 um cells, about 2.6 nF in all. vin reaches
-* the rail through the bank's 11 pF of input capacitance, so above the loop's
-* crossing only this capacitance holds the rail. Twenty-one rows held the
-* margins with the bank at 0.5 mA; the bank that tracks over temperature
-* peaks at 1.8 mA at ff_hot, where the loop crosses higher: 21 rows gave
-* 44.9 deg there, 26 rows 48.8 deg, and 46.1 deg at worst over ldo_loop's points.
-xdecap0 vrail vss ldo_decap_row
-xdecap1 vrail vss ldo_decap_row
-xdecap2 vrail vss ldo_decap_row
-xdecap3 vrail vss ldo_decap_row
-xdecap4 vrail vss ldo_decap_row
-xdecap5 vrail vss ldo_decap_row
-xdecap6 vrail vss ldo_decap_row
-xdecap7 vrail vss ldo_decap_row
-xdecap8 vrail vss ldo_decap_row
-xdecap9 vrail vss ldo_decap_row
-xdecap10 vrail vss ldo_decap_row
-xdecap11 vrail vss ldo_decap_row
-xdecap12 vrail vss ldo_decap_row
-xdecap13 vrail vss ldo_decap_row
-xdecap14 vrail vss ldo_decap_row
-xdecap15 vrail vss ldo_decap_row
-xdecap16 vrail vss ldo_decap_row
-xdecap17 vrail vss ldo_decap_row
-xdecap18 vrail vss ldo_decap_row
-xdecap19 vrail vss ldo_decap_row
-xdecap20 vrail vss ldo_decap_row
-xdecap21 vrail vss ldo_decap_row
-xdecap22 vrail vss ldo_decap_row
-xdecap23 vrail vss ldo_decap_row
-xdecap24 vrail vss ldo_decap_row
-xdecap25 vrail vss ldo_decap_row
+* 260 cells of 30 x 30 um, about 2.6 nF, each both MIM layers over an nfet of
+* six 30 x 4.5 um fingers. The two MIM layers share met4, which is the second
+* terminal of cap_mim_m3_2 but the first of cap_mim_m3_1, so xdecap_mimtop is
+* listed the other way round to put the rail on met4. vin reaches the rail
+* through the bank's 11 pF of input capacitance, so above the loop's crossing
+* only this capacitance holds the rail. 210 cells held the margins with the
+* bank at 0.5 mA; the bank that tracks over temperature peaks at 1.8 mA at
+* ff_hot, where the loop crosses higher: 210 cells gave 44.9 deg there, 260
+* cells 48.8 deg, and 46.1 deg at worst over ldo_loop's points.
+* Each device of the cell is listed once with m=260, because 260 separate
+* decap nfets took a quarter of every bench's run time.
+xdecap_mim vrail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=260
+xdecap_mimtop vss vrail sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=260
+xdecap_mos vss vrail vss vss sky130_fd_pr__nfet_01v8 w=180 l=4.5 nf=6 ad=26.1 as=26.97 pd=181.74 ps=187.8 m=260
 
 .ends ldo_open
 
-* One decap cell, about 10 pF: both MIM layers, 30 um a side, over an nfet
-* of six 30 x 4.5 um fingers. The two MIM layers share met4, which is the
-* second terminal of cap_mim_m3_2 but the first of cap_mim_m3_1, so xmimtop
-* is listed the other way round to put top on met4 and bottom on met3 and met5.
-.subckt ldo_decap_cell top bottom
-xmim top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmimtop bottom top sky130_fd_pr__cap_mim_m3_2 w=30 l=30
-xmos bottom top bottom bottom sky130_fd_pr__nfet_01v8 w=180 l=4.5 nf=6 ad=26.1 as=26.97 pd=181.74 ps=187.8
-.ends ldo_decap_cell
-
-.subckt ldo_decap_row top bottom
-xcell0 top bottom ldo_decap_cell
-xcell1 top bottom ldo_decap_cell
-xcell2 top bottom ldo_decap_cell
-xcell3 top bottom ldo_decap_cell
-xcell4 top bottom ldo_decap_cell
-xcell5 top bottom ldo_decap_cell
-xcell6 top bottom ldo_decap_cell
-xcell7 top bottom ldo_decap_cell
-xcell8 top bottom ldo_decap_cell
-xcell9 top bottom ldo_decap_cell
-.ends ldo_decap_row
