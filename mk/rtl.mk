@@ -8,7 +8,7 @@ DVDD ?= 1.8
 ENCODER_RTL := rtl/clotiq_encoder.sv
 ENCODER_FAULT := encoder_majority_term
 
-.PHONY: rtl encoder_bench encoder_reset encoder_fault encoder_cosim_plain encoder_flow
+.PHONY: rtl encoder_bench encoder_reset encoder_powerdown encoder_fault encoder_cosim_plain encoder_flow
 
 # d_cosim image, read by circuits/encoder_cosim.spice
 rtl: build/rtl/clotiq_encoder_cosim.vvp
@@ -26,10 +26,17 @@ build/rtl/encoder_reset.vvp: $(ENCODER_RTL) tb/encoder_reset.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
+build/rtl/encoder_powerdown.vvp: $(ENCODER_RTL) tb/encoder_powerdown.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
 encoder_bench: build/rtl/encoder_bench.vvp
 	$(VVP) $<
 
 encoder_reset: build/rtl/encoder_reset.vvp
+	$(VVP) $<
+
+encoder_powerdown: build/rtl/encoder_powerdown.vvp
 	$(VVP) $<
 
 # planted fault, on a copy of the RTL under build/

@@ -2,16 +2,18 @@
 
 // d_cosim top for ngspice, one input vector and one output vector
 module clotiq_encoder_cosim (
-  input  logic [16:0] pins_in,
-  output logic [3:0]  pins_out
+  input  logic [17:0] pins_in,
+  output logic [4:0]  pins_out
 );
 
-  // pins_in is {therm[14:0], rst_n, clk}
+  // pins_in is {therm[14:0], pd, rst_n, clk}, pins_out is {ready, code[3:0]}
   clotiq_encoder encoder (
     .clk   (pins_in[0]),
     .rst_n (pins_in[1]),
-    .therm (pins_in[16:2]),
-    .code  (pins_out)
+    .pd    (pins_in[2]),
+    .therm (pins_in[17:3]),
+    .code  (pins_out[3:0]),
+    .ready (pins_out[4])
   );
 
 endmodule

@@ -5,8 +5,10 @@ module encoder_bench;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        pd = 1'b0;
   logic [14:0] therm = '0;
   logic [3:0]  code;
+  logic        ready;
 
   logic [14:0] words [0:255];
   int          expected [0:255];
@@ -17,7 +19,7 @@ module encoder_bench;
   int          cases = 0;
   int          latency;
 
-  clotiq_encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code));
+  clotiq_encoder dut (.clk(clk), .rst_n(rst_n), .pd(pd), .therm(therm), .code(code), .ready(ready));
 
   always #2 clk = ~clk;
 
@@ -60,9 +62,15 @@ module encoder_bench;
   initial begin
     #1;
 
-    // reset
+    // reset and wake count
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
+    for (int n = 0; n < 9000 && ready !== 1'b1; n++)
+      @(negedge clk);
+    if (ready !== 1'b1) begin
+      $display("ready error: still low after the wake count");
+      errors++;
+    end
     repeat (4) @(negedge clk);
 
     // latency from the sampling edge
