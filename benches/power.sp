@@ -50,8 +50,8 @@ xshift12 t12 tb12 d12 dvdd_shifters 0 level_shifter
 xshift13 t13 tb13 d13 dvdd_shifters 0 level_shifter
 xshift14 t14 tb14 d14 dvdd_shifters 0 level_shifter
 xshift15 t15 tb15 d15 dvdd_shifters 0 level_shifter
-xencoder clk rst_n d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
-+ code0 code1 code2 code3 dvdd 0 encoder_cosim
+xencoder clk rst_n 0 d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
++ code0 code1 code2 code3 ready dvdd 0 encoder_cosim
 
 * The sine starts at 0 s and the LDO needs a few us to settle to its mean
 * load. Power is read over ten whole input periods from 1 us on, where the
