@@ -6,7 +6,8 @@ clotiq encoder_cosim: thermometer sequence through d_cosim at 250 MHz
 .include circuits/encoder_cosim.spice
 
 .param period=4n
-.param wake=8192
+* the SPICE view's wake count
+.param wake=4
 .param start={20n + wake*period}
 .csparam wake={wake}
 

@@ -18,6 +18,7 @@ rsource source vin 50
 vclock clock_in 0 pulse(0 {dvdd} 2n 30p 30p {period/2 - 30p} {period})
 xclock clock_in clk dvdd 0 clock_buffer
 vreset reset_in 0 pwl(0 0 20n 0 20.03n {dvdd})
+vpd pd 0 0
 xreset reset_in rst_n dvdd 0 clock_buffer
 
 * ammeters
@@ -50,7 +51,7 @@ xshift12 t12 tb12 d12 dvdd_shifters 0 level_shifter
 xshift13 t13 tb13 d13 dvdd_shifters 0 level_shifter
 xshift14 t14 tb14 d14 dvdd_shifters 0 level_shifter
 xshift15 t15 tb15 d15 dvdd_shifters 0 level_shifter
-xencoder clk rst_n 0 d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
+xencoder clk rst_n pd d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
 + code0 code1 code2 code3 ready dvdd 0 encoder_cosim
 
 * The sine starts at 0 s and the LDO needs a few us to settle to its mean

@@ -21,7 +21,8 @@ xclock clock_in clk dvdd 0 clock_buffer
 vreset reset_in 0 pwl(0 0 20n 0 20.03n {dvdd})
 xreset reset_in rst_n dvdd 0 clock_buffer
 
-xdut avdd dvdd 0 vin vref clk rst_n code0 code1 code2 code3 vrail clotiq
+vpd pd 0 0
+xdut avdd dvdd 0 vin vref clk rst_n pd code0 code1 code2 code3 ready vrail clotiq
 
 * The edge at first_edge + 4n*k samples vin_k, and its code is read at
 * 4n*(k + 12), half a period after the output register takes it.

@@ -82,7 +82,8 @@ xreset reset_in rst_n dvdd 0 clock_buffer
 * height that gives the deck's number of input periods to the control section
 vrecord record 0 pulse(0 {cycles} {start + settle} 1p 1p {257*period} 1)
 
-xdut avdd dvdd 0 vin vref clk rst_n code0 code1 code2 code3 vrail clotiq
+vpd pd 0 0
+xdut avdd dvdd 0 vin vref clk rst_n pd code0 code1 code2 code3 ready vrail clotiq
 
 * The run is one transient with no stop. Resuming a stopped transient leaves
 * d_cosim's outputs late and can reverse its time in the Icarus shim.

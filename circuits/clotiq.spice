@@ -1,7 +1,7 @@
 * clotiq top level
 .include encoder_cosim.spice
 
-.subckt clotiq avdd dvdd vss vin vref clk rst_n code0 code1 code2 code3 vrail
+.subckt clotiq avdd dvdd vss vin vref clk rst_n pd code0 code1 code2 code3 ready vrail
 xbias avdd vss ibias bias
 xldo avdd vss vref ibias vrail ldo
 xbank vin vrail vss t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
@@ -24,6 +24,6 @@ xshift13 t13 tb13 d13 dvdd vss level_shifter
 xshift14 t14 tb14 d14 dvdd vss level_shifter
 xshift15 t15 tb15 d15 dvdd vss level_shifter
 
-xencoder clk rst_n d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
-+ code0 code1 code2 code3 dvdd vss encoder_cosim
+xencoder clk rst_n pd d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d15
++ code0 code1 code2 code3 ready dvdd vss encoder_cosim
 .ends clotiq

@@ -83,7 +83,8 @@ vclock clock_in 0 pulse(0 {setting.dvdd} {START - 40e-9:.6g} 30p 30p {PERIOD / 2
 xclock clock_in clk dvdd 0 clock_buffer
 vreset reset_in 0 pwl(0 0 20n 0 20.03n {setting.dvdd})
 xreset reset_in rst_n dvdd 0 clock_buffer
-xdut avdd dvdd 0 vin vref clk rst_n code0 code1 code2 code3 vrail clotiq
+vpd pd 0 0
+xdut avdd dvdd 0 vin vref clk rst_n pd code0 code1 code2 code3 ready vrail clotiq
 """
     # A step of at most 0.4 ns, against 0.1 ns, gave the same 347 codes and
     # transitions within 0.0001 LSB at ss_cold, in three quarters of the time.

@@ -10,10 +10,17 @@ ENCODER_FAULT := encoder_majority_term
 
 .PHONY: rtl encoder_bench encoder_reset encoder_powerdown encoder_fault encoder_cosim_plain encoder_flow
 
-# d_cosim image, read by circuits/encoder_cosim.spice
-rtl: build/rtl/clotiq_encoder_cosim.vvp
+# d_cosim images
+# The converter's SPICE view (circuits/encoder_cosim.spice) holds ready low for
+# 4 clocks after reset and not 8192, so that a converter bench converts from its
+# first microsecond. The wake benches run the RTL's own count.
+rtl: build/rtl/clotiq_encoder_cosim.vvp build/rtl/clotiq_encoder_wake.vvp
 
 build/rtl/clotiq_encoder_cosim.vvp: rtl/clotiq_encoder_cosim.sv $(ENCODER_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -P clotiq_encoder_cosim.WAKE_CLOCKS=4 -o $@ $^
+
+build/rtl/clotiq_encoder_wake.vvp: rtl/clotiq_encoder_cosim.sv $(ENCODER_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
