@@ -144,9 +144,59 @@ def sine_figures(arguments):
         show(name, value)
 
 
+WAKE_RAMP_SAMPLES = 141     # from ready's rise to 3 clocks past the 128-clock ramp
+
+
+def wake_case(time, ready, codes, threshold, entry, period):
+    """Hold errors from pd rising to ready rising, and the ramp's codes after it."""
+    rises = sndr.rising_edges(time, ready, threshold)
+    rises = rises[rises > entry]
+    if not rises.size:
+        raise RecordError(f"ready does not rise after the power-down at {entry:.4g} s")
+    ready_at = rises[0]
+
+    # code 0 and ready low from pd rising to ready rising
+    holding = (time >= entry) & (time < ready_at)
+    hold_errors = int(np.count_nonzero(np.diff(np.concatenate([[0], (codes[holding] != 0).astype(int)])) == 1))
+
+    # the ramp, each code read in the middle of its clock period
+    instants = ready_at + period / 2 + period * np.arange(WAKE_RAMP_SAMPLES)
+    if instants[-1] > time[-1]:
+        raise RecordError("the record ends before the ramp's last sample")
+    samples = codes[np.searchsorted(time, instants, side="right") - 1]
+    return ready_at, hold_errors, samples
+
+
+def wake_codes_figures(arguments):
+    columns = ["time", "pd", "ready", "code0", "code1", "code2", "code3"]
+    table = read_table(run_folder(arguments) / "wake_codes.txt", columns)
+    threshold = logic_threshold(arguments)
+    time = np.asarray(table["time"])
+    bits = np.array([table[f"code{bit}"] for bit in range(4)])
+    codes = ramp.binary_codes(bits, threshold)
+
+    entries = sndr.rising_edges(time, table["pd"], threshold)
+    releases = sndr.rising_edges(time, -np.asarray(table["pd"]), -threshold)
+    if entries.size != 2 or releases.size != 2:
+        raise RecordError(f"pd rises {entries.size} and falls {releases.size} times, twice each expected")
+
+    # the clock runs through the first power-down and is stopped through the second
+    total = 0
+    for name, entry, release in zip(("running", "stopped"), entries, releases):
+        ready_at, hold_errors, samples = wake_case(time, table["ready"], codes, threshold, entry, arguments.period)
+        errors = ramp.code_errors(samples)
+        present = ramp.codes_present(samples)
+        show(f"hold_errors_{name}", hold_errors)
+        show(f"code_errors_{name}", errors)
+        show(f"codes_present_{name}", present)
+        show(f"ready_after_pd_us_{name}", (ready_at - release) * 1e6)
+        total += hold_errors + errors + (16 - present)
+    show("wake_codes", total)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m clotiq.post")
-    parser.add_argument("record", choices=["ramp", "transfer", "supply", "sine"])
+    parser.add_argument("record", choices=["ramp", "transfer", "supply", "sine", "wake_codes"])
     parser.add_argument("--folder")
     parser.add_argument("--dvdd", type=float)
     parser.add_argument("--start", type=float, default=0.0, help="time of the first counted sample, s")
@@ -155,7 +205,8 @@ def main(argv=None):
     parser.add_argument("--keep", action="store_true", help="write the sampled codes beside the record")
     arguments = parser.parse_args(argv)
 
-    figures = {"ramp": ramp_figures, "transfer": transfer_figures, "supply": supply_figures, "sine": sine_figures}
+    figures = {"ramp": ramp_figures, "transfer": transfer_figures, "supply": supply_figures, "sine": sine_figures,
+               "wake_codes": wake_codes_figures}
     return command(figures[arguments.record], arguments)
 
 

@@ -87,3 +87,52 @@ def test_supply_prints_worst_shift(tmp_path, capsys):
     assert printed["shift_lsb"] == pytest.approx(3.0 / 16, abs=0.005)
     assert printed["shift12"] == pytest.approx(-3.0 / 16, abs=0.005)
     assert printed["shift04"] == pytest.approx(2.0 / 16, abs=0.005)
+
+
+def write_wake(folder, bad_hold=False, ready_twice=True):
+    """Two power-downs, each followed by a 141-sample ramp through every code."""
+    period = 4e-9
+    time, pd, ready, codes = [], [], [], []
+    start = 0.0
+    for case in range(2):
+        # pd high for 1 us, ready 2 us after pd falls, then one code each 8 clocks
+        entry, release = start + 0.2e-6, start + 1.2e-6
+        ready_at = release + 2e-6
+        steps = np.arange(start, ready_at + 141 * period + 40e-9, period / 4)
+        for now in steps:
+            time.append(now)
+            pd.append(1.8 if entry <= now < release else 0.0)
+            awake = now >= ready_at and (ready_twice or case == 0)
+            ready.append(1.8 if awake else 0.0)
+            code = min(15, int((now - ready_at) / (8 * period))) if awake else 0
+            if bad_hold and case == 1 and entry + 100e-9 <= now < entry + 110e-9:
+                code = 3
+            codes.append(code)
+        start = steps[-1] + period / 4
+    codes = np.array(codes)
+    bits = [(codes >> bit & 1) * 1.8 for bit in range(4)]
+    table = np.column_stack([time, pd, ready, *bits])
+    np.savetxt(folder / "wake_codes.txt", table, header="time pd ready code0 code1 code2 code3", comments="",
+               fmt="%.12g")
+
+
+def test_wake_codes_counts_nothing_on_a_clean_record(tmp_path, capsys):
+    write_wake(tmp_path)
+    assert post.main(["wake_codes", "--folder", str(tmp_path), "--dvdd", "1.8"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["wake_codes"] == 0
+    assert printed["codes_present_stopped"] == 16
+    assert printed["ready_after_pd_us_running"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_wake_codes_counts_a_code_in_power_down(tmp_path, capsys):
+    write_wake(tmp_path, bad_hold=True)
+    assert post.main(["wake_codes", "--folder", str(tmp_path), "--dvdd", "1.8"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["hold_errors_stopped"] == 1
+    assert printed["wake_codes"] == 1
+
+
+def test_wake_codes_fails_when_ready_stays_low(tmp_path):
+    write_wake(tmp_path, ready_twice=False)
+    assert post.main(["wake_codes", "--folder", str(tmp_path), "--dvdd", "1.8"]) == 1

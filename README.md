@@ -8,9 +8,10 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
  vref --> [ ldo ] <-- ibias -- [ bias ]              |
              | vrail (1.40 V, 2.6 nF inside)         |
              v                                       v
- vin ----> [ tiq_bank: 15 comparators + 2 dummies ] --t,tb--> [ level_shifter x15 ] --> [ clotiq_encoder ] --> code[3:0]
+ vin ----> [ tiq_bank: 15 comparators + 2 dummies ] --t,tb--> [ level_shifter x15 ] --> [ clotiq_encoder ] --> code[3:0], ready
                                                                                           ^
- clk, rst_n ------------------------------------------------------------------------------+
+ clk, rst_n, pd --------------------------------------------------------------------------+
+ pd --> [ pd_shifter ] --> pda, pdab (avdd swing) to bias and ldo
 ```
 
 ## Ports
@@ -24,7 +25,9 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
-| code[3:0] | output | dvdd swing | binary, one clock after the sampling edge |
+| pd | input | dvdd swing | power-down, high: bias, LDO and bank off, rail at vss, code held at 0 and ready low; asserted asynchronously, released on clk |
+| code[3:0] | output | dvdd swing | binary, one clock after the sampling edge; 0 while ready is low |
+| ready | output | dvdd swing | low in power-down and until the 8192nd rising clk edge after pd falls or rst_n rises |
 | vrail | output | 1.40 V | for observation, no load |
 
 ## Results
