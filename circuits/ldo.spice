@@ -1,14 +1,14 @@
 * clotiq ldo: 1.40 V rail for the comparator bank
 
-.subckt ldo avdd vss vref ibias vrail
-xcore avdd vss vref ibias vrail vrail ldo_open
+.subckt ldo avdd vss vref ibias vrail pda pdab
+xcore avdd vss vref ibias vrail vrail pda pdab ldo_open
 .ends ldo
 
 * ldo_open has the rail split into the side that drives it (vrail: pass device,
 * decap and the bank outside) and the side that senses it (rail_sense: sense
 * device, cascode bias and divider). Both loops of the regulator cross that
 * cut, so ldo_loop breaks them there at once.
-.subckt ldo_open avdd vss vref ibias vrail rail_sense
+.subckt ldo_open avdd vss vref ibias vrail rail_sense pda pdab
 
 * bias mirror, 2 uA a unit
 xnb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long unit, low vdsat at 2 uA
@@ -59,7 +59,7 @@ xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
 xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak diode: about 0.1 V more vds for xsense, whose output resistance sets A
 xcbsink cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink gain ibias vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=31.2 ps=45.8 $ sets xsense's current, small drain on gain
-xfollow vss gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=42.9 ps=63.6 $ own well, pole near 80 MHz on the pass gate
+xfollow follow_drain gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=42.9 ps=63.6 $ own well, pole near 80 MHz on the pass gate
 
 * gain node load
 * xrgain sets A above 1 MHz. At 125k it lowers the rail impedance from 1 to
@@ -82,6 +82,54 @@ xshiftc2 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftctop1 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ reversed on the shared met4
 xshiftctop2 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=4 ad=23.2 as=34.8 pd=165.8 ps=248.7 $ 80 uA
+
+* power-down
+* pbias at avdd turns off the amplifier's tail, its second-stage load and the
+* follower's source, and ibias at vss turns off every nmos that mirrors it.
+* The pass gate goes to avdd. The follower would then still conduct from drive
+* through xshift to vss, so a switch in its drain opens. Lifting gain instead
+* would forward-bias xcascode's drain into its well, which sits at the rail.
+* The pull-ups on pbias and drive are lvt like the devices they turn off, so
+* that they hold from low avdd when the supply ramps with pd high.
+xoffpb pbias pdab avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges gates
+xoffib ibias pda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only discharges gates, long for low leakage at ff_hot
+xoffdr drive awake avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the pass gate and xshiftc, about 9 pF, within 0.1 us
+xfswitch follow_drain awake vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 50 ohm, a few mV at the follower's 115 uA
+xpresetfw follow pda vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xoffib, holds follow near its working point
+
+* rail pull-down
+* It is weak on purpose. At ff_hot the pass device leaks about 9 uA with its
+* gate at avdd, and this device lets that leakage hold the rail near 0.35 V,
+* where the pass device leaks about 1.3 uA less than with the rail at vss. It
+* also leaves most of the decap's charge after a short pd pulse (1.21 V after
+* 1 us at tt), which shortens that wake.
+xoffrail vrail pda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 40k at ff_hot, a tail of 50 to 70 us on the rail
+
+* wake order
+* The bias takes about 0.2 us to start after pd falls. A follower reconnected
+* at once pulls the pass gate low with nothing to lift it, and the rail
+* overshoots to avdd. awake therefore stays low until pbias is up (xwbias), and
+* waking keeps the memory of the power-down until awake has risen. On a supply
+* ramp with pd low, waking stays low and xwnorm lifts awake with avdd, so a
+* power-up is not delayed.
+xwset waking pdab avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges xwcap within some 20 ns at entry
+xwclr waking awake clear vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only switches the clearing current
+xwclrb clear ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA from the bias mirror, drains xwcap over 10 to 20 us
+xwcap waking vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, also holds waking low while avdd ramps
+xwoff awake pda vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, holds awake low from low avdd
+xwen enable pda avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts xwnorm whenever pd is high, even at low avdd
+xwnorm awake waking enable avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so awake follows a supply ramp from low avdd
+xwhold vss awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 40 fF, holds awake low while the bias starts
+xwbias awake pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so awake rises over about 0.15 us once pbias is up
+
+* wake load
+* With the bank idle (vin at a supply or outside the full scale) an overshoot
+* of the rail decays only through the sense branch and the divider, about
+* 50 uA, and one wake at ss_cold took 21 us. The two devices below load the
+* rail with about 130 uA while awake and waking are both high, which happens
+* only after a wake, and the load fades as xwclrb drains xwcap.
+xbleed1 vrail awake bleed vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xbleed2 about 130 uA at 1.4 V
+xbleed2 bleed waking vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pass device
 xpass vrail drive avdd avdd sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 nf=72 ad=104.4 as=107.3 pd=740.9 ps=761.5 $ saturated at 1.69 V and 1.875 mA at every corner

@@ -72,8 +72,8 @@ vref vref 0 0.700
 {source}
 rsource source vin 50
 
-xbias avdd 0 ibias bias
-xldo avdd 0 vref ibias vrail ldo
+xbias avdd 0 ibias 0 avdd bias
+xldo avdd 0 vref ibias vrail 0 avdd ldo
 vsense vrail bankrail 0
 xbank vin bankrail 0 {outputs} tiq_bank
 {shifters}
