@@ -1,0 +1,195 @@
+# Power-down
+
+When pd is high the converter's analog part is off. The beta multiplier stops, the LDO's amplifier and output stage lose their bias, the pass gate goes to avdd and the rail is pulled towards vss, so the bank and the level shifters hold nothing and draw nothing. When pd falls the bias starts again through its own start-up branch and the LDO brings the rail back as it does after a supply ramp. This note covers the analog side. The encoder's counter and ready are described in the architecture document (Power-down).
+
+pd arrives at dvdd swing. A small shifter (pd_shifter) turns it into pda, high in power-down, and its complement pdab, both at avdd swing, because dvdd may sit above or below avdd. Every switch in bias and ldo is driven from these two nets.
+
+## Ports
+
+| Cell | Ports |
+|---|---|
+| pd_shifter | pd pda pdab avdd dvdd vss |
+| bias | avdd vss ibias pda pdab |
+| ldo | avdd vss vref ibias vrail pda pdab |
+| ldo_open | avdd vss vref ibias vrail rail_sense pda pdab |
+
+| Net | Swing | Meaning |
+|---|---|---|
+| pd | dvdd | power-down request, high to power down |
+| pda | avdd | pd on avdd, high in power-down |
+| pdab | avdd | complement of pda |
+
+A deck that runs the converter powered ties pda to vss and pdab to avdd. Every bench that instantiates bias or ldo directly does this now.
+
+## Normal operation
+
+With pd low none of the new switches conducts. Two additions sit in a signal path. xfswitch, a 10 um nmos in series with the follower's drain, drops a few millivolts at the follower's current where the follower's drain used to meet vss, so the output stage sees almost nothing of it. The keepers in each level shifter (see below) add capacitance to the latch, and the aperture bench at tt shows it: every falling delay grows by 33 ps and every rising delay by 3 ps, and aperture_rms goes from 257.9 to 260.1 ps. The checks below compare main at commit f97fa94 with commit f08ca2b (extracted bank, rest schematic, `signoff sim signoff/clotiq.toml BENCH --corner CORNER`).
+
+| Bench, corner | Figure | f97fa94 | f08ca2b |
+|---|---|---|---|
+| ldo_loop, ff_hot | phase_margin_deg | 46.059 | 46.086 |
+| ldo_loop, ff_hot | gain_margin_db | 16.681 | 16.752 |
+| ldo_loop, ss_cold | phase_margin_deg | 62.002 | 62.053 |
+| ldo_loop, ss_cold | gain_margin_db | 23.116 | 23.178 |
+| rail_impedance, tt | z_peak_ohm | 4.811 | 4.8136 |
+| rail_slow_sine, ff_hot | vrail_pp_mv | 6.175 | 6.185 |
+| startup, ss_cold | bias_ua | 7.2956 | 7.2701 |
+| startup, ss_cold | settle_us | 7.7569 | 7.8094 |
+| startup, ff_hot | bias_ua | 14.255 | 14.255 |
+| startup, ff_hot | settle_us | 1.9777 | 1.951 |
+| psrr, tt | rejection_100k_db, 1meg, 250meg | 43.802, 34.14, 74.681 | 43.801, 34.143, 74.863 |
+| transfer, ss_cold, nominal | dnl_lsb, inl_lsb | 0.12389, 0.088496 | 0.12389, 0.088496 |
+
+The startup bias figure at ss_cold is the lower of its two ramps. After the fast ramp the current settles a few tens of nanoamps away from the slow ramp's 7.2956 uA, above it on f97fa94 (7.3144 uA) and below it now (7.2701 uA). Note that the transfer bench's mismatch samples are drawn afresh, because the new devices take their own place in the draw. At ss_cold the worst of the 8 samples moves from 0.282 to 0.307 LSB of DNL and from 0.269 to 0.238 LSB of INL.
+
+## Entering power-down
+
+pd rising does the following at once.
+
+- In bias, pgate goes to avdd and ngate to vss. kick is held at vss, so xs4 cannot fight the pgate pull-up, and xs0 opens the start-up pull-up so that it carries no current.
+- In ldo, pbias goes to avdd, which turns off the amplifier's tail, its second-stage load and the follower's source (xfsource). ibias goes to vss, which turns off every nmos that mirrors it. follow is held at vref.
+- The pass gate (drive) goes to avdd, and xfswitch opens the follower's drain. Without that switch the follower would conduct 0.15 to 0.3 mA from drive through xshift to vss. Lifting its gate instead would forward-bias xcascode's drain into its well, which sits at the rail.
+- xoffrail pulls the rail towards vss. At tt the bank and xoffrail take it from 1.40 V to 0.93 V in 20 us and to 0.50 V in 100 us, and the last part decays with a time constant of 50 to 70 us.
+
+Every path from avdd in power-down, and what cuts it:
+
+| Path from avdd | Cut by |
+|---|---|
+| bias mirror xp1, xp2, xp3 | pgate at avdd (xoffp) and ngate at vss (xoffn) |
+| bias start-up pull-up xs1, xs2 | xs0 open (gate on pda) |
+| start-up pull-down xs4 against the pgate pull-up | kick at vss (xoffk) |
+| xpp diode, fed by xnp | ibias at vss (xoffib) |
+| amplifier tail xptail and second-stage load xpl1, xpl2 | pbias at avdd (xoffpb) |
+| follower source xfsource | pbias at avdd, and drive at avdd leaves it no voltage |
+| follower from drive through xshift to vss | xfswitch open |
+| pass device xpass | drive at avdd (xoffdr), leaving subthreshold leakage |
+| pass leakage into the rail, then the bank, divider and xoffrail | not cut, see below |
+| xoffdr, xoffpb, xoffp themselves | they only reach gates and drive, which have no path to vss |
+| pd_shifter | complementary outputs, no static path |
+
+The level shifters sit on dvdd, not avdd, but they are listed here because power-down first broke them. With the rail at vss both inputs of a shifter are low, and the low side of its latch floated up on leakage until the output inverter conducted. Each shifter now has two minimum keepers that turn its latch into a full one (Design failures, Level shifters in power-down).
+
+The pass device cannot be cut without a switch in series with the rail, which would cost headroom. With its gate at avdd it leaks about 9 uA at ff_hot and far less elsewhere. xoffrail is weak on purpose (0.42/5), so at ff_hot that leakage holds the rail near 0.35 V, where the pass device leaks about 1.3 uA less than with the rail at vss. At the other corners the leakage is small and the rail ends within 13 mV of vss. The same weak pull-down leaves the rail at 1.07 to 1.30 V after a 1 us pd pulse, which shortens that wake.
+
+## Waking
+
+On pd falling the bias start-up re-arms and the core starts as it does on a supply ramp, about 0.2 us later. The LDO must not reconnect its follower before that. A follower reconnected at once pulls the pass gate low with neither xfsource nor the sense path alive, and the rail overshot to avdd. With the bank idle the overshoot then took 27 us to decay.
+
+Two nodes order the wake. awake drives xfswitch and xoffdr. It is held low in power-down (xwoff) and rises after pd falls only once pbias is up (xwbias), so the follower returns when its source and sink are biased. waking remembers the power-down. It is set high by pdab in power-down, cut off from awake's normal pull-up, and cleared only after awake has risen. On a supply ramp with pd low, waking stays at vss on its capacitor and xwnorm lifts awake with avdd, so a power-up is not delayed. The pull-ups that act in power-down (xoffpb, xoffdr, the shifter's latch) and xwoff are lvt, so they already hold when avdd ramps with pd high.
+
+While awake and waking are both high, which happens only after a wake, xbleed1 and xbleed2 load the rail with about 130 uA. With the bank idle (vin at a supply or outside the full scale) an overshoot otherwise decays only through the sense branch and the divider, about 50 uA, and one wake took 21 us at ss_cold. The load fades over 10 to 20 us as xwclrb drains waking's capacitor, slowly enough for the loop to follow.
+
+## New devices
+
+| Device | Cell | Size (um) | Job |
+|---|---|---|---|
+| xmpi, xmni | pd_shifter | pfet 0.84/0.15, nfet 0.42/0.15 | pd inverted on dvdd |
+| xmn1, xmn2 | pd_shifter | nfet 1/0.15 | pull-downs at dvdd swing |
+| xmp1, xmp2 | pd_shifter | pfet lvt 0.42/0.35 | latch on avdd, valid from low avdd |
+| xmpa, xmna, xmpb, xmnb | pd_shifter | pfet 2/0.15, nfet 1/0.15 | pda and pdab drivers |
+| xs0 | bias | pfet 0.42/0.5 | opens the start-up pull-up |
+| xoffp, xoffn, xoffk | bias | 0.42/0.5 | pgate to avdd, ngate and kick to vss |
+| xoffpb | ldo | pfet lvt 0.42/0.5 | pbias to avdd |
+| xoffib | ldo | nfet 0.42/0.5 | ibias to vss |
+| xpresetfw | ldo | nfet 0.42/0.5 | follow to vref |
+| xoffdr | ldo | pfet lvt 4/0.35 | pass gate to avdd |
+| xfswitch | ldo | nfet 10/0.15 | follower's drain switch, about 50 ohm |
+| xoffrail | ldo | nfet 0.42/5 | weak rail pull-down |
+| xwset, xwclr, xwclrb, xwcap | ldo | pfet 1/0.15, nfet 0.42/0.5, nfet 0.42/8, MIM 30 x 30 | waking, set in power-down, cleared at about 0.1 uA |
+| xwoff, xwen, xwnorm, xwhold, xwbias | ldo | nfet lvt 1/0.15, pfet lvt 0.42/0.5 twice, nfet 2/2, pfet lvt 0.42/2 | awake |
+| xbleed1, xbleed2 | ldo | nfet 2/1 | wake load |
+| xmn4, xmn5 | level_shifter | nfet 0.42/0.15 | latch keepers |
+
+## Figures
+
+The benches are plain ngspice decks on pd_shifter, bias, ldo, tiq_bank and fifteen level shifters, with no encoder. Each figure below is from the circuit of commit f08ca2b, extracted bank, rest schematic, run as `signoff sim pd.toml BENCH --corner CORNER`. signoff/clotiq.toml does not list the pd_shifter cell or these benches yet, so pd.toml is a configuration that holds exactly this:
+
+```toml
+include = "signoff/clotiq.toml"
+
+[[cell]]
+name = "pd_shifter"
+schematic = "circuits/pd_shifter.spice"
+
+[[bench]]
+name = "powerdown"
+deck = "benches/powerdown.sp"
+
+[[bench]]
+name = "wake"
+deck = "benches/wake.sp"
+
+[[bench]]
+name = "pd_modes"
+deck = "benches/pd_modes.sp"
+
+[[bench]]
+name = "pd_input"
+deck = "benches/pd_input.sp"
+```
+
+The limits are 1 uA of power-down current at tt and 10 uA at every corner, at least 5 uA of bias current at the end of the wake window, and the rail within 1% of 1.40 V at most 20 us after pd falls.
+
+| Bench | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| powerdown | pd_current_ua | 0.0375 | 0.00025 | 9.24 | 0.0492 | 0.443 |
+| powerdown | pd_dvdd_current_ua | 0.00057 | 0.00013 | 0.223 | 0.0021 | 0.0017 |
+| powerdown | pd_rail_v | 0.0014 | 0.0008 | 0.346 | 0.0033 | 0.0125 |
+| powerdown | shifter_static_na | 4.4 | 0.027 | 460 | 4.6 | 92 |
+| wake | wake_bias_ua | 9.60 | 7.30 | 14.26 | 10.74 | 9.20 |
+| wake | wake_settle_us | 2.66 | 4.24 | 2.00 | 3.79 | 2.73 |
+| wake | pulse_settle_us (1 us of power-down) | 1.93 | 2.40 | 1.55 | 2.20 | 1.97 |
+| wake | long_settle_us (10 ms of power-down) | 2.66 | 4.24 | 2.00 | 3.79 | 2.73 |
+| wake | pulse_rail_v (rail as pd falls) | 1.206 | 1.305 | 1.067 | 1.232 | 1.160 |
+| pd_modes | converting_settle_us | 2.04 | 2.62 | 1.59 | 2.37 | 2.04 |
+| pd_modes | ramp_settle_us | 1.63 | 3.51 | 1.62 | 2.63 | 2.02 |
+| pd_input | input_pd_current_ua | 0.0375 | 0.00026 | 9.29 | 0.0492 | 0.443 |
+| pd_input | input_settle_us | 5.42 | 8.97 | 8.26 | 11.53 | 3.10 |
+
+converting_bias_ua, ramp_bias_ua and input_bias_ua equal wake_bias_ua at every corner. shifter_static_na is the supply current of two pd_shifters alone, one with avdd at 1.89 V and dvdd at 1.71 V and one the other way round, in either state, and it is leakage. shifter_swing, the outputs' worst high level less their worst low level over avdd, is 1 at every corner (0.99997 at ff_hot), so both outputs reach their rails in both supply orders. While pd is held through a supply ramp the rail stays below 10 mV, except at ff_hot, where the pass device's leakage takes it to 72 mV after the 1 us ramp and 268 mV after the 100 us ramp. The worst case of pd_input is vin at 0 V or at avdd, where the bank is idle.
+
+| Bench | CPU seconds a run, by corner (tt, ss_cold, ff_hot, sf_hot, fs_cold) |
+|---|---|
+| powerdown | 6.6, 6.9, 7.2, 6.2, 7.6 |
+| wake | 23, 22, 27, 22, 30 |
+| pd_modes | 45, 45, 57, 50, 56 |
+| pd_input | 29, 35, 32, 33, 28 |
+
+The wake benches tighten reltol tenfold. At the default the steps taken while the regulator restarts moved one settling time by up to 3 us, and in one run the floating awake latch flipped within a single step (Design failures, Wake settling read from coarse steps).
+
+## What each bench does
+
+- powerdown starts from the powered operating point with vin at mid-scale, raises pd at 1 us and averages the avdd current from 600 to 700 us. The rail is the slowest node, with a tail of 50 to 70 us through xoffrail, and it is within 1 mV of its final value by 600 us at every corner.
+- wake raises pd at 1 us and drops it after 1 us, and again after 10 ms in a second run whose step may grow to 20 us while nothing moves. Each case reads the bias current through a 0 V source on ibias at the end of a 40 us window and the rail's last exit from the 1% band, as the startup bench does. A rail that never arrives is outside the band at the end of the window and fails.
+- pd_modes raises pd during a sine at 5/256 of fs over 0.50 to 0.98 V, which covers every corner's full scale, and holds it for 5 us. The sine stops after its fourth period, once the bank is off, because the bank costs about 8 CPU seconds a microsecond while vin moves. Then it ramps avdd from 0 in 1 us and in 100 us with pd high and drops pd 10 us after each ramp.
+- pd_input holds vin at 0.50 V, 0.98 V, 0 V and avdd through entry, 700 us of power-down and the wake, and reports the power-down current and the wake for each.
+
+## Attempts
+
+Two limits were missed on the way and then met.
+
+| Limit | Circuit | Figure |
+|---|---|---|
+| pd current, 10 uA | rail pull-down 1/1, rail held near vss | 10.156 uA at ff_hot, 10.184 uA once the wake order was in |
+| pd current, 10 uA | rail pull-down 0.42/5, rail at 0.35 V | 8.90 uA at ff_hot, 9.24 uA with the lvt switches |
+| wake settling, 20 us, vin at 0 V or avdd | follower reconnected at once | 22.8 to 30.8 us at every corner |
+| same | awake waits for pbias, follow held at vss | 11.6 us at tt |
+| same | awake waits for pbias, follow floating | 7.9 us at tt |
+| same | awake waits for pbias, follow held at vref | 21.4 us at ss_cold, 19.7 us at sf_hot |
+| same | as above with the wake load | 11.5 us at sf_hot, the worst corner |
+
+The first three wake rows ran at the default reltol. Holding follow at vref until waking cleared was also tried and made tt worse (11.8 us), so it was dropped.
+
+## Planted fault
+
+tests/faults/pd_startup_cut.patch ties xs0's gate to avdd, so the start-up pull-up never conducts and kick stays low after pd falls. On a copy of the tree with the patch applied, the wake bench gives these figures.
+
+| Corner | wake_bias_ua | pulse_settle_us | Caught |
+|---|---|---|---|
+| tt | 8.6e-6 | 40.0, the whole window | yes |
+| ss_cold | 1.7e-6 | 40.0 | yes |
+| ff_hot | 14.26 | 13.4 | no, the core starts on its own leakage |
+| sf_hot | 2.5e-5 | 40.0 | yes |
+| fs_cold | 5.4e-5 | 40.0 | yes |
+
+The start-up fault of the startup bench (bias_startup_gate.patch) still applies to the new bias and is still caught at tt (0.0013 uA) and ss_cold (8.3e-6 uA), while at ff_hot, sf_hot and fs_cold the core starts unaided, as before.
