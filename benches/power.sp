@@ -26,14 +26,16 @@ xreset reset_in rst_n dvdd 0 clock_buffer
 * there, so that each block's supply pin gets a 0 V source to read its
 * current. ngspice's .probe reaches only top-level instances. Keep the list
 * below in step with circuits/clotiq.spice.
+vpd_sense avdd avdd_pd 0
 vbias_sense avdd avdd_bias 0
 vldo_sense avdd avdd_ldo 0
 vbank_sense vrail vrail_bank 0
 vshifters_sense dvdd dvdd_shifters 0
 
 * the converter
-xbias avdd_bias 0 ibias bias
-xldo avdd_ldo 0 vref ibias vrail ldo
+xpd pd pda pdab avdd_pd dvdd 0 pd_shifter
+xbias avdd_bias 0 ibias pda pdab bias
+xldo avdd_ldo 0 vref ibias vrail pda pdab ldo
 xbank vin vrail_bank 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 + tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank
 xshift01 t01 tb01 d01 dvdd_shifters 0 level_shifter
@@ -59,7 +61,7 @@ xencoder clk rst_n pd d01 d02 d03 d04 d05 d06 d07 d08 d09 d10 d11 d12 d13 d14 d1
 * rail's drift charges the 1.2 nF decap by under 1% of the load (printed as
 * decap_ua).
 .control
-save i(vavdd) i(vbias_sense) i(vldo_sense) i(vbank_sense) i(vshifters_sense) vrail vin
+save i(vavdd) i(vpd_sense) i(vbias_sense) i(vldo_sense) i(vbank_sense) i(vshifters_sense) vrail vin
 let settle = 1u
 let stop = settle + 10/(250e6*51/256)
 tran 0.5n $&stop
@@ -79,16 +81,19 @@ echo "avdd_mw = $&avdd_mw"
 
 * by block over the same window
 * The LDO's figure is what it draws beyond the bank's own current, which
-* passes through it, so the three avdd figures add up to avdd_mw.
+* passes through it, so the four avdd figures add up to avdd_mw.
+meas tran pd_shifter_current avg i(vpd_sense) from=$&settle to=$&stop
 meas tran bias_current avg i(vbias_sense) from=$&settle to=$&stop
 meas tran ldo_current avg i(vldo_sense) from=$&settle to=$&stop
 meas tran bank_current avg i(vbank_sense) from=$&settle to=$&stop
 meas tran shifters_current avg i(vshifters_sense) from=$&settle to=$&stop
+let pd_shifter_mw = pd_shifter_current*1.0e3*@vavdd[dc]
 let bias_mw = bias_current*1.0e3*@vavdd[dc]
 let ldo_mw = (ldo_current - bank_current)*1.0e3*@vavdd[dc]
 let bank_mw = bank_current*1.0e3*@vavdd[dc]
 let bank_rail_mw = bank_current*1.0e3*(vrail_start + vrail_end)/2
 let shifters_mw = shifters_current*1.0e3*@vdvdd[dc]
+echo "pd_shifter_mw = $&pd_shifter_mw"
 echo "bias_mw = $&bias_mw"
 echo "ldo_mw = $&ldo_mw"
 echo "bank_mw = $&bank_mw"

@@ -91,9 +91,18 @@ aencoder [b15 b14 b13 b12 b11 b10 b09 b08 b07 b06 b05 b04 b03 b02 b01 power_down
 
 .csparam end_b={end_b}
 
+.csparam down_a={down_a}
+.csparam up_a={up_a}
+
 .control
-save vin vrail pd ready code0 code1 code2 code3
+save vin vrail pd ready code0 code1 code2 code3 i(vavdd)
 tran 10n $&end_b
+
+* avdd current over the last microsecond of the first power-down, clock running
+let window_start = up_a - 1u
+meas tran pd_clocked_current avg i(vavdd) from=$&window_start to=$&up_a
+let pd_clocked_current_ua = -pd_clocked_current*1e6
+echo "pd_clocked_current_ua = $&pd_clocked_current_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata wake_codes.txt pd ready code0 code1 code2 code3 vin vrail

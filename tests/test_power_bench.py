@@ -3,7 +3,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # the power bench's ammeter nets and what they stand for in the top netlist
-SENSED = {"avdd_bias": "avdd", "avdd_ldo": "avdd", "vrail_bank": "vrail", "dvdd_shifters": "dvdd", "0": "vss"}
+SENSED = {"avdd_pd": "avdd", "avdd_bias": "avdd", "avdd_ldo": "avdd", "vrail_bank": "vrail", "dvdd_shifters": "dvdd", "0": "vss"}
 BENCH_ONLY = {"xclock", "xreset"}
 
 
