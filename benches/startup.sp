@@ -45,6 +45,35 @@ let bias_ua = min(tran1.bias_fast, bias_slow)
 let settle_us = max(max(tran1.settle_fast, settle_slow), 0)
 echo bias_ua = $&bias_ua
 echo settle_us = $&settle_us
+
+* both ramps again with vin at 0 V
+* The bank then draws nothing from the rail, so an overshoot at start-up
+* decays only through the regulator's own load.
+alter vvin dc = 0
+alter @vavdd[pwl] = [ 0 0 1u $&tran1.supply_final ]
+tran 20n 40u uic
+let rail_final = v(vrail)[length(v(vrail)) - 1]
+let outside = time * (abs(v(vrail) - 1.40) gt 0.014)
+let rail_out = vecmax(outside)
+meas tran supply_up when v(avdd)=tran1.supply_final*0.9 rise=1
+let bias_idle_fast = i(vibias)[length(i(vibias)) - 1]*1e6
+let settle_idle_fast = (rail_out - supply_up)*1e6
+echo fast ramp, vin at 0 V: bias $&bias_idle_fast uA, rail $&rail_final V, settled $&settle_idle_fast us after 90%
+
+alter @vavdd[pwl] = [ 0 0 100u $&tran1.supply_final ]
+tran 100n 140u uic
+let rail_final = v(vrail)[length(v(vrail)) - 1]
+let outside = time * (abs(v(vrail) - 1.40) gt 0.014)
+let rail_out = vecmax(outside)
+meas tran supply_up when v(avdd)=tran1.supply_final*0.9 rise=1
+let bias_idle_slow = i(vibias)[length(i(vibias)) - 1]*1e6
+let settle_idle_slow = (rail_out - supply_up)*1e6
+echo slow ramp, vin at 0 V: bias $&bias_idle_slow uA, rail $&rail_final V, settled $&settle_idle_slow us after 90%
+
+let bias_idle_ua = min(tran3.bias_idle_fast, bias_idle_slow)
+let settle_idle_us = max(max(tran3.settle_idle_fast, settle_idle_slow), 0)
+echo bias_idle_ua = $&bias_idle_ua
+echo settle_idle_us = $&settle_idle_us
 .endc
 
 .end

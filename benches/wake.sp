@@ -64,6 +64,9 @@ let pulse_settle_us = max(settle - release, 0)*1e6
 let pulse_bias_ua = i(vibias)[length(time) - 1]*1e6
 echo pulse_settle_us = $&pulse_settle_us
 echo pulse_bias_ua = $&pulse_bias_ua
+set wr_singlescale
+set wr_vecnames
+wrdata wake_pulse.txt pd vrail i(vibias)
 
 * 10 ms of power-down
 * Nothing moves for most of it, so the step may grow to 20 us.
@@ -81,6 +84,7 @@ let long_settle_us = max(settle - release, 0)*1e6
 let long_bias_ua = i(vibias)[length(time) - 1]*1e6
 echo long_settle_us = $&long_settle_us
 echo long_bias_ua = $&long_bias_ua
+wrdata wake_long.txt pd vrail i(vibias)
 
 let wake_bias_ua = min(tran1.pulse_bias_ua, long_bias_ua)
 let wake_settle_us = max(tran1.pulse_settle_us, long_settle_us)

@@ -109,13 +109,14 @@ xoffrail vrail pda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd
 * The bias takes about 0.2 us to start after pd falls. A follower reconnected
 * at once pulls the pass gate low with nothing to lift it, and the rail
 * overshoots to avdd. awake therefore stays low until pbias is up (xwbias), and
-* waking keeps the memory of the power-down until awake has risen. On a supply
-* ramp with pd low, waking stays low and xwnorm lifts awake with avdd, so a
-* power-up is not delayed.
+* waking keeps the memory of the power-down until awake has risen. xwcap ties
+* waking to avdd, so a supply ramp sets it as a power-down does, and a power-up
+* follows the same order and gets the same wake load. With waking held at vss
+* instead, a 1 us ramp with the bank idle settled in 30.5 us at ss_cold.
 xwset waking pdab avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges xwcap within some 20 ns at entry
 xwclr waking awake clear vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only switches the clearing current
 xwclrb clear ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA from the bias mirror, drains xwcap over 10 to 20 us
-xwcap waking vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, also holds waking low while avdd ramps
+xwcap waking avdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF to avdd, so a supply ramp sets waking as a power-down does
 xwoff awake pda vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, holds awake low from low avdd
 xwen enable pda avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts xwnorm whenever pd is high, even at low avdd
 xwnorm awake waking enable avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so awake follows a supply ramp from low avdd
@@ -127,7 +128,7 @@ xwbias awake pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0
 * of the rail decays only through the sense branch and the divider, about
 * 50 uA, and one wake at ss_cold took 21 us. The two devices below load the
 * rail with about 130 uA while awake and waking are both high, which happens
-* only after a wake, and the load fades as xwclrb drains xwcap.
+* only after a wake or a supply ramp, and the load fades as xwclrb drains xwcap.
 xbleed1 vrail awake bleed vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xbleed2 about 130 uA at 1.4 V
 xbleed2 bleed waking vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -18,7 +18,7 @@ from test_sndr import write_sine  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
 PLOTS = ["datasheet_transfer.png", "datasheet_spectrum.png", "datasheet_rail_impedance.png",
-         "datasheet_sndr_frequency.png"]
+         "datasheet_sndr_frequency.png", "datasheet_wake.png"]
 
 
 def write_deck(folder):
@@ -80,6 +80,19 @@ def source_run(tmp_path_factory):
             lines += [f"input_f{frequency:03d}mhz_mhz = {frequency}", f"sndr_f{frequency:03d}mhz_db = {value}",
                       f"enob_f{frequency:03d}mhz_bits = {(value - 1.76) / 6.02}"]
         (folder / "command.log").write_text("\n".join(lines + ["erb_mhz = 31.6"]) + "\n")
+
+    # a rail that sags in power-down and comes back over a few microseconds
+    for corner in ("tt", "ss_cold"):
+        folder = spec / "wake" / corner
+        folder.mkdir(parents=True)
+        for case, length in (("pulse", 1e-6), ("long", 10e-3)):
+            time = np.concatenate([np.linspace(0, 1e-6 + length, 200)[:-1], 1e-6 + length + np.linspace(0, 40e-6, 200)])
+            pd = np.where((time >= 1e-6) & (time < 1e-6 + length), 1.8, 0.0)
+            awake = np.clip((time - 1e-6 - length) / 5e-6, 0, 1)
+            vrail = np.where(pd > 0, 1.0, 1.4 * np.where(time > 1e-6 + length, awake, 1))
+            bias = 10e-6 * np.where(pd > 0, 0, 1)
+            np.savetxt(folder / f"wake_{case}.txt", np.column_stack([time, pd, vrail, bias]),
+                       header="time pd vrail i(vibias)", comments="", fmt="%.10e")
     return run
 
 
@@ -196,3 +209,9 @@ def test_missing_model_sweep_fails(run, tmp_path):
     out = tmp_path / "doc"
     assert draw(run, out) == 1
     assert no_plots(out)
+
+
+def test_missing_wake_record_fails(run, tmp_path):
+    (run / "spec" / "wake" / "ss_cold" / "wake_long.txt").unlink()
+    assert draw(run, tmp_path / "doc") == 1
+    assert no_plots(tmp_path / "doc")

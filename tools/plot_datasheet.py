@@ -126,6 +126,22 @@ def frequency_data(build, corners):
     return curves
 
 
+def wake_data(spec, corners):
+    """pd, vrail and the bias current of the wake bench's two power-downs, by corner."""
+    records = {}
+    for corner in corners:
+        folder = run_folders(spec, "wake", corner)[0]
+        records[corner] = {}
+        for case in ("pulse", "long"):
+            table = read_table(folder / f"wake_{case}.txt", ["time", "pd", "vrail", "i(vibias)"])
+            time = np.asarray(table["time"])
+            if time.size < 10 or np.any(np.diff(time) <= 0):
+                raise PlotError(f"{folder / f'wake_{case}.txt'}: time does not rise")
+            records[corner][case] = (time, np.asarray(table["pd"]), np.asarray(table["vrail"]),
+                                     np.asarray(table["i(vibias)"]))
+    return records
+
+
 def limit(rows, name, side):
     row = next((row for row in rows if row.name == name), None)
     value = getattr(row, side) if row else None
@@ -214,6 +230,31 @@ def plot_frequency(pyplot, curves, sndr_limit, path):
     pyplot.close(figure)
 
 
+def plot_wake(pyplot, records, path):
+    """The 1 us power-down whole, and the last 5 us of the 10 ms one with its wake."""
+    figure, axes = pyplot.subplots(2, 2, figsize=SIZE, sharey="row")
+    for corner, cases in records.items():
+        for column, case in enumerate(("pulse", "long")):
+            time, pd, vrail, bias = cases[case]
+            release = time[np.nonzero(pd > pd.max() / 2)[0][-1]]
+            start = 0.0 if case == "pulse" else release - 5e-6
+            shown = time >= start
+            axes[0][column].plot((time[shown] - start) * 1e6, vrail[shown], label=corner, linewidth=1.0)
+            axes[1][column].plot((time[shown] - start) * 1e6, bias[shown] * 1e6, label=corner, linewidth=1.0)
+    axes[0][0].set_title("1 us of power-down", fontsize=10)
+    axes[0][1].set_title("10 ms of power-down, last 5 us and wake", fontsize=10)
+    axes[0][0].set_ylabel("vrail (V)")
+    axes[1][0].set_ylabel("bias current (uA)")
+    for row in axes:
+        for cell in row:
+            cell.grid(alpha=0.3)
+    axes[1][0].set_xlabel("time (us)")
+    axes[1][1].set_xlabel("time from 5 us before pd falls (us)")
+    axes[0][0].legend(fontsize=8)
+    save(figure, path)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", type=Path, default=ROOT / "build" / "signoff" / "clotiq",
@@ -230,6 +271,7 @@ def main(argv=None):
         sine = sine_data(spec, "tt")
         curves = impedance_data(spec, corners)
         sweeps = frequency_data(arguments.build, corners)
+        wakes = wake_data(spec, ["tt", "ss_cold"])
         sndr_limit = limit(rows, "sndr", "minimum")
         dnl_limit = limit(rows, "dnl", "maximum")
         impedance_limit = limit(rows, "rail_impedance", "maximum")
@@ -246,6 +288,7 @@ def main(argv=None):
     plot_spectrum(pyplot, *sine, arguments.out / "datasheet_spectrum.png")
     plot_impedance(pyplot, curves, impedance_limit, arguments.out / "datasheet_rail_impedance.png")
     plot_frequency(pyplot, sweeps, sndr_limit, arguments.out / "datasheet_sndr_frequency.png")
+    plot_wake(pyplot, wakes, arguments.out / "datasheet_wake.png")
     return 0
 
 

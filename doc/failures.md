@@ -162,16 +162,34 @@ The inl row failed at ss_cold, 0.554 LSB in sample 3 of CI's 8 (CI run of commit
 An inner comparator tracks the ends only with a stronger device about as short as theirs, and below the length at which that device meets its floor area both devices must grow, so the bank's current grows as the inverse square of the length. With the ends of the earlier table the bank would take 831 to 1122 uA, over the power row. Ends of 1.4 and 0.9 um bring it to 706.1 uA (power bench at tt, commit 5f8548a). Comparator 15, slower at that length and with 60% more drain width on first, then stays silent at ss_cold on crests that the earlier one followed; the earlier comparator 15 beside the new interior needs 1.11 LSB of crest against 1.03 LSB, so the bank's larger current slows it too, and the transistor sine falls to 17.04 dB at ss_cold and 19.00 dB at sf_hot (`signoff sim` at commit 5f8548a; 16.92 and 19.19 dB in the CI run of commit a0ce1b3; comparator dynamics note, attempt 5). The bank's larger current swing also moves the rail more: the rail on the slow full-scale sine at ff_hot went from 4.82 to 6.20 mV (rail_slow_sine). xrgain at 150k with the lag corner kept gave 5.86 mV and 41.6 degrees of phase margin at the bank's peak at ff_hot; 26 rows of decap (2.6 nF) gave 6.18 mV and 46.06 degrees at worst, against 44.94 degrees with 21 rows, under the ldo_phase_margin row's 45; both together gave 5.85 mV and 45.7 degrees (`signoff sim signoff/clotiq.toml rail_slow_sine --corner ff_hot` and ldo_loop, each on a copy of commit 5f8548a's tree with the change). None reaches 5 mV. The regulator takes the 26 rows, which the phase margin at the bank's 1.81 mA peak needs (commit e118334), and rail_slow_sine is listed in signoff/pending with its figures at ff_hot, sf_hot and fs_cold (LDO note, With the bank that tracks).
 
 ## Level shifters in power-down
+
 With the rail pulled to vss both inputs of every level shifter are low, so neither pull-down holds its latch. The high side stays up through its pmos, but the low side floated up on leakage until the output inverter conducted from dvdd. A transient at tt reached 54 uA of dvdd current 300 us after entry and was still rising, and the power-down operating point gave up to 86 uA at sf_hot. Each shifter now has two minimum nmos keepers (xmn4, xmn5) that make its latch a full one, and dvdd carries at most 0.22 uA in power-down (ff_hot). The keepers add capacitance to the latch, which costs every falling output 33 ps and every rising one 3 ps at tt (aperture bench).
 
 ## Pass device leakage at ff_hot
+
 The first rail pull-down (nfet 1/1) held the rail at 46 mV in power-down at ff_hot. There the pass device, 720 um of lvt with its gate at avdd, leaked 10.07 uA, and the avdd current was 10.16 uA against the 10 uA limit. Its leakage falls with its drain voltage: a lone device at ff_hot leaks 10.5 uA at 1.89 V, 9.6 uA at 1.68 V and 8.7 uA at 1.47 V. The pull-down is now 0.42/5, about 40 kohm, which lets that leakage lift the rail to 0.35 V at ff_hot, and the avdd current is 9.24 uA. At the other corners the rail stays within 13 mV of vss. The price is a slow tail on the rail (50 to 70 us) and 0.22 uA of dvdd current at ff_hot, where the shifters' inputs sit at up to 0.35 V.
 
 ## Rail overshoot on wake
+
 The first wake reconnected the LDO's follower as soon as pd fell. The bias needs about 0.2 us to start, and in that time the follower pulled the pass gate to 0.33 V with nothing to lift it, so the rail reached avdd within 0.3 us. With vin at 0 V or at avdd the bank is idle and an overshoot decays only through the sense branch and the divider, about 50 uA, so the rail took 22.8 to 30.8 us to settle over the five corners (pd_input). The follower now waits for pbias (awake and waking in ldo), follow is held at vref in power-down, and a load of about 130 uA sits on the rail for 10 to 20 us after each wake. pd_input settles in 3.1 to 11.5 us. A supply ramp with vin at 0 V overshoots in the same way and is not fixed: with vin at 0 V the startup bench's fast ramp settles in 27.4 us at tt, on commit f97fa94 and on this circuit alike. The bench itself holds vin at 0.7 V, where the bank loads the rail.
 
 ## Wake settling read from coarse steps
+
 The first wake benches ran at ngspice's default tolerances, with steps up to 5 us while everything was off. The settling time after a wake then moved with the step size by up to 3 us (vin at 0 V at tt: 5.83 us at the defaults, 8.60 us with the step held to 10 ns over the wake window). In one run at tt the awake latch, which floats for about 0.3 us after pd falls, flipped within a single 8 ns step as the bias started and reconnected the follower early, which did not happen with smaller steps. The wake benches now use Gear integration and reltol 1e-4, which lands within 0.12 us of the 10 ns reference (8.72 against 8.60 us), and a 40 fF capacitor holds awake low while the bias starts.
 
 ## Rail rises during a slow ramp with pd high
+
 With pd high through a 100 us supply ramp, the rail reached 0.57 V at fs_cold (0.56 V at tt) while avdd passed 0.45 to 0.6 V. There the power-down switches, on regular-threshold devices, did not yet hold, while the lvt pass device, the follower and awake's pull-up already conducted. The pull-ups on the pass gate and pbias, the pd shifter's latch and the pull-down on awake are now lvt, and awake's normal pull-up is cut by pda (xwen). The rail now stays below 11 mV at every corner except ff_hot, where the pass device's leakage takes it to 268 mV.
+
+## Wake counter on a carry chain
+
+The first wake counter in the encoder was a 13-bit binary counter. Its carry chain missed setup at the flow's slow Liberty corner (ss, 100 C, 1.60 V) by 0.587 ns at 250 MHz. The counter is now a 13-bit LFSR that steps once a clock until it reaches the state that marks the count, and the routed encoder has 1.117 ns of setup slack and 0.104 ns of hold slack (`make encoder_flow` at commit c974ff8).
+
+## A whole-converter wake through the analog clock
+
+Through the clock buffer, every clock edge holds the simulator's step to a fraction of a nanosecond, so a wake of 8192 clocks through the whole converter would take about half an hour a corner: 4 us of the converter at tt with vin held still took 235 s. The wake_codes bench clocks the encoder from a digital source (d_osc) gated by an analog enable, which the analog steps need not follow, and its two wakes take about a minute a corner. The first such run at tt stopped on 41 "time reversal" errors from the Icarus shim, because ngspice rejected steps of up to 10 ns after d_cosim had already seen a comparator change during the ramps. Two pulse sources with a fixed count of pulses now put a breakpoint every 0.5 ns through each ramp, and the runs at tt, ss_cold and ff_hot gave no error (`signoff sim` on a scratch copy of commit 082ee0c with the power-down circuits).
+
+## Start-up with the bank idle
+
+With vin held at 0 V the bank draws nothing from the rail, so an overshoot at start-up decays only through the regulator's sense branch and divider. A 1 us supply ramp then settled the rail in 27.4 us at tt and 30.5 us at ss_cold, and 22.7 to 29.8 us at sf_hot and fs_cold, against the 20 us of the rail_settle row, whose bench holds vin at 0.700 V (a copy of the startup bench with vin at 0 V, on the power-down circuits with waking's capacitor to vss). The wake load that shortens a wake with the bank idle acted only after a power-down. waking's capacitor now goes to avdd, so a supply ramp sets waking as a power-down does and gets the same wake order and load. The 1 us ramp with vin at 0 V now settles in 1.6 to 6.0 us. The 100 us ramp still takes 24.3 us at ss_cold (22.7 us before the change) and 11.1 us at sf_hot. Its cause was not traced. The startup bench runs both ramps with vin at 0 V too (rail_settle_idle), and the row is listed in signoff/pending.
+

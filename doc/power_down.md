@@ -1,6 +1,6 @@
 # Power-down
 
-When pd is high the converter's analog part is off. The beta multiplier stops, the LDO's amplifier and output stage lose their bias, the pass gate goes to avdd and the rail is pulled towards vss, so the bank and the level shifters hold nothing and draw nothing. When pd falls the bias starts again through its own start-up branch and the LDO brings the rail back as it does after a supply ramp. This note covers the analog side. The encoder's counter and ready are described in the architecture document (Power-down).
+When pd is high the converter's analog part is off. The beta multiplier stops, the LDO's amplifier and output stage lose their bias, the pass gate goes to avdd and the rail is pulled towards vss, so the bank and the level shifters hold nothing and draw nothing. When pd falls the bias starts again through its own start-up branch and the LDO brings the rail back as it does after a supply ramp. The encoder holds code at 0 and ready low until the rail has settled (see The encoder and ready).
 
 pd arrives at dvdd swing. A small shifter (pd_shifter) turns it into pda, high in power-down, and its complement pdab, both at avdd swing, because dvdd may sit above or below avdd. Every switch in bias and ldo is driven from these two nets.
 
@@ -75,9 +75,22 @@ The pass device cannot be cut without a switch in series with the rail, which wo
 
 On pd falling the bias start-up re-arms and the core starts as it does on a supply ramp, about 0.2 us later. The LDO must not reconnect its follower before that. A follower reconnected at once pulls the pass gate low with neither xfsource nor the sense path alive, and the rail overshot to avdd. With the bank idle the overshoot then took 27 us to decay.
 
-Two nodes order the wake. awake drives xfswitch and xoffdr. It is held low in power-down (xwoff) and rises after pd falls only once pbias is up (xwbias), so the follower returns when its source and sink are biased. waking remembers the power-down. It is set high by pdab in power-down, cut off from awake's normal pull-up, and cleared only after awake has risen. On a supply ramp with pd low, waking stays at vss on its capacitor and xwnorm lifts awake with avdd, so a power-up is not delayed. The pull-ups that act in power-down (xoffpb, xoffdr, the shifter's latch) and xwoff are lvt, so they already hold when avdd ramps with pd high.
+Two nodes order the wake. awake drives xfswitch and xoffdr. It is held low in power-down (xwoff) and rises after pd falls only once pbias is up (xwbias), so the follower returns when its source and sink are biased. waking remembers the power-down. It is set high by pdab in power-down, cut off from awake's normal pull-up, and cleared only after awake has risen. Its capacitor (xwcap) goes to avdd, so a supply ramp with pd low sets waking as a power-down does, and a power-up follows the same order with the same wake load. With that capacitor to vss, waking stayed low on a ramp and xwnorm lifted awake with avdd, and a 1 us ramp with the bank idle (vin at 0 V) settled in 27.4 us at tt and 30.5 us at ss_cold (Design failures, Start-up with the bank idle). The pull-ups that act in power-down (xoffpb, xoffdr, the shifter's latch) and xwoff are lvt, so they already hold when avdd ramps with pd high.
 
-While awake and waking are both high, which happens only after a wake, xbleed1 and xbleed2 load the rail with about 130 uA. With the bank idle (vin at a supply or outside the full scale) an overshoot otherwise decays only through the sense branch and the divider, about 50 uA, and one wake took 21 us at ss_cold. The load fades over 10 to 20 us as xwclrb drains waking's capacitor, slowly enough for the loop to follow.
+While awake and waking are both high, which happens only after a wake or a supply ramp, xbleed1 and xbleed2 load the rail with about 130 uA. With the bank idle (vin at a supply or outside the full scale) an overshoot otherwise decays only through the sense branch and the divider, about 50 uA, and one wake took 21 us at ss_cold. The load fades over 10 to 20 us as xwclrb drains waking's capacitor, slowly enough for the loop to follow.
+
+## The encoder and ready
+
+pd reaches the encoder at dvdd swing. It clears the thermometer register, the output register and the wake counter at once, without the clock, as rst_n does, and only its release passes through the two-flop synchroniser. After the release a 13-bit LFSR counts the clock, and ready rises on the 8192nd rising edge of clk after pd falls or rst_n rises, 32.8 us at 250 MS/s. code is held at 0 while ready is low, and with the clock stopped ready stays low. The count leaves the rail's wake (at most 20 us) room at every corner.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| pd | input | power-down, high to power down, asynchronous to clk |
+| ready | output | high once the count after the last release of pd or rst_n is done |
+
+tb/encoder_powerdown.sv checks the count exactly after a pd pulse and after a reset, a pd pulse shorter than a clock, a pd pulse with the clock stopped and restarted 2 us later, pd rising while ready is high, and reset with pd high and low.
+
+The converter's SPICE view of the encoder (circuits/encoder_cosim.spice) is built with the count at 4 clocks instead of 8192, so that the converter benches, which run about a microsecond, convert from their start. The wake_codes bench runs the RTL's own count. It places the converter's blocks as the top netlist does and clocks the encoder from a digital source at 250 MHz, because 16384 edges through the analog clock buffer would take about half an hour a corner (Design failures, A whole-converter wake through the analog clock). It runs two power-downs of 4 us, the first with the clock running and the second with the clock stopped from before pd rises to 2 us after it falls. Each time, once ready rises, vin ramps from 0.50 to 0.98 V in 128 clocks, and the bench counts codes other than 0 before ready, ramp samples that step down or skip a code, and missing codes. It also reads the avdd current over the last microsecond of the first power-down, with the clock running.
 
 ## New devices
 
