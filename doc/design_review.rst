@@ -538,8 +538,8 @@ The fourth round measured the fourth landing (commit e91a212) on a clean
 clone, with the transfer bench at single temperatures and a further
 mismatch draw kept outside the project, and read the plan for the next
 sizing and for power-down against it. Each row below gives its result and
-the run that made it. R18 and R19 belong to the power-down mode, which is
-not built yet, and stay open for it in signoff/pending.
+the run that made it. R18 and R19 belong to the power-down mode, which was
+built after that round (power-down note).
 
 .. list-table::
    :header-rows: 1
@@ -575,16 +575,33 @@ not built yet, and stay open for it in signoff/pending.
    * - R18
      - In power-down the output stage's follower conducts from avdd.
      - serious
-     - Belongs to the power-down mode.
-     - The power-down current at every corner, once the mode is built.
-     - Open: power-down is not built; listed in signoff/pending.
+     - A switch in series with the follower's drain (xfswitch), opened in
+       power-down, with the pass gate pulled to avdd (xoffdr); every path
+       from avdd listed and cut (power-down note, Entering power-down).
+     - pd_current_typical and pd_current at every corner in CI (powerdown
+       bench, the avdd current settled in power-down); pd_current_input
+       with vin held at 0 V, the ends of the range and avdd.
+     - Met. The avdd current in power-down is 0.037 uA at tt and at most
+       9.24 uA (ff_hot), 9.29 uA with vin held at either end or a supply
+       (CI run of commit a78b748, schematic LDO, extracted bank). At
+       ff_hot it is the pass device's leakage, which the weak rail
+       pull-down lets hold the rail near 0.35 V (power-down note).
    * - R19
      - pd acts only on edges that the clock sees.
      - serious
-     - Belongs to the power-down mode.
-     - The Icarus bench with the clock stopped through a pd pulse, once
-       the mode is built.
-     - Open: power-down is not built; listed in signoff/pending.
+     - pd clears the counter, the thermometer and output registers and
+       ready at once, and only its release is synchronised, as rst_n's
+       is; rst_n clears the counter too (rtl/clotiq_encoder.sv).
+     - The Icarus bench encoder_powerdown in CI: the count after a pd
+       pulse and after reset, a pulse shorter than a clock, a pulse with
+       the clock stopped and restarted 2 us later, pd rising with ready
+       high, reset with pd high and low; wake_codes at every corner, with
+       the clock running through a power-down and stopped through another.
+     - Met. The count is exactly 8192 after a pd pulse and after reset,
+       with no failed check and no unknown output (encoder_powerdown),
+       and wake_codes gives no code error at any corner, with ready
+       32.77 us after pd falls with the clock running and 34.77 us with
+       it restarted 2 us late (CI run of commit a78b748).
    * - R20
      - Slow full-scale sines moved the rail 5.31 mV at tt (whole
        converter, 4.9 MHz) and 5.51 mV at ff_hot (regulator with the bank,

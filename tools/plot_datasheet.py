@@ -231,25 +231,25 @@ def plot_frequency(pyplot, curves, sndr_limit, path):
 
 
 def plot_wake(pyplot, records, path):
-    """The 1 us power-down whole, and the last 5 us of the 10 ms one with its wake."""
+    """The 1 us power-down whole, and the wake from the 10 ms one, each over its first 12 us."""
     figure, axes = pyplot.subplots(2, 2, figsize=SIZE, sharey="row")
     for corner, cases in records.items():
         for column, case in enumerate(("pulse", "long")):
             time, pd, vrail, bias = cases[case]
             release = time[np.nonzero(pd > pd.max() / 2)[0][-1]]
-            start = 0.0 if case == "pulse" else release - 5e-6
-            shown = time >= start
+            start = 0.0 if case == "pulse" else release - 2e-6
+            shown = (time >= start) & (time <= start + 12e-6)
             axes[0][column].plot((time[shown] - start) * 1e6, vrail[shown], label=corner, linewidth=1.0)
             axes[1][column].plot((time[shown] - start) * 1e6, bias[shown] * 1e6, label=corner, linewidth=1.0)
     axes[0][0].set_title("1 us of power-down", fontsize=10)
-    axes[0][1].set_title("10 ms of power-down, last 5 us and wake", fontsize=10)
+    axes[0][1].set_title("Wake after 10 ms of power-down", fontsize=10)
     axes[0][0].set_ylabel("vrail (V)")
     axes[1][0].set_ylabel("bias current (uA)")
     for row in axes:
         for cell in row:
             cell.grid(alpha=0.3)
     axes[1][0].set_xlabel("time (us)")
-    axes[1][1].set_xlabel("time from 5 us before pd falls (us)")
+    axes[1][1].set_xlabel("time from 2 us before pd falls (us)")
     axes[0][0].legend(fontsize=8)
     save(figure, path)
     pyplot.close(figure)

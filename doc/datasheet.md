@@ -14,18 +14,21 @@ The thermometer register in the encoder samples the comparators directly. The co
   vin -------> [ tiq_bank ] --- t, tb (15 pairs) ---> [ level_shifter x15 ]
                15 comparators, 2 dummies                     |
                                                              v
-  clk, rst_n --------------------------------------> [ clotiq_encoder ] ---> code[3:0]
+  clk, rst_n, pd ----------------------------------> [ clotiq_encoder ] ---> code[3:0], ready
+
+  pd ---> [ pd_shifter ] ---> pda, pdab at avdd swing, to bias and ldo
 ```
 
 | Block | Built as | What the figures below simulate |
 |---|---|---|
+| pd_shifter | SPICE schematic | schematic |
 | bias | SPICE schematic | schematic |
 | ldo, with its decap of stacked MIM over MOS capacitance | SPICE schematic, not drawn | schematic |
 | tiq_bank | drawn, 356.58 x 35.85 um as tools/draw_bank.py reports it. DRC and LVS pass in the bank's own configuration, signoff/tiq_bank.toml, in the CI run | extracted from its layout, capacitance only |
 | level_shifter | SPICE schematic | schematic |
 | clotiq_encoder | SystemVerilog, routed on sky130_fd_sc_hd by the OpenROAD flow | RTL in Icarus, inside ngspice through d_cosim |
 
-Unless a figure says otherwise it comes from the CI run of commit a0ce1b3 (`signoff run` on every configuration in signoff/). Every bench of that run ran and printed its figures; its spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records (signoff/pending, lock_out_of_reach), so the run has no verdict. Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
+Unless a figure says otherwise it comes from the CI run of commit a78b748 (`signoff run` on every configuration in signoff/). Every bench of that run ran and printed its figures; its spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records (signoff/pending, lock_out_of_reach), so the run has no verdict. Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
 
 ## Pins
 
@@ -38,7 +41,9 @@ Unless a figure says otherwise it comes from the CI run of commit a0ce1b3 (`sign
 | vref | analog input | 0.700 V | a PMOS gate of the LDO's error amplifier, so no DC current |
 | clk | input | 250 MHz, 0 to dvdd | encoder only, loaded in simulation by a 2 fF estimate of a standard-cell input |
 | rst_n | input | 0 to dvdd, active low | encoder only, 2 fF estimate as for clk |
-| code[3:0] | output | 0 to dvdd | from the encoder's output register, whose load has not been simulated because the encoder runs as RTL |
+| pd | input | 0 to dvdd, high for power-down | pd_shifter's input inverter and the encoder, 2 fF estimate for the encoder (see Power-down) |
+| code[3:0] | output | 0 to dvdd | from the encoder's output register, whose load has not been simulated because the encoder runs as RTL; 0 while ready is low |
+| ready | output | 0 to dvdd | from an encoder register, as code[3:0]; high once the rail has had 8192 clocks to settle (see Power-down) |
 | vrail | analog output | 1.40 V | for observation only. It carries the rail's decap and must not be loaded. |
 
 ## Operating conditions
@@ -69,13 +74,13 @@ The LDO holds vrail at twice vref through a divider of four equal res_high_po un
 
 ### Start-up and reset
 
-The bias starts by itself on a supply ramp of 1 us or 100 us. The rail settles to within 1% of 1.40 V at most 7.81 us after avdd reaches 90% (startup bench, ss_cold, CI run, extracted bank, rest schematic). Codes taken before then are not valid.
+The bias starts by itself on a supply ramp of 1 us or 100 us. The rail settles to within 1% of 1.40 V at most 7.87 us after avdd reaches 90% (startup bench, ss_cold, CI run, extracted bank, rest schematic). That bench holds vin at 0.700 V, where the bank loads the rail. With vin at 0 V the bank draws nothing, and the 1 us ramp settles in 1.6 to 6.0 us but the 100 us ramp takes 24.3 us at ss_cold and 11.1 us at sf_hot, over the project's 20 us, which is an open row (signoff/pending, rail_settle_idle).
 
-rst_n clears the encoder asynchronously and is released through a two-flop synchroniser on clk. code[3:0] reads 0 while rst_n is low. After rst_n rises, the third rising edge of clk takes the first sample and the fourth puts it on code[3:0] (a short Icarus run of rtl/clotiq_encoder.sv). The encoder_reset bench in CI checks that no output bit is unknown after reset.
+rst_n clears the encoder asynchronously and is released through a two-flop synchroniser on clk. code[3:0] reads 0 and ready is low while rst_n is low and after it, until ready rises on the 8192nd rising edge of clk after rst_n rises. The code that appears with ready is the sample taken on the edge before. Codes are therefore valid 32.8 us after reset at 250 MHz, past the rail's settling. The encoder_reset bench in CI checks that no output bit is unknown after reset, and the encoder_powerdown bench counts the 8192 clocks exactly.
 
 ### Sampling and latency
 
-The code appears at code[3:0] one clock after the rising edge that samples the thermometer code (encoder bench, RTL in Icarus). The comparators are not clocked, and their outputs follow vin with a delay, so the code registered on an edge reflects vin as it was somewhat earlier. The aperture bench measures that delay as each code's aperture offset, from vin crossing the code's static transition to the level-shifted output crossing dvdd/2, on a ramp of 2.5 LSB/ns rising and falling. The mean offset is 1.88 ns at tt, from 1.41 ns at ff_hot to 2.74 ns at ss_cold (CI run, extracted bank, rest schematic), so the converter samples vin about that long before the clock edge. The offsets of the fifteen codes spread about their mean by 164 to 526 ps rms, against 50 ps in the specification, which is an open row. A receiver that needs a known sampling phase must allow for the mean offset, which moves by 1.3 ns across the corners.
+The code appears at code[3:0] one clock after the rising edge that samples the thermometer code (encoder bench, RTL in Icarus). The comparators are not clocked, and their outputs follow vin with a delay, so the code registered on an edge reflects vin as it was somewhat earlier. The aperture bench measures that delay as each code's aperture offset, from vin crossing the code's static transition to the level-shifted output crossing dvdd/2, on a ramp of 2.5 LSB/ns rising and falling. The mean offset is 1.90 ns at tt, from 1.42 ns at ff_hot to 2.77 ns at ss_cold (CI run, extracted bank, rest schematic), so the converter samples vin about that long before the clock edge. The offsets of the fifteen codes spread about their mean by 167 to 528 ps rms, against 50 ps in the specification, which is an open row. A receiver that needs a known sampling phase must allow for the mean offset, which moves by 1.35 ns across the corners.
 
 ### Driving the input
 
@@ -87,13 +92,13 @@ The converter is not trimmed, and its transitions move with process and temperat
 
 | Corner | Samples | First transition | Last transition | LSB | Input range | Offset | Offset, least to greatest sample |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 0.5877 V | 0.8121 V | 16.03 mV | 0.5797 to 0.8201 V | -0.1 mV (-0.01 LSB) | -6.5 to +7.7 mV |
-| ss_cold | 8 | 0.5742 V | 0.7327 V | 11.32 mV | 0.5685 to 0.7383 V | -46.6 mV (-4.11 LSB) | -53.0 to -38.7 mV |
-| ff_hot | 8 | 0.6025 V | 0.9312 V | 23.48 mV | 0.5907 to 0.9429 V | +66.8 mV (+2.85 LSB) | +60.6 to +74.4 mV |
-| sf_hot | 8 | 0.5378 V | 0.7771 V | 17.09 mV | 0.5293 to 0.7856 V | -42.6 mV (-2.49 LSB) | -48.9 to -34.8 mV |
-| fs_cold | 8 | 0.6413 V | 0.8838 V | 17.32 mV | 0.6327 to 0.8925 V | +62.6 mV (+3.61 LSB) | +56.3 to +70.1 mV |
+| tt | 8 | 0.5897 V | 0.8148 V | 16.08 mV | 0.5816 to 0.8229 V | +2.3 mV (+0.14 LSB) | -11.3 to +10.0 mV |
+| ss_cold | 8 | 0.5764 V | 0.7353 V | 11.36 mV | 0.5707 to 0.7410 V | -44.1 mV (-3.89 LSB) | -58.0 to -36.3 mV |
+| ff_hot | 8 | 0.6043 V | 0.9338 V | 23.53 mV | 0.5926 to 0.9455 V | +69.1 mV (+2.93 LSB) | +55.7 to +76.7 mV |
+| sf_hot | 8 | 0.5398 V | 0.7797 V | 17.13 mV | 0.5312 to 0.7882 V | -40.3 mV (-2.35 LSB) | -53.9 to -32.4 mV |
+| fs_cold | 8 | 0.6433 V | 0.8864 V | 17.37 mV | 0.6346 to 0.8951 V | +64.9 mV (+3.74 LSB) | +51.5 to +72.4 mV |
 
-`python3 tools/datasheet_table.py BUILD_DIR --range` prints the table from each transfer run's post.log, with BUILD_DIR the run's build/signoff/clotiq. Note that the LSB runs from 11.32 mV at ss_cold to 23.48 mV at ff_hot, so an input that fills the range at one corner overdrives the converter or leaves codes unused at another. A full-scale sine as the sine bench sets it reaches one LSB beyond each end transition, half an LSB past the range above at each end.
+`python3 tools/datasheet_table.py BUILD_DIR --range` prints the table from each transfer run's post.log, with BUILD_DIR the run's build/signoff/clotiq. Note that the LSB runs from 11.36 mV at ss_cold to 23.53 mV at ff_hot, so an input that fills the range at one corner overdrives the converter or leaves codes unused at another. A full-scale sine as the sine bench sets it reaches one LSB beyond each end transition, half an LSB past the range above at each end.
 
 ## Power
 
@@ -101,16 +106,37 @@ The power bench runs the whole converter at 250 MS/s on a full-scale sine at 49.
 
 | Block | Supply | Current | Power |
 |---|---|---|---|
+| pd_shifter | avdd | 0.004 uA | under 0.001 mW |
 | bias | avdd | 28.9 uA | 0.052 mW |
 | ldo, its own current (bias mirrors, error amplifier, follower stage and divider) | avdd | 130.8 uA | 0.235 mW |
 | tiq_bank, through the LDO | avdd | 705.9 uA | 1.271 mW (0.989 mW at the 1.40 V rail) |
 | avdd in all | avdd | 865.6 uA | 1.558 mW, against 1.6 mW in the specification |
-| level shifters | dvdd | 19.2 uA | 0.035 mW |
-| clotiq_encoder | dvdd | | about 0.40 mW, an estimate (see below) |
+| level shifters | dvdd | 22.9 uA | 0.041 mW |
+| clotiq_encoder | dvdd | | about 0.63 mW, an estimate (see below) |
 
-The bank's current passes through the LDO's pass device, so the bank's line counts it at avdd and the LDO's line holds only what the LDO draws beyond it. The three avdd lines add up to the avdd total.
+The bank's current passes through the LDO's pass device, so the bank's line counts it at avdd and the LDO's line holds only what the LDO draws beyond it. The four avdd lines add up to the avdd total.
 
-The encoder runs as RTL through d_cosim, which draws no supply current, so its line is not simulated. The figure given is OpenROAD's report_power on the routed encoder at the flow's slow Liberty corner (ss, 100 C, 1.60 V) at 250 MHz with the tool's default switching activity, 0.397 mW, of which the clock tree is 42% (encoder flow of the CI run). It is an estimate and is not held to any row.
+The encoder runs as RTL through d_cosim, which draws no supply current, so its line is not simulated. The figure given is OpenROAD's report_power on the routed encoder at the flow's slow Liberty corner (ss, 100 C, 1.60 V) at 250 MHz with the tool's default switching activity, 0.630 mW, of which the clock tree is 45% (encoder flow of the CI run). The wake counter's flops are part of it. It is an estimate and is not held to any row.
+
+## Power-down
+
+With pd high the bias, the LDO and the bank are off and the rail is pulled towards vss, so the bank and the level shifters hold no state. The encoder clears its registers at once, without the clock, holds code[3:0] at 0 and drops ready. When pd falls the bias starts again through its start-up branch and the LDO brings the rail back as after a supply ramp. ready rises on the 8192nd rising edge of clk after pd falls (32.8 us at 250 MHz), and code[3:0] reads 0 until then. With the clock stopped ready stays low, and the count starts when the clock does. The power-down note (doc/power_down.md) gives the circuit, every path from avdd and what cuts it.
+
+| Corner | avdd current in power-down | dvdd current in power-down | Rail in power-down | Rail within 1% after pd falls, 1 us and 10 ms of power-down | Bias current after the wake | Rail within 1% after pd falls, vin held at 0 V, 0.50 V, 0.98 V or avdd |
+|---|---|---|---|---|---|---|
+| tt | 0.037 uA | 0.001 uA | 1 mV | 1.92 and 2.66 us | 9.60 uA | 5.42 us |
+| ss_cold | 0.0003 uA | 0.0001 uA | 1 mV | 2.40 and 4.24 us | 7.30 uA | 8.97 us |
+| ff_hot | 9.24 uA | 0.22 uA | 346 mV | 1.55 and 2.00 us | 14.26 uA | 8.26 us |
+| sf_hot | 0.049 uA | 0.002 uA | 3 mV | 2.20 and 3.79 us | 10.73 uA | 11.53 us |
+| fs_cold | 0.44 uA | 0.002 uA | 13 mV | 1.97 and 2.73 us | 9.20 uA | 3.10 us |
+
+The figures are from the powerdown, wake and pd_input benches of the CI run (bias, LDO, pd_shifter, level shifters and extracted bank, no encoder). The project holds the avdd current to 1 uA at tt and 10 uA at every corner, the bias current after a wake to at least 5 uA, and the wake to 20 us. At ff_hot most of the avdd current is the pass device's leakage with its gate at avdd. The rail pull-down is weak on purpose, so that leakage holds the rail near 0.35 V, where the pass device leaks less than with the rail at vss. A 1 us pd pulse leaves the rail at 1.07 to 1.30 V, and that wake is the shorter one.
+
+The wake also holds when pd rises during a full-scale sine (2.62 us at worst, ss_cold) and when pd is high through a supply ramp of 1 us or 100 us and falls 10 us after it (3.51 us at worst, ss_cold) (pd_modes bench). On the whole converter with the encoder at its own count, two wakes at every corner, one with the clock running through the power-down and one with the clock stopped from before pd rises to 2 us after it falls, give code 0 before ready and no code error or missing code on a 128-clock ramp after it (wake_codes bench). ready rises 32.77 us after pd falls with the clock running and 34.77 us with the clock restarted 2 us late. With the clock running, the avdd current over the last microsecond of a 4 us power-down is 0.035 uA at tt and 6.4 uA at ff_hot, while the rail is still falling.
+
+![vrail and the bias current through a power-down and wake at tt and ss_cold](datasheet_wake.png)
+
+vrail and the bias current through the wake bench's 1 us power-down, and after its 10 ms one, at tt and ss_cold (wake bench of the CI run). The bias current starts within 0.3 us of pd falling and overshoots while the start-up lets go. The rail overshoots by up to 0.2 V after the long power-down and settles within 5 us.
 
 ## Plots
 
@@ -124,7 +150,7 @@ Spectrum of 256 coherent output codes at tt, with the tone in bin 51 (49.8 MHz) 
 
 ![vrail impedance at every corner](datasheet_rail_impedance.png)
 
-Impedance of vrail from 1 kHz to 250 MHz with the bank at mid-scale, at the five corners, from the rail_impedance bench of the CI run (extracted bank, rest schematic). The peaks run from 4.77 ohm at ff_hot to 6.42 ohm at sf_hot. The dashed line is the 16 ohm limit.
+Impedance of vrail from 1 kHz to 250 MHz with the bank at mid-scale, at the five corners, from the rail_impedance bench of the CI run (extracted bank, rest schematic). The peaks run from 4.76 ohm at ff_hot to 6.44 ohm at sf_hot. The dashed line is the 16 ohm limit.
 
 ![The drawn bank](tiq_bank.png)
 
@@ -138,11 +164,11 @@ The model bench drives each corner's full-scale sine at seven frequencies from 1
 
 | Corner | Runs | 1.0 MHz | 9.9 MHz | 25.0 MHz | 50.0 MHz | 75.0 MHz | 100.0 MHz | 124.9 MHz | ERB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 25.34 dB, 3.92 b | 23.56 dB, 3.62 b | 21.13 dB, 3.22 b | 18.99 dB, 2.86 b | 17.86 dB, 2.68 b | 17.41 dB, 2.60 b | 15.92 dB, 2.35 b | 17 MHz |
-| ss_cold | 4 | 24.76 dB, 3.82 b | 22.11 dB, 3.38 b | 19.25 dB, 2.91 b | 16.73 dB, 2.49 b | 16.14 dB, 2.39 b | 14.84 dB, 2.17 b | 14.18 dB, 2.06 b | 10 MHz |
-| ff_hot | 4 | 25.29 dB, 3.91 b | 24.97 dB, 3.86 b | 23.72 dB, 3.65 b | 21.45 dB, 3.27 b | 19.92 dB, 3.02 b | 18.69 dB, 2.81 b | 17.63 dB, 2.64 b | 40 MHz |
-| sf_hot | 4 | 25.14 dB, 3.88 b | 23.62 dB, 3.63 b | 21.08 dB, 3.21 b | 18.72 dB, 2.82 b | 18.13 dB, 2.72 b | 17.21 dB, 2.57 b | 15.72 dB, 2.32 b | 18 MHz |
-| fs_cold | 4 | 25.09 dB, 3.88 b | 23.41 dB, 3.60 b | 21.54 dB, 3.29 b | 20.02 dB, 3.03 b | 18.47 dB, 2.78 b | 17.44 dB, 2.61 b | 16.36 dB, 2.43 b | 21 MHz |
+| tt | 4 | 25.36 dB, 3.92 b | 23.75 dB, 3.65 b | 21.30 dB, 3.25 b | 19.14 dB, 2.89 b | 17.82 dB, 2.67 b | 17.04 dB, 2.54 b | 15.10 dB, 2.22 b | 18 MHz |
+| ss_cold | 4 | 25.17 dB, 3.89 b | 22.31 dB, 3.41 b | 19.34 dB, 2.92 b | 16.86 dB, 2.51 b | 16.30 dB, 2.41 b | 15.08 dB, 2.21 b | 14.11 dB, 2.05 b | 10 MHz |
+| ff_hot | 4 | 25.34 dB, 3.92 b | 24.96 dB, 3.85 b | 23.76 dB, 3.65 b | 21.57 dB, 3.29 b | 19.96 dB, 3.02 b | 18.76 dB, 2.82 b | 17.69 dB, 2.65 b | 40 MHz |
+| sf_hot | 4 | 24.58 dB, 3.79 b | 23.66 dB, 3.64 b | 21.13 dB, 3.22 b | 18.74 dB, 2.82 b | 18.39 dB, 2.76 b | 17.35 dB, 2.59 b | 15.77 dB, 2.33 b | 18 MHz |
+| fs_cold | 4 | 25.39 dB, 3.93 b | 24.23 dB, 3.73 b | 22.10 dB, 3.38 b | 19.98 dB, 3.03 b | 18.62 dB, 2.80 b | 17.44 dB, 2.60 b | 16.15 dB, 2.39 b | 22 MHz |
 
 ![SNDR against input frequency, model, every corner](datasheet_sndr_frequency.png)
 
@@ -156,21 +182,22 @@ On the transistors at tt, the whole converter without mismatch gave, with the ba
 | 49.8 MHz | 24.31 dB | 3.75 b | 24.34 dB | 0 | 3.66 mV |
 | 98.6 MHz | 22.65 dB | 3.47 b | 20.27 dB | 2 (01 and 15) | 3.46 mV |
 
-With that bank the SNDR at 98.6 MHz was 2.9 dB below that at 4.9 MHz on the transistors, so the ERB taken from 4.9 MHz lay above 98.6 MHz, while the model was 2.4 dB low at 98.6 MHz: its end comparators, fitted on crests at 49.8 MHz, missed more of the briefer crests at higher frequencies than the transistors did (error model, SNDR against input frequency). The model's ERB was therefore a low bound, and the transistors were not run against frequency on the present bank. At 4.9 MHz the rail moved 5.31 mV then. The rail_slow_sine row now holds that case at every corner on the regulator with the bank: 3.67 to 6.18 mV in the CI run, over 5 mV at ff_hot, sf_hot and fs_cold, which is listed in signoff/pending. With the present bank the model's ERB is 10 to 40 MHz: the codes' aperture offsets spread 258 ps rms at tt against 190 ps before (aperture bench, CI runs of commits a0ce1b3 and 551b1af), and their cost grows with the input's slope (DNL error budget, skew).
+With that bank the SNDR at 98.6 MHz was 2.9 dB below that at 4.9 MHz on the transistors, so the ERB taken from 4.9 MHz lay above 98.6 MHz, while the model was 2.4 dB low at 98.6 MHz: its end comparators, fitted on crests at 49.8 MHz, missed more of the briefer crests at higher frequencies than the transistors did (error model, SNDR against input frequency). The model's ERB was therefore a low bound, and the transistors were not run against frequency on the present bank. At 4.9 MHz the rail moved 5.31 mV then. The rail_slow_sine row now holds that case at every corner on the regulator with the bank: 3.69 to 6.20 mV in the CI run, over 5 mV at ff_hot, sf_hot and fs_cold, which is listed in signoff/pending. With the present bank the model's ERB is 10 to 40 MHz: the codes' aperture offsets spread 260 ps rms at tt against 190 ps before (aperture bench, CI runs of commits a78b748 and 551b1af), and their cost grows with the input's slope (DNL error budget, skew).
 
 ## Specification rows
 
-Every row of the specification and of the project, at every corner, with its limit, figure and source, is in the [table of specification rows](datasheet_table.md). `make datasheet_table` writes it from a signoff run. The rows that are not met, and why, are listed in signoff/pending. In the CI run of commit a0ce1b3 they are as follows, the SNDR rows on the error model and the others on the extracted bank with the rest as schematics:
+Every row of the specification and of the project, at every corner, with its limit, figure and source, is in the [table of specification rows](datasheet_table.md). `make datasheet_table` writes it from a signoff run. The rows that are not met, and why, are listed in signoff/pending. In the CI run of commit a78b748 they are as follows, the SNDR rows on the error model and the others on the extracted bank with the rest as schematics:
 
-- the SNDR on the error model, 16.73 dB at ss_cold and 18.72 dB at sf_hot against 23 dB (worst of 4 mismatch samples), and 18.99 dB at tt, marked out of reach in the locked limits;
-- the transistor SNDR, 16.92 dB at ss_cold and 19.19 to 21.63 dB at the other corners, against 23 dB, marked out of reach by the project (comparator dynamics note, attempts 1 to 5);
+- the SNDR on the error model, 16.86 dB at ss_cold and 18.74 dB at sf_hot against 23 dB (worst of 4 mismatch samples), and 19.14 dB at tt, marked out of reach in the locked limits;
+- the transistor SNDR, 16.99 dB at ss_cold and 18.89 to 21.53 dB at the other corners, against 23 dB, marked out of reach by the project (comparator dynamics note, attempts 1 to 5);
 - two comparators that miss a full-scale sine at ss_cold and one at sf_hot, marked out of reach by the project;
-- the aperture offsets, 164 to 526 ps rms against 50 ps, at every corner, marked out of reach within the power row by the comparator dynamics note;
-- the rail on the slow full-scale sine, 6.18 mV at ff_hot, 5.20 mV at sf_hot and 5.08 mV at fs_cold against the project's 5 mV (LDO note, With the bank that tracks).
+- the aperture offsets, 167 to 528 ps rms against 50 ps, at every corner, marked out of reach within the power row by the comparator dynamics note;
+- the rail on the slow full-scale sine, 6.20 mV at ff_hot, 5.22 mV at sf_hot and 5.07 mV at fs_cold against the project's 5 mV (LDO note, With the bank that tracks);
+- the rail's settling after a 100 us supply ramp with vin at 0 V, 24.3 us at ss_cold against the project's 20 us (Start-up and reset).
 
-The specification's DNL and INL rows are met at every corner, 0.305 and 0.303 LSB at worst (ss_cold), and the nominal transfer's DNL and INL are at most 0.124 and 0.123 LSB. The sizing that wins them (comparator dynamics note, attempt 5) costs the SNDR rows 4.5 to 5 dB.
+The specification's DNL and INL rows are met at every corner, 0.307 LSB (ss_cold) and 0.246 LSB (sf_hot) at worst, and the nominal transfer's DNL and INL are at most 0.124 and 0.123 LSB. The sizing that wins them (comparator dynamics note, attempt 5) costs the SNDR rows 4.5 to 5 dB. Every power-down row is met (Power-down).
 
-The model's transitions agree with a slow ramp through the whole converter within 0.035 to 0.088 LSB at every corner (limit 0.15 LSB), and its SNDR differs from the transistor sine bench's on the same input by 0.03 dB at tt (limit 1 dB) and by at most 0.34 dB at any corner (ss_cold, limit 0.5 dB). signoff/pending also lists what lies outside the rows, such as the LDO and its decap, which are not drawn.
+The model's transitions agree with a slow ramp through the whole converter within 0.035 to 0.088 LSB at every corner (limit 0.15 LSB), and its SNDR differs from the transistor sine bench's on the same input by 0.18 dB at tt (limit 1 dB) and by at most 0.34 dB at any corner (ff_hot, limit 0.5 dB). signoff/pending also lists what lies outside the rows, such as the LDO and its decap, which are not drawn.
 
 ## DNL error budget
 
@@ -178,10 +205,10 @@ The error model (doc/error_model.md) splits the converter's dynamic DNL among it
 
 | Corner | Samples | DNL mismatch | DNL ripple | DNL noise | DNL skew | DNL all | SNDR mismatch | SNDR ripple | SNDR noise | SNDR skew | SNDR all |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0.178 | 0.005 | 0.007 | 0.277 | 0.317 | 25.47 dB | 25.57 dB | 25.59 dB | 19.01 dB | 18.99 dB |
-| ss_cold | 4 | 0.304 | 0.018 | 0.007 | 0.808 | 0.806 | 25.06 dB | 25.54 dB | 25.59 dB | 16.81 dB | 16.79 dB |
-| ff_hot | 4 | 0.135 | 0.005 | 0.011 | 0.075 | 0.195 | 25.31 dB | 25.58 dB | 25.58 dB | 21.50 dB | 21.47 dB |
-| sf_hot | 4 | 0.209 | 0.006 | 0.005 | 0.252 | 0.391 | 25.14 dB | 25.56 dB | 25.58 dB | 18.88 dB | 18.75 dB |
-| fs_cold | 4 | 0.163 | 0.013 | 0.006 | 0.105 | 0.199 | 25.49 dB | 25.56 dB | 25.57 dB | 20.10 dB | 20.00 dB |
+| tt | 4 | 0.185 | 0.019 | 0.007 | 0.260 | 0.347 | 25.50 dB | 25.56 dB | 25.59 dB | 19.14 dB | 19.11 dB |
+| ss_cold | 4 | 0.305 | 0.017 | 0.008 | 0.837 | 0.829 | 25.29 dB | 25.54 dB | 25.58 dB | 16.88 dB | 16.90 dB |
+| ff_hot | 4 | 0.185 | 0.005 | 0.009 | 0.098 | 0.181 | 25.40 dB | 25.58 dB | 25.57 dB | 21.54 dB | 21.53 dB |
+| sf_hot | 4 | 0.256 | 0.009 | 0.007 | 0.262 | 0.335 | 25.26 dB | 25.44 dB | 25.58 dB | 18.85 dB | 18.81 dB |
+| fs_cold | 4 | 0.152 | 0.013 | 0.009 | 0.126 | 0.222 | 25.51 dB | 25.57 dB | 25.59 dB | 20.10 dB | 20.00 dB |
 
-The mismatch column holds the sizing's systematic error as well, and it matches the transfer bench on the same samples within 0.007 LSB (at ss_cold, samples 1 to 4: 0.150, 0.200, 0.304 and 0.161 LSB in the model against 0.156, 0.207, 0.304 and 0.158 LSB on the transfer bench, CI run). Skew shows in code density only through the difference between a comparator's rising and falling offsets, and its full cost is in the SNDR, where it is the largest term at every corner. The rail ripple in the model is the bank's static current through the rail impedance and the tone through the LDO's rejection. It leaves out the bank's switching current, so it is smaller than the 2.3 to 2.9 mV that the transistor sine shows. The noise is an estimate from .noise, at most 0.064 LSB rms at any comparator, corner and sample (fs_cold, sample 2).
+The mismatch column holds the sizing's systematic error as well, and it matches the transfer bench on the same samples within 0.007 LSB (at ss_cold, samples 1 to 4: 0.305, 0.208, 0.203 and 0.228 LSB in the model against 0.307, 0.201, 0.203 and 0.229 LSB on the transfer bench, CI run). Skew shows in code density only through the difference between a comparator's rising and falling offsets, and its full cost is in the SNDR, where it is the largest term at every corner. The rail ripple in the model is the bank's static current through the rail impedance and the tone through the LDO's rejection. It leaves out the bank's switching current, so it is smaller than the 2.3 to 2.9 mV that the transistor sine shows. The noise is an estimate from .noise, at most 0.081 LSB rms at any comparator, corner and sample (ff_hot, sample 3).

@@ -115,33 +115,9 @@ The converter's SPICE view of the encoder (circuits/encoder_cosim.spice) is buil
 
 ## Figures
 
-The benches are plain ngspice decks on pd_shifter, bias, ldo, tiq_bank and fifteen level shifters, with no encoder. Each figure below is from the circuit of commit f08ca2b, extracted bank, rest schematic, run as `signoff sim pd.toml BENCH --corner CORNER`. signoff/clotiq.toml does not list the pd_shifter cell or these benches yet, so pd.toml is a configuration that holds exactly this:
+The benches are plain ngspice decks on pd_shifter, bias, ldo, tiq_bank and fifteen level shifters, with no encoder, and each runs in sign-off at every corner. Each figure below is from the CI run of commit a78b748 (extracted bank, rest schematic), and the same benches on the circuit of commit f08ca2b, before waking's capacitor went to avdd, gave the same figures to the digits shown.
 
-```toml
-include = "signoff/clotiq.toml"
-
-[[cell]]
-name = "pd_shifter"
-schematic = "circuits/pd_shifter.spice"
-
-[[bench]]
-name = "powerdown"
-deck = "benches/powerdown.sp"
-
-[[bench]]
-name = "wake"
-deck = "benches/wake.sp"
-
-[[bench]]
-name = "pd_modes"
-deck = "benches/pd_modes.sp"
-
-[[bench]]
-name = "pd_input"
-deck = "benches/pd_input.sp"
-```
-
-The limits are 1 uA of power-down current at tt and 10 uA at every corner, at least 5 uA of bias current at the end of the wake window, and the rail within 1% of 1.40 V at most 20 us after pd falls.
+The project's rows hold the power-down current to 1 uA at tt and 10 uA at every corner (pd_current_typical, pd_current, pd_current_input), the bias current at the end of the wake window to at least 5 uA, and the rail to within 1% of 1.40 V at most 20 us after pd falls (wake_bias, wake_settle and their _modes, _converting and _input rows). wake_codes, on the whole converter, must give no code error (The encoder and ready), and it gives none at any corner.
 
 | Bench | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -160,6 +136,8 @@ The limits are 1 uA of power-down current at tt and 10 uA at every corner, at le
 | pd_input | input_settle_us | 5.42 | 8.97 | 8.26 | 11.53 | 3.10 |
 
 converting_bias_ua, ramp_bias_ua and input_bias_ua equal wake_bias_ua at every corner. shifter_static_na is the supply current of two pd_shifters alone, one with avdd at 1.89 V and dvdd at 1.71 V and one the other way round, in either state, and it is leakage. shifter_swing, the outputs' worst high level less their worst low level over avdd, is 1 at every corner (0.99997 at ff_hot), so both outputs reach their rails in both supply orders. While pd is held through a supply ramp the rail stays below 10 mV, except at ff_hot, where the pass device's leakage takes it to 72 mV after the 1 us ramp and 268 mV after the 100 us ramp. The worst case of pd_input is vin at 0 V or at avdd, where the bank is idle.
+
+The run times below were taken on the circuit of commit f08ca2b, one run at a time. wake_codes takes about a minute a corner (`signoff sim` at tt, ss_cold and ff_hot, 55 to 59 s).
 
 | Bench | CPU seconds a run, by corner (tt, ss_cold, ff_hot, sf_hot, fs_cold) |
 |---|---|
