@@ -647,13 +647,15 @@ built after that round (power-down note).
        the fit lanes stopped at their crossing and the integration in
        blocks (commits 7945d6f and da2ccbb); the model bench's SNDR
        moved by -0.024 to +0.029 dB a sample at ss_cold and sf_hot.
+       Then the LDO's 260 decap nfets listed as one kit device with
+       m=260 (commit f97fa94), which had taken about a quarter of every
+       bench's run time; ldo_loop, rail_impedance, rail_slow_sine and
+       startup gave the same figures.
      - .ci/run timed on a clean clone.
-     - Open. CI on a clean clone with an empty HOME took 219 CPU minutes
-       and 31.2 minutes wall on 8 cores (CI run of commit a0ce1b3), and
-       218 CPU minutes and 32.7 minutes wall on a scratch clone of commit
-       50326be; listed in signoff/pending (ci_time). The model bench used 603 and
-       649 CPU seconds at ss_cold and sf_hot against 811 and 877 before
-       (error model, Run time).
+     - Met. CI on a clean clone with an empty HOME took 157 CPU minutes
+       and 21.6 minutes wall on 8 cores with the power-down benches
+       added (CI run of commit a78b748), against 219 CPU minutes and 31.2
+       minutes wall at commit a0ce1b3.
    * - m19
      - The decap stacked cap_mim_m3_2 on cap_mim_m3_1 in the same
        terminal order; met4 is the first's top plate and the second's

@@ -32,7 +32,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit a78b748, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. Every bench of that run ran and printed its figures; the spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records, so the run has no verdict (signoff/pending, lock_out_of_reach). SCRATCH_RUN The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the pd shifter, bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
+Every figure below is from the CI run of commit a78b748, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. Every bench of that run ran and printed its figures; the spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records, so the run has no verdict (signoff/pending, lock_out_of_reach). A run of .ci/run on a scratch clone of the same commit, whose locked sndr row named three of the attempt records in doc/attempts instead, gave the same figures and ended in SIGNOFF OPEN for clotiq, with only the rows listed in signoff/pending failing and all four planted faults caught, and in SIGNOFF PASS for tiq_bank (167 CPU minutes, 23.0 minutes wall on 8 cores). The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the pd shifter, bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|

@@ -191,5 +191,5 @@ Through the clock buffer, every clock edge holds the simulator's step to a fract
 
 ## Start-up with the bank idle
 
-With vin held at 0 V the bank draws nothing from the rail, so an overshoot at start-up decays only through the regulator's sense branch and divider. A 1 us supply ramp then settled the rail in 27.4 us at tt and 30.5 us at ss_cold, and 22.7 to 29.8 us at sf_hot and fs_cold, against the 20 us of the rail_settle row, whose bench holds vin at 0.700 V (a copy of the startup bench with vin at 0 V, on the power-down circuits with waking's capacitor to vss). The wake load that shortens a wake with the bank idle acted only after a power-down. waking's capacitor now goes to avdd, so a supply ramp sets waking as a power-down does and gets the same wake order and load. The 1 us ramp with vin at 0 V now settles in 1.6 to 6.0 us. The 100 us ramp still takes 24.3 us at ss_cold (22.7 us before the change) and 11.1 us at sf_hot. Its cause was not traced. The startup bench runs both ramps with vin at 0 V too (rail_settle_idle), and the row is listed in signoff/pending.
+With vin held at 0 V the bank draws nothing from the rail, so an overshoot at start-up decays only through the regulator's sense branch and divider. A 1 us supply ramp then settled the rail in 27.4 us at tt and 30.5 us at ss_cold, and 22.7 to 29.8 us at sf_hot and fs_cold, against the 20 us of the rail_settle row, whose bench holds vin at 0.700 V (a copy of the startup bench with vin at 0 V, on the power-down circuits with waking's capacitor to vss). The wake load that shortens a wake with the bank idle acted only after a power-down. waking's capacitor now goes to avdd, so a supply ramp sets waking as a power-down does and gets the same wake order and load. The 1 us ramp with vin at 0 V now settles in 1.6 to 6.0 us. The 100 us ramp still takes 24.3 us at ss_cold (22.7 us before the change) and 11.1 us at sf_hot. There the bias and awake come up at about 1 V of avdd, 40 us before the rail can regulate, so xwclrb has drained waking and the wake load is gone by the time it is needed. Meanwhile the rail sits in dropout below its target and the error amplifier winds follow up to 1.52 V against its 0.79 V in regulation. When avdd passes 1.6 V the rail follows it to 1.57 V before the slow amplifier brings follow back, and with the bank idle the overshoot drains through some 50 uA of the regulator's own load, then undershoots to 1.27 V and settles 24 us after avdd reached 90% (a transient of the startup bench's slow ramp at ss_cold, vin at 0 V, on the tree of commit 8229963). A weaker xwclrb (length 16 um in place of 8), which keeps the wake load twice as long, gave 22.3 us at ss_cold and was not kept. A clamp on follow's windup during dropout was not tried. The startup bench runs both ramps with vin at 0 V too (rail_settle_idle), and the row is listed in signoff/pending.
 
