@@ -4,7 +4,7 @@ The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 
 
 Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim`, and each names its bench, corner and commit. The circuit changed at commit daded56: xrgain 125k, a smaller lag capacitor, a 5/3 cascode-bias diode, 4.5 pF of Miller capacitance and twenty-one rows of decap (Failures, the rail on slow sines). The Rail rows, Slow sines and Power give that circuit with the bank of commit adafcd9. Commit e118334 adds five rows of decap (2.6 nF) for the bank that tracks over temperature (comparator dynamics note, attempt 5), and the section With the bank that tracks gives that pair; the Circuit table gives the circuit of commit e118334. The tables under Operating range and Loops and the Recorded runs come from commit 4e2bcee's circuit (52k, 3.6 pF of Miller capacitance, 1.2 nF), and were not run again on the new one.
 
-The switches that turn the LDO off in power-down, the follower's drain switch among them, and the wake order and wake load that bring it back are described in the power-down note. With pd low none of them conducts, and the figures here hold with them in place.
+The switches that turn the LDO off in power-down, the follower's drain switch among them, and the wake order and wake load that bring it back are described in the power-down note. With pd low none of them conducts, and the loop's margins moved by less than 0.1 degree and 0.1 dB at ff_hot and ss_cold when they were added (power-down note, Normal operation).
 
 ## Circuit
 
