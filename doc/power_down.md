@@ -19,11 +19,11 @@ pd arrives at dvdd swing. A small shifter (pd_shifter) turns it into pda, high i
 | pda | avdd | pd on avdd, high in power-down |
 | pdab | avdd | complement of pda |
 
-A deck that runs the converter powered ties pda to vss and pdab to avdd. Every bench that instantiates bias or ldo directly does this now.
+A bench that instantiates bias or ldo directly ties pda to vss and pdab to avdd. The top netlist and the power bench place pd_shifter, and every converter bench drives pd low.
 
 ## Normal operation
 
-With pd low none of the new switches conducts. Two additions sit in a signal path. xfswitch, a 10 um nmos in series with the follower's drain, drops a few millivolts at the follower's current where the follower's drain used to meet vss, so the output stage sees almost nothing of it. The keepers in each level shifter (see below) add capacitance to the latch, and the aperture bench at tt shows it: every falling delay grows by 33 ps and every rising delay by 3 ps, and aperture_rms goes from 257.9 to 260.1 ps. The checks below compare main at commit f97fa94 with commit f08ca2b (extracted bank, rest schematic, `signoff sim signoff/clotiq.toml BENCH --corner CORNER`).
+With pd low the switches that turn blocks off do not conduct. Two additions sit in a signal path. xfswitch, a 10 um nmos in series with the follower's drain, drops a few millivolts at the follower's current where the follower's drain used to meet vss, so the output stage sees almost nothing of it. The keepers in each level shifter (see below) add capacitance to the latch, and the aperture bench at tt shows it: every falling delay grows by 33 ps and every rising delay by 3 ps, and aperture_rms goes from 257.9 to 260.1 ps. The checks below compare main at commit f97fa94 with commit f08ca2b (extracted bank, rest schematic, `signoff sim signoff/clotiq.toml BENCH --corner CORNER`).
 
 | Bench, corner | Figure | f97fa94 | f08ca2b |
 |---|---|---|---|
