@@ -43,22 +43,22 @@ signoff/tiq_bank.toml checks the layout against circuits/tiq_bank.spice, which c
 
 ## Results
 
-All figures below come from `signoff run signoff/tiq_bank.toml`, on the extracted netlist with capacitance only and no mismatch.
+All figures below come from `signoff run signoff/tiq_bank.toml` in the run of .ci/run on a scratch clone of commit a78b748 (signoff/pending, lock_out_of_reach), on the extracted netlist with capacitance only and no mismatch. The wiring by net was summed from that run's extracted netlist.
 
 | Figure | Value |
 |---|---|
-| Row | 317.0 by 37.0 um, 11,742 um2 |
+| Row | 356.58 by 35.85 um, 12,783 um2 |
 | DRC errors, kit's KLayout deck and Magic's full rules | 0 |
-| LVS | 230 devices and 33 ports match |
-| Wiring capacitance | 1,122 fF in all, about 790 fF of it on vrail and 820 fF on vss |
-| Wiring on vin | 250 fF |
+| LVS | 264 devices and 33 ports match |
+| Wiring capacitance | 1,285 fF in all, 917 fF of it on vrail and 931 fF on vss |
+| Wiring on vin | 289 fF |
 | Wiring on each t and tb | 2.6 and 4.0 fF |
-| Systematic DNL, tt, ss_cold and ff_hot | 0.036, 0.111 and 0.150 LSB (limit 0.5) |
-| Transitions, first and last | 0.588 to 0.813 V (tt), 0.576 to 0.734 V (ss_cold), 0.600 to 0.929 V (ff_hot) |
-| Run time | about 20 s wall, 50 s of CPU |
+| Systematic DNL, tt, ss_cold and ff_hot | 0.032, 0.108 and 0.082 LSB (limit 0.5) |
+| Transitions, first and last | 0.588 to 0.812 V (tt), 0.575 to 0.733 V (ss_cold), 0.603 to 0.931 V (ff_hot) |
+| Run time | about 21 s wall, the sum of the checks' own times (CPU time not read) |
 
 ## Not covered
 
-- Wire resistance is not extracted. One run of a scratch copy of the configuration with `parasitics = "rc"` gave 2,695 resistors, mostly in the bars, and a worst DNL of 0.052 LSB at ss_cold, in about 4 CPU minutes. The configuration keeps capacitance only, to stay within its CI budget.
+- Wire resistance is not extracted. One run of a scratch copy of the configuration with `parasitics = "rc"`, on an earlier sizing of the bank and not repeated since, gave 2,695 resistors, mostly in the bars, and a worst DNL of 0.052 LSB at ss_cold, in about 4 CPU minutes. The configuration keeps capacitance only, to stay within its CI budget.
 - Antenna and density rules are not run.
 - The bench has no mismatch, and the outputs have no load. Matching is judged in the converter's own transfer rows.
