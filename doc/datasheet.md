@@ -136,7 +136,7 @@ The wake also holds when pd rises during a full-scale sine (2.62 us at worst, ss
 
 ![vrail and the bias current through a power-down and wake at tt and ss_cold](datasheet_wake.png)
 
-vrail and the bias current through the wake bench's 1 us power-down, and after its 10 ms one, at tt and ss_cold (wake bench of the CI run). The bias current starts within 0.3 us of pd falling and overshoots while the start-up lets go. The rail overshoots by up to 0.2 V after the long power-down and settles within 5 us.
+vrail and the bias current through the wake bench's 1 us power-down, and after its 10 ms one, at tt and ss_cold (wake bench of the CI run). The bias current comes back within a fraction of a microsecond of pd falling, as read off the plot, and overshoots before it settles. The rail overshoots by up to 0.2 V after the long power-down and settles within 5 us.
 
 ## Plots
 

@@ -171,7 +171,7 @@ The first rail pull-down (nfet 1/1) held the rail at 46 mV in power-down at ff_h
 
 ## Rail overshoot on wake
 
-The first wake reconnected the LDO's follower as soon as pd fell. The bias needs about 0.2 us to start, and in that time the follower pulled the pass gate to 0.33 V with nothing to lift it, so the rail reached avdd within 0.3 us. With vin at 0 V or at avdd the bank is idle and an overshoot decays only through the sense branch and the divider, about 50 uA, so the rail took 22.8 to 30.8 us to settle over the five corners (pd_input). The follower now waits for pbias (awake and waking in ldo), follow is held at vref in power-down, and a load of about 130 uA sits on the rail for 10 to 20 us after each wake. pd_input settles in 3.1 to 11.5 us. A supply ramp with vin at 0 V overshoots in the same way and is not fixed: with vin at 0 V the startup bench's fast ramp settles in 27.4 us at tt, on commit f97fa94 and on this circuit alike. The bench itself holds vin at 0.7 V, where the bank loads the rail.
+The first wake reconnected the LDO's follower as soon as pd fell. The bias needs about 0.2 us to start, and in that time the follower pulled the pass gate to 0.33 V with nothing to lift it, so the rail reached avdd within 0.3 us. With vin at 0 V or at avdd the bank is idle and an overshoot decays only through the sense branch and the divider, about 50 uA, so the rail took 22.8 to 30.8 us to settle over the five corners (pd_input). The follower now waits for pbias (awake and waking in ldo), follow is held at vref in power-down, and a load of about 130 uA sits on the rail for 10 to 20 us after each wake. pd_input settles in 3.1 to 11.5 us. A supply ramp with vin at 0 V overshot in the same way: with vin at 0 V the startup bench's fast ramp settled in 27.4 us at tt, on commit f97fa94 and on this circuit alike, while the bench itself held vin at 0.7 V, where the bank loads the rail. The fast ramp is mended since and the slow one is not (Start-up with the bank idle).
 
 ## Wake settling read from coarse steps
 
@@ -187,9 +187,13 @@ The first wake counter in the encoder was a 13-bit binary counter. Its carry cha
 
 ## A whole-converter wake through the analog clock
 
-Through the clock buffer, every clock edge holds the simulator's step to a fraction of a nanosecond, so a wake of 8192 clocks through the whole converter would take about half an hour a corner: 4 us of the converter at tt with vin held still took 235 s. The wake_codes bench clocks the encoder from a digital source (d_osc) gated by an analog enable, which the analog steps need not follow, and its two wakes take about a minute a corner. The first such run at tt stopped on 41 "time reversal" errors from the Icarus shim, because ngspice rejected steps of up to 10 ns after d_cosim had already seen a comparator change during the ramps. Two pulse sources with a fixed count of pulses now put a breakpoint every 0.5 ns through each ramp, and the runs at tt, ss_cold and ff_hot gave no error (`signoff sim` on a scratch copy of commit 082ee0c with the power-down circuits).
+The ramp bench's deck, with vin held still and its 0.1 ns step limit, took 235 s for 4 us of the whole converter at tt, so a wake of 8192 clocks that way would take about half an hour a corner. The limit keeps the clock edges through the analog clock buffer resolved. The wake_codes bench clocks the encoder from a digital source (d_osc) gated by an analog enable, which the analog steps need not follow, and its two wakes take about a minute a corner. The first such run at tt stopped on 41 "time reversal" errors from the Icarus shim, because ngspice rejected steps of up to 10 ns after d_cosim had already seen a comparator change during the ramps. Two pulse sources with a fixed count of pulses now put a breakpoint every 0.5 ns through each ramp, and the runs at tt, ss_cold and ff_hot gave no error (`signoff sim` on a scratch copy of commit 082ee0c with the power-down circuits).
 
 ## Start-up with the bank idle
 
 With vin held at 0 V the bank draws nothing from the rail, so an overshoot at start-up decays only through the regulator's sense branch and divider. A 1 us supply ramp then settled the rail in 27.4 us at tt and 30.5 us at ss_cold, and 22.7 to 29.8 us at sf_hot and fs_cold, against the 20 us of the rail_settle row, whose bench holds vin at 0.700 V (a copy of the startup bench with vin at 0 V, on the power-down circuits with waking's capacitor to vss). The wake load that shortens a wake with the bank idle acted only after a power-down. waking's capacitor now goes to avdd, so a supply ramp sets waking as a power-down does and gets the same wake order and load. The 1 us ramp with vin at 0 V now settles in 1.6 to 6.0 us. The 100 us ramp still takes 24.3 us at ss_cold (22.7 us before the change) and 11.1 us at sf_hot. There the bias and awake come up at about 1 V of avdd, 40 us before the rail can regulate, so xwclrb has drained waking and the wake load is gone by the time it is needed. Meanwhile the rail sits in dropout below its target and the error amplifier winds follow up to 1.52 V against its 0.79 V in regulation. When avdd passes 1.6 V the rail follows it to 1.57 V before the slow amplifier brings follow back, and with the bank idle the overshoot drains through some 50 uA of the regulator's own load, then undershoots to 1.27 V and settles 24 us after avdd reached 90% (a transient of the startup bench's slow ramp at ss_cold, vin at 0 V, on the tree of commit 8229963). A weaker xwclrb (length 16 um in place of 8), which keeps the wake load twice as long, gave 22.3 us at ss_cold and was not kept. A clamp on follow's windup during dropout was not tried. The startup bench runs both ramps with vin at 0 V too (rail_settle_idle), and the row is listed in signoff/pending.
+
+## Command benches without the pd shifter
+
+The sine, agreement and model benches are commands that name the cells they need, and the first power-down build added pd_shifter to the top netlist but not to those lists. In the CI run of commit 20abec2 ngspice stopped on every sine and agreement deck (no pd_shifter subcircuit), so their rows were not measured, and that run's 118 CPU minutes left them out. The three benches now name pd_shifter (commit a78b748), and agreement at tt and sine at ss_cold ran again before the next CI run.
 
