@@ -93,12 +93,16 @@ pytest:
 
 test: build pytest signoff
 
+# signoff 1.6c stops clotiq's spec check at the locked sndr row
+# (clotiq:spec:run in signoff/pending); tools/unjudged_rows.py stands in
+# for the rows after it, reading signoff's own table of that run.
 signoff: build
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+	$(PYTHON) tools/unjudged_rows.py build/signoff/clotiq signoff/clotiq.toml signoff/pending
 
 clean:
 	rm -rf build
