@@ -197,3 +197,7 @@ With vin held at 0 V the bank draws nothing from the rail, so an overshoot at st
 
 The sine, agreement and model benches are commands that name the cells they need, and the first power-down build added pd_shifter to the top netlist but not to those lists. In the CI run of commit 20abec2 ngspice stopped on every sine and agreement deck (no pd_shifter subcircuit), so their rows were not measured, and that run's 118 CPU minutes left them out. The three benches now name pd_shifter (commit a78b748), and agreement at tt and sine at ss_cold ran again before the next CI run.
 
+
+## Sign-off stopped at the locked sndr row
+
+The CI runs of commits a0ce1b3, ca0a6fd, a78b748 and 4fc6af1 ended in SIGNOFF FAIL although every bench ran. signoff 1.6c reads each out_of_reach entry of a row as the path of an attempt's record, and the locked sndr row gives its entries as citations in words. The first is over 255 characters, so the path lookup raised OSError 36, which signoff's per-row handling does not catch, and the spec check stopped at sndr with no item for any row after it. The planted faults then errored too, because a fault aimed at a spec row needs a clean spec run to compare with. The locked file is edited only upstream, so the stop is listed as clotiq:spec:run with a reason that starts with 'tool:'. tools/unjudged_rows.py stands in for the rows after sndr by reading signoff's own status for each of them from that run's table, and fails on a miss that signoff/pending does not hold. Each planted fault is now judged by signoff sim of the bench that holds its row, at tt, which exits 1 and names the row when it is missed.
