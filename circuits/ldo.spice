@@ -115,7 +115,8 @@ xoffrail vrail pda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd
 * instead, a 1 us ramp with the bank idle settled in 30.5 us at ss_cold.
 xwset waking pdab avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges xwcap within some 20 ns at entry
 xwclr waking awake clear vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, only switches the clearing current
-xwclrb clear ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA from the bias mirror, drains xwcap over 10 to 20 us
+xwclrb clear ibias clear_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 25 nA with xwclrb2, under what a 100 us ramp puts into xwcap
+xwclrb2 clear_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in series, as no nfet_01v8 bin is longer
 xwcap waking avdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF to avdd, so a supply ramp sets waking as a power-down does
 xwoff awake pda vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, holds awake low from low avdd
 xwen enable pda avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts xwnorm whenever pd is high, even at low avdd
@@ -129,6 +130,9 @@ xwbias awake pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0
 * 50 uA, and one wake at ss_cold took 21 us. The two devices below load the
 * rail with about 130 uA while awake and waking are both high, which happens
 * only after a wake or a supply ramp, and the load fades as xwclrb drains xwcap.
+* A 100 us supply ramp puts about 30 nA into xwcap, more than xwclrb drains, so
+* the load lasts until the amplifier has come back from the dropout at the top
+* of the ramp, and fades over some 80 us after it.
 xbleed1 vrail awake bleed vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xbleed2 about 130 uA at 1.4 V
 xbleed2 bleed waking vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

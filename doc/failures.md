@@ -191,7 +191,7 @@ The ramp bench's deck, with vin held still and its 0.1 ns step limit, took 235 s
 
 ## Start-up with the bank idle
 
-With vin held at 0 V the bank draws nothing from the rail, so an overshoot at start-up decays only through the regulator's sense branch and divider. A 1 us supply ramp then settled the rail in 27.4 us at tt and 30.5 us at ss_cold, and 22.7 to 29.8 us at sf_hot and fs_cold, against the 20 us of the rail_settle row, whose bench holds vin at 0.700 V (a copy of the startup bench with vin at 0 V, on the power-down circuits with waking's capacitor to vss). The wake load that shortens a wake with the bank idle acted only after a power-down. waking's capacitor now goes to avdd, so a supply ramp sets waking as a power-down does and gets the same wake order and load. The 1 us ramp with vin at 0 V now settles in 1.6 to 6.0 us. The 100 us ramp still takes 24.3 us at ss_cold (22.7 us before the change) and 11.1 us at sf_hot. There the bias and awake come up at about 1 V of avdd, 40 us before the rail can regulate, so xwclrb has drained waking and the wake load is gone by the time it is needed. Meanwhile the rail sits in dropout below its target and the error amplifier winds follow up to 1.52 V against its 0.79 V in regulation. When avdd passes 1.6 V the rail follows it to 1.57 V before the slow amplifier brings follow back, and with the bank idle the overshoot drains through some 50 uA of the regulator's own load, then undershoots to 1.27 V and settles 24 us after avdd reached 90% (a transient of the startup bench's slow ramp at ss_cold, vin at 0 V, on the tree of commit 8229963). A weaker xwclrb (length 16 um in place of 8), which keeps the wake load twice as long, gave 22.3 us at ss_cold and was not kept. A clamp on follow's windup during dropout was not tried. The startup bench runs both ramps with vin at 0 V too (rail_settle_idle), and the row is listed in signoff/pending.
+With vin held at 0 V the bank draws nothing from the rail, so an overshoot at start-up decays only through the regulator's sense branch and divider. A 1 us supply ramp then settled the rail in 27.4 us at tt and 30.5 us at ss_cold, and 22.7 to 29.8 us at sf_hot and fs_cold, against the 20 us of the rail_settle row, whose bench holds vin at 0.700 V (a copy of the startup bench with vin at 0 V, on the power-down circuits with waking's capacitor to vss). The wake load that shortens a wake with the bank idle acted only after a power-down. waking's capacitor now goes to avdd, so a supply ramp sets waking as a power-down does and gets the same wake order and load. The 1 us ramp with vin at 0 V now settles in 1.6 to 6.0 us. The 100 us ramp still takes 24.3 us at ss_cold (22.7 us before the change) and 11.1 us at sf_hot. There the bias and awake come up at about 1 V of avdd, 40 us before the rail can regulate, so xwclrb has drained waking and the wake load is gone by the time it is needed. Meanwhile the rail sits in dropout below its target and the error amplifier winds follow up to 1.52 V against its 0.79 V in regulation. When avdd passes 1.6 V the rail follows it to 1.57 V before the slow amplifier brings follow back, and with the bank idle the overshoot drains through some 50 uA of the regulator's own load, then undershoots to 1.27 V and settles 24 us after avdd reached 90% (a transient of the startup bench's slow ramp at ss_cold, vin at 0 V, on the tree of commit 8229963). A weaker xwclrb (length 16 um in place of 8), which keeps the wake load twice as long, gave 22.3 us at ss_cold and was not kept. The startup bench runs both ramps with vin at 0 V too (rail_settle_idle). The fix keeps the wake load through the slow ramp. xwclrb is now two nfets of 0.42/16 in series, which drain waking with about 25 nA, less than the 30 nA that a 100 us ramp puts into its capacitor, so waking is still 1.2 V at ss_cold when avdd reaches 90%. The load then drains the overshoot, and the rail settles in 11.3 us at ss_cold, 7.6 us at sf_hot and 1.7 us at tt (slow-ramp transients at each corner, vin at 0 V, on the tree of commit 5bb5c98; the startup bench gave 11.27 us at ss_cold). The amplifier still winds up during dropout, so a ramp much slower than 100 us, whose charge into the capacitor falls below the drain, would lose the load again; no such ramp was run. A clamp on follow was tried first: a lvt pfet from follow to vss with its gate at fb, which holds follow below fb plus a threshold, gave 24.0 us, because that clamp lies above follow's windup at ss_cold.
 
 ## Command benches without the pd shifter
 

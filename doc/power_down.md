@@ -77,7 +77,7 @@ On pd falling the bias start-up re-arms and the core starts as it does on a supp
 
 Two nodes order the wake. awake drives xfswitch and xoffdr. It is held low in power-down (xwoff) and rises after pd falls only once pbias is up (xwbias), so the follower returns when its source and sink are biased. waking remembers the power-down. It is set high by pdab in power-down, cut off from awake's normal pull-up, and cleared only after awake has risen. Its capacitor (xwcap) goes to avdd, so a supply ramp with pd low sets waking as a power-down does, and a power-up follows the same order with the same wake load. With that capacitor to vss, waking stayed low on a ramp and xwnorm lifted awake with avdd, and a 1 us ramp with the bank idle (vin at 0 V) settled in 27.4 us at tt and 30.5 us at ss_cold (Design failures, Start-up with the bank idle). The pull-ups that act in power-down (xoffpb, xoffdr, the shifter's latch) and xwoff are lvt, so they already hold when avdd ramps with pd high.
 
-While awake and waking are both high, which happens only after a wake or a supply ramp, xbleed1 and xbleed2 load the rail with about 130 uA. With the bank idle (vin at a supply or outside the full scale) an overshoot otherwise decays only through the sense branch and the divider, about 50 uA, and one wake took 21 us at ss_cold. The load fades over 10 to 20 us as xwclrb drains waking's capacitor, slowly enough for the loop to follow.
+While awake and waking are both high, which happens only after a wake or a supply ramp, xbleed1 and xbleed2 load the rail with about 130 uA. With the bank idle (vin at a supply or outside the full scale) an overshoot otherwise decays only through the sense branch and the divider, about 50 uA, and one wake took 21 us at ss_cold. The load fades as xwclrb and xwclrb2 drain waking's capacitor with about 25 nA, over some 80 us and slowly enough for the loop to follow. A 100 us supply ramp puts about 30 nA into that capacitor, more than is drained, so after a slow ramp the load is still there when the amplifier comes back from dropout at the top of the ramp.
 
 ## The encoder and ready
 
@@ -108,7 +108,7 @@ The converter's SPICE view of the encoder (circuits/encoder_cosim.spice) is buil
 | xoffdr | ldo | pfet lvt 4/0.35 | pass gate to avdd |
 | xfswitch | ldo | nfet 10/0.15 | follower's drain switch, about 50 ohm |
 | xoffrail | ldo | nfet 0.42/5 | weak rail pull-down |
-| xwset, xwclr, xwclrb, xwcap | ldo | pfet 1/0.15, nfet 0.42/0.5, nfet 0.42/8, MIM 30 x 30 | waking, set in power-down, cleared at about 0.1 uA |
+| xwset, xwclr, xwclrb, xwclrb2, xwcap | ldo | pfet 1/0.15, nfet 0.42/0.5, two nfets 0.42/16 in series, MIM 30 x 30 | waking, set in power-down, cleared at about 25 nA |
 | xwoff, xwen, xwnorm, xwhold, xwbias | ldo | nfet lvt 1/0.15, pfet lvt 0.42/0.5 twice, nfet 2/2, pfet lvt 0.42/2 | awake |
 | xbleed1, xbleed2 | ldo | nfet 2/1 | wake load |
 | xmn4, xmn5 | level_shifter | nfet 0.42/0.15 | latch keepers |
