@@ -16,6 +16,10 @@ xnp avdd ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcbsink avdd ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink avdd ibias 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=31.2 ps=45.8
 
+* Gear integration, because trapezoidal ringing on the extracted capacitances
+* made the ss_cold current wander from one time step to the next.
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 tran 10n 30u uic
