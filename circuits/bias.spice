@@ -15,8 +15,8 @@ xn2c pgate ngate source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xn2d pgate ngate source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gm-setting resistor, about 9k
-xr1 source rmid vss sky130_fd_pr__res_high_po w=1 l=13 $ sets 10 uA at tt
-xr2 rmid vss vss sky130_fd_pr__res_high_po w=1 l=13
+xr1 source rmid vss sky130_fd_pr__res_high_po w=0.69 l=8.7 $ sets 10 uA at tt; 0.69 um is one of the widths the kit draws
+xr2 rmid vss vss sky130_fd_pr__res_high_po w=0.69 l=8.7
 
 * start-up
 * kick sits high until the core conducts, and xs4 pulls the pmos gates down meanwhile.

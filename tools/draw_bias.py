@@ -48,7 +48,7 @@ TOP_RAIL = 15900
 HEAD = 2080
 SLOT = 190
 SLOT_LENGTH = 2000
-RESISTOR_PITCH = 1600
+RESISTOR_GAP = 600   # poly spacing 0.21 um, with room for the heads' met1
 RESISTOR_BOTTOM = 1500
 
 
@@ -402,7 +402,7 @@ def draw_resistors(block, parts, x0):
     width, length = nm(sizes["w"]), nm(sizes["l"])
     body = x0 + HEAD
     right = body + length + HEAD
-    strips = [RESISTOR_BOTTOM + index * RESISTOR_PITCH for index in range(4)]
+    strips = [RESISTOR_BOTTOM + index * (width + RESISTOR_GAP) for index in range(4)]
     for y in strips:
         pen.box("poly", x0, y, right, y + width)
         pen.box("polyres", body, y, body + length, y + width)

@@ -201,3 +201,7 @@ The sine, agreement and model benches are commands that name the cells they need
 ## Sign-off stopped at the locked sndr row
 
 The CI runs of commits a0ce1b3, ca0a6fd, a78b748 and 4fc6af1 ended in SIGNOFF FAIL although every bench ran. signoff 1.6c reads each out_of_reach entry of a row as the path of an attempt's record, and the locked sndr row gives its entries as citations in words. The first is over 255 characters, so the path lookup raised OSError 36, which signoff's per-row handling does not catch, and the spec check stopped at sndr with no item for any row after it. The planted faults then errored too, because a fault aimed at a spec row needs a clean spec run to compare with. The locked file is edited only upstream, so the stop is listed as clotiq:spec:run with a reason that starts with 'tool:'. tools/unjudged_rows.py stands in for the rows after sndr by reading signoff's own status for each of them from that run's table, and fails on a miss that signoff/pending does not hold. Each planted fault is now judged by signoff sim of the bench that holds its row, at tt, which exits 1 and names the row when it is missed.
+
+## Bias resistor at a width the kit does not draw
+
+The beta multiplier's two res_high_po units were 1 by 13 um. The model and both DRC decks accept any width, but the kit draws this resistor only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and Magic's tech file calls for those widths. The units are now 0.69 by 8.7 um, the same squares less the heads' larger share, and the drawn bias gives 9.58 uA at tt and 7.33 uA at ss_cold (signoff run signoff/bias.toml, extracted) against 9.65 and 7.33 uA before. A width of 1.41 um was tried first. Its four strips, with the dummies, rose into the bias's routing channel and shorted ngate and kick to vss in LVS, and the shorter 0.69 um strips fit where the 1 um ones were.
