@@ -443,8 +443,8 @@ def label(cell, net, layer, x, y):
 
 # The row under the bank
 
-def bank_ports(bank_gds):
-    """x of each t and tb label in the bank, and the x span of the met2 track under it."""
+def bank_tracks(bank_gds):
+    """The met2 track under each t and tb label of the bank, and the bank's width."""
     layout = db.Layout()
     layout.read(str(bank_gds))
     top = layout.top_cell()
@@ -455,7 +455,7 @@ def bank_ports(bank_gds):
             continue
         point = shape.text.trans.disp
         track = met2.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-        found[shape.text.string] = (point.x, track.bbox())
+        found[shape.text.string] = track.bbox()
     return found, top.bbox().width()
 
 
@@ -471,18 +471,18 @@ def draw_row(row_netlist, bank_gds, gds_path):
     top = layout.create_cell("level_shifter_row")
     pen = Pen(top)
 
-    # each cell sits centred on its comparator's t and tb tracks, so that the
-    # two drops land on the stacks over the end strips
-    bank, row_width = bank_ports(bank_gds)
+    # each cell sits centred under its comparator's t and tb tracks, so that
+    # the two drops land on the stacks over the end strips
+    bank, row_width = bank_tracks(bank_gds)
     t_x, tb_x = drawn.ports["in"][1], drawn.ports["inb"][1]
     previous = None
     for instance, nets, master, _ in instances:
         if master != "level_shifter":
             sys.exit(f"{instance}: {master}; the row holds level shifters only")
         nets = dict(zip(shifter_ports, nets))
-        t_label, t_track = bank[nets["in"]]
-        _, tb_track = bank[nets["inb"]]
-        offset = snap(t_label - (t_x + tb_x) // 2)
+        t_track, tb_track = bank[nets["in"]], bank[nets["inb"]]
+        middle = (max(t_track.left, tb_track.left) + min(t_track.right, tb_track.right)) // 2
+        offset = snap(middle - (t_x + tb_x) // 2)
         for x, track in ((offset + t_x, t_track), (offset + tb_x, tb_track)):
             if not track.left + 300 <= x <= track.right - 300:
                 sys.exit(f"{instance}: a drop at {x} misses the track {track}")
