@@ -116,8 +116,9 @@ def fets(library, name):
 # contacts in the channel, counted from the NMOS side.
 
 LEVEL_SHIFTER = {
-    # The output inverter sits next to the latch's x side and the channel has
-    # two rows, to keep wiring off x and y: x is pulled up by a weak pmos.
+    # The output inverter sits beside the latch's x side and the channel has
+    # only two rows. This keeps wiring off x and y, which the weak latch pmos
+    # must pull up against it.
     "columns": [
         ("strip", "out", "out"), ("gate", "xmn3", "xmp3"), ("strip", "vss", "dvdd"), ("gap", 300),
         ("strip", "vss", None), ("gate", "xmn1", None), ("strip", "x", "x"),
