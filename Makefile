@@ -22,6 +22,7 @@ include mk/netlists.mk
 include mk/crossings.mk
 include mk/datasheet.mk
 include mk/layout_bias.mk
+include mk/layout_shifters.mk
 
 build: rtl netlists layout
 
