@@ -83,7 +83,9 @@ xbank vin bankrail 0 {outputs} tiq_bank
 
 def front_end(setting, source, extra=""):
     outputs = " ".join([f"t{name}" for name in NAMES] + [f"tb{name}" for name in NAMES])
-    shifters = "\n".join(f"xshift{name} t{name} tb{name} d{name} dvdd 0 level_shifter" for name in NAMES)
+    shifters = "\n".join([f"xshifters {' '.join(f't{name}' for name in NAMES)}",
+                          f"+ {' '.join(f'tb{name}' for name in NAMES)}",
+                          f"+ {' '.join(f'd{name}' for name in NAMES)} dvdd 0 level_shifter_row"])
     return FRONT_END.format(vdd=setting.vdd, dvdd=setting.dvdd, source=source, outputs=outputs,
                             shifters=shifters, extra=extra)
 
