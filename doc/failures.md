@@ -205,3 +205,23 @@ The CI runs of commits a0ce1b3, ca0a6fd, a78b748 and 4fc6af1 ended in SIGNOFF FA
 ## Bias resistor at a width the kit does not draw
 
 The beta multiplier's two res_high_po units were 1 by 13 um. The model and both DRC decks accept any width, but the kit draws this resistor only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and Magic's tech file calls for those widths. The units are now 0.69 by 8.7 um, the same squares less the heads' larger share, and the drawn bias gives 9.58 uA at tt and 7.33 uA at ss_cold (signoff run signoff/bias.toml, extracted) against 9.65 and 7.33 uA before. A width of 1.41 um was tried first. Its four strips, with the dummies, rose into the bias's routing channel and shorted ngate and kick to vss in LVS, and the shorter 0.69 um strips fit where the 1 um ones were.
+
+## Bias resistor heads without met1 enclosure
+
+The first drawn bias failed DRC with 86 KLayout m1.4 errors and 31 Magic met1.4 errors. The mcon array in each resistor head filled the same box as the head's met1, so the met1 did not enclose the mcons. The array is now inset by 110 nm, which leaves two rows of mcons in each head.
+
+## Bias current that moved with the time step
+
+On the extracted bias the current at ss_cold came out between 7.18 and 7.44 uA depending on the maximum step, while pgate and ngate held to five digits. Trapezoidal integration rang on the extracted capacitances. The bias_load deck now uses gear integration with reltol=1e-4, as the wake benches do, and gives 7.3255 uA with a 5 us and a 30 us limit alike.
+
+## Level-shifter taps and contacts in DRC
+
+The first drawn shifter row broke li.5 (the first licon at the very end of the tap's li strip), li.1 (a 0.1 um li notch where the substrate tap stopped 250 nm short of the last strip), and, in Magic only, licon.9 with psdm.5a (gate contacts 0.30 um from the pmos diffusion). The licons now start 120 nm in, the tap runs to the last strip, and the pmos gate contacts sit 0.33 um from the diffusion. The pd shifter's supply bars first stopped 0.5 um short of the cell edge, leaving tap mcons outside met1, which the layout picture showed before DRC ran.
+
+## Slow falling edge of the drawn level shifter
+
+At ss_cold the first drawn row gave 276 ps from t to d on a falling edge against 203 ps on the schematic. After the latch pulls x or y down, the weak 0.42 um latch pmos must charge the other node, so every femtofarad of wiring on x and y counts. With the wiring capacitance removed by hand from signoff's own ss_cold deck the fall was 204 ps, and with only the x to y coupling removed 243 ps. The output inverter now sits beside the latch's x side and the channel holds two contact rows in place of three, and x carries 1.21 fF of wiring and y 0.77 fF in place of 1.46 and 0.93 fF. The fall is 263 ps at ss_cold against 137 ps rising (signoff run signoff/level_shifter_row.toml, extracted), so the row adds 125 ps of rise-to-fall difference where the schematic has 93 ps.
+
+## A run-time suffix that lost its leading zero
+
+In the first shifter_delay deck, `set suffix = 0$&k` made "01" into 1, so v(t1) did not exist and all three runs gave no value. The deck now builds the whole net name, as the aperture deck does.
