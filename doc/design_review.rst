@@ -425,8 +425,10 @@ are superseded by R13, R12, R14 and R16 below.
        Slow full-scale sines still move the rail more than 5 mV (5.51 mV at
        ff_hot at 4.88 MHz on ``make rail_ripple``, 5.31 mV at tt at 4.9 MHz
        on ``make sine_frequencies``), and the ramp at the ff_rc_high crossing
-       moves it 5.05 mV (``make crossings``); all three are listed in
-       signoff/pending.
+       moved it 5.05 mV (``make crossings`` at commit 06ff40a); the slow sines
+       are listed in signoff/pending. With the bank that tracks and the
+       2.6 nF decap the ramp at ff_rc_high gives 2.95 mV (``make crossings``
+       at commit c80878f, corner crossings note).
    * - R14
      - The speed sizing took the static margin: INL 0.456 LSB at ff_hot
        with 8 samples, 0.4994 LSB at ss_cold with 24.

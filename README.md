@@ -153,4 +153,4 @@ The open rows, from the CI run of commit a78b748 (sndr and sndr_typical on the e
 | aperture_rms (project) | 528 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note); out of reach |
 | rail_slow_sine (project) | 6.20 mV at ff_hot, 5.22 at sf_hot, 5.07 at fs_cold, against 5 mV | the tracking bank draws 706 uA against 474 uA, and its current swing moves the rail; three changes to the regulator recorded (LDO note, With the bank that tracks) |
 
-The project's other open items (the stretch SNDR, the ramp's rail at the ff_rc_high crossing, the LDO's decap stack, which is not drawn, the sizing table's hand sigma, what the error model leaves out, signoff's schematic label, and the locked sndr row's out_of_reach, which signoff cannot read) are listed in signoff/pending with their reasons.
+The project's other open items (the stretch SNDR, the LDO's decap stack, which is not drawn, the sizing table's hand sigma, what the error model leaves out, signoff's schematic label, and the locked sndr row's out_of_reach, which signoff cannot read) are listed in signoff/pending with their reasons.

@@ -17,36 +17,36 @@ The kit moves resistors and capacitors together, so the passives crossings are f
 
 ## Results
 
-Every figure below comes from one `make crossings` run at commit 06ff40a, with the bank extracted by Magic (capacitance only) and the bias, LDO (the flipped-voltage-follower regulator) and level shifters as schematics. The ramp also runs the encoder's RTL in Icarus through d_cosim. Two rows are missed: inl at both slow crossings and ramp_vrail_pp at ff_rc_high. Both are listed in signoff/pending.
+Every figure below comes from one `make crossings` run at commit c80878f, with the bank and the bias drawn and extracted by Magic (capacitance only) and the LDO, the pd shifter and the level shifters as schematics. The bank is the one that tracks over temperature (comparator dynamics note, attempt 5) and the LDO has its 2.6 nF decap. The ramp also runs the encoder's RTL in Icarus through d_cosim. Every row is met at every crossing. Only the stretch row dnl_stretch, which gates nothing, prints over its 0.25 LSB at the two slow crossings.
 
-| Crossing | Block | Testbench | Figures (specification's row and limit) | Result | Run | Netlist |
-|---|---|---|---|---|---|---|
-| ss_high_supply | bias | startup | bias_startup 7.55 uA (at least 5), rail_settle 3.93 us (at most 20) | pass | `make crossing_ss_high_supply`, build/crossings/ss_high_supply/startup | extracted bank, rest schematic |
-| ss_high_supply | ldo | ldo_loop | ldo_phase_margin 64.5 deg, worst load point (at least 45), ldo_gain_margin 25.0 dB (at least 10) | pass | `make crossing_ss_high_supply`, build/crossings/ss_high_supply/ldo_loop | extracted bank, rest schematic |
-| ss_high_supply | tiq_bank on its rail | transfer | dnl 0.297 LSB, sample 3 (within 0.5), inl 0.548 LSB, sample 3 (within 0.5) | inl missed | `make crossing_ss_high_supply`, build/crossings/ss_high_supply/transfer | extracted bank, rest schematic |
-| ss_high_supply | whole converter | ramp | codes_present 16 (at least 16), code errors 0 (at most 0), ramp_vrail_pp 2.39 mV (at most 5) | pass | `make crossing_ss_high_supply`, build/crossings/ss_high_supply/ramp | extracted bank, encoder RTL, rest schematic |
-| ff_low_supply | bias | startup | bias_startup 13.9 uA, rail_settle 1.76 us | pass | `make crossing_ff_low_supply`, build/crossings/ff_low_supply/startup | extracted bank, rest schematic |
-| ff_low_supply | ldo | ldo_loop | ldo_phase_margin 56.0 deg, ldo_gain_margin 19.6 dB | pass | `make crossing_ff_low_supply`, build/crossings/ff_low_supply/ldo_loop | extracted bank, rest schematic |
-| ff_low_supply | tiq_bank on its rail | transfer | dnl 0.270 LSB, sample 1, inl 0.454 LSB, sample 7 | pass | `make crossing_ff_low_supply`, build/crossings/ff_low_supply/transfer | extracted bank, rest schematic |
-| ff_low_supply | whole converter | ramp | codes_present 16, code errors 0, ramp_vrail_pp 4.07 mV | pass | `make crossing_ff_low_supply`, build/crossings/ff_low_supply/ramp | extracted bank, encoder RTL, rest schematic |
-| ff_rc_high | bias | startup | bias_startup 8.89 uA, rail_settle 3.12 us | pass | `make crossing_ff_rc_high`, build/crossings/ff_rc_high/startup | extracted bank, rest schematic |
-| ff_rc_high | ldo | ldo_loop | ldo_phase_margin 59.0 deg, ldo_gain_margin 17.6 dB | pass | `make crossing_ff_rc_high`, build/crossings/ff_rc_high/ldo_loop | extracted bank, rest schematic |
-| ff_rc_high | tiq_bank on its rail | transfer | dnl 0.270 LSB, sample 1, inl 0.452 LSB, sample 7 | pass | `make crossing_ff_rc_high`, build/crossings/ff_rc_high/transfer | extracted bank, rest schematic |
-| ff_rc_high | whole converter | ramp | codes_present 16, code errors 0, ramp_vrail_pp 5.05 mV | ramp_vrail_pp missed | `make crossing_ff_rc_high`, build/crossings/ff_rc_high/ramp | extracted bank, encoder RTL, rest schematic |
-| ss_rc_low | bias | startup | bias_startup 11.4 uA, rail_settle 4.32 us | pass | `make crossing_ss_rc_low`, build/crossings/ss_rc_low/startup | extracted bank, rest schematic |
-| ss_rc_low | ldo | ldo_loop | ldo_phase_margin 61.2 deg, ldo_gain_margin 30.8 dB | pass | `make crossing_ss_rc_low`, build/crossings/ss_rc_low/ldo_loop | extracted bank, rest schematic |
-| ss_rc_low | tiq_bank on its rail | transfer | dnl 0.295 LSB, sample 3, inl 0.554 LSB, sample 3 | inl missed | `make crossing_ss_rc_low`, build/crossings/ss_rc_low/transfer | extracted bank, rest schematic |
-| ss_rc_low | whole converter | ramp | codes_present 16, code errors 0, ramp_vrail_pp 2.34 mV | pass | `make crossing_ss_rc_low`, build/crossings/ss_rc_low/ramp | extracted bank, encoder RTL, rest schematic |
+| Crossing | Block | Testbench | Figures (specification's row and limit) | Result |
+|---|---|---|---|---|
+| ss_high_supply | bias | startup | bias_startup 7.58 uA (at least 5), rail_settle 4.05 us (at most 20), rail_settle_idle 4.54 us (at most 20) | pass |
+| ss_high_supply | ldo | ldo_loop | ldo_phase_margin 59.9 deg, worst load point (at least 45), ldo_gain_margin 21.9 dB (at least 10) | pass |
+| ss_high_supply | tiq_bank on its rail | transfer | dnl 0.413 LSB, sample 7 (within 0.5), inl 0.436 LSB, sample 7 (within 0.5), dnl_systematic 0.124 LSB and inl_systematic 0.097 LSB (within 0.15) | pass |
+| ss_high_supply | whole converter | ramp | codes_present 16 (at least 16), code errors 0 (at most 0), ramp_vrail_pp 1.35 mV (at most 5) | pass |
+| ff_low_supply | bias | startup | bias_startup 13.8 uA, rail_settle 1.66 us, rail_settle_idle 2.02 us | pass |
+| ff_low_supply | ldo | ldo_loop | ldo_phase_margin 50.3 deg, ldo_gain_margin 16.5 dB | pass |
+| ff_low_supply | tiq_bank on its rail | transfer | dnl 0.191 LSB, sample 1, inl 0.216 LSB, sample 1, dnl_systematic 0.084 LSB, inl_systematic 0.122 LSB | pass |
+| ff_low_supply | whole converter | ramp | codes_present 16, code errors 0, ramp_vrail_pp 2.45 mV | pass |
+| ff_rc_high | bias | startup | bias_startup 8.88 uA, rail_settle 2.85 us, rail_settle_idle 5.24 us | pass |
+| ff_rc_high | ldo | ldo_loop | ldo_phase_margin 46.9 deg, ldo_gain_margin 14.3 dB | pass |
+| ff_rc_high | tiq_bank on its rail | transfer | dnl 0.195 LSB, sample 1, inl 0.219 LSB, sample 1, dnl_systematic 0.084 LSB, inl_systematic 0.122 LSB | pass |
+| ff_rc_high | whole converter | ramp | codes_present 16, code errors 0, ramp_vrail_pp 2.95 mV | pass |
+| ss_rc_low | bias | startup | bias_startup 11.4 uA, rail_settle 7.59 us, rail_settle_idle 13.3 us | pass |
+| ss_rc_low | ldo | ldo_loop | ldo_phase_margin 60.8 deg, ldo_gain_margin 33.7 dB | pass |
+| ss_rc_low | tiq_bank on its rail | transfer | dnl 0.414 LSB, sample 7, inl 0.438 LSB, sample 7, dnl_systematic 0.124 LSB, inl_systematic 0.088 LSB | pass |
+| ss_rc_low | whole converter | ramp | codes_present 16, code errors 0, ramp_vrail_pp 1.76 mV | pass |
 
-The code errors figure is the one that both function rows judge. The ldo_loop figures are the worst of its load points, and the transfer figures the worst of the 8 samples.
+Each testbench ran as `signoff sim CONFIG BENCH --corner CORNER [--at ...] -j 2 --out build/crossings/CROSSING/BENCH`, started by `make crossing_CROSSING`. The code errors figure is the one that both function rows judge. The ldo_loop figures are the worst of its load points, and the transfer figures the worst of the 8 samples.
 
-The inl misses come from the same mismatch sample as at ss_cold in CI, which gives 0.554 LSB there (`signoff sim signoff/clotiq.toml transfer --corner ss_cold --samples 8`, same commit, build/sim/m_transfer_ss_cold). The nominal transfer with no mismatch has an INL of 0.250 and 0.251 LSB at the two slow crossings, as at ss_cold, where the interior transitions sit about 0.2 LSB below the line through the first and last (comparator dynamics note, Tracking over the corners). Sample 3 adds to that a transition at comparator 06 about a quarter of an LSB low against its neighbours and a comparator 15 about 3 mV low. The supply and the passives corner move the figure by 0.006 LSB at most. The regulator's new netlist changed the order in which ngspice draws the mismatch, so sample 3 is not the sample 3 of the earlier runs below, which gave 0.436 and 0.428 LSB.
+The slowest ldo_loop margin is at ff_rc_high, 46.9 deg against 50.3 deg at ff_low_supply, where the high resistors cut the bias current from 13.8 to 8.9 uA and with it the currents of the regulator's output stage. The ramp moves the rail most there too, 2.95 mV, where an earlier bank and regulator gave 5.05 mV.
 
-The rail moves most on the ramp at ff_rc_high, 5.05 mV against 4.07 mV at ff_low_supply, where the bias current falls from 13.9 to 8.9 uA with the high resistors. The flipped-voltage-follower stage's sense and sink currents follow the bias current, which lowers its loop's bandwidth, the likely cause, but we did not measure it. The CI corners give at most 4.73 mV (LDO note).
+The slow crossings' dnl and inl come from mismatch sample 7, and the supply and the passives corner move them by 0.002 LSB at most. Every device added to the circuits since the previous run changes the order in which ngspice draws the mismatch, so these samples are not those of earlier runs.
 
-The previous `make crossings` run, on the shunt-held regulator with the same comparators, gave the same pattern with more margin on the rail: ramp_vrail_pp 0.68 to 2.79 mV, and inl 0.428 to 0.458 LSB.
+`signoff sim` replaces every row's corners with the one it is given, so the tt-only rows are printed at the crossings too. function_typical is met everywhere, and dnl_stretch, a stretch row stated at typical only, prints 0.413 and 0.414 LSB at the slow crossings against 0.25 LSB, which is no miss of any row at a corner it covers.
 
-`signoff sim` replaces every row's corners with the one it is given, so the tt-only rows are printed at the crossings too. function_typical is met everywhere. dnl_stretch, a stretch row stated at typical only, prints 0.270 to 0.297 LSB against 0.25 LSB. That is not a miss of any row at a corner it covers. The project's inl_systematic row (0.15 LSB) prints 0.250 and 0.251 LSB at the slow crossings and 0.380 and 0.378 LSB at the fast ones, as at the CI corners, and is listed in signoff/pending.
+The run before this one, at commit 06ff40a with the bank of commit adafcd9 and the regulator before the 2.6 nF decap, missed inl at both slow crossings (0.548 and 0.554 LSB, both from one mismatch sample) and ramp_vrail_pp at ff_rc_high (5.05 mV).
 
 ## Not run
 
