@@ -21,6 +21,7 @@ include mk/rtl.mk
 include mk/netlists.mk
 include mk/crossings.mk
 include mk/datasheet.mk
+include mk/layout_ldo.mk
 
 build: rtl netlists layout
 

@@ -142,20 +142,27 @@ xrb1 fb bottom_mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bottom_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * decap
-* 260 cells of 30 x 30 um, about 2.6 nF, each both MIM layers over an nfet of
-* six 30 x 4.5 um fingers. The two MIM layers share met4, which is the second
-* terminal of cap_mim_m3_2 but the first of cap_mim_m3_1, so xdecap_mimtop is
-* listed the other way round to put the rail on met4. vin reaches the rail
+* About 2.6 nF from vrail to vss in ldo_decap, below. vin reaches the rail
 * through the bank's 11 pF of input capacitance, so above the loop's crossing
-* only this capacitance holds the rail. 210 cells held the margins with the
-* bank at 0.5 mA; the bank that tracks over temperature peaks at 1.8 mA at
-* ff_hot, where the loop crosses higher: 210 cells gave 44.9 deg there, 260
-* cells 48.8 deg, and 46.1 deg at worst over ldo_loop's points.
-* Each device of the cell is listed once with m=260, because 260 separate
-* decap nfets took a quarter of every bench's run time.
-xdecap_mim vrail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=260
-xdecap_mimtop vss vrail sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=260
-xdecap_mos vss vrail vss vss sky130_fd_pr__nfet_01v8 w=180 l=4.5 nf=6 ad=26.1 as=26.97 pd=181.74 ps=187.8 m=260
+* only this capacitance holds the rail. 210 cells of the first decap held the
+* margins with the bank at 0.5 mA; the bank that tracks over temperature peaks
+* at 1.8 mA at ff_hot, where the loop crosses higher: 2.1 nF gave 44.9 deg there,
+* 2.6 nF 48.8 deg, and 46.1 deg at worst over ldo_loop's points.
+xdecap vrail vss ldo_decap
 
 .ends ldo_open
 
+
+* ldo_decap is an array of one unit: a single nfet gate of 99 x 15 um with both
+* MIM layers over it. The lower MIM plate lies wholly inside the gate, so it
+* straddles no diffusion, poly, li or met1 edge (capm.10), and the upper one is
+* 1.2 um shorter to leave room for the lower plate's via3 at its ends. The two
+* MIM layers share met4, which is the second terminal of cap_mim_m3_2 but the
+* first of cap_mim_m3_1, so xmimtop is listed the other way round to put the
+* rail on met4. Each device is listed once with m, because separate decap nfets
+* took a quarter of every bench's run time.
+.subckt ldo_decap vrail vss
+xmim vrail vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=98.8 m=148
+xmimtop vss vrail sky130_fd_pr__cap_mim_m3_2 w=14.8 l=97.6 m=148
+xmos vss vrail vss vss sky130_fd_pr__nfet_01v8 w=99 l=15 m=148
+.ends ldo_decap
