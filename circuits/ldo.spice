@@ -81,7 +81,7 @@ xshiftc1 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftc2 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftctop1 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ reversed on the shared met4
 xshiftctop2 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30
-xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=4 ad=23.2 as=34.8 pd=165.8 ps=248.7 $ 80 uA
+xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=171.6 ps=214.5 $ 80 uA, 20 um fingers to keep each within reach of a tap
 
 * power-down
 * pbias at avdd turns off the amplifier's tail, its second-stage load and the
