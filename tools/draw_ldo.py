@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draw the LDO, ldo, from its netlist: rows of devices, each with a routing channel above it, over the decap."""
+"""Draw the LDO from its netlist: ldo_open in rows of devices, each with a routing channel above it, over the
+decap, and ldo, which joins ldo_open's two sides of the rail."""
 
 import argparse
 import re
@@ -21,7 +22,7 @@ LAYERS = {
 }
 LABEL = (70, 5)
 PORTS = ["avdd", "vss", "vref", "ibias", "vrail", "pda", "pdab"]
-RENAME = {"rail_sense": "vrail"}
+OPEN_PORTS = ["avdd", "vss", "vref", "ibias", "vrail", "rail_sense", "pda", "pdab"]
 
 # Dimensions in nm
 GRID = 5
@@ -104,7 +105,7 @@ def read_netlist(path, name):
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*") or not words[0].lower().startswith("x"):
             continue
-        nets = [RENAME.get(word, word) for word in words[1:] if "=" not in word]
+        nets = [word for word in words[1:] if "=" not in word]
         model = nets.pop()
         parameters = {key.lower(): value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
         devices[words[0]] = Device(words[0], model, nets, parameters)
@@ -581,6 +582,9 @@ def route(top, blocks, ports):
         if bar_net not in order:
             order.append(bar_net)
 
+    # rail_sense next to vrail, so that ldo joins them with a short strap
+    order.remove("rail_sense")
+    order.insert(order.index("vrail") + 1, "rail_sense")
     trunk_x = {net: right + 2000 + index * TRUNK_PITCH for index, net in enumerate(order)}
     spans = {}
     for net, start, track_y in tracks:
@@ -608,6 +612,7 @@ def main():
     parser.add_argument("--netlist", type=Path, default=ROOT / "circuits" / "ldo.spice")
     parser.add_argument("--decap", type=Path, default=ROOT / "build" / "layout" / "ldo_decap.gds")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "ldo.gds")
+    parser.add_argument("--open-gds", type=Path, default=ROOT / "build" / "layout" / "ldo_open.gds")
     arguments = parser.parse_args()
 
     devices = read_netlist(arguments.netlist, "ldo_open")
@@ -622,7 +627,7 @@ def main():
 
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("ldo")
+    top = layout.create_cell("ldo_open")
     decap_layout = db.Layout()
     decap_layout.read(str(arguments.decap))
     decap = layout.create_cell("ldo_decap")
@@ -643,7 +648,7 @@ def main():
         nets = len({stub.net for stub in block.stubs})
         y = block.y + block.top + ROW_GAP + nets * TRACK_PITCH + ROW_GAP
     top.insert(db.CellInstArray(decap.cell_index(), db.Trans(0, 0)))
-    trunk_x, spans = route(top, blocks, PORTS)
+    trunk_x, spans = route(top, blocks, OPEN_PORTS)
 
     # decap: vrail bar to the met4 sheet, the vss trunk to the met5 sheet
     pen = Pen(top)
@@ -663,10 +668,28 @@ def main():
     pen.square("via4", x, decap_box.top + 2750, VIA4)
     pen.box("met5", x - 1000, decap_box.top - 3000, x + 1000, decap_box.top + 4000)
 
+    # ldo: both trunks of the rail rise past the others and a met2 strap joins them
+    wrapper = layout.create_cell("ldo")
+    wrapper.insert(db.CellInstArray(top.cell_index(), db.Trans(0, 0)))
+    pen = Pen(wrapper)
+    strap_y = max(high for low, high in spans.values()) + 1500
+    for net in ("vrail", "rail_sense"):
+        x = trunk_x[net]
+        pen.box("met3", x - TRUNK // 2, spans[net][1], x + TRUNK // 2, strap_y + 300)
+        pen.square("via2", x, strap_y, VIA2)
+    pen.box("met2", trunk_x["vrail"] - 200, strap_y - TRACK // 2, trunk_x["rail_sense"] + 200, strap_y + TRACK // 2)
+    for net in PORTS:
+        low, high = spans[net]
+        wrapper.shapes(layout.layer(*LABEL)).insert(db.Text(net, db.Trans(trunk_x[net], (low + high) // 2)))
+
     arguments.gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(arguments.gds))
-    box = top.dbbox()
-    print(f"ldo: {len(devices)} devices and the decap, {box.width():.2f} x {box.height():.2f} um, {arguments.gds}")
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(str(arguments.open_gds), options)
+    box = wrapper.dbbox()
+    print(f"ldo: {len(devices)} devices and the decap, {box.width():.2f} x {box.height():.2f} um, "
+          f"{arguments.gds} and {arguments.open_gds}")
 
 
 if __name__ == "__main__":
