@@ -27,6 +27,8 @@ OPEN_PORTS = ["avdd", "vss", "vref", "ibias", "vrail", "rail_sense", "pda", "pda
 # Dimensions in nm
 GRID = 5
 STRIP = 600            # source or drain between gates
+WIDE_STRIP = 1000      # the follower's, to keep its strips' metal off gain's poly
+WIDE = {"xfollow"}
 CUT = 170
 CUT_PITCH = 360
 LI_HALF = 125
@@ -47,9 +49,10 @@ TAP = 500
 IMPLANT = 125
 WELL = 400
 TRACK = 320
-TRACK_PITCH = 640
+TRACK_PITCH = 800
 TRUNK = 400
-TRUNK_PITCH = 900
+TRUNK_PITCH = 1200
+NEAR = ["gain", "follow_drain", "drive", "sensed", "shifted"]
 ROW_GAP = 800
 HEAD = 2200            # res_high_po contact head
 RESISTOR = 350
@@ -59,15 +62,15 @@ BAR = 3000             # the pass device's avdd and vrail bars
 
 # device order in the rows; a name once per finger, "|" ends a chain
 NMOS_ROW = [
-    "dummy xnp xnb1 xnb2 xnb3 xnb4 xnb5 dummy", "dummy xn1 xn2 dummy", "xcbsink xwhold", "xn3", "xsink xsink",
-    "xfswitch", "xoffib xoffrail", "xpresetfw", "xwclr xwclrb", "xwoff", "xbleed1 xbleed2",
+    "dummy xnp xnb1 xnb2 xnb3 xnb4 xnb5 dummy", "dummy xn1 xn2 dummy", "xcbsink xwhold", "xn3", "xoffib xoffrail",
+    "xpresetfw", "xwclr xwclrb", "xwoff", "xbleed1 xbleed2", "xfswitch",
 ]
 PMOS_ROW = [
     "dummy xp1 xp2 xp2 xp1 dummy", "dummy xptail xpl1 xpl2 xpp dummy", "xfsource " * 8,
     "xoffpb xwbias xwnorm xwen", "xoffdr", "xwset",
 ]
-WELL_ROW = ["xsense " * 8, "xcbdiode", "xcascode " * 4, "xfollow xfollow"]
-RESISTORS = ["dummy xrt1 xrt2 xrb1 xrb2 dummy", "xrz", "xrgain", "xshift"]
+OUTPUT_ROW = ["xsense " * 8, "xcbdiode", "xcascode " * 4, "xfollow xfollow", "xsink xsink"]
+RESISTORS = ["dummy xrt1 xrt2 xrb1 xrb2 dummy", "xrz", "xshift", "xrgain"]
 RESISTOR_SEGMENTS = {"xrgain": 3}
 MIM_ROWS = [["xcc1", "xcc2", "xcc3", "xcf1", "xcf2"], ["xshiftc1+xshiftctop1", "xshiftc2+xshiftctop2", "xlag+xlagtop", "xwcap"]]
 
@@ -229,6 +232,7 @@ def draw_chain(pen, x0, fingers, kind):
         return -LEVEL0 - LEVEL_PITCH * number
 
     stubs, x, centres = [], x0, []
+    strip = WIDE_STRIP if {device.name for device in real} & WIDE else STRIP
     strips = [fingers[0][2]] + [right for *_, right in fingers]
     lengths = [device.size("l") if device else None for device, *_ in fingers]
     for index, length in enumerate(lengths):
@@ -236,8 +240,8 @@ def draw_chain(pen, x0, fingers, kind):
             lengths[index] = lengths[index + 1] if index == 0 else lengths[index - 1]
     strip_x = []
     for index, net in enumerate(strips):
-        strip_x.append(x + STRIP // 2)
-        x += STRIP
+        strip_x.append(x + strip // 2)
+        x += strip
         if index < len(fingers):
             centres.append(x + lengths[index] // 2)
             x += lengths[index]
@@ -287,8 +291,8 @@ def draw_chain(pen, x0, fingers, kind):
     return left, right, stubs, level_y(len(gates)) - PAD // 2, width
 
 
-def transistor_row(layout, name, chains, devices, kind):
-    """Chains left to right on one tap strip; PMOS chains in wells grouped by their bulk net."""
+def transistor_row(layout, name, chains, devices):
+    """Chains left to right between two tap strips, grouped by kind and bulk net; each PMOS group in its own well."""
     cell = layout.create_cell(name)
     pen = Pen(cell)
     groups = []
@@ -298,15 +302,16 @@ def transistor_row(layout, name, chains, devices, kind):
         if len(bulks) != 1:
             sys.exit(f"chain '{names}': bulks {bulks}")
         bulk = bulks.pop()
+        kind = fingers[0][0].kind if fingers[0][0] else fingers[1][0].kind
         if kind == "n" and bulk != "vss":
             sys.exit(f"chain '{names}': an nmos bulk must be vss")
-        if groups and groups[-1][0] == bulk:
-            groups[-1][1].append(fingers)
+        if groups and groups[-1][:2] == (kind, bulk):
+            groups[-1][2].append(fingers)
         else:
-            groups.append((bulk, [fingers]))
+            groups.append((kind, bulk, [fingers]))
 
     x, stubs, bottom, top, spans = 0, [], 0, 0, []
-    for bulk, members in groups:
+    for kind, bulk, members in groups:
         start = x
         for fingers in members:
             # the first pass finds how far the side stubs reach to the left
@@ -318,7 +323,7 @@ def transistor_row(layout, name, chains, devices, kind):
             stubs += chain_stubs
             bottom, top = min(bottom, low), max(top, width + ENDCAP)
             x = right + CHAIN_GAP
-        spans.append((bulk, start, x - CHAIN_GAP))
+        spans.append((kind, bulk, start, x - CHAIN_GAP))
         x += GROUP_GAP
 
     # tap strip along the bottom, one rail and stub per well
@@ -328,7 +333,7 @@ def transistor_row(layout, name, chains, devices, kind):
     upper_bottom = top + 500
     upper_middle = upper_bottom + TAP // 2
     top = upper_bottom + TAP
-    for bulk, start, end in spans:
+    for kind, bulk, start, end in spans:
         rail_x = end + 600
         pen.box("tap", start, tap_bottom, end, tap_top)
         pen.box("psdm" if kind == "n" else "nsdm", start - IMPLANT, tap_bottom - IMPLANT, end + IMPLANT, tap_top + IMPLANT)
@@ -348,7 +353,7 @@ def transistor_row(layout, name, chains, devices, kind):
         pen.box("met1", rail_x - STUB_HALF, middle - 200, rail_x + STUB_HALF, upper_middle + 200)
         if kind == "p":
             pen.box("nwell", start - WELL, tap_bottom - WELL, end + WELL, upper_bottom + TAP + WELL)
-    right = spans[-1][2] + 600 + STUB_HALF
+    right = spans[-1][3] + 600 + STUB_HALF
     return Block(cell, 0, right, tap_bottom - WELL, top + WELL, stubs)
 
 
@@ -573,21 +578,32 @@ def route(top, blocks, ports):
                     x = block.x + stub.x
                     pen.box("met1", x - STUB_HALF, block.y + stub.y, x + STUB_HALF, track_y + 160)
                     pen.via1(x, track_y)
-            tracks.append((net, min(xs), track_y))
+            tracks.append((net, min(xs), max(xs), track_y))
             if net not in order:
                 order.append(net)
         block.channel_top = base + len(nets) * TRACK_PITCH
     for bar_net, (low, high) in getattr(blocks[0], "bars", {}).items():
-        tracks.append((bar_net, None, blocks[0].y + (low + high) // 2))
+        tracks.append((bar_net, None, None, blocks[0].y + (low + high) // 2))
         if bar_net not in order:
             order.append(bar_net)
 
-    # rail_sense next to vrail, so that ldo joins them with a short strap
+    # A net within one channel keeps to its track. The output stage's nodes take the trunks nearest the rows,
+    # and gain's stands apart, because wiring on gain lowers the pole that xrgain sets there. rail_sense goes next to vrail, so that ldo
+    # joins them with a short strap.
+    channels = {net: sum(track[0] == net for track in tracks) for net in order}
+    order = [net for net in order if channels[net] > 1 or net in ports]
+    order = [net for net in NEAR if net in order] + [net for net in order if net not in NEAR]
     order.remove("rail_sense")
     order.insert(order.index("vrail") + 1, "rail_sense")
-    trunk_x = {net: right + 2000 + index * TRUNK_PITCH for index, net in enumerate(order)}
+    trunk_x, x = {}, right + 2000
+    for net in order:
+        trunk_x[net] = x + (2 * TRUNK_PITCH if net == "gain" else 0)
+        x = trunk_x[net] + (3 if net == "gain" else 1) * TRUNK_PITCH
     spans = {}
-    for net, start, track_y in tracks:
+    for net, start, end, track_y in tracks:
+        if net not in trunk_x:
+            pen.box("met2", start - 200, track_y - TRACK // 2, end + 200, track_y + TRACK // 2)
+            continue
         x = trunk_x[net]
         if start is not None:
             pen.box("met2", start - 200, track_y - TRACK // 2, x + 200, track_y + TRACK // 2)
@@ -618,7 +634,7 @@ def main():
     devices = read_netlist(arguments.netlist, "ldo_open")
     devices.pop("xdecap")
     drawn = set()
-    for chains in (NMOS_ROW, PMOS_ROW, WELL_ROW):
+    for chains in (NMOS_ROW, PMOS_ROW, OUTPUT_ROW):
         drawn |= {name for names in chains for name in names.split() if name != "dummy"}
     drawn |= {name for group in RESISTORS for name in group.split() if name != "dummy"}
     drawn |= {part for row in MIM_ROWS for entry in row for part in entry.split("+")} | {"xpass"}
@@ -634,11 +650,12 @@ def main():
     decap.copy_tree(decap_layout.top_cell())
     decap_box = decap.bbox()
 
+    # The output stage's row sits just over the resistors, so that gain's trunk is short.
     blocks = [pass_row(layout, devices),
-              transistor_row(layout, "ldo_nmos", NMOS_ROW, devices, "n"),
-              transistor_row(layout, "ldo_pmos", PMOS_ROW, devices, "p"),
-              transistor_row(layout, "ldo_wells", WELL_ROW, devices, "p"),
-              resistor_row(layout, devices)]
+              transistor_row(layout, "ldo_nmos", NMOS_ROW, devices),
+              transistor_row(layout, "ldo_pmos", PMOS_ROW, devices),
+              resistor_row(layout, devices),
+              transistor_row(layout, "ldo_output", OUTPUT_ROW, devices)]
     blocks += [mim_row(layout, f"ldo_mim{index}", row, devices) for index, row in enumerate(MIM_ROWS)]
 
     y = decap_box.top + 6000
