@@ -13,4 +13,4 @@ build/layout/ldo.gds build/layout/ldo_open.gds &: tools/draw_ldo.py circuits/ldo
 # the LDO's picture in doc/, committed
 .PHONY: ldo_png
 ldo_png: build/layout/ldo.gds
-	$(PYTHON_EXE) tools/plot_bank.py --gds $< --png doc/ldo_layout.png
+	$(PYTHON_EXE) tools/plot_bank.py --gds $< --png doc/ldo_layout.png --width 900
