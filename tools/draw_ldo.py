@@ -4,7 +4,6 @@ decap, and ldo, which joins ldo_open's two sides of the rail."""
 
 import argparse
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,8 +26,6 @@ OPEN_PORTS = ["avdd", "vss", "vref", "ibias", "vrail", "rail_sense", "pda", "pda
 # Dimensions in nm
 GRID = 5
 STRIP = 600            # source or drain between gates
-WIDE_STRIP = 1000      # the follower's, to keep its strips' metal off gain's poly
-WIDE = {"xfollow"}
 CUT = 170
 CUT_PITCH = 360
 LI_HALF = 125
@@ -60,7 +57,7 @@ RESISTOR_PITCH = 1600
 MIM_GAP = 4000
 BAR = 3000             # the pass device's avdd and vrail bars
 
-# device order in the rows; a name once per finger, "|" ends a chain
+# rows of chains, one diffusion each, left to right; a device's name once per finger
 NMOS_ROW = [
     "dummy xnp xnb1 xnb2 xnb3 xnb4 xnb5 dummy", "dummy xn1 xn2 dummy", "xcbsink xwhold", "xn3", "xoffib xoffrail",
     "xpresetfw", "xwclr xwclrb", "xwoff", "xbleed1 xbleed2", "xfswitch",
@@ -212,7 +209,8 @@ def chain_fingers(names, devices):
 
 
 def draw_chain(pen, x0, fingers, kind):
-    """One diffusion from x0, diff bottom at y = 0. Returns (right edge, stubs, lowest level, lvt)."""
+    """One diffusion from x0, diff bottom at y = 0. Returns its extent with the side stubs, its stubs, the lowest
+    gate pad's edge and the finger width."""
     real = [device for device, *_ in fingers if device]
     widths = {device.size("w") // int(device.parameters.get("nf", 1)) for device in real}
     if len(widths) != 1:
@@ -232,16 +230,15 @@ def draw_chain(pen, x0, fingers, kind):
         return -LEVEL0 - LEVEL_PITCH * number
 
     stubs, x, centres = [], x0, []
-    strip = WIDE_STRIP if {device.name for device in real} & WIDE else STRIP
     strips = [fingers[0][2]] + [right for *_, right in fingers]
     lengths = [device.size("l") if device else None for device, *_ in fingers]
     for index, length in enumerate(lengths):
         if length is None:
             lengths[index] = lengths[index + 1] if index == 0 else lengths[index - 1]
     strip_x = []
-    for index, net in enumerate(strips):
-        strip_x.append(x + strip // 2)
-        x += strip
+    for index in range(len(strips)):
+        strip_x.append(x + STRIP // 2)
+        x += STRIP
         if index < len(fingers):
             centres.append(x + lengths[index] // 2)
             x += lengths[index]
@@ -319,7 +316,7 @@ def transistor_row(layout, name, chains, devices):
             left, *_ = draw_chain(probe, 0, fingers, kind)
             layout.delete_cell(probe.cell.cell_index())
             left_reach = -left
-            chain_left, right, chain_stubs, low, width = draw_chain(pen, x + left_reach, fingers, kind)
+            _, right, chain_stubs, low, width = draw_chain(pen, x + left_reach, fingers, kind)
             stubs += chain_stubs
             bottom, top = min(bottom, low), max(top, width + ENDCAP)
             x = right + CHAIN_GAP
@@ -563,8 +560,7 @@ def route(top, blocks, ports):
     pen = Pen(top)
     order, tracks = [], []
     right = max(block.x + block.right for block in blocks)
-    y = blocks[0].y + blocks[0].top
-    for index, block in enumerate(blocks):
+    for block in blocks:
         nets = []
         for stub in sorted(block.stubs, key=lambda stub: stub.x):
             if stub.net not in nets:
@@ -581,7 +577,6 @@ def route(top, blocks, ports):
             tracks.append((net, min(xs), max(xs), track_y))
             if net not in order:
                 order.append(net)
-        block.channel_top = base + len(nets) * TRACK_PITCH
     for bar_net, (low, high) in getattr(blocks[0], "bars", {}).items():
         tracks.append((bar_net, None, None, blocks[0].y + (low + high) // 2))
         if bar_net not in order:
