@@ -23,6 +23,7 @@ include mk/crossings.mk
 include mk/datasheet.mk
 include mk/layout_bias.mk
 include mk/layout_shifters.mk
+include mk/layout_ldo.mk
 
 build: rtl netlists layout
 
