@@ -1,11 +1,14 @@
 * clotiq ldo: 1.40 V rail for the comparator bank
 
+* The decap is a cell of its own beside the core, so the benches can simulate
+* the drawn core with the decap's three devices in place of its extracted array.
 .subckt ldo avdd vss vref ibias vrail pda pdab
 xcore avdd vss vref ibias vrail vrail pda pdab ldo_open
+xdecap vrail vss ldo_decap
 .ends ldo
 
 * ldo_open has the rail split into the side that drives it (vrail: pass device,
-* decap and the bank outside) and the side that senses it (rail_sense: sense
+* and the decap and the bank outside) and the side that senses it (rail_sense: sense
 * device, cascode bias and divider). Both loops of the regulator cross that
 * cut, so ldo_loop breaks them there at once.
 .subckt ldo_open avdd vss vref ibias vrail rail_sense pda pdab
@@ -145,18 +148,16 @@ xrt2 top_mid fb vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1 fb bottom_mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 bottom_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-* decap
-* About 2.6 nF from vrail to vss in ldo_decap, below. vin reaches the rail
-* through the bank's 11 pF of input capacitance, so above the loop's crossing
-* only this capacitance holds the rail. 210 cells of the first decap held the
-* margins with the bank at 0.5 mA; the bank that tracks over temperature peaks
-* at 1.8 mA at ff_hot, where the loop crosses higher: 2.1 nF gave 44.9 deg there,
-* 2.6 nF 48.8 deg, and 46.1 deg at worst over ldo_loop's points.
-xdecap vrail vss ldo_decap
-
 .ends ldo_open
 
 
+* decap
+* About 2.6 nF from vrail to vss. vin reaches the rail through the bank's 11 pF
+* of input capacitance, so above the loop's crossing only this capacitance holds
+* the rail. The bank that tracks over temperature peaks at 1.8 mA at ff_hot,
+* where the loop crosses highest: 2.1 nF gave 44.9 deg there on the schematic
+* and 2.6 nF 48.8 deg (LDO note, With the bank that tracks).
+*
 * ldo_decap is an array of one unit: a single nfet gate of 99 x 15 um with both
 * MIM layers over it. The lower MIM plate lies wholly inside the gate, so it
 * straddles no diffusion, poly, li or met1 edge (capm.10), and the upper one is

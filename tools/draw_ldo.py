@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Draw the LDO from its netlist: ldo_open in rows of devices, each with a routing channel above it, over the
-decap, and ldo, which joins ldo_open's two sides of the rail."""
+"""Draw the LDO from its netlist: ldo_open in rows of devices, each with a routing channel above it, and ldo,
+which places ldo_open over the decap cell, joins its two sides of the rail and ties the decap to vrail and vss."""
 
 import argparse
 import re
@@ -56,11 +56,12 @@ RESISTOR = 350
 RESISTOR_PITCH = 1600
 MIM_GAP = 4000
 BAR = 3000             # the pass device's avdd and vrail bars
+PAD_HALF = 3000        # the vss pad that meets the decap's met5
 
 # rows of chains, one diffusion each, left to right; a device's name once per finger
 NMOS_ROW = [
     "dummy xnp xnb1 xnb2 xnb3 xnb4 xnb5 dummy", "dummy xn1 xn2 dummy", "xcbsink xwhold", "xn3", "xoffib xoffrail",
-    "xpresetfw", "xwclr xwclrb", "xwoff", "xbleed1 xbleed2", "xfswitch",
+    "xpresetfw", "xwclr xwclrb xwclrb2", "xwoff", "xbleed1 xbleed2", "xfswitch",
 ]
 PMOS_ROW = [
     "dummy xp1 xp2 xp2 xp1 dummy", "dummy xptail xpl1 xpl2 xpp dummy", "xfsource " * 8,
@@ -627,7 +628,6 @@ def main():
     arguments = parser.parse_args()
 
     devices = read_netlist(arguments.netlist, "ldo_open")
-    devices.pop("xdecap")
     drawn = set()
     for chains in (NMOS_ROW, PMOS_ROW, OUTPUT_ROW):
         drawn |= {name for names in chains for name in names.split() if name != "dummy"}
@@ -653,16 +653,15 @@ def main():
               transistor_row(layout, "ldo_output", OUTPUT_ROW, devices)]
     blocks += [mim_row(layout, f"ldo_mim{index}", row, devices) for index, row in enumerate(MIM_ROWS)]
 
-    y = decap_box.top + 6000
+    y = 0
     for block in blocks:
         block.x, block.y = 0, y - block.bottom
         top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(block.x, block.y)))
         nets = len({stub.net for stub in block.stubs})
         y = block.y + block.top + ROW_GAP + nets * TRACK_PITCH + ROW_GAP
-    top.insert(db.CellInstArray(decap.cell_index(), db.Trans(0, 0)))
     trunk_x, spans = route(top, blocks, OPEN_PORTS)
 
-    # decap: vrail bar to the met4 sheet, the vss trunk to the met5 sheet
+    # pads for the decap: the vrail bar up to met4, the vss trunk's foot up to met5
     pen = Pen(top)
     passing = blocks[0]
     bar_low, bar_high = passing.y, passing.y + BAR
@@ -670,29 +669,35 @@ def main():
     pen.cuts("via2", 500, bar_low + 500, end - 500, bar_high - 500, VIA2, 800)
     pen.box("met3", 300, bar_low + 300, end - 300, bar_high - 300)
     pen.cuts("via3", 500, bar_low + 500, end - 500, bar_high - 500, VIA3, 800)
-    pen.box("met4", 300, decap_box.top - 3000, end - 300, bar_high - 300)
-    x = trunk_x["vss"]
-    low = spans["vss"][0]
-    pen.box("met3", x - 1000, decap_box.top + 1500, x + 1000, decap_box.top + 4000)
-    pen.box("met3", x - TRUNK // 2, decap_box.top + 1500, x + TRUNK // 2, low)
-    pen.box("met4", x - 1000, decap_box.top + 1500, x + 1000, decap_box.top + 4000)
-    pen.cuts("via3", x - 1000, decap_box.top + 1500, x + 1000, decap_box.top + 4000, VIA3, 800)
-    pen.square("via4", x, decap_box.top + 2750, VIA4)
-    pen.box("met5", x - 1000, decap_box.top - 3000, x + 1000, decap_box.top + 4000)
+    pen.box("met4", 300, bar_low + 300, end - 300, bar_high - 300)
+    vss_x = trunk_x["vss"]
+    pad = (vss_x - PAD_HALF, bar_low - 500 - 2 * PAD_HALF, vss_x + PAD_HALF, bar_low - 500)
+    pen.box("met3", *pad)
+    pen.box("met3", vss_x - TRUNK // 2, pad[3], vss_x + TRUNK // 2, spans["vss"][0])
+    pen.box("met4", *pad)
+    pen.cuts("via3", *pad, VIA3, 800)
+    pen.box("met5", *pad)
+    pen.cuts("via4", pad[0] + 400, pad[1] + 400, pad[2] - 400, pad[3] - 400, VIA4, 1600)
 
-    # ldo: both trunks of the rail rise past the others and a met2 strap joins them
+    # ldo: the core over the decap, joined by a met4 vrail bar as wide as the pass device's and a met5 vss bar
     wrapper = layout.create_cell("ldo")
-    wrapper.insert(db.CellInstArray(top.cell_index(), db.Trans(0, 0)))
+    core_y = decap_box.top + 1500 - pad[1]
+    wrapper.insert(db.CellInstArray(top.cell_index(), db.Trans(0, core_y)))
+    wrapper.insert(db.CellInstArray(decap.cell_index(), db.Trans(0, 0)))
     pen = Pen(wrapper)
-    strap_y = max(high for low, high in spans.values()) + 1500
+    pen.box("met4", 300, decap_box.top - 3000, end - 300, core_y + bar_high - 300)
+    pen.box("met5", pad[0], decap_box.top - 3000, pad[2], core_y + pad[3])
+
+    # both trunks of the rail rise past the others and a met2 strap joins them
+    strap_y = core_y + max(high for low, high in spans.values()) + 1500
     for net in ("vrail", "rail_sense"):
         x = trunk_x[net]
-        pen.box("met3", x - TRUNK // 2, spans[net][1], x + TRUNK // 2, strap_y + 300)
+        pen.box("met3", x - TRUNK // 2, core_y + spans[net][1], x + TRUNK // 2, strap_y + 300)
         pen.square("via2", x, strap_y, VIA2)
     pen.box("met2", trunk_x["vrail"] - 200, strap_y - TRACK // 2, trunk_x["rail_sense"] + 200, strap_y + TRACK // 2)
     for net in PORTS:
         low, high = spans[net]
-        wrapper.shapes(layout.layer(*LABEL)).insert(db.Text(net, db.Trans(trunk_x[net], (low + high) // 2)))
+        wrapper.shapes(layout.layer(*LABEL)).insert(db.Text(net, db.Trans(trunk_x[net], core_y + (low + high) // 2)))
 
     arguments.gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(arguments.gds))
@@ -700,7 +705,7 @@ def main():
     options.select_cell(top.cell_index())
     layout.write(str(arguments.open_gds), options)
     box = wrapper.dbbox()
-    print(f"ldo: {len(devices)} devices and the decap, {box.width():.2f} x {box.height():.2f} um, "
+    print(f"ldo: {len(devices)} devices beside the decap, {box.width():.2f} x {box.height():.2f} um, "
           f"{arguments.gds} and {arguments.open_gds}")
 
 
