@@ -57,22 +57,33 @@ xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * transconductance is A gm(xpass), with A set by gm(xsense) and R(xrgain) but
 * cut by the output resistance of the short xsense and xcascode, and the decap
 * holds the rail above its crossing.
+* gain's resistance and capacitance make the pole nearest the crossing at the
+* bank's peak, so every femtofarad on gain costs phase. The drawn core adds
+* some 55 fF of wiring there (ldo_open as extracted by signoff), so xcascode
+* and xfollow are kept small and xrgain is lower than the schematic alone needs.
 xsense sensed follow rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ own well at the rail, moderate inversion at about 50 uA at tt
-xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=51.48 ps=77.22 $ keeps xsense's output resistance off gain
+xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ keeps xsense's output resistance off gain
 xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak diode: about 0.1 V more vds for xsense, whose output resistance sets A
 xcbsink cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink gain ibias vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=31.2 ps=45.8 $ sets xsense's current, small drain on gain
-xfollow follow_drain gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=42.9 ps=63.6 $ own well, pole near 80 MHz on the pass gate
+xfollow follow_drain gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=25.74 ps=38.16 $ own well; wider moves the pass gate's pole up but loads gain as much
+
+* cascode gate
+* The weak diode holds cascode_gate only loosely, and gain's swing reached it
+* through xcascode's gate-drain capacitance and the wiring beside gain, which
+* took gain and phase from the loop near its crossing. xcbcap ties it to the
+* rail at those frequencies.
+xcbcap cascode_gate rail_sense sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gain node load
-* xrgain sets A above 1 MHz. At 125k it lowers the rail impedance from 1 to
-* 10 MHz by a third, where the bank's current on a slow full-scale sine and
-* the supply tone land. xlag takes it off below about 1 MHz, so there gain sees
-* only the sink and the cascode, which holds the rail against the slow part of
-* a ramp. A smaller xlag keeps A high at the tone's 1 MHz.
-xrgain gain lag vss sky130_fd_pr__res_high_po w=0.35 l=120 $ about 125k
-xlag lag vss sky130_fd_pr__cap_mim_m3_1 w=30 l=10
-xlagtop vss lag sky130_fd_pr__cap_mim_m3_2 w=30 l=10 $ reversed on the shared met4, as in the decap cell
+* xrgain sets A above 1 MHz, together with the output resistance of the sink
+* and the cascode, which is of the same order. xlag takes xrgain off below
+* about 1 MHz, so there gain sees only the sink and the cascode, which holds
+* the rail against the slow part of a ramp. xlag grows as xrgain shrinks, to
+* keep that corner where it was at 125k.
+xrgain gain lag vss sky130_fd_pr__res_high_po w=0.35 l=90 $ about 94k
+xlag lag vss sky130_fd_pr__cap_mim_m3_1 w=30 l=13
+xlagtop vss lag sky130_fd_pr__cap_mim_m3_2 w=30 l=13 $ reversed on the shared met4, as in the decap cell
 
 * level shift
 * The follower's current through xshift lifts drive 0.23 to 0.46 V above its

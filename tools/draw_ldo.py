@@ -70,7 +70,7 @@ PMOS_ROW = [
 OUTPUT_ROW = ["xsense " * 8, "xcbdiode", "xcascode " * 4, "xfollow xfollow", "xsink xsink"]
 RESISTORS = ["dummy xrt1 xrt2 xrb1 xrb2 dummy", "xrz", "xshift", "xrgain"]
 RESISTOR_SEGMENTS = {"xrgain": 3}
-MIM_ROWS = [["xcc1", "xcc2", "xcc3", "xcf1", "xcf2"], ["xshiftc1+xshiftctop1", "xshiftc2+xshiftctop2", "xlag+xlagtop", "xwcap"]]
+MIM_ROWS = [["xcc1", "xcc2", "xcc3", "xcf1", "xcf2"], ["xshiftc1+xshiftctop1", "xshiftc2+xshiftctop2", "xlag+xlagtop", "xwcap", "xcbcap"]]
 
 
 def nm(microns):
@@ -556,18 +556,29 @@ def mim_row(layout, name, entries, devices):
 
 # Channels and trunks
 
+def channel(block):
+    """Track slots of the channel over a block, left to right by first stub, and how many slots it takes.
+    gain keeps an empty slot on each side, so that the tracks beside it add little to its pole."""
+    slots, slot = {}, 0
+    for stub in sorted(block.stubs, key=lambda stub: stub.x):
+        if stub.net in slots:
+            continue
+        if stub.net == "gain" and slot:
+            slot += 1
+        slots[stub.net] = slot
+        slot += 2 if stub.net == "gain" else 1
+    return slots, slot
+
+
 def route(top, blocks, ports):
     """Each block's stubs rise to one met2 track per net in the channel above it; met3 trunks on the right join them."""
     pen = Pen(top)
     order, tracks = [], []
     right = max(block.x + block.right for block in blocks)
     for block in blocks:
-        nets = []
-        for stub in sorted(block.stubs, key=lambda stub: stub.x):
-            if stub.net not in nets:
-                nets.append(stub.net)
+        slots, _ = channel(block)
         base = block.y + block.top + ROW_GAP
-        for number, net in enumerate(nets):
+        for net, number in slots.items():
             track_y = base + number * TRACK_PITCH + TRACK // 2
             xs = [block.x + stub.x for stub in block.stubs if stub.net == net]
             for stub in block.stubs:
@@ -657,8 +668,7 @@ def main():
     for block in blocks:
         block.x, block.y = 0, y - block.bottom
         top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(block.x, block.y)))
-        nets = len({stub.net for stub in block.stubs})
-        y = block.y + block.top + ROW_GAP + nets * TRACK_PITCH + ROW_GAP
+        y = block.y + block.top + ROW_GAP + channel(block)[1] * TRACK_PITCH + ROW_GAP
     trunk_x, spans = route(top, blocks, OPEN_PORTS)
 
     # pads for the decap: the vrail bar up to met4, the vss trunk's foot up to met5
