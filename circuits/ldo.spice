@@ -41,11 +41,11 @@ xpl2 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 * stage's up to about 0.5 MHz. It must stay below the output stage's lowest
 * crossing, 0.6 MHz with the bank idle at ff_hot, and a faster one rings with
 * the decap near 5 MHz. xcf holds follow still against xsense's gate
-* capacitance. xcc3 slows the amplifier by a quarter, which buys back the idle
-* phase margin at ff_hot that the larger decap takes.
-xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4.5 pF in three
+* capacitance. xcc3 buys back the idle phase margin at ff_hot that first the
+* larger decap and then the lower xrgain took.
+xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 5.4 pF in three
 xcc2 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc3 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=15
+xcc3 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz zero follow vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30k
 xcf1 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two
 xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -59,14 +59,16 @@ xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * holds the rail above its crossing.
 * gain's resistance and capacitance make the pole nearest the crossing at the
 * bank's peak, so every femtofarad on gain costs phase. The drawn core adds
-* some 55 fF of wiring there (ldo_open as extracted by signoff), so xcascode
-* and xfollow are kept small and xrgain is lower than the schematic alone needs.
+* some 55 fF of wiring there (ldo_open as extracted by signoff), so xrgain is
+* lower than the schematic alone needs. Narrower xcascode and xfollow take
+* little off gain and move its dc level, which starves the cascode with the
+* bank idle at ff_hot or the sink at sf_hot.
 xsense sensed follow rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ own well at the rail, moderate inversion at about 50 uA at tt
-xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ keeps xsense's output resistance off gain
+xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=51.48 ps=77.22 $ keeps xsense's output resistance off gain
 xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak diode: about 0.1 V more vds for xsense, whose output resistance sets A
 xcbsink cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink gain ibias vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=2 ad=4.06 as=8.12 pd=31.2 ps=45.8 $ sets xsense's current, small drain on gain
-xfollow follow_drain gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=25.74 ps=38.16 $ own well; wider moves the pass gate's pole up but loads gain as much
+xfollow follow_drain gain shifted shifted sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=42.9 ps=63.6 $ own well, pole near 80 MHz on the pass gate
 
 * cascode gate
 * The weak diode holds cascode_gate only loosely, and gain's swing reached it
