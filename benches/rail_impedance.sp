@@ -11,7 +11,8 @@ rsource source vin 50
 itest 0 vrail dc 0 ac 1
 
 xbias avdd 0 ibias 0 avdd bias
-xldo avdd 0 vref ibias vrail 0 avdd ldo
+xldo avdd 0 vref ibias vrail vrail 0 avdd ldo_open
+xdecap vrail 0 ldo_decap
 xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 + tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank
 

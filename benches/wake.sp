@@ -11,7 +11,8 @@ vpd pd 0 pwl(0 0 1u 0 1.01u {dvdd} 2.01u {dvdd} 2.02u 0)
 xpd pd pda pdab avdd dvdd 0 pd_shifter
 xbias avdd 0 ibias_out pda pdab bias
 vibias ibias_out ibias 0
-xldo avdd 0 vref ibias vrail pda pdab ldo
+xldo avdd 0 vref ibias vrail vrail pda pdab ldo_open
+xdecap vrail 0 ldo_decap
 xbank vin vrail 0 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 + tb01 tb02 tb03 tb04 tb05 tb06 tb07 tb08 tb09 tb10 tb11 tb12 tb13 tb14 tb15 tiq_bank
 

@@ -225,3 +225,15 @@ At ss_cold the first drawn row gave 276 ps from t to d on a falling edge against
 ## A run-time suffix that lost its leading zero
 
 In the first shifter_delay deck, `set suffix = 0$&k` made "01" into 1, so v(t1) did not exist and all three runs gave no value. The deck now builds the whole net name, as the aperture deck does.
+
+## Decap over more than one MOS finger
+
+The first drawn decap, 26 by 10 cells of two MIM layers over a six-finger nfet, passed signoff's DRC but broke capm.10 of the kit's older KLayout deck (sky130A.lydrc), which signoff does not run: every lower MIM plate straddled the nfet's diffusion, taps, poly, li and met1 edges. As the kit ships that deck, capm.10 runs only with its FEOL switch on. The decap is now 148 units, each one nfet gate of 99/15 um with both MIM plates wholly inside it, and a butted p-tap in every source and drain strip (the taps at the row ends alone gave 180 LU.2 errors in Magic). The 2 um met3 spines first joined the wide met3 sheets with 16 m3.3ab markers in the older deck, and they are now 3.2 um wide. capm.10 gives no marker on the decap or on the whole LDO in that deck with FEOL on, run by hand with klayout -b -r outside CI.
+
+## LDO core rules
+
+The drawn core first broke li.5, via.4a, m2.4 and m4.3, where contact and via arrays ran up to the edges of tap-strip li, bars and MIM islands, and LU.2 and LU.3, where 14 um nmos and 40 um pmos fingers sat too far from a tap. The arrays are inset, a second tap strip runs over each row, and xfsource is eight fingers of 20 um in place of four of 40. The vss pad between the core and the decap first broke met5.3 with its via4 array, which is now inset too. After xwclrb2 was added to the netlist the drawing script stopped with "netlist and floor plan differ" until it drew the device as well.
+
+## Loop on the drawn core
+
+With the core as drawn and extracted, the phase margin at the bank's peak fell from 45.2 to 39.2 deg at ff_hot, and to 39.0 deg at fs_cold (ldo_loop, commit 88b855e). gain carried 76.7 fF of extracted capacitance, and 77 fF put on gain in the schematic alone gave 36.4 deg, against about 0.1 deg for 500 fF on drive. Narrower strips and a moved gate stub left the devices' share almost unchanged, and moving gain's track away from its neighbours cut its wiring from about 68 to 56 fF. A lower xrgain alone gave 42.5 deg at 94k, 45.1 deg at 78k and 46.0 deg at 70k, and with a larger xlag 47.6 deg, but the rail on slow sines rose to 7.66 mV on the schematic core. A twice as wide xsense gave 37.1 deg, as the crossing moved up. More xsink current lowered the peak margin and would cost power, and a longer xsink added drain capacitance to gain (47.6 against 50.2 deg). Twice the level-shift capacitance gained 0.1 deg. 25% more decap gained 1.7 deg at the peak but left 45.07 deg with the bank idle at ff_hot. A smaller xcascode and xfollow gave 46.75 deg but moved gain's dc level, so that xsink left saturation at sf_hot and the rail impedance rose to 9.81 ohm. The kept change is xcbcap from the cascode gate to the rail, xrgain 94k with a larger xlag, 5.4 pF of Miller capacitance and gain's track kept apart, which gives 46.1 deg at worst (fs_cold) on the extracted core (commit 4cdac99, LDO note).

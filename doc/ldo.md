@@ -14,16 +14,19 @@ The switches that turn the LDO off in power-down, the follower's drain switch am
 | xsense | pfet_01v8_lvt 96/0.5, own well at the rail | 35 to 65 uA | common-gate sense device, source on the rail, gate on follow |
 | xcascode | pfet_01v8_lvt 48/0.35 | as xsense | holds xsense's drain, so its output resistance does not load gain |
 | xcbdiode, xcbsink | 5/3 diode on 2 uA | 2 uA | cascode gate about 0.1 V further below the rail than an 8/2 diode puts it, for xsense's drain voltage |
+| xcbcap | 1.8 pF MIM from the cascode gate to the rail | | holds the cascode gate still against gain's swing near the loop's crossing |
 | xsink | nfet_01v8 28/1 | as xsense | sets xsense's current |
-| xrgain, xlag | res_high_po 125k, 1.2 pF MIM over MIM | | gain node load above about 1 MHz |
+| xrgain, xlag | res_high_po 94k, 1.6 pF MIM over MIM | | gain node load above about 1 MHz |
 | xfollow | pfet_01v8_lvt 40/0.35, own well | 50 to 115 uA | source follower onto the pass gate |
 | xshift, xshiftc | res_high_po 3.6k, 7.2 pF MIM | as xfollow | 0.23 to 0.46 V level shift, bypassed above a few MHz |
-| xfsource | pfet_01v8_lvt 160/2 | 80 uA at tt | follower's current |
-| error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 4.5 pF with 30k, 3.6 pF on follow |
+| xfsource | pfet_01v8_lvt 160/2, 8 fingers | 80 uA at tt | follower's current |
+| error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 5.4 pF with 30k, 3.6 pF on follow |
 | divider | four res_high_po 0.35/50 | 7 uA | ratio 2 |
-| decap | 260 cells in twenty-six rows of ten | | 2.6 nF |
+| decap (ldo_decap) | 148 units, each both MIM layers over one nfet_01v8 gate of 99/15 | | 2.58 nF |
 
-A decap cell stacks cap_mim_m3_1 and cap_mim_m3_2, each 30 x 30 um, over an nfet_01v8 of six 30 x 4.5 um fingers, and holds about 10 pF. The netlist lists one cell, a row of ten cells and twenty-six rows, so no instance carries m. The list that it replaces gave m=100 to the kit's devices. ngspice honoured that m: the rail impedance at 100 MHz, where only the decap holds the rail, was the same to five digits with m=100 (commit e42fcb0) and with the ten rows written out (commit 11b38e1) at every corner, for example 1.6971 ohm at tt (rail_impedance). With twelve rows it was 1.3998 ohm, 1/1.21 of that.
+The decap is a cell of its own, ldo_decap, beside the core (ldo_open), and ldo joins the two. A unit stacks cap_mim_m3_1 and cap_mim_m3_2 over one nfet_01v8 gate of 99/15 um, and each lower plate lies wholly inside its gate, as rule capm.10 of the kit's older KLayout deck asks (core layout note, Decap). The netlist lists each of the three kit devices once with m=148, because signoff does not merge the extracted array's 444 devices and they would slow every bench. An earlier decap of 260 cells of 30 x 30 um over six 30 x 4.5 um fingers (2593 pF) broke that rule; the drawn array gives 2622.6 pF extracted at tt and the netlist 2578.4 pF.
+
+The drawn core (ldo_open, extracted by Magic with capacitance only) adds about 56 fF of wiring on gain, where gain's resistance and capacitance make the pole nearest the crossing at the bank's peak. That took the phase margin at ff_hot from 45.2 to 39.2 deg and at fs_cold to 39.0 deg (ldo_loop on the extracted core, commit 88b855e). Commit 4cdac99 ties the cascode gate to the rail with xcbcap, lowers xrgain from 125k to 94k with xlag grown to keep its corner, raises the Miller capacitance from 4.5 to 5.4 pF and keeps gain's track apart from its neighbours. On the extracted core the margin is then 46.1 deg at worst (fs_cold), 46.6 deg at ff_hot and 53.0 deg at ss_cold, and the gain margin at least 16.4 dB. Lowering xrgain costs loop gain between 1 and 10 MHz, so the rail on slow sines moved up (rail_slow_sine on the schematic core 6.31 to 6.68 mV at ff_hot, with `signoff sim` on commits 88b855e and 4cdac99). The tries that were not kept are in the design failures, Loop on the drawn core.
 
 ## Loops
 
