@@ -243,3 +243,21 @@ def test_limits_with_one_or_two_bounds(text, bounds):
 def test_unread_limit_fails(text):
     with pytest.raises(datasheet_table.RunError):
         datasheet_table.parse_limit(text)
+
+
+@pytest.mark.parametrize("headings, label", [
+    (["tiq_bank, extracted by Magic", "bias", "ldo"], "extracted bank, rest schematic"),
+    (["tiq_bank, extracted by Magic", "bias, extracted by Magic", "level_shifter_row, extracted by Magic", "ldo"],
+     "extracted core, LDO schematic"),
+    (["bias, extracted by Magic", "ldo_open, extracted by Magic", "tiq_bank, extracted by Magic", "ldo_decap"],
+     "extracted core, decap schematic"),
+    (["bias, extracted by Magic", "ldo"], "extracted bias, rest schematic"),
+    (["bias", "ldo"], "schematic"),
+])
+def test_source_names_what_was_extracted(tmp_path, headings, label):
+    folder = tmp_path / "psrr" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench psrr\n" + "".join(f"* {line}\n" for line in headings))
+    psrr = datasheet_table.Row(name="psrr_1meg", about="about", figure="psrr.rejection_1meg_db", unit="dB",
+                               minimum=20.0, maximum=None, corners=["tt"], stretch=False)
+    assert datasheet_table.source(psrr, tmp_path, {}) == label

@@ -19,14 +19,16 @@ LOGIC_SOURCES = {
     "encoder_flow": "routed design, OpenROAD",
 }
 MODEL_BENCHES = {
-    "model": "model, from block runs of the extracted bank, rest schematic",
-    "agreement": "model against the whole converter, extracted bank, rest schematic",
+    "model": "model, from block runs of the extracted core, LDO schematic",
+    "agreement": "model against the whole converter, extracted core, LDO schematic",
 }
 # figures of a converter bench that compare the model with it
 MODEL_FIGURES = {
-    "sine.sndr_gap_db": "model against the whole converter, extracted bank, rest schematic",
+    "sine.sndr_gap_db": "model against the whole converter, extracted core, LDO schematic",
 }
 CONVERTER_SOURCE = "extracted bank, rest schematic"
+# The drawn blocks other than the LDO's core; the decap is always simulated from its netlist.
+DRAWN = {"tiq_bank", "level_shifter_row", "pd_shifter", "bias"}
 
 
 class RunError(ValueError):
@@ -214,6 +216,8 @@ def source(row, spec_folder, values):
         extracted = sorted(name for name, mark in headings if mark)
         if extracted == ["tiq_bank"]:
             labels.add(CONVERTER_SOURCE)
+        elif "tiq_bank" in extracted and set(extracted) <= DRAWN | {"ldo_open"}:
+            labels.add("extracted core, decap schematic" if "ldo_open" in extracted else "extracted core, LDO schematic")
         elif not extracted:
             labels.add("schematic")
         else:

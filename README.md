@@ -87,12 +87,12 @@ The comparators' dynamics, and why the aperture row is out of reach within the p
 
 | Block | File | Form |
 |---|---|---|
-| pd_shifter | circuits/pd_shifter.spice | hand-written SPICE, pd from dvdd to avdd swing, cross-coupled PMOS latch (power-down note) |
-| bias | circuits/bias.spice | hand-written SPICE, beta multiplier on res_high_po with start-up and power-down switches |
-| ldo | circuits/ldo.spice | hand-written SPICE, pfet_01v8_lvt pass device in a flipped-voltage-follower output stage, two-stage Miller amplifier, res_high_po divider, 2.6 nF of stacked MIM over MOS capacitance (LDO note), power-down switches, wake order and wake load (power-down note) |
+| pd_shifter | circuits/pd_shifter.spice, tools/draw_shifters.py | hand-written SPICE, pd from dvdd to avdd swing, cross-coupled PMOS latch (power-down note); drawn (analog core layout note) |
+| bias | circuits/bias.spice, tools/draw_bias.py | hand-written SPICE, beta multiplier on res_high_po with start-up and power-down switches; drawn |
+| ldo, ldo_open, ldo_decap | circuits/ldo.spice, tools/draw_ldo.py, tools/draw_decap.py | hand-written SPICE, pfet_01v8_lvt pass device in a flipped-voltage-follower output stage, two-stage Miller amplifier, res_high_po divider, power-down switches, wake order and wake load (ldo_open; LDO note, power-down note), and 2.58 nF of stacked MIM over MOS capacitance (ldo_decap); ldo joins the two; both drawn |
 | tiq_comp_01 to tiq_comp_15, tiq_gain | circuits/xschem/*.sch | xschem schematics, typed out by tools/gen_comparators.py from its sizing table; the netlists in circuits/ are written by xschem (mk/netlists.mk) |
 | tiq_bank | circuits/tiq_bank.spice, tools/draw_bank.py | SPICE netlist of the fifteen cells and two dummies, typed out by tools/gen_comparators.py; its layout is drawn by tools/draw_bank.py from the sizing table and the cell netlists (doc/bank_layout.md), and every converter bench simulates the extracted bank |
-| level_shifter | circuits/level_shifter.spice | hand-written SPICE, cross-coupled PMOS to dvdd and an inverter |
+| level_shifter, level_shifter_row | circuits/level_shifter.spice, circuits/level_shifter_row.spice, tools/draw_shifters.py | hand-written SPICE, cross-coupled PMOS to dvdd and an inverter, fifteen in a row at the bank's pitch; the row is drawn |
 | clotiq_encoder | rtl/clotiq_encoder.sv | SystemVerilog, run in ngspice through d_cosim and Icarus (circuits/encoder_cosim.spice, whose image holds ready low for 4 clocks after reset instead of 8192, so that a converter bench converts from its start; the wake_codes bench runs the RTL's own count) |
 | clotiq | circuits/clotiq.spice | top netlist |
 
@@ -124,7 +124,7 @@ and every test, as CI runs it, is
 | make transfer_24 | the transfer bench with 24 further mismatch samples (seed 7) at ss_cold and ff_hot |
 | make ldo_load | the regulator with the bank idle and with 1.5 mA more, every corner |
 | make rail_ripple | bias, LDO and bank on full-scale sines at 49.8 and 4.88 MHz and a 1 us ramp, and the rail's recovery from over-range, every corner |
-| make layout | the bank's GDS under build/layout, from tools/draw_bank.py |
+| make layout | every drawn block's GDS under build/layout (analog core layout note) |
 | make crossings | each block's shortest bench at the four corner crossings (doc/crossings.md) |
 | make datasheet_plots, make datasheet_table | the datasheet's plots and table of rows from the CI run's build/signoff/clotiq |
 

@@ -9,9 +9,9 @@ The thermometer register in the encoder samples the comparators directly. The co
                  |                                           |
   vref ----> [ ldo ] <-- ibias -- [ bias ]                   |
                  |                                           |
-                 +--> vrail (1.40 V, 2.6 nF inside)          |
+                 +--> vrail (1.40 V, 2.58 nF inside)         |
                  |                                           v
-  vin -------> [ tiq_bank ] --- t, tb (15 pairs) ---> [ level_shifter x15 ]
+  vin -------> [ tiq_bank ] --- t, tb (15 pairs) ---> [ level_shifter_row ]
                15 comparators, 2 dummies                     |
                                                              v
   clk, rst_n, pd ----------------------------------> [ clotiq_encoder ] ---> code[3:0], ready
@@ -21,12 +21,15 @@ The thermometer register in the encoder samples the comparators directly. The co
 
 | Block | Built as | What the figures below simulate |
 |---|---|---|
-| pd_shifter | SPICE schematic | schematic |
-| bias | SPICE schematic | schematic |
-| ldo, with its decap of stacked MIM over MOS capacitance | SPICE schematic, not drawn | schematic |
-| tiq_bank | drawn, 356.58 x 35.85 um as tools/draw_bank.py reports it. DRC and LVS pass in the bank's own configuration, signoff/tiq_bank.toml, in the CI run | extracted from its layout, capacitance only |
-| level_shifter | SPICE schematic | schematic |
+| pd_shifter | drawn, 9.05 x 6.90 um | extracted from its layout, capacitance only |
+| bias | drawn, 49.61 x 17.10 um | extracted |
+| ldo_open (the LDO's core) | drawn, 199.20 x 281.69 um | extracted in the regulator and power-down benches, schematic in the whole-converter benches |
+| ldo_decap | drawn, 606.06 x 414.00 um | its netlist, three kit devices with m=148 |
+| tiq_bank | drawn, 356.58 x 35.85 um | extracted |
+| level_shifter_row | drawn, 356.58 x 5.02 um | extracted |
 | clotiq_encoder | SystemVerilog, routed on sky130_fd_sc_hd by the OpenROAD flow | RTL in Icarus, inside ngspice through d_cosim |
+
+Each drawn block passes DRC and LVS in its own configuration in signoff/ (analog core layout note).
 
 Unless a figure says otherwise it comes from the CI run of commit a78b748 (`signoff run` on every configuration in signoff/). Every bench of that run ran and printed its figures; its spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records (signoff/pending, lock_out_of_reach), so the run has no verdict. Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
 
@@ -137,6 +140,20 @@ The wake also holds when pd rises during a full-scale sine (2.62 us at worst, ss
 ![vrail and the bias current through a power-down and wake at tt and ss_cold](datasheet_wake.png)
 
 vrail and the bias current through the wake bench's 1 us power-down, and after its 10 ms one, at tt and ss_cold (wake bench of the CI run). The bias current comes back within a fraction of a microsecond of pd falling, as read off the plot, and overshoots before it settles. The rail overshoots by up to 0.2 V after the long power-down and settles within 5 us.
+
+## Area
+
+| Block | Outline (um) | Area (mm2) |
+|---|---|---|
+| tiq_bank | 356.58 x 35.85 | 0.0128 |
+| level_shifter_row | 356.58 x 5.02 | 0.0018 |
+| pd_shifter | 9.05 x 6.90 | 0.0001 |
+| bias | 49.61 x 17.10 | 0.0008 |
+| ldo_open | 199.20 x 281.69 | 0.0561 |
+| ldo_decap | 606.06 x 414.00 | 0.2509 |
+| analog blocks in all | | 0.3225 |
+
+The decap is 78% of the analog area. The LDO as drawn places its core over the decap in an outline of 606.06 by 698.59 um (0.423 mm2), and the bank, level shifters, bias and pd shifter fit beside the core within it (analog core layout note, Floor plan). The encoder's area is that of its routed design in the OpenROAD flow, and top-level assembly is not drawn. Outlines are those that `make layout` printed at commit 3ff7f5e.
 
 ## Plots
 
