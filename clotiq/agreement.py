@@ -57,9 +57,22 @@ def window_ramp(levels, lsb):
     return points, time + TAIL * PERIOD
 
 
+IMAGE = "$ROOT/build/rtl/clotiq_encoder_cosim.vvp"
+IMAGE_LINK = "encoder_cosim.vvp"
+
+
 def top_netlist(setting):
-    """circuits/clotiq.spice with the encoder's d_cosim image found from the project's root."""
-    cosim = (setting.root / "circuits/encoder_cosim.spice").read_text().replace("$ROOT", str(setting.root))
+    """circuits/clotiq.spice with the encoder's d_cosim image linked into the run folder."""
+    # ngspice lowercases the netlist's text, so a path with capitals would not
+    # be found; the image goes in under a lowercase name that ngspice, run in
+    # the folder, reaches relatively.
+    cosim = (setting.root / "circuits/encoder_cosim.spice").read_text()
+    if IMAGE not in cosim:
+        raise RecordError(f"circuits/encoder_cosim.spice does not name the image as {IMAGE}")
+    link = setting.folder / IMAGE_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(setting.root / IMAGE.removeprefix("$ROOT/"))
+    cosim = cosim.replace(IMAGE, f"./{IMAGE_LINK}")
     top = (setting.root / "circuits/clotiq.spice").read_text()
     top = re.sub(r"^\.include\s+encoder_cosim\.spice\s*$", "", top, flags=re.MULTILINE)
     path = setting.folder / "clotiq_top.spice"

@@ -122,7 +122,8 @@ def run_deck(setting, deck):
         raise RecordError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
     errors = [line for line in result.stdout.splitlines()
               if re.match(r"^\s*(error|Error)\b", line) or "fatal" in line.lower()
-              or "failed!" in line or "timestep too small" in line.lower()]
+              or "failed!" in line or "timestep too small" in line.lower()
+              or "unable to open input file" in line.lower() or "mismatched xspice/co-simulator" in line.lower()]
     if errors:
         raise RecordError(f"{deck.name}: {errors[0].strip()}")
 

@@ -73,3 +73,37 @@ def test_worst_error_is_the_largest_either_sign(order):
     worst, errors = agreement.worst_error(measured, model, LSB)
     assert worst == pytest.approx(0.12)
     assert errors[9] == pytest.approx(-order * 0.12)
+
+
+def project_with_image(root):
+    (root / "circuits").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "build/rtl").mkdir(parents=True)
+    (root / "build/rtl/clotiq_encoder_cosim.vvp").write_text("image\n")
+    (root / "circuits/encoder_cosim.spice").write_text(
+        '.model encoder_image d_cosim simulation="ivlng"\n+ sim_args=["$ROOT/build/rtl/clotiq_encoder_cosim.vvp"]\n')
+    (root / "circuits/clotiq.spice").write_text(".include encoder_cosim.spice\n.subckt clotiq\n.ends clotiq\n")
+    (root / "benches/clock_buffer.spice").write_text("* clock\n")
+
+
+def test_top_netlist_names_the_image_in_lowercase(tmp_path):
+    root = tmp_path / "Checkout"
+    project_with_image(root)
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    setting = agreement.blocks.Setting(root=root, folder=folder, header=folder / "h", netlist=folder / "n",
+                                       corner="tt", vdd=1.8, dvdd=1.8, temp=27.0, seed="1")
+    text = agreement.top_netlist(setting).read_text()
+    assert 'sim_args=["./encoder_cosim.vvp"]' in text
+    assert "Checkout" not in text and ".include encoder_cosim.spice" not in text
+    assert (folder / "encoder_cosim.vvp").read_text() == "image\n"
+
+
+def test_top_netlist_without_the_image_placeholder_fails(tmp_path):
+    root = tmp_path / "checkout"
+    project_with_image(root)
+    (root / "circuits/encoder_cosim.spice").write_text('sim_args=["/elsewhere/image.vvp"]\n')
+    setting = agreement.blocks.Setting(root=root, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n",
+                                       corner="tt", vdd=1.8, dvdd=1.8, temp=27.0, seed="1")
+    with pytest.raises(RecordError):
+        agreement.top_netlist(setting)
