@@ -19,12 +19,12 @@ LOGIC_SOURCES = {
     "encoder_flow": "routed design, OpenROAD",
 }
 MODEL_BENCHES = {
-    "model": "model, from block runs of the extracted core, LDO schematic",
-    "agreement": "model against the whole converter, extracted core, LDO schematic",
+    "model": "model, from block runs of the extracted core, decap schematic",
+    "agreement": "model against the whole converter, extracted core, decap schematic",
 }
 # figures of a converter bench that compare the model with it
 MODEL_FIGURES = {
-    "sine.sndr_gap_db": "model against the whole converter, extracted core, LDO schematic",
+    "sine.sndr_gap_db": "model against the whole converter, extracted core, decap schematic",
 }
 CONVERTER_SOURCE = "extracted bank, rest schematic"
 # The drawn blocks other than the LDO's core; the decap is always simulated from its netlist.

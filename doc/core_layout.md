@@ -62,13 +62,13 @@ The array extracts as 444 devices, which signoff does not merge, so the converte
 
 ## What the converter simulates
 
-| Block | In the whole-converter benches | In the regulator and power-down benches |
-|---|---|---|
-| tiq_bank, level_shifter_row, pd_shifter, bias | extracted | extracted |
-| ldo_open | schematic | extracted |
-| ldo_decap | schematic (m=148) | schematic (m=148) |
+| Block | Whole-converter deck benches (ramp, transfer, supply, power, aperture, wake_codes) | Command benches (sine, model, agreement) | Regulator and power-down benches |
+|---|---|---|---|
+| tiq_bank, level_shifter_row, pd_shifter, bias | extracted | extracted | extracted |
+| ldo_open | schematic | extracted | extracted |
+| ldo_decap | schematic (m=148) | schematic (m=148) | schematic (m=148) |
 
-ldo_loop, rail_impedance, rail_slow_sine, psrr, startup, wake, pd_modes, pd_input and powerdown instantiate the drawn core. The whole-converter benches keep the LDO's schematic, because the extracted core made the regulator benches 29 to 46% slower in CPU, and on every converter bench that would take CI past its budget (signoff/pending, converter_ldo_schematic).
+signoff gives a deck the extracted netlist only of the cells that it places at its top level. The regulator and power-down benches place ldo_open and ldo_decap, and the command benches list ldo_open among their cells, so its extracted netlist comes ahead of the schematic's and is the one ngspice keeps. The whole-converter deck benches place ldo, whose schematic brings its own ldo_open. Moving them to the drawn core would add about a third to their CPU time, as it did to the regulator benches, and CI is already over its budget on this machine (signoff/pending, converter_ldo_schematic and ci_time).
 
 ## Not covered
 

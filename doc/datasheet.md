@@ -23,7 +23,7 @@ The thermometer register in the encoder samples the comparators directly. The co
 |---|---|---|
 | pd_shifter | drawn, 9.05 x 6.90 um | extracted from its layout, capacitance only |
 | bias | drawn, 49.61 x 17.10 um | extracted |
-| ldo_open (the LDO's core) | drawn, 199.20 x 281.69 um | extracted in the regulator and power-down benches, schematic in the whole-converter benches |
+| ldo_open (the LDO's core) | drawn, 199.20 x 281.69 um | extracted in the regulator, power-down, sine, model and agreement benches, schematic in the other whole-converter benches |
 | ldo_decap | drawn, 606.06 x 414.00 um | its netlist, three kit devices with m=148 |
 | tiq_bank | drawn, 356.58 x 35.85 um | extracted |
 | level_shifter_row | drawn, 356.58 x 5.02 um | extracted |

@@ -237,3 +237,11 @@ The drawn core first broke li.5, via.4a, m2.4 and m4.3, where contact and via ar
 ## Loop on the drawn core
 
 With the core as drawn and extracted, the phase margin at the bank's peak fell from 45.2 to 39.2 deg at ff_hot, and to 39.0 deg at fs_cold (ldo_loop, commit 88b855e). gain carried 76.7 fF of extracted capacitance, and 77 fF put on gain in the schematic alone gave 36.4 deg, against about 0.1 deg for 500 fF on drive. Narrower strips and a moved gate stub left the devices' share almost unchanged, and moving gain's track away from its neighbours cut its wiring from about 68 to 56 fF. A lower xrgain alone gave 42.5 deg at 94k, 45.1 deg at 78k and 46.0 deg at 70k, and with a larger xlag 47.6 deg, but the rail on slow sines rose to 7.66 mV on the schematic core. A twice as wide xsense gave 37.1 deg, as the crossing moved up. More xsink current lowered the peak margin and would cost power, and a longer xsink added drain capacitance to gain (47.6 against 50.2 deg). Twice the level-shift capacitance gained 0.1 deg. 25% more decap gained 1.7 deg at the peak but left 45.07 deg with the bank idle at ff_hot. A smaller xcascode and xfollow gave 46.75 deg but moved gain's dc level, so that xsink left saturation at sf_hot and the rail impedance rose to 9.81 ohm. The kept change is xcbcap from the cascode gate to the rail, xrgain 94k with a larger xlag, 5.4 pF of Miller capacitance and gain's track kept apart, which gives 46.1 deg at worst (fs_cold) on the extracted core (commit 4cdac99, LDO note).
+
+## Encoder image behind a path with capitals
+
+In a CI run from a clone at a path with a capital letter (commit 3ff7f5e), every sine and agreement run gave no figure: "no power in the signal bin" and "code 1 is never reached". Those benches wrote the encoder's d_cosim image into their netlist by its absolute path, and ngspice lowercases a netlist's text, so Icarus could not open the image and the encoder never ran. The deck benches were not hit, because signoff links the image into each run folder under a short lowercase name. The two benches now do the same, and a run whose log says that an image could not be opened, or that d_cosim's port counts do not match, fails at once.
+
+## Faults on a drawn block's schematic
+
+With the bias drawn and the converter benches simulating its extracted netlist, the two planted slips in circuits/bias.spice were no longer caught in the CI run of commit 3ff7f5e: the layout script keeps its own wiring, so the slip never reached the simulation. Their fault commands now simulate the schematics, and the bias's own LVS refuses the drawn bias against either slipped schematic (signoff run signoff/bias.toml --only lvs with each patch applied by hand).
