@@ -678,3 +678,53 @@ built after that round (power-down note).
        commit that held it (db3e657) and the one that removed it.
      - none.
      - Done.
+   * - R22
+     - The drawn LDO core adds about 77 fF of wiring and overlap on gain,
+       where gain's resistance and capacitance make the pole nearest the
+       loop's crossing: the phase margin at the bank's peak fell to 39.2 deg
+       at ff_hot and 39.0 deg at fs_cold (ldo_loop on the extracted core,
+       commit 88b855e).
+     - serious
+     - xcbcap ties the cascode gate to the rail, xrgain 94k in place of
+       125k with a larger xlag, 5.4 pF of Miller capacitance in place of
+       4.5 pF, and gain's track kept apart from its neighbours (LDO note,
+       Circuit; design failures, Loop on the drawn core).
+     - ldo_loop on the extracted core at every corner in CI, and the
+       regulator and power-down benches on the extracted core.
+     - Met, with 1.1 deg to spare: phase margin 46.13 deg at fs_cold and
+       gain margin at least 16.42 dB (CI run of commit 3ff7f5e). The lower
+       loop gain between 1 and 10 MHz costs the rail on slow sines, 5.12 to
+       9.14 mV on the drawn core against 5 mV (rail_slow_sine, same run),
+       listed in signoff/pending.
+   * - m21
+     - The decap stacked its MIM plates over a six-finger nfet, and the
+       lower plate straddled diffusion, taps, poly, li and met1, which rule
+       capm.10 of the kit's older KLayout deck forbids.
+     - minor
+     - One nfet gate of 99/15 um a unit, with both plates wholly inside it,
+       148 units (2578.4 pF in the netlist, 2622.6 pF extracted at tt) in
+       place of 260 cells (2593 pF).
+     - signoff/ldo_decap.toml and signoff/ldo.toml in CI (DRC, LVS,
+       capacitance); the older deck with FEOL on, by hand outside CI.
+     - Met. No capm.10 marker on the decap or on the whole LDO (analog
+       core layout note, Decap).
+   * - m22
+     - The bias's res_high_po units were 1 um wide, a width that the kit
+       does not draw.
+     - minor
+     - 0.69 um by 8.7 um units, the same current within 1%.
+     - signoff/bias.toml in CI.
+     - Met. 9.58 uA at tt and 7.33 uA at ss_cold on the drawn bias.
+   * - m23
+     - The drawn level shifter's falling edge is slower than the
+       schematic's, because its weak latch pmos must charge the wiring on
+       x and y: 276 ps against 203 ps at ss_cold in the first drawing.
+     - minor
+     - Output inverter beside the latch's x side, two contact rows in the
+       channel, x and y kept short (design failures, Slow falling edge of
+       the drawn level shifter).
+     - shifter_delay in signoff/level_shifter_row.toml; every converter
+       bench on the extracted row.
+     - Met within the row's 1 ns: 263 ps falling and 137 ps rising at
+       ss_cold. aperture_rms, already open, moved from 528 to 530 ps at
+       ss_cold (CI runs of commits a78b748 and 3ff7f5e).

@@ -32,52 +32,52 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit a78b748, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. Every bench of that run ran and printed its figures; the spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records, so the run has no verdict (signoff/pending, lock_out_of_reach). A run of .ci/run on a scratch clone of the same commit, whose locked sndr row named three of the attempt records in doc/attempts instead, gave the same figures and ended in SIGNOFF OPEN for clotiq, with only the rows listed in signoff/pending failing and all four planted faults caught, and in SIGNOFF PASS for tiq_bank (167 CPU minutes, 23.0 minutes wall on 8 cores). The analog figures (marked extracted bank, rest schematic) come from the bank as drawn and extracted (capacitance only) with the pd shifter, bias, LDO and level shifters as schematics, the model's from the error model built from block runs of those same netlists, the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. The bank's own configuration, signoff/tiq_bank.toml, checks its layout (DRC, LVS, extraction) and its DC transfer at tt, ss_cold and ff_hot, and ends in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at every corner, the input range and offset by corner, power by block, SNDR against input frequency and the DNL budget.
+Every figure below is from the CI run of commit 3ff7f5e, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold, except where a row names another run. signoff's spec check stops at the locked sndr row, whose out_of_reach entries are words where signoff 1.6c reads the paths of attempt records; the stop is listed in signoff/pending as clotiq:spec:run, a tool fault, and tools/unjudged_rows.py stands in for the rows after it by reading signoff's own status for each from the same run, so CI ends in SIGNOFF OPEN for clotiq. In that run the sine and agreement benches gave no figures, because the clone's path had a capital letter that ngspice lowercased in their encoder image's path (design failures, Encoder image behind a path with capitals); their rows below come from the runs that each names. From says what was simulated: the bank, the level-shifter row, the pd shifter and the bias as drawn and extracted (capacitance only) in every converter bench, the LDO's drawn core in the regulator, power-down and command benches (decap schematic) and its schematic in the other whole-converter benches (LDO schematic), the model's figures from the error model built from block runs of those netlists, and the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. Every drawn block has a configuration of its own in signoff/ that checks its layout (DRC, LVS, extraction) and one row on the extracted block at tt, ss_cold and ff_hot, and each ends in SIGNOFF PASS (analog core layout note). The datasheet (doc/datasheet.md) gives the input range and offset by corner, power by block, the area, SNDR against input frequency and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
-| Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted bank, rest schematic |
-| Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted bank, rest schematic |
-| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.307 LSB | ss_cold sample 1 | extracted bank, rest schematic |
-| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.246 LSB | sf_hot sample 8 | extracted bank, rest schematic |
-| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.200 LSB | tt sample 8 | extracted bank, rest schematic |
-| Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted bank, rest schematic |
-| Supply rejection at 100 kHz | at least 30 dB | 40.1 dB | ss_cold | extracted bank, rest schematic |
-| Supply rejection at 1 MHz | at least 20 dB | 31.1 dB | sf_hot | extracted bank, rest schematic |
-| Supply rejection at 250 MHz | at least 20 dB | 70.3 dB | ff_hot | extracted bank, rest schematic |
-| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.558 mW | tt | extracted bank, rest schematic |
-| LDO phase margin, worst load point | at least 45 deg | 46.1 deg | ff_hot | extracted bank, rest schematic |
-| LDO gain margin, worst load point | at least 10 dB | 16.7 dB | ff_hot | extracted bank, rest schematic |
-| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted bank, rest schematic |
-| Rail settling to 1% | at most 20 us | 7.9 us | ss_cold | extracted bank, rest schematic |
-| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 6.4 ohm | sf_hot | extracted bank, rest schematic |
-| Nominal transfer, no mismatch: DNL | at most 0.15 LSB | 0.124 LSB | ss_cold | extracted bank, rest schematic |
-| Nominal transfer, no mismatch: INL | at most 0.15 LSB | 0.123 LSB | fs_cold | extracted bank, rest schematic |
-| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 16.99 dB (unmet, out of reach) | ss_cold | extracted bank, rest schematic |
-| Comparators that miss that sine | 0 | 2 (unmet, out of reach) | ss_cold | extracted bank, rest schematic |
-| vrail peak to peak over that sine | at most 5 mV | 2.92 mV | ff_hot | extracted bank, rest schematic |
-| How far that sine's vin passes each end transition | 0.98 to 1.02 LSB | 0.997 to 1.001 LSB | ss_cold | extracted bank, rest schematic |
-| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 2.89 mV | ff_hot | extracted bank, rest schematic |
-| vrail peak to peak on a full-scale sine at 5/256 of fs, 20 mV 1 MHz tone, regulator with the bank | at most 5 mV | 6.20 mV (unmet) | ff_hot | extracted bank, rest schematic |
-| Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 528 ps (unmet, out of reach) | ss_cold | extracted bank, rest schematic |
-| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 16.86 dB (unmet, out of reach) | ss_cold sample 3 | model, block runs of the extracted bank, rest schematic |
-| SNDR as above at typical | at least 23 dB | 19.14 dB (unmet) | tt sample 3 | model, as above |
-| SNDR as above (stretch) | at least 24.5 dB | 21.76 dB at best, 16.86 dB at worst (unmet) | ss_cold | model, as above |
-| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.088 LSB | sf_hot | model against extracted bank, rest schematic |
-| Model SNDR against the transistor sine on the same input, tt | within 1 dB | 0.18 dB | tt | model against extracted bank, rest schematic |
-| The same at every corner | within 0.5 dB | 0.34 dB | ff_hot | model against extracted bank, rest schematic |
+| Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted core, LDO schematic |
+| Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted core, LDO schematic |
+| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.325 LSB | ss_cold sample 1 | extracted core, LDO schematic |
+| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.306 LSB | ss_cold sample 7 | extracted core, LDO schematic |
+| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.154 LSB | tt sample 1 | extracted core, LDO schematic |
+| Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted core, LDO schematic |
+| Supply rejection at 100 kHz | at least 30 dB | 38.0 dB | ss_cold | extracted core, decap schematic |
+| Supply rejection at 1 MHz | at least 20 dB | 28.5 dB | sf_hot | extracted core, decap schematic |
+| Supply rejection at 250 MHz | at least 20 dB | 69.4 dB | ff_hot | extracted core, decap schematic |
+| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.559 mW | tt | extracted core, LDO schematic |
+| LDO phase margin, worst load point | at least 45 deg | 46.1 deg | fs_cold | extracted core, decap schematic |
+| LDO gain margin, worst load point | at least 10 dB | 16.4 dB | fs_cold | extracted core, decap schematic |
+| Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted core, decap schematic |
+| Rail settling to 1% | at most 20 us | 10.1 us | ss_cold | extracted core, decap schematic |
+| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 9.4 ohm | ss_cold | extracted core, decap schematic |
+| Nominal transfer, no mismatch: DNL | at most 0.15 LSB | 0.124 LSB | ss_cold | extracted core, LDO schematic |
+| Nominal transfer, no mismatch: INL | at most 0.15 LSB | 0.123 LSB | fs_cold | extracted core, LDO schematic |
+| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 16.99 dB (unmet, out of reach) | ss_cold | extracted bank, rest schematic, CI run of commit a78b748 |
+| Comparators that miss that sine | 0 | 2 (unmet, out of reach) | ss_cold | extracted bank, rest schematic, CI run of commit a78b748 |
+| vrail peak to peak over that sine | at most 5 mV | 2.92 mV | ff_hot | extracted bank, rest schematic, CI run of commit a78b748 |
+| How far that sine's vin passes each end transition | 0.98 to 1.02 LSB | 0.997 to 1.001 LSB | ss_cold | extracted bank, rest schematic, CI run of commit a78b748 |
+| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 3.17 mV | ff_hot | extracted core, LDO schematic |
+| vrail peak to peak on a full-scale sine at 5/256 of fs, 20 mV 1 MHz tone, regulator with the bank | at most 5 mV | 9.14 mV (unmet) | ff_hot | extracted core, decap schematic |
+| Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 530 ps (unmet, out of reach) | ss_cold | extracted core, LDO schematic |
+| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 17.05 dB (unmet, out of reach) | ss_cold sample 3 | model, block runs of the extracted core, decap schematic |
+| SNDR as above at typical | at least 23 dB | 19.12 dB (unmet) | tt sample 3 | model, as above |
+| SNDR as above (stretch) | at least 24.5 dB | 21.71 dB at best, 17.05 dB at worst (unmet) | ss_cold | model, as above |
+| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.088 LSB | sf_hot | model against extracted bank, rest schematic, CI run of commit a78b748 |
+| Model SNDR against the transistor sine on the same input, tt | within 1 dB | 0.18 dB | tt | model against extracted bank, rest schematic, CI run of commit a78b748 |
+| The same at every corner | within 0.5 dB | 0.34 dB | ff_hot | model against extracted bank, rest schematic, CI run of commit a78b748 |
 | Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |
 | Encoder outputs unknown after reset | 0 | 0 | | RTL, Icarus |
 | Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.117 and 0.104 ns | slow and fast Liberty | routed design, OpenROAD |
 | Encoder routing violations | 0 | 0 | | routed design, OpenROAD |
-| Rail settling to 1%, supply ramps with vin at 0 V | at most 20 us | 24.3 us (unmet) | ss_cold | extracted bank, rest schematic |
-| avdd current in power-down, tt | at most 1 uA | 0.037 uA | tt | extracted bank, rest schematic |
-| avdd current in power-down | at most 10 uA | 9.24 uA | ff_hot | extracted bank, rest schematic |
-| The same with vin held at 0 V, 0.50 V, 0.98 V or avdd | at most 10 uA | 9.29 uA | ff_hot | extracted bank, rest schematic |
-| Bias current after a wake from 1 us and 10 ms of power-down | at least 5 uA | 7.30 uA | ss_cold | extracted bank, rest schematic |
-| Rail within 1% after pd falls, 1 us and 10 ms of power-down | at most 20 us | 4.24 us | ss_cold | extracted bank, rest schematic |
-| The same with pd high through a supply ramp, during a sine, and with vin held | at most 20 us | 11.53 us | sf_hot, vin held | extracted bank, rest schematic |
-| Codes other than 0 before ready, and ramp errors after it, two wakes | 0 | 0 | every corner | extracted bank, rest schematic, RTL in d_cosim |
+| Rail settling to 1%, supply ramps with vin at 0 V | at most 20 us | 12.9 us | ss_cold | extracted core, decap schematic |
+| avdd current in power-down, tt | at most 1 uA | 0.038 uA | tt | extracted core, decap schematic |
+| avdd current in power-down | at most 10 uA | 9.41 uA | ff_hot | extracted core, decap schematic |
+| The same with vin held at 0 V, 0.50 V, 0.98 V or avdd | at most 10 uA | 9.48 uA | ff_hot | extracted core, decap schematic |
+| Bias current after a wake from 1 us and 10 ms of power-down | at least 5 uA | 7.33 uA | ss_cold | extracted core, decap schematic |
+| Rail within 1% after pd falls, 1 us and 10 ms of power-down | at most 20 us | 6.02 us | ss_cold | extracted core, decap schematic |
+| The same with pd high through a supply ramp, during a sine, and with vin held | at most 20 us | 11.63 us | sf_hot, vin held | extracted core, decap schematic |
+| Codes other than 0 before ready, and ramp errors after it, two wakes | 0 | 0 | every corner | extracted core, LDO schematic, RTL in d_cosim |
 | Clocks from pd falling to ready rising | exactly 8192 | 8192 | | RTL, Icarus |
 | Failed power-down checks, unknown outputs | 0 | 0 and 0 | | RTL, Icarus |
 
@@ -142,15 +142,15 @@ signoff/pending lists every row that is not met yet, with its figure and reason,
 
 `signoff run signoff/clotiq.toml --release` applies the release bars, under which an open item fails unless it carries out_of_reach. It was last run at commit 92bd7f6 and ended in SIGNOFF FAIL, and it was not run again. Out of reach means here that the row's analysis and at least three recorded attempts show it cannot be met within the specification's other rows, chiefly the power row and the matching floors: the row is still measured at every corner, printed as unmet with its best figure and kept in signoff/pending, and only such a row may stand at a release. The specification's sndr row carries out_of_reach in the locked limits, with the comparator dynamics note's bound and attempts. Of the project's own rows, aperture_rms, sndr_transistor and comparators_toggle carry it in signoff/clotiq.toml, with the same note's records and the design failures on the end comparators. rail_slow_sine is open without it, so the project is not ready for a release.
 
-The open rows, from the CI run of commit a78b748 (sndr and sndr_typical on the error model, the others on the extracted bank with the rest as schematics):
+The open rows, from the CI run of commit 3ff7f5e except where a run is named (sndr and sndr_typical on the error model, the others on the netlists that the table above names):
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| sndr (model) | 16.86 dB at ss_cold, 18.74 dB at sf_hot, 19.14 dB at tt, against 23 dB | each code's offset at its own crossing of the sine; the sizing that meets the static rows within the power row spreads them further (comparator dynamics note, attempt 5); out of reach in the locked limits |
-| sndr_transistor (project) | 16.99 dB at ss_cold, against 23 dB | the same offsets on the transistors; out of reach, with five recorded attempts |
-| sndr_typical (project) | 19.14 dB at tt, against 23 dB | the model at tt, as sndr |
-| comparators_toggle (project) | 2 at ss_cold and 1 at sf_hot, against 0 | comparators 01 and 15 get about one LSB of overdrive at the sine's trough and crest and stay silent; out of reach |
-| aperture_rms (project) | 528 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note); out of reach |
-| rail_slow_sine (project) | 6.20 mV at ff_hot, 5.22 at sf_hot, 5.07 at fs_cold, against 5 mV | the tracking bank draws 706 uA against 474 uA, and its current swing moves the rail; three changes to the regulator recorded (LDO note, With the bank that tracks) |
+| sndr (model) | 17.05 dB at ss_cold, 19.12 dB at tt, against 23 dB | each code's offset at its own crossing of the sine; the sizing that meets the static rows within the power row spreads them further (comparator dynamics note, attempt 5); out of reach in the locked limits |
+| sndr_transistor (project) | 16.99 dB at ss_cold (CI run of commit a78b748), 17.10 dB with the drawn level shifters (signoff sim at commit a17bca4), against 23 dB | the same offsets on the transistors; out of reach, with five recorded attempts |
+| sndr_typical (project) | 19.12 dB at tt, against 23 dB | the model at tt, as sndr |
+| comparators_toggle (project) | 2 at ss_cold (CI run of commit a78b748 and signoff sim at commit a17bca4), against 0 | comparators 01 and 15 get about one LSB of overdrive at the sine's trough and crest and stay silent; out of reach |
+| aperture_rms (project) | 530 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note); out of reach |
+| rail_slow_sine (project) | 9.14 mV at ff_hot and 5.12 mV at best (ss_cold), against 5 mV | on the LDO's drawn core; the tracking bank draws 706 uA against 474 uA and its current swing moves the rail, and the lower xrgain that holds the phase margin on the drawn core cuts the loop gain between 1 and 10 MHz (LDO note, Circuit); three changes to the regulator recorded |
 
-The project's other open items (the stretch SNDR, the LDO's decap stack, which is not drawn, the sizing table's hand sigma, what the error model leaves out, signoff's schematic label, and the locked sndr row's out_of_reach, which signoff cannot read) are listed in signoff/pending with their reasons.
+The project's other open items (the stretch SNDR, the LDO's schematic core in the whole-converter deck benches, the sizing table's hand sigma, what the error model leaves out, signoff's schematic label, signoff's stop at the locked sndr row, and CI's time) are listed in signoff/pending with their reasons.
