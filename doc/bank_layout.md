@@ -43,7 +43,7 @@ signoff/tiq_bank.toml checks the layout against circuits/tiq_bank.spice, which c
 
 ## Results
 
-All figures below come from `signoff run signoff/tiq_bank.toml` in the run of .ci/run on a scratch clone of commit a78b748 (signoff/pending, lock_out_of_reach), on the extracted netlist with capacitance only and no mismatch. The wiring by net was summed from that run's extracted netlist.
+All figures below come from `signoff run signoff/tiq_bank.toml` in the run of .ci/run on a scratch clone of commit a78b748, on the extracted netlist with capacitance only and no mismatch. The wiring by net was summed from that run's extracted netlist.
 
 | Figure | Value |
 |---|---|

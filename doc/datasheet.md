@@ -31,7 +31,7 @@ The thermometer register in the encoder samples the comparators directly. The co
 
 Each drawn block passes DRC and LVS in its own configuration in signoff/ (analog core layout note).
 
-Unless a figure says otherwise it comes from the CI run of commit a78b748 (`signoff run` on every configuration in signoff/). Every bench of that run ran and printed its figures; its spec check then stopped while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records (signoff/pending, lock_out_of_reach), so the run has no verdict. Its converter benches simulate the extracted bank with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below.
+Unless a figure says otherwise it comes from the CI run of commit a78b748 (`signoff run` on every configuration in signoff/), on the bank as drawn and extracted with the bias, LDO and level shifters as schematics, which is written "extracted bank, rest schematic" below. The blocks have been drawn since, and the README gives the specification rows from the CI run of commit 3ff7f5e on the drawn core. Its spec check, like that of every CI run since commit a0ce1b3, stops while judging the locked sndr row, whose out_of_reach entries are words where signoff reads the paths of attempt records (signoff/pending, clotiq:spec:run).
 
 ## Pins
 

@@ -173,7 +173,7 @@ The first three wake rows ran at the default reltol. Holding follow at vref unti
 
 ## Planted fault
 
-tests/faults/pd_startup_cut.patch ties xs0's gate to avdd, so the start-up pull-up never conducts and kick stays low after pd falls. It is a [[fault]] aimed at wake_bias, and sign-off's fault check caught it in the run of .ci/run on a scratch clone of commit a78b748 that stands in for CI's verdict (signoff/pending, lock_out_of_reach). On a copy of the tree of commit f08ca2b with the patch applied, the wake bench gave these figures.
+tests/faults/pd_startup_cut.patch ties xs0's gate to avdd, so the start-up pull-up never conducts and kick stays low after pd falls. It is a [[fault]] aimed at wake_bias, and sign-off's fault check caught it in the run of .ci/run on a scratch clone of commit a78b748, and it is now judged by signoff sim of the wake bench on the schematics at tt (signoff/clotiq.toml, planted faults). On a copy of the tree of commit f08ca2b with the patch applied, the wake bench gave these figures.
 
 | Corner | wake_bias_ua | pulse_settle_us | Caught |
 |---|---|---|---|
