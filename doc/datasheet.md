@@ -19,7 +19,7 @@ The thermometer register in the encoder samples the comparators directly. The co
   pd ---> [ pd_shifter ] ---> pda, pdab at avdd swing, to bias and ldo
 ```
 
-| Block | Built as | What the figures below simulate |
+| Block | Built as | What the converter benches simulate since commit 3ff7f5e |
 |---|---|---|
 | pd_shifter | drawn, 9.05 x 6.90 um | extracted from its layout, capacitance only |
 | bias | drawn, 49.61 x 17.10 um | extracted |
