@@ -714,7 +714,8 @@ built after that round (power-down note).
      - minor
      - 0.69 um by 8.7 um units, the same current within 1%.
      - signoff/bias.toml in CI.
-     - Met. 9.58 uA at tt and 7.33 uA at ss_cold on the drawn bias.
+     - Met. 9.58 uA at tt and 7.33 uA at ss_cold on the extracted bias
+       (signoff run signoff/bias.toml in the CI run of commit 3ff7f5e).
    * - m23
      - The drawn level shifter's falling edge is slower than the
        schematic's, because its weak latch pmos must charge the wiring on
@@ -726,5 +727,6 @@ built after that round (power-down note).
      - shifter_delay in signoff/level_shifter_row.toml; every converter
        bench on the extracted row.
      - Met within the row's 1 ns: 263 ps falling and 137 ps rising at
-       ss_cold. aperture_rms, already open, moved from 528 to 530 ps at
+       ss_cold on the extracted row (signoff run
+       signoff/level_shifter_row.toml at commit 13cb2d1, outside CI). aperture_rms, already open, moved from 528 to 530 ps at
        ss_cold (CI runs of commits a78b748 and 3ff7f5e).

@@ -58,7 +58,7 @@ The core is drawn as rows of device chains, each with a met2 track per net above
 
 A unit is one nfet_01v8 gate of 99 by 15 um with cap_mim_m3_1 and cap_mim_m3_2 stacked over it. The lower plate (14.8 by 98.8 um) lies wholly inside the gate, so no diffusion, tap, poly, li or met1 edge runs under it, as rule capm.10 of the kit's older KLayout deck (sky130A.lydrc) asks. That deck is not one that signoff runs, and it runs capm.10 only with its FEOL switch on. It gave no capm.10 marker on the decap or on the whole LDO with that switch on, run by hand with `klayout -b -r` outside CI. The upper plate is 14.8 by 97.6 um, which leaves room for the lower plate's via3. A 15 um gate keeps the MOS part's channel corner well above the bank's clock, where a 30 um gate would put it near 70 MHz. Each source and drain strip holds a butted p-tap, and met3 spines at the array's sides and met4 and met5 sheets strap the plates.
 
-The array extracts as 444 devices, which signoff does not merge, so the converter benches simulate the decap from its netlist, three kit devices with m=148 (2578.4 pF at tt), and signoff/ldo_decap.toml holds the extracted array (2622.6 pF at tt, 44.2 pF of it wiring). A planted fault, tests/faults/ldo_decap_strap.patch, leaves one unit's upper plate unstrapped, and LVS catches it in signoff/ldo.toml.
+The array extracts as 444 devices, which signoff does not merge, so the converter benches simulate the decap from its netlist, three kit devices with m=148 (2578.4 pF at tt), and signoff/ldo_decap.toml holds the extracted array (2622.6 pF at tt, 44.2 pF of it wiring, signoff run signoff/ldo_decap.toml at commit cc4e43a). A planted fault, tests/faults/ldo_decap_strap.patch, leaves one unit's upper plate unstrapped, and LVS catches it in signoff/ldo.toml.
 
 ## What the converter simulates
 

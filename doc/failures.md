@@ -220,7 +220,7 @@ The first drawn shifter row broke li.5 (the first licon at the very end of the t
 
 ## Slow falling edge of the drawn level shifter
 
-At ss_cold the first drawn row gave 276 ps from t to d on a falling edge against 203 ps on the schematic. After the latch pulls x or y down, the weak 0.42 um latch pmos must charge the other node, so every femtofarad of wiring on x and y counts. With the wiring capacitance removed by hand from signoff's own ss_cold deck the fall was 204 ps, and with only the x to y coupling removed 243 ps. The output inverter now sits beside the latch's x side and the channel holds two contact rows in place of three, and x carries 1.21 fF of wiring and y 0.77 fF in place of 1.46 and 0.93 fF. The fall is 263 ps at ss_cold against 137 ps rising (signoff run signoff/level_shifter_row.toml, extracted), so the row adds 125 ps of rise-to-fall difference where the schematic has 93 ps.
+At ss_cold the first drawn row gave 276 ps from t to d on a falling edge against 203 ps on the schematic. After the latch pulls x or y down, the weak 0.42 um latch pmos must charge the other node, so every femtofarad of wiring on x and y counts. With the wiring capacitance removed by hand from signoff's own ss_cold deck the fall was 204 ps, and with only the x to y coupling removed 243 ps. The output inverter now sits beside the latch's x side and the channel holds two contact rows in place of three, and x carries 1.21 fF of wiring and y 0.77 fF in place of 1.46 and 0.93 fF. The fall is 263 ps at ss_cold against 137 ps rising (signoff run signoff/level_shifter_row.toml at commit 13cb2d1, extracted), so the row adds 125 ps of rise-to-fall difference where the schematic has 93 ps.
 
 ## A run-time suffix that lost its leading zero
 
