@@ -3,7 +3,7 @@
 CROSSING_CONFIG := build/crossings.toml
 CROSSING_DIR := build/crossings
 CROSSING_BENCHES := startup ldo_loop transfer ramp
-CROSSINGS := ss_high_supply ff_low_supply ff_rc_high ss_rc_low
+CROSSINGS := ss_high_supply ff_low_supply ff_rc_high ff_rc_high_1v89 ss_rc_low ss_rc_low_1v89
 
 .PHONY: crossings $(addprefix crossing_,$(CROSSINGS))
 
@@ -40,8 +40,14 @@ crossing_ff_low_supply: build
 crossing_ff_rc_high: build $(CROSSING_CONFIG)
 	$(call run_crossing,ff_rc_high,$(CROSSING_CONFIG),ff_low_supply_rc_high,)
 
+crossing_ff_rc_high_1v89: build $(CROSSING_CONFIG)
+	$(call run_crossing,ff_rc_high_1v89,$(CROSSING_CONFIG),ff_high_supply_rc_high,)
+
 crossing_ss_rc_low: build $(CROSSING_CONFIG)
 	$(call run_crossing,ss_rc_low,$(CROSSING_CONFIG),ss_cold_rc_low,)
+
+crossing_ss_rc_low_1v89: build $(CROSSING_CONFIG)
+	$(call run_crossing,ss_rc_low_1v89,$(CROSSING_CONFIG),ss_high_supply_rc_low,)
 
 # one crossing at a time, so that at most two simulations run at once
 crossings: build $(CROSSING_CONFIG)
