@@ -14,18 +14,23 @@ xdecap vrail vss ldo_decap
 .subckt ldo_open avdd vss vref ibias vrail rail_sense pda pdab
 
 * bias mirror, 2 uA a unit
+* The follower's source and the amplifier have a pmos diode each. drive swings
+* with the bank and reaches pbias through xfsource's gate-drain capacitance, and
+* the amplifier's load devices would carry that onto follow.
 xnb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long unit, low vdsat at 2 uA
 xnb2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnp pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp pbias pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA pmos unit
+xpp pbias pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, so xfsource stays saturated
+xnpa pbias_amp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppa pbias_amp pbias_amp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA pmos unit
 
 * error amplifier, first stage
 * The pair is pmos and the second stage nmos, so follow is held to vss and not
 * to avdd. follow sets the rail one to one through the sense device.
-xptail tail pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail tail pbias_amp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp1 mirror fb tail avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=19.16
 xp2 stage1 vref tail avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=19.16
 xn1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,19 +38,19 @@ xn2 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 
 * error amplifier, second stage, 4 uA
 xn3 follow stage1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times xn2, no offset
-xpl1 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpl2 follow pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl1 follow pbias_amp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl2 follow pbias_amp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
 * The amplifier sets the rail's dc level and adds its gain to the output
 * stage's up to about 0.5 MHz. It must stay below the output stage's lowest
-* crossing, 0.6 MHz with the bank idle at ff_hot, and a faster one rings with
-* the decap near 5 MHz. xcf holds follow still against xsense's gate
-* capacitance. xcc3 buys back the idle phase margin at ff_hot that first the
-* larger decap and then the lower xrgain took.
-xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 5.4 pF in three
-xcc2 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc3 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* crossing, and a faster one rings with the decap near 5 MHz. xcf holds follow
+* still against xsense's gate capacitance. With the bank idle on fast devices
+* at 85 C and 1.89 V the output stage has little gain left, and the amplifier
+* crosses just above the rail's own pole. 7.2 pF keeps the margin there.
+xcc1 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=40 $ 7.2 pF in three
+xcc2 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=40
+xcc3 stage1 zero sky130_fd_pr__cap_mim_m3_1 w=30 l=40
 xrz zero follow vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30k
 xcf1 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two
 xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -59,11 +64,11 @@ xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * holds the rail above its crossing.
 * gain's resistance and capacitance make the pole nearest the crossing at the
 * bank's peak, so every femtofarad on gain costs phase. The drawn core adds
-* some 55 fF of wiring there (ldo_open as extracted by signoff), so xrgain is
+* some 37 fF of wiring there (ldo_open as extracted by signoff), so xrgain is
 * lower than the schematic alone needs. Narrower xcascode and xfollow take
 * little off gain and move its dc level, which starves the cascode with the
 * bank idle at ff_hot or the sink at sf_hot.
-xsense sensed follow rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ own well at the rail, moderate inversion at about 50 uA at tt
+xsense sensed follow rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ own well at the rail, moderate inversion at about 50 uA at tt, short for a low vdsat
 xcascode gain cascode_gate sensed sensed sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=51.48 ps=77.22 $ keeps xsense's output resistance off gain
 xcbdiode cascode_gate cascode_gate rail_sense rail_sense sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak diode: about 0.1 V more vds for xsense, whose output resistance sets A
 xcbsink cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,26 +93,32 @@ xlag lag vss sky130_fd_pr__cap_mim_m3_1 w=30 l=13
 xlagtop vss lag sky130_fd_pr__cap_mim_m3_2 w=30 l=13 $ reversed on the shared met4, as in the decap cell
 
 * level shift
-* The follower's current through xshift lifts drive 0.23 to 0.46 V above its
+* The follower's current through xshift lifts drive 0.24 to 0.40 V above its
 * source, which keeps gain between the sink's and the cascode's saturation from
-* idle to 1.5 mA. Only with the bank idle at ff_hot does the cascode run short,
-* and A falls there. xshiftc, four times the pass gate, carries the signal past it.
+* idle to 1.5 mA. With the bank idle on fast devices at 85 C the cascode runs
+* short, and A falls there. xshiftc, four times the pass gate, carries the
+* signal past it.
 xshift drive shifted vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ about 3.6k
 xshiftc1 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftc2 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftctop1 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ reversed on the shared met4
 xshiftctop2 shifted drive sky130_fd_pr__cap_mim_m3_2 w=30 l=30
-xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=171.6 ps=214.5 $ 80 uA, 20 um fingers to keep each within reach of a tap
+* xfsource must stay saturated with drive within 0.15 V of avdd, as it is with
+* the bank idle on fast devices at 85 C and 1.89 V. Otherwise the shift shrinks
+* there, gain rises until xsense runs out of vds, and A collapses.
+xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=272 l=1 nf=34 ad=39.44 as=41.76 pd=299 ps=316.6 $ 68 uA, fingers as wide as xpp's
 
 * power-down
-* pbias at avdd turns off the amplifier's tail, its second-stage load and the
-* follower's source, and ibias at vss turns off every nmos that mirrors it.
+* pbias and pbias_amp at avdd turn off the follower's source, the amplifier's
+* tail and its second-stage load, and ibias at vss turns off every nmos that
+* mirrors it.
 * The pass gate goes to avdd. The follower would then still conduct from drive
 * through xshift to vss, so a switch in its drain opens. Lifting gain instead
 * would forward-bias xcascode's drain into its well, which sits at the rail.
-* The pull-ups on pbias and drive are lvt like the devices they turn off, so
-* that they hold from low avdd when the supply ramps with pd high.
+* The pull-ups on pbias, pbias_amp and drive are lvt like the devices they
+* turn off, so that they hold from low avdd when the supply ramps with pd high.
 xoffpb pbias pdab avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges gates
+xoffpba pbias_amp pdab avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffib ibias pda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only discharges gates, long for low leakage at ff_hot
 xoffdr drive awake avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the pass gate and xshiftc, about 9 pF, within 0.1 us
 xfswitch follow_drain awake vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 50 ohm, a few mV at the follower's 115 uA
@@ -124,7 +135,7 @@ xoffrail vrail pda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd
 * wake order
 * The bias takes about 0.2 us to start after pd falls. A follower reconnected
 * at once pulls the pass gate low with nothing to lift it, and the rail
-* overshoots to avdd. awake therefore stays low until pbias is up (xwbias), and
+* overshoots to avdd. awake therefore stays low until the bias is up (xwbias), and
 * waking keeps the memory of the power-down until awake has risen. xwcap ties
 * waking to avdd, so a supply ramp sets it as a power-down does, and a power-up
 * follows the same order and gets the same wake load. With waking held at vss
@@ -138,7 +149,7 @@ xwoff awake pda vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 xwen enable pda avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts xwnorm whenever pd is high, even at low avdd
 xwnorm awake waking enable avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so awake follows a supply ramp from low avdd
 xwhold vss awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 40 fF, holds awake low while the bias starts
-xwbias awake pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so awake rises over about 0.15 us once pbias is up
+xwbias awake pbias_amp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so awake rises over about 0.15 us once pbias_amp is up
 
 * wake load
 * With the bank idle (vin at a supply or outside the full scale) an overshoot

@@ -49,7 +49,8 @@ TRACK = 320
 TRACK_PITCH = 800
 TRUNK = 400
 TRUNK_PITCH = 1200
-NEAR = ["gain", "follow_drain", "drive", "sensed", "shifted"]
+NEAR = ["follow_drain", "drive", "sensed", "shifted"]
+LOCAL = ["gain"]         # joined by a met3 jog between two neighbouring channels, not by a trunk
 ROW_GAP = 800
 HEAD = 2200            # res_high_po contact head
 RESISTOR = 350
@@ -60,12 +61,12 @@ PAD_HALF = 3000        # the vss pad that meets the decap's met5
 
 # rows of chains, one diffusion each, left to right; a device's name once per finger
 NMOS_ROW = [
-    "dummy xnp xnb1 xnb2 xnb3 xnb4 xnb5 dummy", "dummy xn1 xn2 dummy", "xcbsink xwhold", "xn3", "xoffib xoffrail",
+    "dummy xnp xnb1 xnb2 xnb3 xnb4 xnb5 dummy", "dummy xn1 xn2 dummy", "xcbsink xwhold xnpa", "xn3", "xoffib xoffrail",
     "xpresetfw", "xwclr xwclrb xwclrb2", "xwoff", "xbleed1 xbleed2", "xfswitch",
 ]
 PMOS_ROW = [
-    "dummy xp1 xp2 xp2 xp1 dummy", "dummy xptail xpl1 xpl2 xpp dummy", "xfsource " * 8,
-    "xoffpb xwbias xwnorm xwen", "xoffdr", "xwset",
+    "dummy xp1 xp2 xp2 xp1 dummy", "dummy xptail xpl1 xpl2 xppa dummy", "dummy xpp dummy", "xfsource " * 34,
+    "xoffpb xwbias xwnorm xwen xoffpba", "xoffdr", "xwset",
 ]
 OUTPUT_ROW = ["xsense " * 8, "xcbdiode", "xcascode " * 4, "xfollow xfollow", "xsink xsink"]
 RESISTORS = ["dummy xrt1 xrt2 xrb1 xrb2 dummy", "xrz", "xshift", "xrgain"]
@@ -594,20 +595,24 @@ def route(top, blocks, ports):
         if bar_net not in order:
             order.append(bar_net)
 
-    # A net within one channel keeps to its track. The output stage's nodes take the trunks nearest the rows,
-    # and gain's stands apart, because wiring on gain lowers the pole that xrgain sets there. rail_sense goes next to vrail, so that ldo
-    # joins them with a short strap.
+    # A net within one channel keeps to its track. gain has no trunk, because wiring on gain lowers the pole
+    # that xrgain sets there, and a short jog joins its two tracks instead. The output stage's other nodes take
+    # the trunks nearest the rows. rail_sense goes next to vrail, so that ldo joins them with a short strap.
     channels = {net: sum(track[0] == net for track in tracks) for net in order}
-    order = [net for net in order if channels[net] > 1 or net in ports]
+    order = [net for net in order if (channels[net] > 1 or net in ports) and net not in LOCAL]
     order = [net for net in NEAR if net in order] + [net for net in order if net not in NEAR]
     order.remove("rail_sense")
     order.insert(order.index("vrail") + 1, "rail_sense")
     trunk_x, x = {}, right + 2000
     for net in order:
-        trunk_x[net] = x + (2 * TRUNK_PITCH if net == "gain" else 0)
-        x = trunk_x[net] + (3 if net == "gain" else 1) * TRUNK_PITCH
+        trunk_x[net] = x
+        x += TRUNK_PITCH
     spans = {}
+    for net in LOCAL:
+        local(pen, [track for track in tracks if track[0] == net])
     for net, start, end, track_y in tracks:
+        if net in LOCAL:
+            continue
         if net not in trunk_x:
             pen.box("met2", start - 200, track_y - TRACK // 2, end + 200, track_y + TRACK // 2)
             continue
@@ -628,6 +633,19 @@ def route(top, blocks, ports):
     if missing:
         sys.exit(f"ports with no trunk: {' '.join(sorted(missing))}")
     return trunk_x, spans
+
+
+def local(pen, tracks):
+    """Two tracks of one net in neighbouring channels, joined by a met3 jog over the row between them at the
+    first stub of the lower track."""
+    if len(tracks) != 2 or any(start is None for _, start, _, _ in tracks):
+        sys.exit(f"{tracks[0][0] if tracks else 'local net'}: a jog joins exactly two channel tracks")
+    lower, upper = sorted(tracks, key=lambda track: track[3])
+    x = lower[1]
+    for _, start, end, track_y in (lower, upper):
+        pen.box("met2", min(start, x) - 200, track_y - TRACK // 2, max(end, x) + 200, track_y + TRACK // 2)
+        pen.square("via2", x, track_y, VIA2)
+    pen.box("met3", x - TRUNK // 2, lower[3] - 400, x + TRUNK // 2, upper[3] + 400)
 
 
 def main():
@@ -656,7 +674,7 @@ def main():
     decap.copy_tree(decap_layout.top_cell())
     decap_box = decap.bbox()
 
-    # The output stage's row sits just over the resistors, so that gain's trunk is short.
+    # The output stage's row sits just over the resistors, so that gain's jog is short.
     blocks = [pass_row(layout, devices),
               transistor_row(layout, "ldo_nmos", NMOS_ROW, devices),
               transistor_row(layout, "ldo_pmos", PMOS_ROW, devices),

@@ -47,7 +47,7 @@ The startup bias figure at ss_cold is the lower of its two ramps. After the fast
 pd rising does the following at once.
 
 - In bias, pgate goes to avdd and ngate to vss. kick is held at vss, so xs4 cannot fight the pgate pull-up, and xs0 opens the start-up pull-up so that it carries no current.
-- In ldo, pbias goes to avdd, which turns off the amplifier's tail, its second-stage load and the follower's source (xfsource). ibias goes to vss, which turns off every nmos that mirrors it. follow is held at vref.
+- In ldo, pbias and pbias_amp go to avdd, which turns off the follower's source (xfsource), the amplifier's tail and its second-stage load. ibias goes to vss, which turns off every nmos that mirrors it. follow is held at vref.
 - The pass gate (drive) goes to avdd, and xfswitch opens the follower's drain. Without that switch the follower would conduct 0.15 to 0.3 mA from drive through xshift to vss. Lifting its gate instead would forward-bias xcascode's drain into its well, which sits at the rail.
 - xoffrail pulls the rail towards vss. At tt the bank and xoffrail take it from 1.40 V to 0.93 V in 20 us and to 0.50 V in 100 us, and the last part decays with a time constant of 50 to 70 us.
 
@@ -59,8 +59,8 @@ Every path from avdd in power-down, and what cuts it:
 | bias start-up pull-up xs1, xs2 | xs0 open (gate on pda) |
 | start-up pull-down xs4 against the pgate pull-up | kick at vss (xoffk) |
 | xpp diode, fed by xnp | ibias at vss (xoffib) |
-| amplifier tail xptail and second-stage load xpl1, xpl2 | pbias at avdd (xoffpb) |
-| follower source xfsource | pbias at avdd, and drive at avdd leaves it no voltage |
+| amplifier tail xptail and second-stage load xpl1, xpl2 | pbias_amp at avdd (xoffpba) |
+| follower source xfsource | pbias at avdd (xoffpb), and drive at avdd leaves it no voltage |
 | follower from drive through xshift to vss | xfswitch open |
 | pass device xpass | drive at avdd (xoffdr), leaving subthreshold leakage |
 | pass leakage into the rail, then the bank, divider and xoffrail | not cut, see below |
@@ -75,7 +75,7 @@ The pass device cannot be cut without a switch in series with the rail, which wo
 
 On pd falling the bias start-up re-arms and the core starts as it does on a supply ramp, about 0.2 us later. The LDO must not reconnect its follower before that. A follower reconnected at once pulls the pass gate low with neither xfsource nor the sense path alive, and the rail overshot to avdd. With the bank idle the overshoot then took 27 us to decay.
 
-Two nodes order the wake. awake drives xfswitch and xoffdr. It is held low in power-down (xwoff) and rises after pd falls only once pbias is up (xwbias), so the follower returns when its source and sink are biased. waking remembers the power-down. It is set high by pdab in power-down, cut off from awake's normal pull-up, and cleared only after awake has risen. Its capacitor (xwcap) goes to avdd, so a supply ramp with pd low sets waking as a power-down does, and a power-up follows the same order with the same wake load. With that capacitor to vss, waking stayed low on a ramp and xwnorm lifted awake with avdd, and a 1 us ramp with the bank idle (vin at 0 V) settled in 27.4 us at tt and 30.5 us at ss_cold (Design failures, Start-up with the bank idle). The pull-ups that act in power-down (xoffpb, xoffdr, the shifter's latch) and xwoff are lvt, so they already hold when avdd ramps with pd high.
+Two nodes order the wake. awake drives xfswitch and xoffdr. It is held low in power-down (xwoff) and rises after pd falls only once pbias_amp is up (xwbias), so the follower returns when its source and sink are biased. waking remembers the power-down. It is set high by pdab in power-down, cut off from awake's normal pull-up, and cleared only after awake has risen. Its capacitor (xwcap) goes to avdd, so a supply ramp with pd low sets waking as a power-down does, and a power-up follows the same order with the same wake load. With that capacitor to vss, waking stayed low on a ramp and xwnorm lifted awake with avdd, and a 1 us ramp with the bank idle (vin at 0 V) settled in 27.4 us at tt and 30.5 us at ss_cold (Design failures, Start-up with the bank idle). The pull-ups that act in power-down (xoffpb, xoffpba, xoffdr, the shifter's latch) and xwoff are lvt, so they already hold when avdd ramps with pd high.
 
 While awake and waking are both high, which happens only after a wake or a supply ramp, xbleed1 and xbleed2 load the rail with about 130 uA. With the bank idle (vin at a supply or outside the full scale) an overshoot otherwise decays only through the sense branch and the divider, about 50 uA, and one wake took 21 us at ss_cold. The load fades as xwclrb and xwclrb2 drain waking's capacitor with about 25 nA, over some 80 us and slowly enough for the loop to follow. A 100 us supply ramp puts about 30 nA into that capacitor, more than is drained, so after a slow ramp the load is still there when the amplifier comes back from dropout at the top of the ramp.
 
@@ -102,7 +102,7 @@ The converter's SPICE view of the encoder (circuits/encoder_cosim.spice) is buil
 | xmpa, xmna, xmpb, xmnb | pd_shifter | pfet 2/0.15, nfet 1/0.15 | pda and pdab drivers |
 | xs0 | bias | pfet 0.42/0.5 | opens the start-up pull-up |
 | xoffp, xoffn, xoffk | bias | 0.42/0.5 | pgate to avdd, ngate and kick to vss |
-| xoffpb | ldo | pfet lvt 0.42/0.5 | pbias to avdd |
+| xoffpb, xoffpba | ldo | pfet lvt 0.42/0.5 | pbias and pbias_amp to avdd |
 | xoffib | ldo | nfet 0.42/0.5 | ibias to vss |
 | xpresetfw | ldo | nfet 0.42/0.5 | follow to vref |
 | xoffdr | ldo | pfet lvt 4/0.35 | pass gate to avdd |
