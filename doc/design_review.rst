@@ -730,3 +730,9 @@ built after that round (power-down note).
        ss_cold on the extracted row (signoff run
        signoff/level_shifter_row.toml at commit 13cb2d1, outside CI). aperture_rms, already open, moved from 528 to 530 ps at
        ss_cold (CI runs of commits a78b748 and 3ff7f5e).
+   * - R23
+     - ff, 85 C, high R and C: phase margin 41.3 deg (bank idle, 1.89 V).
+     - serious
+     - Own amplifier bias, saturated xfsource, 7.2 pF Miller, gain jog.
+     - ldo_loop at both crossings.
+     - Met: 52.0 deg (corner crossings note).

@@ -8,15 +8,15 @@ Every analog block of the converter is drawn by a short klayout.db script that r
 | level_shifter_row | tools/draw_shifters.py | signoff/level_shifter_row.toml | 356.58 x 5.02 | 1,790 | shifter_delay, t to d |
 | pd_shifter | tools/draw_shifters.py | signoff/pd_shifter.toml | 9.05 x 6.90 | 62 | delay from pd to pda and pdab |
 | bias | tools/draw_bias.py | signoff/bias.toml | 49.61 x 17.10 | 848 | bias_current and bias_start |
-| ldo_open (the LDO's core) | tools/draw_ldo.py | signoff/ldo.toml | 199.20 x 281.69 | 56,112 | ldo_rail_dc, on the whole LDO |
+| ldo_open (the LDO's core) | tools/draw_ldo.py | signoff/ldo.toml | 194.40 x 281.29 | 54,682 | ldo_rail_dc, on the whole LDO |
 | ldo_decap | tools/draw_decap.py | signoff/ldo_decap.toml | 606.06 x 414.00 | 250,909 | decap_capacitance |
-| ldo (core over decap) | tools/draw_ldo.py | signoff/ldo.toml | 606.06 x 698.59 | 423,384 | as ldo_open |
+| ldo (core over decap) | tools/draw_ldo.py | signoff/ldo.toml | 606.06 x 698.18 | 423,142 | as ldo_open |
 
-The blocks add up to 322,504 um2 (0.323 mm2), of which the decap is 78%. The outlines are those that the scripts print and `make layout` reports at commit 3ff7f5e.
+The blocks add up to 321,074 um2 (0.321 mm2), of which the decap is 78%. The outlines are those that the scripts print and `make layout` reports at commit 0250e5e.
 
 ## Floor plan
 
-The LDO's outline holds the core and the decap, and the core uses only the left third of the band above the decap. The bank, its level-shifter row, the bias and the pd shifter fit in the rest of that band, so the whole analog core can sit within the LDO's 606 by 699 um. This is a sketch; top-level assembly is not drawn.
+The LDO's outline holds the core and the decap, and the core uses only the left third of the band above the decap. The bank, its level-shifter row, the bias and the pd shifter fit in the rest of that band, so the whole analog core can sit within the LDO's 606 by 698 um. This is a sketch; top-level assembly is not drawn.
 
 ```
  0          199.2                                          606.06 um
@@ -52,7 +52,7 @@ The pmos mirror is common-centroid (xp1 xp2 xp3 xp3 xp2 xp1, four fingers a devi
 
 ### LDO
 
-The core is drawn as rows of device chains, each with a met2 track per net above it and met3 trunks at the side. gain's track has an empty slot on each side, because wiring on gain costs phase margin (LDO note, Circuit). The divider's four res_high_po units lie side by side with a dummy at each end. The pass device is 72 fingers whose sources and drains run straight to its avdd and vrail bars.
+The core is drawn as rows of device chains, each with a met2 track per net above it and met3 trunks at the side. gain has no trunk. Its track over the resistors and its track over the output row are joined by a met3 jog over the output row, because wiring on gain costs phase margin (LDO note, Drawn core and its loop). The divider's four res_high_po units lie side by side with a dummy at each end. The pass device is 72 fingers whose sources and drains run straight to its avdd and vrail bars.
 
 ### Decap
 

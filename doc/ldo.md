@@ -2,7 +2,7 @@
 
 The LDO makes the bank's 1.40 V rail (vrail) from the analog supply (avdd, 1.71 to 1.89 V). A pfet_01v8_lvt pass device (720/0.5) carries the bank's current, and a flipped-voltage-follower (FVF) output stage moves its gate so that it follows the bank from dc to its crossing, 9 to 15 MHz with the bank at its peak on commit 4e2bcee's circuit (Loops). Above the output stage's crossing, 2.6 nF of decap holds the rail. A two-stage Miller error amplifier compares half the rail with vref (0.700 V) through a res_high_po divider and sets the dc level to 2 x vref. Nothing in the regulator carries a standing current sized to the bank's swing. Its own current is 131 uA at tt, against 340 uA for the shunt regulator that it replaces (see Power).
 
-Every figure in this note is from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), run with `signoff sim`, and each names its bench, corner and commit. The circuit changed at commit daded56: xrgain 125k, a smaller lag capacitor, a 5/3 cascode-bias diode, 4.5 pF of Miller capacitance and twenty-one rows of decap (Failures, the rail on slow sines). The Rail rows, Slow sines and Power give that circuit with the bank of commit adafcd9. Commit e118334 adds five rows of decap (2.6 nF) for the bank that tracks over temperature (comparator dynamics note, attempt 5), and the section With the bank that tracks gives that pair; the Circuit table gives the circuit of commit e118334. The tables under Operating range and Loops and the Recorded runs come from commit 4e2bcee's circuit (52k, 3.6 pF of Miller capacitance, 1.2 nF), and were not run again on the new one.
+Each figure in this note names its bench, corner and commit. The section Drawn core and its loop gives the circuit as it stands, on the drawn and extracted core. The other sections come from the schematic of the bias, LDO and level shifters with the bank as extracted by Magic (capacitance only), on the older circuits that they name. The circuit changed at commit daded56: xrgain 125k, a smaller lag capacitor, a 5/3 cascode-bias diode, 4.5 pF of Miller capacitance and twenty-one rows of decap (Failures, the rail on slow sines). The Rail rows, Slow sines and Power give that circuit with the bank of commit adafcd9. Commit e118334 adds five rows of decap (2.6 nF) for the bank that tracks over temperature (comparator dynamics note, attempt 5), and the section With the bank that tracks gives that pair; the Circuit table gives the circuit as it stands. The tables under Operating range and Loops and the Recorded runs come from commit 4e2bcee's circuit (52k, 3.6 pF of Miller capacitance, 1.2 nF), and were not run again on the new one.
 
 The switches that turn the LDO off in power-down, the follower's drain switch among them, and the wake order and wake load that bring it back are described in the power-down note. With pd low none of them conducts, and the loop's margins moved by less than 0.1 degree and 0.1 dB at ff_hot and ss_cold when they were added (power-down note, Normal operation).
 
@@ -11,7 +11,7 @@ The switches that turn the LDO off in power-down, the follower's drain switch am
 | Device | Size (um) | Current | Job |
 |---|---|---|---|
 | xpass | pfet_01v8_lvt 720/0.5, 72 fingers | bank plus 43 to 86 uA | pass device, saturated at 1.69 V and 1.875 mA |
-| xsense | pfet_01v8_lvt 96/0.5, own well at the rail | 35 to 65 uA | common-gate sense device, source on the rail, gate on follow |
+| xsense | pfet_01v8_lvt 96/0.35, own well at the rail | 35 to 65 uA | common-gate sense device, source on the rail, gate on follow |
 | xcascode | pfet_01v8_lvt 48/0.35 | as xsense | holds xsense's drain, so its output resistance does not load gain |
 | xcbdiode, xcbsink | 5/3 diode on 2 uA | 2 uA | cascode gate about 0.1 V further below the rail than an 8/2 diode puts it, for xsense's drain voltage |
 | xcbcap | 1.8 pF MIM from the cascode gate to the rail | | holds the cascode gate still against gain's swing near the loop's crossing |
@@ -19,14 +19,25 @@ The switches that turn the LDO off in power-down, the follower's drain switch am
 | xrgain, xlag | res_high_po 94k, 1.6 pF MIM over MIM | | gain node load above about 1 MHz |
 | xfollow | pfet_01v8_lvt 40/0.35, own well | 50 to 115 uA | source follower onto the pass gate |
 | xshift, xshiftc | res_high_po 3.6k, 7.2 pF MIM | as xfollow | 0.23 to 0.46 V level shift, bypassed above a few MHz |
-| xfsource | pfet_01v8_lvt 160/2, 8 fingers | 80 uA at tt | follower's current |
-| error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 5.4 pF with 30k, 3.6 pF on follow |
+| xfsource | pfet_01v8_lvt 272/1, 34 fingers of 8 um | 68 uA nominal | follower's current, saturated with drive within 0.15 V of avdd |
+| xpp, xppa | pfet_01v8_lvt diodes 8/1 and 4/2 | 2 uA each | pbias for xfsource alone, pbias_amp for the amplifier |
+| error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 7.2 pF with 30k, 3.6 pF on follow |
 | divider | four res_high_po 0.35/50 | 7 uA | ratio 2 |
 | decap (ldo_decap) | 148 units, each both MIM layers over one nfet_01v8 gate of 99/15 | | 2.58 nF |
 
 The decap is a cell of its own, ldo_decap, beside the core (ldo_open), and ldo joins the two. A unit stacks cap_mim_m3_1 and cap_mim_m3_2 over one nfet_01v8 gate of 99/15 um, and each lower plate lies wholly inside its gate, as rule capm.10 of the kit's older KLayout deck asks (core layout note, Decap). The netlist lists each of the three kit devices once with m=148, because signoff does not merge the extracted array's 444 devices and they would slow every bench. An earlier decap of 260 cells of 30 x 30 um over six 30 x 4.5 um fingers (2593 pF) broke that rule; the drawn array gives 2622.6 pF extracted at tt and the netlist 2578.4 pF.
 
-The drawn core (ldo_open, extracted by Magic with capacitance only) adds about 56 fF of wiring on gain, where gain's resistance and capacitance make the pole nearest the crossing at the bank's peak. That took the phase margin at ff_hot from 45.2 to 39.2 deg and at fs_cold to 39.0 deg (ldo_loop on the extracted core, commit 88b855e). Commit 4cdac99 ties the cascode gate to the rail with xcbcap, lowers xrgain from 125k to 94k with xlag grown to keep its corner, raises the Miller capacitance from 4.5 to 5.4 pF and keeps gain's track apart from its neighbours. On the extracted core the margin is then 46.1 deg at worst (fs_cold), 46.6 deg at ff_hot and 53.0 deg at ss_cold, and the gain margin at least 16.4 dB. Lowering xrgain costs loop gain between 1 and 10 MHz, so the rail on slow sines moved up (rail_slow_sine on the schematic core 6.31 to 6.68 mV at ff_hot, with `signoff sim` on commits 88b855e and 4cdac99). The tries that were not kept are in the design failures, Loop on the drawn core.
+## Drawn core and its loop
+
+On the drawn core (ldo_open, extracted by Magic with capacitance only) gain carries about 37 fF of wiring, and gain's resistance and capacitance make the pole nearest the crossing at the bank's peak. Its two channel tracks are therefore joined by a short met3 jog over the output row, not by a trunk (core layout note, LDO).
+
+The bank idle on fast devices at 85 C and 1.89 V is the other hard case. The pass device then carries only the regulator's own 55 uA, and drive sits 0.15 V below avdd. xfsource must stay saturated there, or the shift shrinks, gain rises until xsense runs out of drain voltage, and the output stage's gain collapses. Its fingers are mirrored from a diode of the same finger width (8/1) at low overdrive. The amplifier's tail and load take their own diode, pbias_amp, because drive reaches pbias through xfsource's gate-drain and wiring capacitance, and the amplifier's load would carry that onto follow. With the output stage weak, the amplifier crosses just above the rail's own pole, and 7.2 pF of Miller capacitance keeps its margin there.
+
+| Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | ff, 85 C, high R and C, 1.71 V | the same at 1.89 V |
+|---|---|---|---|---|---|---|---|
+| ldo_loop, worst phase margin (deg) / gain margin (dB) | 56.6 / 19.8 | 57.5 / 24.6 | 58.2 / 19.2 | 55.9 / 22.9 | 57.1 / 18.9 | 53.9 / 16.7 | 52.0 / 18.4 |
+
+The five corners are `signoff sim signoff/clotiq.toml ldo_loop` on the circuit of commit 0250e5e, and the two crossings are the corner crossings note's ff_rc_high and ff_rc_high_1v89 on the same circuit. On the same runs psrr_1meg is 28.0 dB at worst (sf_hot), psrr_100k 35.6 dB (ss_cold), rail_impedance 9.83 ohm (ss_cold) and rail_settle_idle 15.0 us (ss_cold). The tries that were not kept are in the design failures, Loop on the drawn core and Phase margin at fast devices with high passives.
 
 ## Loops
 
@@ -56,7 +67,7 @@ xrgain is ac-coupled through xlag, so below 0.85 MHz gain sees only xsink and th
 
 ### Error amplifier
 
-The amplifier drives follow, the sense device's gate. The output stage makes the rail follow follow one to one (plus xsense's source-gate drop), so the amplifier's loop is its own gain times the divider's 0.5. Its Miller capacitor is 3.6 pF, and it crosses near 0.5 MHz.
+The amplifier drives follow, the sense device's gate. The output stage makes the rail follow follow one to one (plus xsense's source-gate drop), so the amplifier's loop is its own gain times the divider's 0.5. Its Miller capacitor was 3.6 pF on commit 4e2bcee's circuit, where it crossed near 0.5 MHz, and is 7.2 pF now (Drawn core and its loop).
 
 The amplifier must stay below the output stage's lowest crossing. That is at ff_hot with the bank idle, where the pass gate is only 0.17 V below avdd and A falls several fold (see Operating range). With a 1.8 pF Miller capacitor the two loops crossed together near 0.8 MHz, and ldo_loop at ff_hot gave 34.4 deg there (commit e42fcb0). With 3.6 pF it gives 48.6 deg. The cost is rejection near 1 MHz, where the amplifier now adds less gain: psrr_1meg is 29.2 to 31.3 dB, and the sine bench's 1 MHz supply tone moves the rail more than before.
 
@@ -166,4 +177,4 @@ The rail on the slow sine grows with the bank's current swing, and rail_slow_sin
 
 ## Limits
 
-The regulator is a schematic. Its decap's stack of two MIM layers over MOS capacitance has not been drawn, so its layout rules are unchecked; 260 cells of 30 x 30 um take about 0.23 mm2. The closest rows are the phase margin at ff_hot (46.06 deg, ldo_loop, 26 rows) and the slow-sine rail, which misses at ff_hot, sf_hot and fs_cold with the bank that tracks (above). Before commit daded56 the whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moved the rail 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, extracted bank, rest schematic), and the rail_ripple bench's 4.88 MHz sine 5.51 mV at ff_hot. The rail_slow_sine row holds that case at every corner, on the regulator with the bank. The Rail rows and Slow sines above have the bank of commit adafcd9 (comparator dynamics note, attempts 1 to 4).
+The regulator and its decap are drawn (core layout note). The closest rows are the phase margin at fast devices with high passives at 1.89 V (52.0 deg, Drawn core and its loop) and the slow-sine rail, which misses at every corner (signoff/pending). Before commit daded56 the whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moved the rail 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, extracted bank, rest schematic), and the rail_ripple bench's 4.88 MHz sine 5.51 mV at ff_hot. The rail_slow_sine row holds that case at every corner, on the regulator with the bank. The Rail rows and Slow sines above have the bank of commit adafcd9 (comparator dynamics note, attempts 1 to 4).
