@@ -64,7 +64,7 @@ xcf2 follow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * holds the rail above its crossing.
 * gain's resistance and capacitance make the pole nearest the crossing at the
 * bank's peak, so every femtofarad on gain costs phase. The drawn core adds
-* some 37 fF of wiring there (ldo_open as extracted by signoff), so xrgain is
+* some 38 fF of wiring there (ldo_open as extracted by signoff), so xrgain is
 * lower than the schematic alone needs. Narrower xcascode and xfollow take
 * little off gain and move its dc level, which starves the cascode with the
 * bank idle at ff_hot or the sink at sf_hot.

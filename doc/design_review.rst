@@ -735,4 +735,4 @@ built after that round (power-down note).
      - serious
      - Own amplifier bias, saturated xfsource, 7.2 pF Miller, gain jog.
      - ldo_loop at both crossings.
-     - Met: 52.0 deg (corner crossings note).
+     - Met: 49.6 deg (corner crossings note).

@@ -25,7 +25,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 | vref | input | 0.700 V | LDO reference, high impedance |
 | clk | input | 250 MHz, dvdd swing | encoder only |
 | rst_n | input | dvdd swing | asserted asynchronously, released on clk |
-| pd | input | dvdd swing | power-down, high: bias, LDO and bank off, rail at vss, code held at 0 and ready low; asserted asynchronously, released on clk |
+| pd | input | dvdd swing | power-down, high: bias, LDO and bank off, rail pulled towards vss (near vss at the five corners; held well above it by leakage with fs devices at 85 C, power-down note), code held at 0 and ready low; asserted asynchronously, released on clk |
 | code[3:0] | output | dvdd swing | binary, one clock after the sampling edge; 0 while ready is low |
 | ready | output | dvdd swing | low in power-down and until the 8192nd rising clk edge after pd falls or rst_n rises |
 | vrail | output | 1.40 V | for observation, no load |
@@ -125,7 +125,7 @@ and every test, as CI runs it, is
 | make ldo_load | the regulator with the bank idle and with 1.5 mA more, every corner |
 | make rail_ripple | bias, LDO and bank on full-scale sines at 49.8 and 4.88 MHz and a 1 us ramp, and the rail's recovery from over-range, every corner |
 | make layout | every drawn block's GDS under build/layout (analog core layout note) |
-| make crossings | each block's shortest bench at the four corner crossings (doc/crossings.md) |
+| make crossings | each block's shortest bench at the six corner crossings (doc/crossings.md) |
 | make datasheet_plots, make datasheet_table | the datasheet's plots and table of rows from the CI run's build/signoff/clotiq |
 
 ## Measurement code

@@ -73,7 +73,7 @@ The analog figures are taken at one or more of five corners.
 
 ### Reference
 
-The LDO holds vrail at twice vref through a divider of four equal res_high_po units, so vref = 0.700 V gives the 1.40 V rail. Every transition is a fixed fraction of vrail, the top one about 0.58 of it. An error or noise on vref therefore moves the whole transfer. For example, 1 mV on vref moves vrail by 2 mV and the top transition by about 1.2 mV, which is 0.07 LSB at tt. The LDO rejects avdd, but it copies vref onto the rail with a gain of 2 at low frequency, so vref must come from a quiet source.
+The LDO holds vrail at twice vref through a divider of four equal res_high_po units, so vref = 0.700 V gives the 1.40 V rail. Each transition follows vrail, the top one sitting at about 0.58 of it. An error or noise on vref therefore moves the whole transfer: 1 mV on vref moves vrail by 2 mV, and a transition by more than its fraction of that, because the devices' thresholds do not scale with the supply. The LDO rejects avdd, but it copies vref onto the rail with a gain of 2 at low frequency, so vref must come from a quiet source.
 
 ### Start-up and reset
 

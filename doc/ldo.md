@@ -29,15 +29,15 @@ The decap is a cell of its own, ldo_decap, beside the core (ldo_open), and ldo j
 
 ## Drawn core and its loop
 
-On the drawn core (ldo_open, extracted by Magic with capacitance only) gain carries about 37 fF of wiring, and gain's resistance and capacitance make the pole nearest the crossing at the bank's peak. Its two channel tracks are therefore joined by a short met3 jog over the output row, not by a trunk (core layout note, LDO).
+On the drawn core (ldo_open, extracted by Magic with capacitance only) gain carries about 38 fF of wiring, and gain's resistance and capacitance make the pole nearest the crossing at the bank's peak. Its two channel tracks are therefore joined by a short met3 jog over the output row, not by a trunk (core layout note, LDO).
 
 The bank idle on fast devices at 85 C and 1.89 V is the other hard case. The pass device then carries only the regulator's own 55 uA, and drive sits 0.15 V below avdd. xfsource must stay saturated there, or the shift shrinks, gain rises until xsense runs out of drain voltage, and the output stage's gain collapses. Its fingers are mirrored from a diode of the same finger width (8/1) at low overdrive. The amplifier's tail and load take their own diode, pbias_amp, because drive reaches pbias through xfsource's gate-drain and wiring capacitance, and the amplifier's load would carry that onto follow. With the output stage weak, the amplifier crosses just above the rail's own pole, and 7.2 pF of Miller capacitance keeps its margin there.
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | ff, 85 C, high R and C, 1.71 V | the same at 1.89 V |
 |---|---|---|---|---|---|---|---|
-| ldo_loop, worst phase margin (deg) / gain margin (dB) | 56.6 / 19.8 | 57.5 / 24.6 | 58.2 / 19.2 | 55.9 / 22.9 | 57.1 / 18.9 | 53.9 / 16.7 | 52.0 / 18.4 |
+| ldo_loop, worst phase margin (deg) / gain margin (dB) | 53.8 / 18.5 | 55.8 / 23.5 | 52.3 / 17.4 | 53.7 / 21.9 | 50.6 / 17.2 | 49.6 / 15.1 | 51.6 / 16.1 |
 
-The five corners are `signoff sim signoff/clotiq.toml ldo_loop` on the circuit of commit 0250e5e, and the two crossings are the corner crossings note's ff_rc_high and ff_rc_high_1v89 on the same circuit. On the same runs psrr_1meg is 28.0 dB at worst (sf_hot), psrr_100k 35.6 dB (ss_cold), rail_impedance 9.83 ohm (ss_cold) and rail_settle_idle 15.0 us (ss_cold). The tries that were not kept are in the design failures, Loop on the drawn core and Phase margin at fast devices with high passives.
+The five corners are `signoff sim signoff/clotiq.toml ldo_loop` on the circuit of commit 70c9e36, and the two crossings are the corner crossings note's ff_rc_high and ff_rc_high_1v89 on the same circuit. With `signoff sim` of their benches on that circuit at the five corners, psrr_1meg is 28.5 dB at worst (sf_hot), psrr_100k 36.2 dB (ss_cold), rail_impedance 9.22 ohm (ss_cold) and rail_settle_idle 16.2 us (ss_cold). The larger Miller capacitance slows the rail's settling at ss_cold, where rail_settle_idle was 12.9 us before (CI run of commit 3ff7f5e). The tries that were not kept are in the design failures, Loop on the drawn core and Phase margin at fast devices with high passives.
 
 ## Loops
 
@@ -177,4 +177,4 @@ The rail on the slow sine grows with the bank's current swing, and rail_slow_sin
 
 ## Limits
 
-The regulator and its decap are drawn (core layout note). The closest rows are the phase margin at fast devices with high passives at 1.89 V (52.0 deg, Drawn core and its loop) and the slow-sine rail, which misses at every corner (signoff/pending). Before commit daded56 the whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moved the rail 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, extracted bank, rest schematic), and the rail_ripple bench's 4.88 MHz sine 5.51 mV at ff_hot. The rail_slow_sine row holds that case at every corner, on the regulator with the bank. The Rail rows and Slow sines above have the bank of commit adafcd9 (comparator dynamics note, attempts 1 to 4).
+The regulator and its decap are drawn (core layout note). The closest rows are the phase margin at fast devices with high passives at 1.71 V (49.6 deg, Drawn core and its loop), the rail's settling after a slow supply ramp with the bank idle (16.2 us at ss_cold against 20 us) and the slow-sine rail, which misses at every corner (signoff/pending). Before commit daded56 the whole converter's sine at 4.9 MHz (5 periods in 256 samples) with the 20 mV, 1 MHz tone on avdd moved the rail 5.31 mV at tt (`make sine_frequencies` at commit 75c5153, extracted bank, rest schematic), and the rail_ripple bench's 4.88 MHz sine 5.51 mV at ff_hot. The rail_slow_sine row holds that case at every corner, on the regulator with the bank. The Rail rows and Slow sines above have the bank of commit adafcd9 (comparator dynamics note, attempts 1 to 4).

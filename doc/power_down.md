@@ -1,6 +1,6 @@
 # Power-down
 
-When pd is high the converter's analog part is off. The beta multiplier stops, the LDO's amplifier and output stage lose their bias, the pass gate goes to avdd and the rail is pulled towards vss, so the bank and the level shifters hold nothing and draw nothing. When pd falls the bias starts again through its own start-up branch and the LDO brings the rail back as it does after a supply ramp. The encoder holds code at 0 and ready low until the rail has settled (see The encoder and ready).
+When pd is high the converter's analog part is off. The beta multiplier stops, the LDO's amplifier and output stage lose their bias, the pass gate goes to avdd and the rail is pulled towards vss. At the five corners of the project's runs the rail then ends within 13 mV of vss, or near 0.35 V at ff_hot, and the bank and the level shifters hold no state and draw almost nothing. With fs devices at 85 C, a pairing that none of those corners has, leakage holds the rail well above vss, so the bank is partly powered and the converter draws more from avdd and dvdd in power-down than at those corners. When pd falls the bias starts again through its own start-up branch and the LDO brings the rail back as it does after a supply ramp. The encoder holds code at 0 and ready low until the rail has settled (see The encoder and ready).
 
 pd arrives at dvdd swing. A small shifter (pd_shifter) turns it into pda, high in power-down, and its complement pdab, both at avdd swing, because dvdd may sit above or below avdd. Every switch in bias and ldo is driven from these two nets.
 
@@ -69,7 +69,7 @@ Every path from avdd in power-down, and what cuts it:
 
 The level shifters sit on dvdd, not avdd, but they are listed here because power-down first broke them. With the rail at vss both inputs of a shifter are low, and the low side of its latch floated up on leakage until the output inverter conducted. Each shifter now has two minimum keepers that turn its latch into a full one (Design failures, Level shifters in power-down).
 
-The pass device cannot be cut without a switch in series with the rail, which would cost headroom. With its gate at avdd it leaks about 9 uA at ff_hot and far less elsewhere. xoffrail is weak on purpose (0.42/5), so at ff_hot that leakage holds the rail near 0.35 V, where the pass device leaks about 1.3 uA less than with the rail at vss. At the other corners the leakage is small and the rail ends within 13 mV of vss. The same weak pull-down leaves the rail at 1.07 to 1.30 V after a 1 us pd pulse, which shortens that wake.
+The pass device cannot be cut without a switch in series with the rail, which would cost headroom. With its gate at avdd it leaks about 9 uA at ff_hot and far less at the other four corners of the project's runs, and the rail does not fall with fs devices at 85 C (see the opening paragraph). xoffrail is weak on purpose (0.42/5), so at ff_hot that leakage holds the rail near 0.35 V, where the pass device leaks about 1.3 uA less than with the rail at vss. At the other corners the leakage is small and the rail ends within 13 mV of vss. The same weak pull-down leaves the rail at 1.07 to 1.30 V after a 1 us pd pulse, which shortens that wake.
 
 ## Waking
 
