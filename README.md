@@ -32,54 +32,54 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit 3ff7f5e, `signoff run signoff/clotiq.toml`, at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold, except where a row names another run. signoff's spec check stops at the locked sndr row, whose out_of_reach entries are words where signoff 1.6c reads the paths of attempt records; the stop is listed in signoff/pending as clotiq:spec:run, a tool fault, and tools/unjudged_rows.py stands in for the rows after it by reading signoff's own status for each from the same run, so CI ends in SIGNOFF OPEN for clotiq. In that run the sine and agreement benches gave no figures, because the clone's path had a capital letter that ngspice lowercased in their encoder image's path (design failures, Encoder image behind a path with capitals); their rows below come from the runs that each names. From says what was simulated: the bank, the level-shifter row, the pd shifter and the bias as drawn and extracted (capacitance only) in every converter bench, the LDO's drawn core in the regulator, power-down and command benches (decap schematic) and its schematic in the other whole-converter benches (LDO schematic), the model's figures from the error model built from block runs of those netlists, and the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. Every drawn block has a configuration of its own in signoff/ that checks its layout (DRC, LVS, extraction) and one row on the extracted block at tt, ss_cold and ff_hot; bias ended in SIGNOFF PASS in the CI run of commit 3ff7f5e, and the others in runs on their own branches (signoff/pending, block_configs_in_ci; analog core layout note). The datasheet (doc/datasheet.md) gives the input range and offset by corner, power by block, the area, SNDR against input frequency and the DNL budget.
+Every figure below is from the CI run of commit 70c9e36, `.ci/run` on a clean clone with `signoff run signoff/clotiq.toml` at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. signoff's spec check stops at the locked sndr row, whose out_of_reach entries are words where signoff 1.6c reads the paths of attempt records; the stop is listed in signoff/pending as clotiq:spec:run, a tool fault, and tools/unjudged_rows.py stands in for the rows after it by reading signoff's own status for each from the same run, so CI ends in SIGNOFF OPEN for clotiq. From says what was simulated: the bank, the level-shifter row, the pd shifter and the bias as drawn and extracted (capacitance only) in every converter bench, the LDO's drawn core in the regulator, power-down and command benches (decap schematic) and its schematic in the other whole-converter benches (LDO schematic), the model's figures from the error model built from block runs of those netlists, and the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. Every drawn block has a configuration of its own in signoff/ that checks its layout (DRC, LVS, extraction) and one row on the extracted block at tt, ss_cold and ff_hot, and each ended in SIGNOFF PASS in the same CI run. The mismatch samples are drawn in the order of the netlist's devices, so the devices added to the LDO at commit 0250e5e changed the bank's samples too: the worst DNL and INL at ss_cold come from sample 6 here, where the CI run of commit 3ff7f5e gave 0.325 and 0.306 LSB. The datasheet (doc/datasheet.md) gives the input range and offset by corner, power by block, the area, SNDR against input frequency and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|
 | Codes present, 256-clock ramp at 250 MS/s | at least 16 | 16 | every corner | extracted core, LDO schematic |
 | Ramp samples that step down or skip a code | 0 | 0 | every corner | extracted core, LDO schematic |
-| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.325 LSB | ss_cold sample 1 | extracted core, LDO schematic |
-| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.306 LSB | ss_cold sample 7 | extracted core, LDO schematic |
-| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.154 LSB | tt sample 1 | extracted core, LDO schematic |
+| DNL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.401 LSB | ss_cold sample 6 | extracted core, LDO schematic |
+| INL, endpoint fit, 8 mismatch samples | within ±0.5 LSB | 0.419 LSB | ss_cold sample 6 | extracted core, LDO schematic |
+| DNL at typical, 8 mismatch samples (stretch) | within ±0.25 LSB | 0.235 LSB | tt sample 6 | extracted core, LDO schematic |
 | Transition move, avdd 1.71 to 1.89 V | at most 0.25 LSB | 0.009 LSB | ss_cold | extracted core, LDO schematic |
-| Supply rejection at 100 kHz | at least 30 dB | 38.0 dB | ss_cold | extracted core, decap schematic |
+| Supply rejection at 100 kHz | at least 30 dB | 36.2 dB | ss_cold | extracted core, decap schematic |
 | Supply rejection at 1 MHz | at least 20 dB | 28.5 dB | sf_hot | extracted core, decap schematic |
-| Supply rejection at 250 MHz | at least 20 dB | 69.4 dB | ff_hot | extracted core, decap schematic |
-| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.559 mW | tt | extracted core, LDO schematic |
-| LDO phase margin, worst load point | at least 45 deg | 46.1 deg | fs_cold | extracted core, decap schematic |
-| LDO gain margin, worst load point | at least 10 dB | 16.4 dB | fs_cold | extracted core, decap schematic |
+| Supply rejection at 250 MHz | at least 20 dB | 70.6 dB | ff_hot | extracted core, decap schematic |
+| avdd power, full-scale sine near fs/5 | at most 1.6 mW | 1.560 mW | tt | extracted core, LDO schematic |
+| LDO phase margin, worst load point | at least 45 deg | 50.6 deg | fs_cold | extracted core, decap schematic |
+| LDO gain margin, worst load point | at least 10 dB | 17.2 dB | fs_cold | extracted core, decap schematic |
 | Bias current after 1 us and 100 us supply ramps | at least 5 uA | 7.3 uA | ss_cold | extracted core, decap schematic |
-| Rail settling to 1% | at most 20 us | 10.1 us | ss_cold | extracted core, decap schematic |
-| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 9.4 ohm | ss_cold | extracted core, decap schematic |
+| Rail settling to 1% | at most 20 us | 13.7 us | ss_cold | extracted core, decap schematic |
+| vrail impedance, 1 kHz to 250 MHz, bank at mid-scale | at most 16 ohm | 9.2 ohm | ss_cold | extracted core, decap schematic |
 | Nominal transfer, no mismatch: DNL | at most 0.15 LSB | 0.124 LSB | ss_cold | extracted core, LDO schematic |
 | Nominal transfer, no mismatch: INL | at most 0.15 LSB | 0.123 LSB | fs_cold | extracted core, LDO schematic |
-| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 16.99 dB (unmet, out of reach) | ss_cold | extracted bank, rest schematic, CI run of commit a78b748 |
-| Comparators that miss that sine | 0 | 2 (unmet, out of reach) | ss_cold | extracted bank, rest schematic, CI run of commit a78b748 |
-| vrail peak to peak over that sine | at most 5 mV | 2.92 mV | ff_hot | extracted bank, rest schematic, CI run of commit a78b748 |
-| How far that sine's vin passes each end transition | 0.98 to 1.02 LSB | 0.997 to 1.001 LSB | ss_cold | extracted bank, rest schematic, CI run of commit a78b748 |
-| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 3.17 mV | ff_hot | extracted core, LDO schematic |
-| vrail peak to peak on a full-scale sine at 5/256 of fs, 20 mV 1 MHz tone, regulator with the bank | at most 5 mV | 9.14 mV (unmet) | ff_hot | extracted core, decap schematic |
+| SNDR, whole converter, full-scale sine at 51/256 of fs, 20 mV 1 MHz tone | at least 23 dB | 16.95 dB (unmet, out of reach) | ss_cold | extracted core, decap schematic |
+| Comparators that miss that sine | 0 | 2 (unmet, out of reach) | ss_cold | extracted core, decap schematic |
+| vrail peak to peak over that sine | at most 5 mV | 3.56 mV | ff_hot | extracted core, decap schematic |
+| How far that sine's vin passes each end transition | 0.98 to 1.02 LSB | 0.995 to 1.002 LSB | ss_cold and tt | extracted core, decap schematic |
+| vrail peak to peak on the ramp, first transition to last | at most 5 mV | 3.40 mV | ff_hot | extracted core, LDO schematic |
+| vrail peak to peak on a full-scale sine at 5/256 of fs, 20 mV 1 MHz tone, regulator with the bank | at most 5 mV | 9.01 mV (unmet) | ff_hot | extracted core, decap schematic |
 | Aperture offsets, rms about their mean, 2.5 LSB/ns | at most 50 ps | 530 ps (unmet, out of reach) | ss_cold | extracted core, LDO schematic |
-| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 17.05 dB (unmet, out of reach) | ss_cold sample 3 | model, block runs of the extracted core, decap schematic |
-| SNDR as above at typical | at least 23 dB | 19.12 dB (unmet) | tt sample 3 | model, as above |
-| SNDR as above (stretch) | at least 24.5 dB | 21.71 dB at best, 17.05 dB at worst (unmet) | ss_cold | model, as above |
-| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.088 LSB | sf_hot | model against extracted bank, rest schematic, CI run of commit a78b748 |
-| Model SNDR against the transistor sine on the same input, tt | within 1 dB | 0.18 dB | tt | model against extracted bank, rest schematic, CI run of commit a78b748 |
-| The same at every corner | within 0.5 dB | 0.34 dB | ff_hot | model against extracted bank, rest schematic, CI run of commit a78b748 |
-| Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 | | RTL, Icarus |
-| Encoder outputs unknown after reset | 0 | 0 | | RTL, Icarus |
+| SNDR, full-scale sine near fs/5, 20 mV 1 MHz tone, 4 mismatch samples | at least 23 dB | 16.61 dB (unmet, out of reach) | ss_cold sample 1 | model, block runs of the extracted core, decap schematic |
+| SNDR as above at typical | at least 23 dB | 18.89 dB (unmet) | tt sample 1 | model, as above |
+| SNDR as above (stretch) | at least 24.5 dB | 21.58 dB at best, 16.61 dB at worst (unmet) | ss_cold | model, as above |
+| Model transitions against a slow ramp through the whole converter | within 0.15 LSB | 0.089 LSB | sf_hot | model against extracted core, decap schematic |
+| Model SNDR against the transistor sine on the same input, tt | within 1 dB | 0.04 dB | tt | model against extracted core, decap schematic |
+| The same at every corner | within 0.5 dB | 0.26 dB | sf_hot | model against extracted core, decap schematic |
+| Encoder errors, 212 thermometer and single-bubble codes | 0 | 0 |  | RTL, Icarus |
+| Encoder outputs unknown after reset | 0 | 0 |  | RTL, Icarus |
 | Encoder setup and hold slack, routed, 5% derate | at least 0 ns | 1.117 and 0.104 ns | slow and fast Liberty | routed design, OpenROAD |
-| Encoder routing violations | 0 | 0 | | routed design, OpenROAD |
-| Rail settling to 1%, supply ramps with vin at 0 V | at most 20 us | 12.9 us | ss_cold | extracted core, decap schematic |
+| Encoder routing violations | 0 | 0 |  | routed design, OpenROAD |
+| Rail settling to 1%, supply ramps with vin at 0 V | at most 20 us | 16.2 us | ss_cold | extracted core, decap schematic |
 | avdd current in power-down, tt | at most 1 uA | 0.038 uA | tt | extracted core, decap schematic |
 | avdd current in power-down | at most 10 uA | 9.41 uA | ff_hot | extracted core, decap schematic |
 | The same with vin held at 0 V, 0.50 V, 0.98 V or avdd | at most 10 uA | 9.48 uA | ff_hot | extracted core, decap schematic |
 | Bias current after a wake from 1 us and 10 ms of power-down | at least 5 uA | 7.33 uA | ss_cold | extracted core, decap schematic |
-| Rail within 1% after pd falls, 1 us and 10 ms of power-down | at most 20 us | 6.02 us | ss_cold | extracted core, decap schematic |
-| The same with pd high through a supply ramp, during a sine, and with vin held | at most 20 us | 11.63 us | sf_hot, vin held | extracted core, decap schematic |
+| Rail within 1% after pd falls, 1 us and 10 ms of power-down | at most 20 us | 6.31 us | ss_cold | extracted core, decap schematic |
+| The same with pd high through a supply ramp, during a sine, and with vin held | at most 20 us | 9.54 us | sf_hot, vin held | extracted core, decap schematic |
 | Codes other than 0 before ready, and ramp errors after it, two wakes | 0 | 0 | every corner | extracted core, LDO schematic, RTL in d_cosim |
-| Clocks from pd falling to ready rising | exactly 8192 | 8192 | | RTL, Icarus |
-| Failed power-down checks, unknown outputs | 0 | 0 and 0 | | RTL, Icarus |
+| Clocks from pd falling to ready rising | exactly 8192 | 8192 |  | RTL, Icarus |
+| Failed power-down checks, unknown outputs | 0 | 0 and 0 |  | RTL, Icarus |
 
 The comparators' dynamics, and why the aperture row is out of reach within the power row, are in doc/comparator_dynamics.md. The model's SNDR against the transistors' and its SNDR against input frequency are in doc/error_model.md.
 
@@ -142,15 +142,15 @@ signoff/pending lists every row that is not met yet, with its figure and reason,
 
 `signoff run signoff/clotiq.toml --release` applies the release bars, under which an open item fails unless it carries out_of_reach. It was last run at commit 92bd7f6 and ended in SIGNOFF FAIL, and it was not run again. Out of reach means here that the row's analysis and at least three recorded attempts show it cannot be met within the specification's other rows, chiefly the power row and the matching floors: the row is still measured at every corner, printed as unmet with its best figure and kept in signoff/pending, and only such a row may stand at a release. The specification's sndr row carries out_of_reach in the locked limits, with the comparator dynamics note's bound and attempts. Of the project's own rows, aperture_rms, sndr_transistor and comparators_toggle carry it in signoff/clotiq.toml, with the same note's records and the design failures on the end comparators. rail_slow_sine is open without it, so the project is not ready for a release.
 
-The open rows, from the CI run of commit 3ff7f5e except where a run is named (sndr and sndr_typical on the error model, the others on the netlists that the table above names):
+The open rows, from the CI run of commit 70c9e36 (sndr and sndr_typical on the error model, the others on the netlists that the table above names):
 
 | Row | Worst figure | Reason |
 |---|---|---|
-| sndr (model) | 17.05 dB at ss_cold, 19.12 dB at tt, against 23 dB | each code's offset at its own crossing of the sine; the sizing that meets the static rows within the power row spreads them further (comparator dynamics note, attempt 5); out of reach in the locked limits |
-| sndr_transistor (project) | 16.99 dB at ss_cold (CI run of commit a78b748), 17.10 dB with the drawn level shifters (signoff sim at commit a17bca4), against 23 dB | the same offsets on the transistors; out of reach, with five recorded attempts |
-| sndr_typical (project) | 19.12 dB at tt, against 23 dB | the model at tt, as sndr |
-| comparators_toggle (project) | 2 at ss_cold (CI run of commit a78b748 and signoff sim at commit a17bca4), against 0 | comparators 01 and 15 get about one LSB of overdrive at the sine's trough and crest and stay silent; out of reach |
+| sndr (model) | 16.61 dB at ss_cold, 18.89 dB at tt, against 23 dB | each code's offset at its own crossing of the sine; the sizing that meets the static rows within the power row spreads them further (comparator dynamics note, attempt 5); out of reach in the locked limits |
+| sndr_transistor (project) | 16.95 dB at ss_cold, against 23 dB | the same offsets on the transistors; out of reach, with five recorded attempts |
+| sndr_typical (project) | 18.89 dB at tt, against 23 dB | the model at tt, as sndr |
+| comparators_toggle (project) | 2 at ss_cold, against 0 | comparators 01 and 15 get about one LSB of overdrive at the sine's trough and crest and stay silent; out of reach |
 | aperture_rms (project) | 530 ps at ss_cold, against 50 ps | a first inverter at the matching floors cannot reach 50 ps within the power row (comparator dynamics note); out of reach |
-| rail_slow_sine (project) | 9.14 mV at ff_hot and 5.12 mV at best (ss_cold), against 5 mV | on the LDO's drawn core; the tracking bank draws 706 uA against 474 uA and its current swing moves the rail, and the lower xrgain that holds the phase margin on the drawn core cuts the loop gain between 1 and 10 MHz (LDO note, Circuit); three changes to the regulator recorded |
+| rail_slow_sine (project) | 9.01 mV at ff_hot and 5.21 mV at best (ss_cold), against 5 mV | on the LDO's drawn core; the tracking bank draws 707 uA against 474 uA and its current swing moves the rail, and the lower xrgain that holds the phase margin on the drawn core cuts the loop gain between 1 and 10 MHz (LDO note, Drawn core and its loop); three changes to the regulator recorded |
 
 The project's other open items (the stretch SNDR, the LDO's schematic core in the whole-converter deck benches, the sizing table's hand sigma, what the error model leaves out, signoff's schematic label, signoff's stop at the locked sndr row, and CI's time) are listed in signoff/pending with their reasons.
