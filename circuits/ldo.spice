@@ -95,9 +95,9 @@ xlagtop vss lag sky130_fd_pr__cap_mim_m3_2 w=30 l=13 $ reversed on the shared me
 * level shift
 * The follower's current through xshift lifts drive 0.24 to 0.40 V above its
 * source, which keeps gain between the sink's and the cascode's saturation from
-* idle to 1.5 mA. With the bank idle on fast devices at 85 C the cascode runs
-* short, and A falls there. xshiftc, four times the pass gate, carries the
-* signal past it.
+* idle to 1.5 mA. With the bank idle at the fast corners (ff_hot, fs_cold and
+* fast devices at 85 C with high passives) the cascode runs short, and A falls
+* there. xshiftc, four times the pass gate, carries the signal past it.
 xshift drive shifted vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ about 3.6k
 xshiftc1 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xshiftc2 drive shifted sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -37,7 +37,7 @@ The bank idle on fast devices at 85 C and 1.89 V is the other hard case. The pas
 |---|---|---|---|---|---|---|---|
 | ldo_loop, worst phase margin (deg) / gain margin (dB) | 53.8 / 18.5 | 55.8 / 23.5 | 52.3 / 17.4 | 53.7 / 21.9 | 50.6 / 17.2 | 49.6 / 15.1 | 51.6 / 16.1 |
 
-The five corners are `signoff sim signoff/clotiq.toml ldo_loop` on the circuit of commit 70c9e36, and the two crossings are the corner crossings note's ff_rc_high and ff_rc_high_1v89 on the same circuit. With `signoff sim` of their benches on that circuit at the five corners, psrr_1meg is 28.5 dB at worst (sf_hot), psrr_100k 36.2 dB (ss_cold), rail_impedance 9.22 ohm (ss_cold) and rail_settle_idle 16.2 us (ss_cold). The larger Miller capacitance slows the rail's settling at ss_cold, where rail_settle_idle was 12.9 us before (CI run of commit 3ff7f5e). The tries that were not kept are in the design failures, Loop on the drawn core and Phase margin at fast devices with high passives.
+The five corners are from the CI run of commit 70c9e36, and the two crossings are the corner crossings note's ff_rc_high and ff_rc_high_1v89 on the same circuit. In that CI run psrr_1meg is 28.5 dB at worst (sf_hot), psrr_100k 36.2 dB (ss_cold), rail_impedance 9.22 ohm (ss_cold) and rail_settle_idle 16.2 us (ss_cold). The larger Miller capacitance slows the rail's settling at ss_cold, where rail_settle_idle was 12.9 us before (CI run of commit 3ff7f5e). The tries that were not kept are in the design failures, Loop on the drawn core and Phase margin at fast devices with high passives.
 
 ## Loops
 
