@@ -24,7 +24,7 @@ xnb4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xnb5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnp pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpp pbias pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, so xfsource stays saturated
-xnpa pbias_amp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpa pbias_amp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one more 2 uA unit, for the amplifier's diode
 xppa pbias_amp pbias_amp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA pmos unit
 
 * error amplifier, first stage
@@ -118,7 +118,7 @@ xfsource drive pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=272 l=1 nf=34 ad=39
 * The pull-ups on pbias, pbias_amp and drive are lvt like the devices they
 * turn off, so that they hold from low avdd when the supply ramps with pd high.
 xoffpb pbias pdab avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only charges gates
-xoffpba pbias_amp pdab avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffpba pbias_amp pdab avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xoffpb
 xoffib ibias pda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only discharges gates, long for low leakage at ff_hot
 xoffdr drive awake avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the pass gate and xshiftc, about 9 pF, within 0.1 us
 xfswitch follow_drain awake vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 50 ohm, a few mV at the follower's 115 uA

@@ -32,7 +32,7 @@ clotiq is a 4-bit, 250 MS/s flash ADC for the baseband receive path of a radio S
 
 ## Results
 
-Every figure below is from the CI run of commit 70c9e36, `.ci/run` on a clean clone with `signoff run signoff/clotiq.toml` at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. signoff's spec check stops at the locked sndr row, whose out_of_reach entries are words where signoff 1.6c reads the paths of attempt records; the stop is listed in signoff/pending as clotiq:spec:run, a tool fault, and tools/unjudged_rows.py stands in for the rows after it by reading signoff's own status for each from the same run, so CI ends in SIGNOFF OPEN for clotiq. From says what was simulated: the bank, the level-shifter row, the pd shifter and the bias as drawn and extracted (capacitance only) in every converter bench, the LDO's drawn core in the regulator, power-down and command benches (decap schematic) and its schematic in the other whole-converter benches (LDO schematic), the model's figures from the error model built from block runs of those netlists, and the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. Every drawn block has a configuration of its own in signoff/ that checks its layout (DRC, LVS, extraction) and one row on the extracted block at tt, ss_cold and ff_hot, and each ended in SIGNOFF PASS in the same CI run. The mismatch samples are drawn in the order of the netlist's devices, so the devices added to the LDO at commit 0250e5e changed the bank's samples too: the worst DNL and INL at ss_cold come from sample 6 here, where the CI run of commit 3ff7f5e gave 0.325 and 0.306 LSB. The datasheet (doc/datasheet.md) gives the input range and offset by corner, power by block, the area, SNDR against input frequency and the DNL budget.
+Every figure below is from the CI run of commit 70c9e36, `.ci/run` on a clean clone with `signoff run signoff/clotiq.toml` at the corners tt, ss_cold, ff_hot, sf_hot and fs_cold. signoff's spec check stops at the locked sndr row, whose out_of_reach entries are words where signoff 1.6c reads the paths of attempt records; the stop is listed in signoff/pending as clotiq:spec:run, a tool fault, and tools/unjudged_rows.py stands in for the rows after it by reading signoff's own status for each from the same run, so CI ends in SIGNOFF OPEN for clotiq. From says what was simulated: the bank, the level-shifter row, the pd shifter and the bias as drawn and extracted (capacitance only) in every converter bench, the LDO's drawn core in the regulator, power-down and command benches (decap schematic) and its schematic in the other whole-converter benches (LDO schematic), the model's figures from the error model built from block runs of those netlists, and the encoder's from its RTL in Icarus and from its routed design in the OpenROAD flow. Rows that are not met are listed in signoff/pending, so such a run ends in SIGNOFF OPEN, which is not a sign-off. Every drawn block has a configuration of its own in signoff/ that checks its layout (DRC, LVS, extraction) and one row on the extracted block at tt, ss_cold and ff_hot, and each ended in SIGNOFF PASS in the same CI run. The worst DNL and INL at ss_cold come from sample 6 here, 0.401 and 0.419 LSB, where the CI run of commit 3ff7f5e gave 0.325 and 0.306 LSB; the devices added to the LDO at commit 0250e5e change the order in which ngspice draws the mismatch, which is the likely cause, not checked further. The datasheet (doc/datasheet.md) gives the input range and offset by corner, power by block, the area, SNDR against input frequency and the DNL budget.
 
 | Figure | Limit | Worst over the corners | Where | From |
 |---|---|---|---|---|

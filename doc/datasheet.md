@@ -87,7 +87,7 @@ The code appears at code[3:0] one clock after the rising edge that samples the t
 
 ### Driving the input
 
-Every bench drives vin from 50 ohm with real edges, and the converter is characterised that way. vin sees only the bank's gates, 10.7 pF at mid-scale at tt, so the time constant from 50 ohm is about 0.5 ns. On a full-scale sine at 49.8 MHz the power bench's source of 0.1316 V amplitude gives vin from 0.5719 to 0.8294 V at tt, 2.2% short of the source's swing (CI run, extracted core, LDO schematic). The comparators kick back onto vin as they switch. After a 2.5 LSB/ns ramp the kick through 50 ohm is 0.94 to 1.64 mV, largest at sf_hot (aperture bench, CI run). A driver with a higher output impedance sees a larger kick and a slower input.
+Every bench drives vin from 50 ohm with real edges, and the converter is characterised that way. vin sees only the bank's gates, 10.7 pF at mid-scale at tt, so the time constant from 50 ohm is about 0.5 ns. On a full-scale sine at 49.8 MHz the power bench's source of 0.1316 V amplitude gives vin from 0.5719 to 0.8294 V at tt, 2.2% short of the source's swing (CI run, extracted core, LDO schematic). The comparators kick back onto vin as they switch. After a 2.5 LSB/ns ramp the kick through 50 ohm is 0.94 to 1.64 mV, largest at sf_hot (aperture bench, CI run, extracted core, LDO schematic). A driver with a higher output impedance sees a larger kick and a slower input.
 
 ## Input range and offset
 
@@ -139,7 +139,7 @@ The wake also holds when pd rises during a full-scale sine (4.17 us at worst, ss
 
 ![vrail and the bias current through a power-down and wake at tt and ss_cold](datasheet_wake.png)
 
-vrail and the bias current through the wake bench's 1 us power-down, and after its 10 ms one, at tt and ss_cold (wake bench of the CI run). The bias current comes back within a fraction of a microsecond of pd falling, as read off the plot, and overshoots before it settles. After the long power-down the rail overshoots by more than 0.2 V, 0.26 V at tt and 0.23 V at ss_cold, and comes within 1% of 1.40 V 3.96 us after pd falls at tt and 6.31 us at ss_cold, against the project's 20 us (wake bench of the CI run, extracted core).
+vrail and the bias current through the wake bench's 1 us power-down, and after its 10 ms one, at tt and ss_cold (wake bench of the CI run, extracted core). The bias current comes back within a fraction of a microsecond of pd falling, as read off the plot, and overshoots before it settles. After the long power-down the rail overshoots by more than 0.2 V, 0.26 V at tt and 0.23 V at ss_cold, and comes within 1% of 1.40 V 3.96 us after pd falls at tt and 6.31 us at ss_cold, against the project's 20 us (wake bench of the CI run, extracted core).
 
 ## Area
 

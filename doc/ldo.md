@@ -31,7 +31,7 @@ The decap is a cell of its own, ldo_decap, beside the core (ldo_open), and ldo j
 
 On the drawn core (ldo_open, extracted by Magic with capacitance only) gain carries about 38 fF of wiring, and gain's resistance and capacitance make the pole nearest the crossing at the bank's peak. Its two channel tracks are therefore joined by a short met3 jog over the output row, not by a trunk (core layout note, LDO).
 
-The bank idle on fast devices at 85 C and 1.89 V is the other hard case. The pass device then carries only the regulator's own 55 uA, and drive sits 0.15 V below avdd. xfsource must stay saturated there, or the shift shrinks, gain rises until xsense runs out of drain voltage, and the output stage's gain collapses. Its fingers are mirrored from a diode of the same finger width (8/1) at low overdrive. The amplifier's tail and load take their own diode, pbias_amp, because drive reaches pbias through xfsource's gate-drain and wiring capacitance, and the amplifier's load would carry that onto follow. With the output stage weak, the amplifier crosses just above the rail's own pole, and 7.2 pF of Miller capacitance keeps its margin there.
+The bank idle on fast devices at 85 C and 1.89 V is the other hard case. The pass device then carries only the regulator's own 58 uA or so, and drive sits 0.15 V below avdd. xfsource must stay saturated there, or the shift shrinks, gain rises until xsense runs out of drain voltage, and the output stage's gain collapses. Its fingers are mirrored from a diode of the same finger width (8/1) at low overdrive. The amplifier's tail and load take their own diode, pbias_amp, because drive reaches pbias through xfsource's gate-drain and wiring capacitance, and the amplifier's load would carry that onto follow. With the output stage weak, the amplifier crosses just above the rail's own pole, and 7.2 pF of Miller capacitance keeps its margin there.
 
 | Corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | ff, 85 C, high R and C, 1.71 V | the same at 1.89 V |
 |---|---|---|---|---|---|---|---|
