@@ -15,7 +15,7 @@ The kit moves resistors and capacitors together, so the passives crossings are f
 
 ## Running them
 
-`make crossings` runs the six crossings one after another, and `make crossing_ss_high_supply` (and likewise for the others) runs one. Each crossing runs startup, ldo_loop, transfer and ramp in turn, every one with `signoff sim CONFIG BENCH --corner CORNER [--at ...] -j 2 --out build/crossings/CROSSING/BENCH`, so one crossing runs at most two simulations at once. Every bench runs even after a miss, and the target then fails. The transfer testbench runs the dnl and inl rows' 8 fixed-seed mismatch samples. The six crossings took about 20 minutes, run as three `make crossing_CROSSING` sequences side by side on eight cores.
+`make crossings` runs the six crossings one after another, and `make crossing_ss_high_supply` (and likewise for the others) runs one. Each crossing runs startup, ldo_loop, transfer and ramp in turn, every one with `signoff sim CONFIG BENCH --corner CORNER [--at ...] -j 2 --out build/crossings/CROSSING/BENCH`, so one crossing runs at most two simulations at once. Every bench runs even after a miss, and the target then fails. The transfer testbench runs the dnl and inl rows' 8 fixed-seed mismatch samples. The six crossings took about 20 minutes, run as three `make crossing_CROSSING` sequences side by side on eight cores beside a CI run.
 
 ## Results
 

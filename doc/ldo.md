@@ -17,13 +17,15 @@ The switches that turn the LDO off in power-down, the follower's drain switch am
 | xcbcap | 1.8 pF MIM from the cascode gate to the rail | | holds the cascode gate still against gain's swing near the loop's crossing |
 | xsink | nfet_01v8 28/1 | as xsense | sets xsense's current |
 | xrgain, xlag | res_high_po 94k, 1.6 pF MIM over MIM | | gain node load above about 1 MHz |
-| xfollow | pfet_01v8_lvt 40/0.35, own well | 50 to 115 uA | source follower onto the pass gate |
-| xshift, xshiftc | res_high_po 3.6k, 7.2 pF MIM | as xfollow | 0.23 to 0.46 V level shift, bypassed above a few MHz |
+| xfollow | pfet_01v8_lvt 40/0.35, own well | 50 to 100 uA | source follower onto the pass gate |
+| xshift, xshiftc | res_high_po 3.6k, 7.2 pF MIM | as xfollow | 0.24 to 0.40 V level shift, bypassed above a few MHz |
 | xfsource | pfet_01v8_lvt 272/1, 34 fingers of 8 um | 68 uA nominal | follower's current, saturated with drive within 0.15 V of avdd |
 | xpp, xppa | pfet_01v8_lvt diodes 8/1 and 4/2 | 2 uA each | pbias for xfsource alone, pbias_amp for the amplifier |
 | error amplifier | pmos pair 16/1, nmos second stage | 2 + 4 uA | dc level, Miller 7.2 pF with 30k, 3.6 pF on follow |
 | divider | four res_high_po 0.35/50 | 7 uA | ratio 2 |
 | decap (ldo_decap) | 148 units, each both MIM layers over one nfet_01v8 gate of 99/15 | | 2.58 nF |
+
+The currents of xfsource, xfollow and the shift are operating points of the schematic at the five corners and at fast devices, 85 C, 1.89 V with high passives, with the bank idle and near its peak, from a scratch deck run with `signoff sim --schematic` on the circuit of commit 70c9e36 that is not in the project. The other currents are from the older runs that the introduction names.
 
 The decap is a cell of its own, ldo_decap, beside the core (ldo_open), and ldo joins the two. A unit stacks cap_mim_m3_1 and cap_mim_m3_2 over one nfet_01v8 gate of 99/15 um, and each lower plate lies wholly inside its gate, as rule capm.10 of the kit's older KLayout deck asks (core layout note, Decap). The netlist lists each of the three kit devices once with m=148, because signoff does not merge the extracted array's 444 devices and they would slow every bench. An earlier decap of 260 cells of 30 x 30 um over six 30 x 4.5 um fingers (2593 pF) broke that rule; the drawn array gives 2622.6 pF extracted at tt and the netlist 2578.4 pF.
 
