@@ -9,7 +9,7 @@ JOBS ?= 3
 RECORDS := mk/records.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 
-.PHONY: all build layout layout_png test pytest signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow sine_frequencies rail_ripple ldo_load transfer_24 clean
+.PHONY: all build layout layout_png test pytest implants signoff ramp sim dropout sigma bank_dc ldo_step bank_sine sine_slow sine_frequencies rail_ripple ldo_load transfer_24 clean
 
 all: build
 
@@ -94,7 +94,15 @@ ldo_load: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: build pytest signoff
+test: build pytest implants signoff
+
+# implant enclosure of every drawn block's diffusion and taps (psd.5a/5b and
+# nsd.5a/5b), which signoff's DRC does not report (analog core layout note)
+DRAWN_GDS := $(addprefix $(LAYOUT_DIR)/,bias.gds tiq_bank.gds level_shifter_row.gds pd_shifter.gds \
+	ldo_decap.gds ldo.gds ldo_open.gds)
+
+implants: layout
+	$(PYTHON_EXE) tools/check_implants.py $(DRAWN_GDS)
 
 # signoff 1.6c stops clotiq's spec check at the locked sndr row
 # (clotiq:spec:run in signoff/pending); tools/unjudged_rows.py stands in

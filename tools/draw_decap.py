@@ -24,6 +24,7 @@ ROWS = 4
 GRID = 5
 SLIVER = 330           # n-diff from the gate to the butted tap
 TAP = 410
+IMPLANT = 125          # psdm and nsdm beyond a free diff or tap edge
 SOURCE_DRAIN = 2 * SLIVER + TAP
 CUT = 170
 CUT_PITCH = 1000       # along a source-drain strip
@@ -160,7 +161,7 @@ def main():
 
     # n-diff on both sides of the gate, contacted between the gate and the taps
     pen.box("diff", -SLIVER, 0, length + SLIVER, width)
-    pen.box("nsdm", -SLIVER, -125, length + SLIVER, width + 125)
+    pen.box("nsdm", -SLIVER, -IMPLANT, length + SLIVER, width + IMPLANT)
     for x in (-SLIVER // 2, length + SLIVER // 2):
         pen.column("licon", x, 200, width - 200, CUT, CUT_PITCH)
 
@@ -168,7 +169,7 @@ def main():
     strip = layout.create_cell("ldo_decap_strip")
     pen = Pen(strip)
     pen.box("tap", -TAP // 2, 0, TAP // 2, width)
-    pen.box("psdm", -TAP // 2, -125, TAP // 2, width + 125)
+    pen.box("psdm", -TAP // 2, -IMPLANT, TAP // 2, width + IMPLANT)
     pen.column("licon", 0, 200 + CUT_PITCH // 2, width - 200, CUT, CUT_PITCH)
     pen.box("li", -STRIP_LI // 2, 100, STRIP_LI // 2, width - 100)
     for x in (-STRIP_MCON, STRIP_MCON):
@@ -191,6 +192,10 @@ def main():
         top.insert(db.CellInstArray(strip.cell_index(), db.Trans(SOURCE_DRAIN // 2, y), db.Vector(pitch, 0),
                                     db.Vector(0, 0), columns + 1, 1))
         pen.box("met3", spine_x[0][0], y + margin_y - PLATE_MARGIN, spine_x[1][1], y + width - margin_y + PLATE_MARGIN)
+        # the row's end taps butt n-diff on one side only: psdm reaches 0.125 um past the free edge (psd.5a/5b)
+        first, last = SOURCE_DRAIN // 2, SOURCE_DRAIN // 2 + columns * pitch
+        pen.box("psdm", first - TAP // 2 - IMPLANT, y - IMPLANT, first + TAP // 2, y + width + IMPLANT)
+        pen.box("psdm", last - TAP // 2, y - IMPLANT, last + TAP // 2 + IMPLANT, y + width + IMPLANT)
 
     # poly bars, vrail from the gates up to the met4 sheet
     for bar in bars:

@@ -110,7 +110,7 @@ and every test, as CI runs it, is
 
     make test
 
-`make test` builds the encoder images and the comparator netlists from source, runs the Python tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. Single benches run with `make sim BENCH=transfer CORNER=ss_cold`. Longer runs are make targets outside CI, and their results are recorded in doc/design_review.rst.
+`make test` builds the encoder images and the comparator netlists from source, runs the Python tests, checks the implants of every drawn block against psd.5a/5b and nsd.5a/5b, which signoff's DRC does not report (tools/check_implants.py, analog core layout note), prints signoff/pending and runs `signoff run` on every configuration in signoff/. Single benches run with `make sim BENCH=transfer CORNER=ss_cold`. Longer runs are make targets outside CI, and their results are recorded in doc/design_review.rst.
 
 | Target | Run |
 |---|---|

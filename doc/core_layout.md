@@ -1,6 +1,6 @@
 # Analog core layout
 
-Every analog block of the converter is drawn by a short klayout.db script that reads its device sizes from the block's netlist, so a change of size moves the drawing and LVS catches any case that the script does not follow. `make layout` writes the GDS files under build/layout, and each block has a configuration of its own in signoff/ that checks DRC (the kit's KLayout deck and Magic's full rules), LVS and capacitance-only extraction, and simulates one row on the extracted netlist at tt, ss_cold and ff_hot. The GDS is never committed. The bank has a note of its own (comparator bank layout note).
+Every analog block of the converter is drawn by a short klayout.db script that reads its device sizes from the block's netlist, so a change of size moves the drawing and LVS catches any case that the script does not follow. `make layout` writes the GDS files under build/layout, and each block has a configuration of its own in signoff/ that checks DRC (the kit's KLayout deck and Magic's full rules), LVS and capacitance-only extraction, and simulates one row on the extracted netlist at tt, ss_cold and ff_hot. Neither of those DRC runs holds the implants to the SKY130 periphery rules nsd.5a/5b and psd.5a/5b (nsdm or psdm 0.125 um beyond every diffusion and tap edge, except where that edge butts active of the other implant): the kit's KLayout deck as signoff runs it (sky130A_mr.drc) has no such rule, and Magic derives the implants from its own device layers. So `make test` also runs tools/check_implants.py, which checks those two rules alone on every block's GDS and fails on any miss, and tests/test_check_implants.py holds it to small layouts of known enclosure and to the decap drawn with a planted patch that drops its row-end psdm (tests/faults/decap_end_psdm.patch, 8 misses). The GDS is never committed. The bank has a note of its own (comparator bank layout note).
 
 | Block | Script | Configuration | Outline (um) | Area (um2) | Row on the extracted block |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The core is drawn as rows of device chains, each with a met2 track per net above
 
 ### Decap
 
-A unit is one nfet_01v8 gate of 99 by 15 um with cap_mim_m3_1 and cap_mim_m3_2 stacked over it. The lower plate (14.8 by 98.8 um) lies wholly inside the gate, so no diffusion, tap, poly, li or met1 edge runs under it, as rule capm.10 of the kit's older KLayout deck (sky130A.lydrc) asks. That deck is not one that signoff runs, and it runs capm.10 only with its FEOL switch on. It gave no capm.10 marker on the decap or on the whole LDO with that switch on, run by hand with `klayout -b -r` outside CI. The upper plate is 14.8 by 97.6 um, which leaves room for the lower plate's via3. A 15 um gate keeps the MOS part's channel corner well above the bank's clock, where a 30 um gate would put it near 70 MHz. Each source and drain strip holds a butted p-tap, and met3 spines at the array's sides and met4 and met5 sheets strap the plates.
+A unit is one nfet_01v8 gate of 99 by 15 um with cap_mim_m3_1 and cap_mim_m3_2 stacked over it. The lower plate (14.8 by 98.8 um) lies wholly inside the gate, so no diffusion, tap, poly, li or met1 edge runs under it, as rule capm.10 of the kit's older KLayout deck (sky130A.lydrc) asks. That deck is not one that signoff runs, and it runs capm.10 only with its FEOL switch on. It gave no capm.10 marker on the decap or on the whole LDO with that switch on, run by hand with `klayout -b -r` outside CI. The upper plate is 14.8 by 97.6 um, which leaves room for the lower plate's via3. A 15 um gate keeps the MOS part's channel corner well above the bank's clock, where a 30 um gate would put it near 70 MHz. Each source and drain strip holds a butted p-tap; the tap at each end of a row butts n-diff on one side only, and its psdm reaches 0.125 um past the free side. met3 spines at the array's sides and met4 and met5 sheets strap the plates.
 
 The array extracts as 444 devices, which signoff does not merge, so the converter benches simulate the decap from its netlist, three kit devices with m=148 (2578.4 pF at tt), and signoff/ldo_decap.toml holds the extracted array (2622.6 pF at tt, 44.2 pF of it wiring, signoff run signoff/ldo_decap.toml at commit cc4e43a). A planted fault, tests/faults/ldo_decap_strap.patch, leaves one unit's upper plate unstrapped, and LVS catches it in signoff/ldo.toml.
 

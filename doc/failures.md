@@ -249,3 +249,7 @@ With the bias drawn and the converter benches simulating its extracted netlist, 
 ## Phase margin at fast devices with high passives
 
 At ff, 85 C, with high resistors and capacitors, ldo_loop on the extracted core gave 41.3 deg with the bank idle at 1.89 V and 44.6 deg at the bank's peak at 1.71 V, against 45 deg (`signoff sim build/crossings.toml ldo_loop` at the corners ff_high_supply_rc_high and ff_low_supply_rc_high, commit 0a53e31). The corner crossings had been run at 1.71 V only, and before the loop was changed on the drawn core. With the bank idle, drive sat 0.145 V below avdd, and xfsource, mirrored from a 4/2 diode at about 0.22 V of overdrive, ran in triode there. The follower's current fell from 70 to 55 uA, the shift shrank, gain rose to 1.29 V and xsense was left 0.08 V of drain voltage against a vdsat of 0.155 V. The output stage's gain collapsed, and the amplifier crossed near 80 kHz just above the rail's own pole. At the peak the high resistors lower the pole that xrgain sets on gain, while the load sets the crossing, and gain's 62 fF of wiring on its trunk made that pole the nearest. A fourfold xfsource with its diode gave 55 deg at the idle point on the schematic, but on the drawn core the tt idle point fell from 50.4 to 43.7 deg, because drive reached pbias through 53 fF of wiring and xpl1 and xpl2 carried that onto follow. A 1.8 pF MIM on pbias recovered 1.7 deg of it. xfsource in fingers of 20/1 from an 8/1 diode in two 4 um fingers gave 51 uA in place of 80 uA at that idle point, as the narrower fingers have the lower |Vth|. Forty fingers of 8/1 (80 uA) held every point above 50.8 deg but left gain 60 mV above xsink's saturation at sf_hot's peak, so rail_impedance rose to 11.7 ohm and psrr_1meg fell to 25.8 dB. With the amplifier on its own diode, xwbias still waited for pbias, whose lower overdrive left it too weak to lift awake promptly, and the wake with vin held took 16.7 us at ss_cold; xwbias now takes pbias_amp, and that wake is 9.5 us at worst. Thirty-four fingers alone left 45.4 deg at the idle point at 1.89 V, and a weaker cascode-bias diode or a wider xsense moved it by about 1 deg. xsense at 0.35 um raised the margin at the bank's peak by 3 to 9 deg, but the 256-clock ramp then moved vrail 5.90 mV at the crossing at 1.89 V, against 5 mV and 4.38 mV before, so xsense stays at 0.5 um. The fix (commits 0250e5e and 70c9e36) gives the amplifier its own bias diode, mirrors xfsource as 34 fingers of 8/1 from an 8/1 diode, raises the Miller capacitance to 7.2 pF and joins gain's two tracks with a met3 jog in place of its trunk (38 fF). On the extracted core the phase margin is then 49.6 deg at worst at those crossings and 50.6 deg over the five corners (LDO note, Drawn core and its loop).
+
+## Implant flush with the decap's row-end taps
+
+The drawn decap's psdm stopped flush with the outer edge of the p-tap at each end of its four rows, where the tap butts no n-diff: eight 99 um edges that break psd.5a/5b of the SKY130 periphery rules, in ldo_decap and in the whole LDO. signoff's DRC passed both, since its KLayout deck has no such rule and Magic derives implants from its own layers. The row ends now carry psdm 0.125 um past the free edge, and tools/check_implants.py, run by `make test`, finds no miss in any drawn block.
