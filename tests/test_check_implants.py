@@ -25,7 +25,7 @@ CASES = {
     # n-diff butting a p-tap, each implant flush at the butting edge and 0.125 um elsewhere
     "butted": ([("diff", 0, 0, 1000, 2000), ("nsdm", -125, -125, 1000, 2125),
                 ("tap", 1000, 0, 1410, 2000), ("psdm", 1000, -125, 1535, 2125)], 0),
-    # the decap's old row end: a tap butting n-diff on its right, psdm flush on its free left edge
+    # a row-end tap as the planted decap patch leaves it: butting n-diff on its right, psdm flush on its free left edge
     "free_end": ([("tap", 0, 0, 410, 2000), ("psdm", 0, -125, 410, 2125),
                   ("diff", 410, 0, 1000, 2000), ("nsdm", 410, -125, 1125, 2125)], 1),
     # n-diff with nsdm 0.1 um short at the top

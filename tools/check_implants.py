@@ -3,9 +3,10 @@
 
 Each edge of n+ or p+ active must have its implant (nsdm, psdm) 0.125 um beyond it,
 except where it butts active of the other implant. signoff's DRC passes a drawn
-block whose implant stops flush with a free tap edge: neither the kit's KLayout
-deck (sky130A_mr.drc, which has no such rule) nor Magic (which derives implants
-from its own device layers) reports it. This check stands in for that rule alone.
+block whose implant stops flush with a free tap edge: the kit's KLayout deck that
+it runs (sky130A_mr.drc) has no implant enclosure rule, and its Magic run did not
+report the decap drawn that way (signoff run signoff/ldo_decap.toml in the CI run
+of commit 951361f). This check stands in for that rule alone.
 It prints each miss and exits 1 if there is one, or if a file can't be read.
 """
 

@@ -1,6 +1,6 @@
 # Analog core layout
 
-Every analog block of the converter is drawn by a short klayout.db script that reads its device sizes from the block's netlist, so a change of size moves the drawing and LVS catches any case that the script does not follow. `make layout` writes the GDS files under build/layout, and each block has a configuration of its own in signoff/ that checks DRC (the kit's KLayout deck and Magic's full rules), LVS and capacitance-only extraction, and simulates one row on the extracted netlist at tt, ss_cold and ff_hot. Neither of those DRC runs holds the implants to the SKY130 periphery rules nsd.5a/5b and psd.5a/5b (nsdm or psdm 0.125 um beyond every diffusion and tap edge, except where that edge butts active of the other implant): the kit's KLayout deck as signoff runs it (sky130A_mr.drc) has no such rule, and Magic derives the implants from its own device layers. So `make test` also runs tools/check_implants.py, which checks those two rules alone on every block's GDS and fails on any miss, and tests/test_check_implants.py holds it to small layouts of known enclosure and to the decap drawn with a planted patch that drops its row-end psdm (tests/faults/decap_end_psdm.patch, 8 misses). The GDS is never committed. The bank has a note of its own (comparator bank layout note).
+Every analog block of the converter is drawn by a short klayout.db script that reads its device sizes from the block's netlist, so a change of size moves the drawing and LVS catches any case that the script does not follow. `make layout` writes the GDS files under build/layout, and each block has a configuration of its own in signoff/ that checks DRC (the kit's KLayout deck and Magic's full rules), LVS and capacitance-only extraction, and simulates one row on the extracted netlist at tt, ss_cold and ff_hot. Neither of those DRC runs holds the implants to the SKY130 periphery rules nsd.5a/5b and psd.5a/5b (nsdm or psdm 0.125 um beyond every diffusion and tap edge, except where that edge butts active of the other implant): the kit's KLayout deck as signoff runs it (sky130A_mr.drc) has no implant enclosure rule, and Magic's run passed the decap with its row-end psdm flush with the free tap edge (signoff/ldo_decap.toml and signoff/ldo.toml in the CI run of commit 951361f); why Magic misses it was not looked into. So `make test` also runs tools/check_implants.py, which checks those two rules alone on every block's GDS and fails on any miss, and tests/test_check_implants.py holds it to small layouts of known enclosure and to the decap drawn with a planted patch that drops its row-end psdm (tests/faults/decap_end_psdm.patch, 8 misses). The GDS is never committed. The bank has a note of its own (comparator bank layout note).
 
 | Block | Script | Configuration | Outline (um) | Area (um2) | Row on the extracted block |
 |---|---|---|---|---|---|

@@ -252,4 +252,4 @@ At ff, 85 C, with high resistors and capacitors, ldo_loop on the extracted core 
 
 ## Implant flush with the decap's row-end taps
 
-The drawn decap's psdm stopped flush with the outer edge of the p-tap at each end of its four rows, where the tap butts no n-diff: eight 99 um edges that break psd.5a/5b of the SKY130 periphery rules, in ldo_decap and in the whole LDO. signoff's DRC passed both, since its KLayout deck has no such rule and Magic derives implants from its own layers. The row ends now carry psdm 0.125 um past the free edge, and tools/check_implants.py, run by `make test`, finds no miss in any drawn block.
+The drawn decap's psdm stopped flush with the outer edge of the p-tap at each end of its four rows, where the tap butts no n-diff: eight 99 um edges that break psd.5a/5b of the SKY130 periphery rules, in ldo_decap and in the whole LDO. signoff's DRC passed both in the CI run of commit 951361f: its KLayout deck has no implant enclosure rule, and its Magic run did not report them either (why was not looked into). The row ends now carry psdm 0.125 um past the free edge (commit 5fc35a4), and tools/check_implants.py, run by `make test`, found no miss in any drawn block in the CI run of that commit.
